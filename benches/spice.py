@@ -1,0 +1,110 @@
+"""Runs ngspice decks for the command benches, one thread and one folder each."""
+
+import os
+import subprocess
+from collections import namedtuple
+from pathlib import Path
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+Run = namedtuple("Run", "log cpu_s folder")
+
+
+def corner():
+    """The corner that signoff set, or typical for a hand run."""
+    return {
+        "name": os.environ.get("SIGNOFF_CORNER", "tt"),
+        "vdd": float(os.environ.get("SIGNOFF_VDD", "1.2")),
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
+        "header": os.environ.get("SIGNOFF_HEADER", ""),
+        "netlist": os.environ.get("SIGNOFF_NETLIST", ""),
+        "dir": Path(os.environ.get("SIGNOFF_DIR", "build/hand")),
+    }
+
+
+def write_spiceinit(folder):
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    osdi = pdk / "libs.tech/ngspice/osdi"
+    lines = [f"osdi '{osdi / name}'" for name in OSDI]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(body, folder, name, header=None, netlist=None):
+    """Write header, cells and body into folder/name.sp, run it, return a Run.
+
+    The body carries its own .control section and ends with .end. A run that
+    ngspice stops, or whose log holds an error, raises SimulationError.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+
+    here = corner()
+    header = header or here["header"]
+    netlist = netlist or here["netlist"]
+    if not header or not Path(header).is_file():
+        raise SimulationError(f"no model header: {header!r}")
+    if not netlist or not Path(netlist).is_file():
+        raise SimulationError(f"no cell netlist: {netlist!r}")
+
+    deck = folder / f"{name}.sp"
+    deck.write_text(
+        f"* {name}\n"
+        f".include {Path(header).resolve()}\n"
+        f".include {Path(netlist).resolve()}\n"
+        f"{body}"
+    )
+    log = folder / f"{name}.log"
+    # wait4 gives this child's own CPU time, also with two runs side by side
+    with open(log, "w") as out:
+        child = subprocess.Popen(
+            ["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+            stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    text = log.read_text(errors="replace")
+    if child.returncode != 0:
+        raise SimulationError(f"ngspice exited {child.returncode} on {deck}")
+    for line in text.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "fatal error" in low or "simulation(s) aborted" in low:
+            raise SimulationError(f"{deck}: {line.strip()}")
+    return Run(text, cpu, folder)
+
+
+
+def load_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames set.
+
+    Returns a dict from vector name to array; the first column is 'time' or
+    whatever scale ngspice named it.
+    """
+    import numpy as np
+
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no table {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    names = lines[0].split() if lines else []
+    rows = [line for line in lines[1:] if line.strip()]
+    if not names or not rows:
+        raise SimulationError(f"{path}: no row of names or no data")
+    try:
+        data = np.loadtxt(rows, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {len(names)} names for {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: NaN or infinity in the table")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+# Lines for a .control section: tables with one time column and a name row.
+WRDATA_SETUP = "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
