@@ -1,5 +1,5 @@
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK_ROOT PDK
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -8,6 +8,7 @@ LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists test signoff loop clean
+.DELETE_ON_ERROR:
 
 all: netlists
 

@@ -43,8 +43,8 @@ bcp vss vctrl i={icp}*(v(up)-v(dn))/v(vdd)
 
 FILTER = """
 .subckt beh_lf vctrl vc_preset vdd vss r=36k c1=16.1p c2=0.55p
-r1 vctrl nc1 {r}
-c1 nc1 vss {c1}
+r1 vctrl vz {r}
+c1 vz vss {c1}
 c2 vctrl vss {c2}
 .ends beh_lf
 """
@@ -88,7 +88,7 @@ def swap_deck(transistors, band, vctrl0, f0, k, ref_delay, t_stop, vdd, table):
         lines.append("xcp up upb dn dnb cp_en ibcp vctrl vdd 0 beh_cp\nribcp ibcp 0 1meg")
     lf = "lf" if "lf" in transistors else "beh_lf"
     lines.append(f"xlf vctrl vc_preset vdd 0 {lf}")
-    node = "xlf.nc1"
+    node = "xlf.vz"
     lines.append(f".ic v(vctrl)={vctrl0:.4f} v({node})={vctrl0:.4f} v(xosc.th)=0")
     lines.append(f"""
 .option method=trap

@@ -66,7 +66,7 @@ cload_q clk_q 0 50f
 * START
 * The filter starts at the predicted control voltage, and one stage starts
 * a full swing apart so that the ring need not grow from a balanced state.
-.ic v(vctrl)={vctrl0:.4f} v(xdut.xlf.nc1)={vctrl0:.4f}
+.ic v(vctrl)={vctrl0:.4f} v(xdut.xlf.vz)={vctrl0:.4f}
 .ic v(xdut.s1p)={vdd} v(xdut.s1n)={vdd - 0.4}
 
 .option method=trap

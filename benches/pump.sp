@@ -134,8 +134,10 @@ echo idump_na = $&worst
 
 * RESET PULSES AT ZERO PHASE ERROR
 * Up and down are on together for 150 ps every 20 ns, as in the locked
-* PFD. The average current over the last five periods is the mismatch
-* charge per cycle.
+* PFD. The average current over five whole periods, from the pulse at
+* 25 ns to the end at 125 ns, is the mismatch charge per cycle. The
+* averages are integrals over the masked time, because meas would print
+* its own name = value lines.
 alter vvc dc = $vmid_v
 alter ven dc = 0
 alter vua dc = $vdd_v
@@ -147,21 +149,17 @@ alter @vda[pulse] = [ $vdd_v 0 5n 20p 20p 150p 20n ]
 alter @vub[pulse] = [ 0 $vdd_v 5n 20p 20p 150p 20n ]
 alter @vdb[pulse] = [ 0 $vdd_v 5n 20p 20p 150p 20n ]
 tran 2p 125n 0 20p
-let inet = 1e99
-let isup = 1e99
-meas tran inet avg i(vvc) from=24n to=124n
-meas tran isup avg i(vsup) from=24n to=124n
-if inet < 1e98
-  let inet_na = inet * 1e9
+let window = time ge 25n
+let qnet = integ(i(vvc) * window)
+let qsup = integ(i(vsup) * window)
+let last = length(time) - 1
+if time[last] > 124.99n
+  let inet_na = qnet[last] / 100n * 1e9
+  let power_uw = -qsup[last] / 100n * $vdd_v * 1e6
   echo inet_na = $&inet_na
-else
-  echo pump: measure inet failed
-end
-if isup < 1e98
-  let power_uw = -isup * $vdd_v * 1e6
   echo cp_power_uw = $&power_uw
 else
-  echo pump: measure isup failed
+  echo pump: transient stopped early
 end
 
 * OUTPUT NOISE WITH UP ON

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They
+worked concrete cases through it and kept nine findings (DR-1 to DR-9). A second
+reading of the plan and the specification added three cases (R2-1 to R2-3). Each
+row gives the failing case, its severity, the fix that the design carries, and the
+test or run that covers it. Where the covering part is not built yet, the row names
+the work that will cover it, and the part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - The reference stops while locked. The loss-of-reference flag rises on clk_r4,
+       but the sequencer runs on the lost reference, so the outputs stay enabled and
+       the PFD, never reset, drains the filter to 0 V.
+     - The flag acts as plain levels without the reference: gate enables low (retimed
+       by the gates' own flops), PFD held in reset, pump dumped. Only the sequencer
+       clears it, after 16 returned reference edges.
+     - Not built yet: the logic and the lor bench (lor_flag, lor_stopped), and logic
+       bench cases with the reference stopped high and low.
+   * - DR-2
+     - high
+     - With Icp = vdd/R and the crossover taken as the bandwidth, the closed-loop
+       -3 dB bandwidth reached 3.5 to 3.7 MHz at k 25% high and 1.26 V, against 3 MHz.
+     - Icp 16 uA, R 36 kOhm, C1 16.1 pF, C2 0.55 pF. Icp and the V-I converter's fixed
+       part come from one rppd reference, so Icp R k is a resistor ratio. The model
+       reads bandwidth at -3 dB of the closed loop with C2 and half a reference period
+       of delay.
+     - tests/test_loop_model.py: the bandwidth measure against closed forms (first
+       order, second order without C2) and against a separately written loop gain for
+       the filter as sized; the model gives 2.078 MHz and 64.4 deg for the plan's loop.
+       The model bench at three corners is not built yet.
+   * - DR-3
+     - high
+     - N = 11 at tt locked at vctrl = 0.51 V, near an NMOS V-I converter's threshold,
+       where k fell to a quarter and the bandwidth to 0.7 MHz.
+     - The V-I converter cancels its threshold and adds the fixed part Vfix, so
+       k = 1/(Vfix + vctrl).
+     - The ring bench prints k at five points of the window for bands 0, 16 and 31 at
+       every corner (k_b0_1 to k_b31_5).
+   * - DR-4
+     - high
+     - A 4-bit band set spans 2.9 to 1 against 3.6 to 1 needed: a slow extracted ring
+       tops out below 500 MHz in band 15 and a fast one starts above 500 MHz in band 0.
+     - Five band bits with B0 = 13; logic and dividers timed from the fastest band.
+     - The ring bench: range_low, range_high and band_overlap at three corners on the
+       schematic. The extracted ring is not drawn yet.
+   * - DR-5
+     - high
+     - An NMOS pair with a mirror load can't pull its output low enough from the
+       ring's 1.0 V common mode, so the inverter after it trips off centre (56/44).
+     - c2c is an NMOS pair with PMOS diode loads mirrored to a push-pull output, then
+       an inverter.
+     - The ring bench prints each c2c's duty (duty_s1_pct to duty_s4_pct); the c2c
+       bench prints duty at 325 MHz, 600 MHz and 1.1 GHz.
+   * - DR-6
+     - high
+     - Ring n-wells on a quiet supply and a single NMOS tail give 120 to 240 MHz/V of
+       supply gain, so 20 mV of ripple gives 31 to 64 ps against 30.
+     - n-wells on vdda, cascoded tail, vbp decoupled to vdda and vbn to vss.
+     - The ring's schematic carries all four; Ks at tt is recorded in the ring notes.
+       The supply bench is not built yet.
+   * - DR-7
+     - medium
+     - A lossless bond wire and a capacitor-loaded injector make the 20 mV a GHz
+       ringing with almost no 20 MHz content.
+     - The supply bench states its network: 0.1 nH with 50 mOhm, the IP's own decap,
+       and an injector driving its capacitor through a resistor (RC about 5 ns).
+     - Not built yet: the supply bench (supply_ripple and its 20 MHz component).
+   * - DR-8
+     - high
+     - After a lost reference returns, the lock detector still reads locked and the
+       outputs come back while the loop is still slipping cycles.
+     - The flag clears the lock detector and aborts the band search; the outputs wait
+       for four fresh lock windows; loss of lock in run drops them and re-acquires.
+     - Not built yet: logic bench cases (return of reference, loss of lock) and the
+       model's loss-of-reference run.
+   * - DR-9
+     - high
+     - The loop bench needed the lock detector's 2.56 us on top of settling, and the lor
+       bench from reset needed about 7.8 us of transistor time; a 3-bit counter fault
+       would not be caught.
+     - loop.locked is read from the transistors' edges over 2.5 us; the CPU time of
+       every bench is measured; the lor bench starts in manual mode; the logic fault
+       clears the counter on the reference's level.
+     - doc/cpu_time.rst records each bench's CPU time at tt and the loop's at each
+       corner run. The faults come with the logic.
+   * - R2-1
+     - high
+     - Fast corner, N = 12: a reference that starts after reset, or drops out during
+       the first search step, leaves the loop acquiring from an uncalibrated band
+       (band 16, out of reach of 600 MHz) with no timeout and no error.
+     - After a loss of reference, acquisition resumes from the held band only if a
+       search has completed since reset; otherwise the search runs. Acquisition that
+       exceeds 8 windows in any band restarts the search.
+     - Not built yet: the rule is in the logic's pending entry, and both cases go
+       into the logic bench.
+   * - R2-2
+     - high
+     - With the injector's fast edges the 0.1 nH makes spikes of about 1 Ohm times the
+       step, so 20 mV pk-pk is met with only 0.35 mV at 20 MHz, and a ring with ten
+       times the allowed supply gain would pass.
+     - supply.ripple_mv is the peak-to-peak of the 20 MHz component, and the injector
+       is scaled until that is 20 mV, with slowed edges or series resistance to keep
+       spikes small.
+     - Not built yet: the supply bench; the rule is in its pending entry.
+   * - R2-3
+     - high
+     - With 600 MHz near band 15 at tt, the slowest extracted ring in the top band
+       reaches about 540 MHz, not 600, while the fastest is already at 1.6 GHz.
+     - 600 MHz is placed near band 11 at mid-window at tt with the wire loads. clk_r4
+       and div4 are timed from the resulting fastest band.
+     - The ring bench (f_b11_mid_mhz, range_high at ss); the extracted ring and the
+       logic's timing are not built yet.
