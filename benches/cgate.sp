@@ -30,26 +30,31 @@ cload out 0 50f
 set num_threads=1
 option method=trap
 let vhalf = vsup / 2
-let tstep = period / 400
+let tstep = period / 200
 let bad = 0
-
 
 * ENABLE EDGES
 * Each edge: clock cycle, clock edge (0 rising, 1 falling), offset in
 * picoseconds and in periods, and direction (1 for en rising). They come
 * just before, at and just after both clock edges, mid-phase, and as an
-* en pulse and an en dropout shorter than half a period.
+* en pulse and an en dropout shorter than half a period. Negative values
+* are bracketed, because compose reads "0 -2" as one difference.
 compose cycle values 4 10 16 22 28 34 40 46 52 58 64 64 70 76 76 82
 compose edge values 0 1 1 0 1 1 0 0 1 1 1 1 0 1 1 0
-compose offset_ps values -2 1 -1 2 0 -2 1 0 0 3 0 0 -5 0 0 0
-compose offset_periods values 0 0 0 0 0 0 0 0.25 0.25 0 -0.2 0.2 0 -0.1 0.1 0
+compose offset_ps values (-2) 1 (-1) 2 0 (-2) 1 0 0 3 0 0 (-5) 0 0 0
+compose offset_periods values 0 0 0 0 0 0 0 0.25 0.25 0 (-0.2) 0.2 0 (-0.1) 0.1 0
 compose rising values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
 let events = length(cycle)
+if length(edge) ne events or length(offset_ps) ne events or length(offset_periods) ne events or length(rising) ne events
+  echo "Error: enable edge table is ragged"
+  let bad = 1
+end
 
 * CALIBRATION
 * Clock phase and enable delay at the pins, from a short run. Results are
 * carried as variables, because each run opens a plot of its own.
-tran $&tstep 5n 0 $&tstep
+let tcalibrate = 3 * period + 3n
+tran $&tstep $&tcalibrate 0 $&tstep
 let trise0 = -1
 let tfall0 = -1
 let enrise = -1
@@ -144,16 +149,29 @@ let min_pulse = 100 * narrowest / period
 let tc = -1
 let tc2 = -1
 let tc3 = -1
-meas tran tc when v(clk)=$&vhalf rise=1 td=$&from > /dev/null
+let t0 = from + period / 4
+meas tran tc when v(clk)=$&vhalf rise=1 td=$&t0 > /dev/null
 meas tran tc2 when v(clk)=$&vhalf fall=1 td=$&tc > /dev/null
 meas tran tc3 when v(clk)=$&vhalf rise=1 td=$&tc2 > /dev/null
 let clock_high = 100 * (tc2 - tc) / period
 let clock_low = 100 * (tc3 - tc2) / period
+if tc lt t0 or tc2 le tc or tc3 le tc2
+  echo "Error: clk pulses not measured"
+  let bad = 1
+end
 
 * STOPS
 * out must be low and still from 3 cycles after each fall of en until en
-* rises again, or the run ends.
+* rises again, or the run ends. en is low from the start, which counts as
+* a fall at time zero.
 let stops = 1
+let peak = 2 * vsup
+let wa = 3 * period
+let wb = target[0]
+meas tran peak max v(out) from=$&wa to=$&wb > /dev/null
+if peak gt 0.05 * vsup
+  let stops = 0
+end
 let i = 0
 repeat $&events
   if rising[i] = 0
