@@ -31,6 +31,7 @@ def write_spiceinit(folder):
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     osdi = pdk / "libs.tech/ngspice/osdi"
     lines = [f"osdi '{osdi / name}'" for name in OSDI]
+    lines.append("set num_threads=1")
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
