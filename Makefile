@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists test signoff loop clean
+.PHONY: all netlists test signoff loop loop-whole swap plots clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -36,5 +36,19 @@ test: netlists
 loop: netlists
 	signoff sim signoff/txpll.toml loop --corner tt
 
+# WHOLE TRANSISTOR LOOP FOR 2.5 US (about 30 CPU minutes a corner)
+CORNER ?= tt
+loop-whole: netlists
+	signoff sim signoff/txpll.toml loop_whole --corner $(CORNER)
+
+# BLOCKS SWAPPED INTO A BEHAVIOURAL LOOP
+swap: netlists
+	signoff sim signoff/txpll.toml swap --corner tt
+
 clean:
 	rm -rf build
+
+# PLOTS
+# From the last whole signoff run; matplotlib is needed here only.
+plots:
+	$(PYTHON) doc/plots/plots.py

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import measure, spice
+from benches import measure, ring, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "txpll.spice"
@@ -12,10 +12,12 @@ FREF = 50e6
 N = 12
 PHASE_STEP = 0.5e-9           # reference leads the feedback at release
 T_STOP = 2.5e-6
-T_RELEASE = 60e-9             # PFD held in reset while the ring settles
+T_RELEASE = 150e-9            # PFD held in reset while bias and ring settle from power-up
 LOCK_CYCLES = 10
 LOCK_PS = 20.0
 BAND_B0 = 13
+STEP = 1 / (50 * N * FREF)    # 50 steps a ring cycle at most
+NUDGE = 100e-12               # extra lead of the reference in the transistor run
 
 
 # BENCH PARTS
@@ -40,9 +42,44 @@ def code_sources(band, modulus, vdd):
     return "\n".join(lines)
 
 
-def loop_deck(band, modulus, vctrl0, ref_delay, t_stop, vdd, table):
-    """The whole transistor PLL in its bench, with the filter preset to vctrl0."""
+def clock_sources(ref_delay, vdd):
     period = 1 / FREF
+    return f"""
+vref ref_src 0 pulse({vdd} 0 {ref_delay:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})
+xrefinv ref_src ref_clk vbench 0 bench_inv
+vrst rst_src 0 pulse(0 {vdd} {T_RELEASE:.6e} 50p 50p 1 2)
+xrstinv rst_src rstpfd vbench 0 bench_inv
+"""
+
+
+def filter_start(netlist, vctrl0, path="xdut.xlf"):
+    """.ic levels for every cap_cmim plate of the filter.
+
+    uic starts each capacitor from its own nodes, and the kit's cap_cmim hides
+    its plate behind a series resistor, so the inner node is set too.
+    """
+    lines = Path(netlist).read_text().splitlines()
+    start = next((i for i, line in enumerate(lines)
+                  if line.lower().split()[:2] == [".subckt", "lf"]), None)
+    if start is None:
+        raise spice.SimulationError(f"no lf subcircuit in {netlist}")
+    levels = []
+    for line in lines[start + 1:]:
+        words = line.lower().split()
+        if words and words[0].startswith(".ends"):
+            break
+        if len(words) > 3 and words[3] == "cap_cmim" and words[2] == "vss":
+            levels.append(f"v({path}.{words[0]}.1)={vctrl0:.4f}")
+            plate = "vctrl" if words[1] == "vctrl" else f"{path}.{words[1]}"
+            levels.append(f"v({plate})={vctrl0:.4f}")
+    if not levels:
+        raise spice.SimulationError("the lf subcircuit has no cap_cmim to vss")
+    return ".ic " + " ".join(sorted(set(levels)))
+
+
+# TRANSISTOR DECK
+def transistor_deck(band, vctrl0, ref_delay, t_stop, vdd, table):
+    """The whole transistor PLL in its bench, with the filter preset to vctrl0."""
     return f"""
 .include {TOP}
 {BENCH_CELLS}
@@ -50,23 +87,19 @@ vdda vdda 0 {vdd}
 vddc vddc 0 {vdd}
 vddd vddd 0 {vdd}
 vbench vbench 0 {vdd}
-{code_sources(band, modulus, vdd)}
-
-* REFERENCE AND PFD RESET
-vref ref_src 0 pulse({vdd} 0 {ref_delay:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})
-xrefinv ref_src ref_clk vbench 0 bench_inv
-vrst rst_src 0 pulse(0 {vdd} {T_RELEASE:.6e} 50p 50p 1 2)
-xrstinv rst_src rstpfd vbench 0 bench_inv
-
+{code_sources(band, N, vdd)}
+{clock_sources(ref_delay, vdd)}
 xdut ref_clk b0 b1 b2 b3 b4 p0 p1 p2 cp_en vc_preset rstpfd out_en
 + clk_i clk_q clk_r4 fb vctrl vdda vddc vddd 0 txpll
 cload_i clk_i 0 50f
 cload_q clk_q 0 50f
 
 * START
-* The filter starts at the predicted control voltage, and one stage starts
-* a full swing apart so that the ring need not grow from a balanced state.
-.ic v(vctrl)={vctrl0:.4f} v(xdut.xlf.vz)={vctrl0:.4f}
+* The run starts from these levels with every other node at 0 V (uic): the
+* operating point of the dynamic dividers and gates took over 14 CPU minutes.
+* The filter starts at vctrl0, and one stage starts a full swing apart so that
+* the ring need not grow from a balanced state.
+{filter_start(spice.corner()['netlist'], vctrl0)}
 .ic v(xdut.s1p)={vdd} v(xdut.s1n)={vdd - 0.4}
 
 .option method=trap
@@ -74,26 +107,117 @@ cload_q clk_q 0 50f
 set num_threads=1
 {spice.WRDATA_SETUP}
 save ref_clk fb vctrl xdut.s1p xdut.s1n i(vdda) i(vddc) i(vddd)
-tran 10p {t_stop:.6e} 0 20p
+tran {STEP:.3e} {t_stop:.6e} 0 {STEP:.3e} uic
 wrdata {table} ref_clk fb vctrl xdut.s1p xdut.s1n i(vdda) i(vddc) i(vddd)
 .endc
 .end
 """
 
 
+# BEHAVIOURAL STAND-INS
+# For the settling run of the two-run form and for swapping in one transistor
+# block at a time; the product loop has none of them.
+OSCILLATOR = """
+* Ring and divider from one excess phase th, in cycles, on a 1 nF node.
+* f = f0 + f1 (v - v0) + f2 (v - v0)^2; both edges are about 25 ps, like the
+* transistor outputs they stand for.
+.subckt beh_osc vctrl ring fb vdd vss f0=600e6 f1=180e6 f2=0 v0=0.6 n=12
+cth th vss 1n
+bth vss th i=1n*({f1}*(v(vctrl)-{v0})+{f2}*(v(vctrl)-{v0})*(v(vctrl)-{v0}))
+bring ring vss v=v(vdd)/2*(1+tanh(20*sin(2*pi*({f0}*time+v(th)))))
+bfb fb vss v=v(vdd)/2*(1+tanh(200*sin(2*pi*({f0}*time+v(th))/{n})))
+.ends beh_osc
+"""
+
+PFD = """
+.subckt beh_pfd ref fb rstpfd up upb dn dnb vdd vss
+abridge [ref fb rstpfd] [refd fbd rstd] beh_adc
+aone one beh_high
+azero zero beh_low
+aup one refd zero rstor upd upbd beh_dff
+adn one fbd zero rstor dnd dnbd beh_dff
+aand [upd dnd] rstand beh_and
+aor [rstand rstd] rstor beh_or
+adac [upd upbd dnd dnbd] [up upb dn dnb] beh_dac
+.model beh_adc adc_bridge(in_low=0.59 in_high=0.61 rise_delay=1p fall_delay=1p)
+.model beh_dac dac_bridge(out_low=0 out_high=1.2 t_rise=30p t_fall=30p)
+.model beh_high d_pullup
+.model beh_low d_pulldown
+.model beh_dff d_dff(clk_delay=20p set_delay=20p reset_delay=20p)
+.model beh_and d_and(rise_delay=150p fall_delay=20p)
+.model beh_or d_or(rise_delay=10p fall_delay=10p)
+.ends beh_pfd
+"""
+
+PUMP = """
+.subckt beh_cp up upb dn dnb cp_en ibcp vctrl vdd vss icp=16u
+bcp vss vctrl i={icp}*(v(up)-v(dn))/v(vdd)
+.ends beh_cp
+"""
+
+FILTER = """
+.subckt beh_lf vctrl vc_preset vdd vss r=36k c1=16.1p c2=0.55p
+r1 vctrl vz {r}
+c1 vz vss {c1}
+c2 vctrl vss {c2}
+.ends beh_lf
+"""
+
+
+def mixed_deck(transistors, band, vctrl0, curve, ref_delay, t_stop, vdd, table, ibcp=16e-6):
+    """The loop with the named blocks (lf, cp, pfd, div) as transistors.
+
+    curve is (f0, f1, f2) of the behavioural oscillator about vctrl0. ibcp is
+    the bench sink that stands for rbias when the pump is transistors.
+    """
+    f0, f1, f2 = curve
+    lines = [OSCILLATOR, PFD, PUMP, FILTER, BENCH_CELLS]
+    lines.append(f"vdd vdd 0 {vdd}\nvbench vbench 0 {vdd}")
+    lines.append(code_sources(band, N, vdd))
+    lines.append(clock_sources(ref_delay, vdd))
+    lines.append(f"xosc vctrl ring fb_beh vdd 0 beh_osc f0={f0:.6e} f1={f1:.6e} "
+                 f"f2={f2:.6e} v0={vctrl0:.4f} n={N}")
+    if "div" in transistors:
+        lines.append("xdiv ring p0 p1 p2 fb vdd 0 div")
+        lines.append("rfb_beh fb_beh 0 1meg")
+    else:
+        lines.append("rfb fb_beh fb 1")
+    pfd = "pfd" if "pfd" in transistors else "beh_pfd"
+    lines.append(f"xpfd ref_clk fb rstpfd up upb dn dnb vdd 0 {pfd}")
+    if "cp" in transistors:
+        lines.append(f"xcp up upb dn dnb cp_en ibcp vctrl vdd 0 cp\nibcp ibcp 0 {ibcp:.4e}")
+    else:
+        lines.append("xcp up upb dn dnb cp_en ibcp vctrl vdd 0 beh_cp\nribcp ibcp 0 1meg")
+    if "lf" in transistors:
+        lines.append("xlf vctrl vc_preset vdd 0 lf")
+        lines.append(filter_start(spice.corner()["netlist"], vctrl0, "xlf"))
+    else:
+        lines.append("xlf vctrl vc_preset vdd 0 beh_lf")
+        lines.append(f".ic v(vctrl)={vctrl0:.4f} v(xlf.vz)={vctrl0:.4f}")
+    lines.append(".ic v(xosc.th)=0")
+    lines.append(f"""
+.option method=trap
+.control
+set num_threads=1
+{spice.WRDATA_SETUP}
+tran {STEP:.3e} {t_stop:.6e} 0 {STEP:.3e} uic
+wrdata {table} ref_clk fb vctrl ring i(vdd)
+.endc
+.end
+""")
+    return "\n".join(lines)
+
+
 # PREDICTED START
 def predict(target_hz, folder):
-    """Band and control voltage for target_hz from the ring's measured curves.
+    """Band, control voltage, gain and oscillator curve for target_hz.
 
-    The bands are multiplicative, so one mid-window point gives the band,
-    and a sweep of that band's window gives the voltage.
+    The bands are multiplicative, so one mid-window point gives the band, and
+    a sweep of that band's window gives the voltage. The curve is a quadratic
+    fit of that sweep about the voltage.
     """
-    from benches import ring
-
-    here = spice.corner()
-    vdd = here["vdd"]
-    middle = vdd / 2
-    f_mid = ring.measure_points([(11, middle)], folder / "probe")[0]
+    vdd = spice.corner()["vdd"]
+    f_mid = ring.measure_points([(11, vdd / 2)], folder / "probe")[0]
     band = round((BAND_B0 + 11) * target_hz / f_mid - BAND_B0)
     band = min(max(band, 0), 31)
 
@@ -106,30 +230,24 @@ def predict(target_hz, folder):
     vctrl = float(np.interp(target_hz, freqs, window))
     slope = np.gradient(np.log(freqs), window)
     k = float(np.interp(vctrl, window, slope))
-    return band, vctrl, k
+    f2, f1, f0 = np.polyfit(window - vctrl, freqs, 2)
+    return band, vctrl, k, (f0, f1, f2)
 
 
-def run_loop(band, vctrl0, folder, t_stop, ref_delay):
-    here = spice.corner()
-    table = "loop.txt"
-    deck = loop_deck(band, N, vctrl0, ref_delay, t_stop, here["vdd"], table)
-    result = spice.run(deck, folder, "loop")
-    return spice.load_table(folder / table), result.cpu_s
-
-
-def place_reference(waves, vdd, ref_delay):
-    """Reference delay that puts its first edge after release PHASE_STEP ahead of fb."""
+# MEASUREMENTS
+def place_reference(waves, vdd, ref_delay, lead):
+    """Reference delay that puts its first edge after release lead ahead of fb."""
     time = waves["time"]
     fb = measure.crossings(time, waves["fb"], vdd / 2, "rise")
     ref = measure.crossings(time, waves["ref_clk"], vdd / 2, "rise")
-    target = fb[fb > T_RELEASE + 2e-9][0] - PHASE_STEP
+    target = fb[fb > T_RELEASE + 2e-9][0] - lead
     first = ref[ref > T_RELEASE - 1 / FREF][0]
     shift = (target - first) % (1 / FREF)
     return ref_delay + shift
 
 
 def count_ring_cycles(ring_edges, ref):
-    """Ring edges in the last LOCK_CYCLES reference cycles.
+    """Ring edges in the last LOCK_CYCLES reference cycles of ref.
 
     The window is moved half a ring period off the edge nearest its start, so
     that an edge sitting on a reference edge is not counted or lost by chance.
@@ -141,49 +259,136 @@ def count_ring_cycles(ring_edges, ref):
     return measure.edges_between(ring_edges, start + shift, end + shift)
 
 
-def judge(waves, vdd):
+def track(waves, vdd, ring_edges):
+    """Phase error at each reference edge after release, and the last ten cycles' count."""
     time = waves["time"]
     ref = measure.crossings(time, waves["ref_clk"], vdd / 2, "rise")
     fb = measure.crossings(time, waves["fb"], vdd / 2, "rise")
     ref = ref[ref > T_RELEASE]
     errors = measure.phase_errors(ref[:-1], fb)
+    return ref, errors, count_ring_cycles(ring_edges, ref)
 
-    ring_edges = measure.differential_crossings(time, waves["xdut.s1p"], waves["xdut.s1n"])
-    count = count_ring_cycles(ring_edges, ref)
+
+def is_locked(errors, count):
     last = errors[-LOCK_CYCLES:]
-    locked = int(np.all(np.abs(last) < LOCK_PS * 1e-12) and count == LOCK_CYCLES * N)
+    return int(np.all(np.abs(last) < LOCK_PS * 1e-12) and count == LOCK_CYCLES * N)
 
-    start, end = ref[-LOCK_CYCLES - 1], ref[-1]
+
+def supply_power(waves, vdd, start, end):
     currents = [-waves[f"i(v{name})"] for name in ("dda", "ddc", "ddd")]
-    power = measure.average_power(time, currents, [vdd] * 3, start, end)
-    return errors, count, locked, power
+    return measure.average_power(waves["time"], currents, [vdd] * 3, start, end)
 
 
-def main():
-    here = spice.corner()
-    folder = here["dir"]
-    vdd = here["vdd"]
-    target = N * FREF
+# RUNS
+def run_transistors(band, vctrl0, folder, t_stop, lead):
+    """Place the reference from a short run, then run the transistor loop to t_stop."""
+    vdd = spice.corner()["vdd"]
+    place = transistor_deck(band, vctrl0, 0.0, T_RELEASE + 45e-9, vdd, "loop.txt")
+    placed = spice.run(place, folder / "place", "loop")
+    ref_delay = place_reference(spice.load_table(folder / "place" / "loop.txt"), vdd, 0.0, lead)
 
-    band, vctrl0, k = predict(target, folder / "predict")
+    deck = transistor_deck(band, vctrl0, ref_delay, t_stop, vdd, "loop.txt")
+    result = spice.run(deck, folder / "run", "loop")
+    waves = spice.load_table(folder / "run" / "loop.txt")
+    ring_edges = measure.differential_crossings(
+        waves["time"], waves["xdut.s1p"], waves["xdut.s1n"])
+    return waves, ring_edges, placed.cpu_s + result.cpu_s
+
+
+def run_mixed(transistors, band, vctrl0, curve, folder, t_stop, lead, ibcp=16e-6):
+    """The same with a behavioural oscillator and the named blocks as transistors."""
+    vdd = spice.corner()["vdd"]
+    place = mixed_deck(transistors, band, vctrl0, curve, 0.0, T_RELEASE + 45e-9, vdd,
+                       "loop.txt", ibcp)
+    placed = spice.run(place, folder / "place", "loop")
+    ref_delay = place_reference(spice.load_table(folder / "place" / "loop.txt"), vdd, 0.0, lead)
+
+    deck = mixed_deck(transistors, band, vctrl0, curve, ref_delay, t_stop, vdd, "loop.txt", ibcp)
+    result = spice.run(deck, folder / "run", "loop")
+    waves = spice.load_table(folder / "run" / "loop.txt")
+    ring_edges = measure.crossings(waves["time"], waves["ring"], vdd / 2, "rise")
+    return waves, ring_edges, placed.cpu_s + result.cpu_s
+
+
+def whole_loop(folder):
+    """The whole transistor loop for T_STOP from a 0.5 ns step (over 30 CPU minutes)."""
+    vdd = spice.corner()["vdd"]
+    band, vctrl0, k, _ = predict(N * FREF, folder / "predict")
     print(f"band = {band}")
     print(f"vctrl_start_v = {vctrl0:.4f}")
     print(f"k_start_per_v = {k:.4f}")
 
-    settle, cpu_pre = run_loop(band, vctrl0, folder / "place", T_RELEASE + 45e-9, 0.0)
-    ref_delay = place_reference(settle, vdd, 0.0)
-
-    waves, cpu = run_loop(band, vctrl0, folder / "run", T_STOP, ref_delay)
-    errors, count, locked, power = judge(waves, vdd)
-
+    waves, ring_edges, cpu = run_transistors(band, vctrl0, folder, T_STOP, PHASE_STEP)
+    ref, errors, count = track(waves, vdd, ring_edges)
     for cycle, error in enumerate(errors, 1):
         print(f"perr_{cycle:03d}_ps = {error * 1e12:.2f}")
     print(f"ring_cycles_last10 = {count}")
     print(f"vctrl_end_v = {waves['vctrl'][-1]:.4f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"cpu_place_s = {cpu_pre:.1f}")
+    print(f"power_mw = {supply_power(waves, vdd, ref[-LOCK_CYCLES - 1], ref[-1]) * 1e3:.3f}")
     print(f"cpu_s = {cpu:.1f}")
-    print(f"locked = {locked}")
+    print(f"locked = {is_locked(errors, count)}")
+
+
+def two_runs(folder):
+    """The specification's two-run form of the lock check.
+
+    Settling run: transistor PFD, pump and filter around a behavioural
+    oscillator and divider fitted to the ring at this corner, for T_STOP from a
+    0.5 ns step. Transistor run: the whole transistor loop started at the
+    settled control voltage, with the reference a further NUDGE ahead of the
+    settled phase, for ten reference cycles.
+    """
+    vdd = spice.corner()["vdd"]
+    band, vctrl0, k, curve = predict(N * FREF, folder / "predict")
+    print(f"band = {band}")
+    print(f"vctrl_start_v = {vctrl0:.4f}")
+    print(f"k_start_per_v = {k:.4f}")
+
+    # SETTLING RUN
+    waves, ring_edges, cpu = run_mixed(
+        {"pfd", "cp", "lf"}, band, vctrl0, curve, folder / "settle", T_STOP, PHASE_STEP)
+    _, errors, count = track(waves, vdd, ring_edges)
+    settle_locked = is_locked(errors, count)
+    for cycle, error in enumerate(errors, 1):
+        print(f"settle_perr_{cycle:03d}_ps = {error * 1e12:.2f}")
+    settled_phase = float(np.mean(errors[-LOCK_CYCLES:]))
+    vctrl_settled = float(np.mean(waves["vctrl"][waves["time"] > waves["time"][-1] - 1 / FREF]))
+    print(f"settle_ring_cycles_last10 = {count}")
+    print(f"settle_vctrl_end_v = {vctrl_settled:.4f}")
+    print(f"settle_cpu_s = {cpu:.1f}")
+    print(f"settle_locked = {settle_locked}")
+
+    # TRANSISTOR RUN
+    t_stop = T_RELEASE + (LOCK_CYCLES + 1.5) / FREF
+    lead = NUDGE - settled_phase
+    waves, ring_edges, cpu = run_transistors(band, vctrl_settled, folder / "transistor",
+                                             t_stop, lead)
+    ref, errors, _ = track(waves, vdd, ring_edges)
+    if errors.size < LOCK_CYCLES:
+        raise measure.MeasureError(f"{errors.size} reference cycles in the transistor run")
+    errors = errors[:LOCK_CYCLES]
+    count = count_ring_cycles(ring_edges, ref[:LOCK_CYCLES + 1])
+    correction = errors[-1] - errors[0]
+    # ref leads by NUDGE more than in lock, so fb must move earlier: the error falls
+    correction_ok = int(correction < 0)
+    count_ok = int(count == LOCK_CYCLES * N)
+    for cycle, error in enumerate(errors, 1):
+        print(f"tr_perr_{cycle:03d}_ps = {error * 1e12:.2f}")
+    print(f"tr_correction_ps = {correction * 1e12:.2f}")
+    print(f"tr_ring_cycles = {count}")
+    print(f"tr_count_ok = {count_ok}")
+    print(f"tr_correction_ok = {correction_ok}")
+    print(f"tr_cpu_s = {cpu:.1f}")
+    print(f"power_mw = {supply_power(waves, vdd, ref[0], ref[LOCK_CYCLES]) * 1e3:.3f}")
+    print(f"locked = {int(settle_locked and count_ok and correction_ok)}")
+
+
+def main():
+    folder = spice.corner()["dir"]
+    if "--whole" in sys.argv[1:]:
+        whole_loop(folder)
+    else:
+        two_runs(folder)
 
 
 if __name__ == "__main__":
