@@ -42,12 +42,12 @@ def code_sources(band, modulus, vdd):
     return "\n".join(lines)
 
 
-def clock_sources(ref_delay, vdd):
+def clock_sources(ref_delay, vdd, release=T_RELEASE):
     period = 1 / FREF
     return f"""
 vref ref_src 0 pulse({vdd} 0 {ref_delay:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})
 xrefinv ref_src ref_clk vbench 0 bench_inv
-vrst rst_src 0 pulse(0 {vdd} {T_RELEASE:.6e} 50p 50p 1 2)
+vrst rst_src 0 pulse(0 {vdd} {release:.6e} 50p 50p 1 2)
 xrstinv rst_src rstpfd vbench 0 bench_inv
 """
 
@@ -78,7 +78,7 @@ def filter_start(netlist, vctrl0, path="xdut.xlf"):
 
 
 # TRANSISTOR DECK
-def transistor_deck(band, vctrl0, ref_delay, t_stop, vdd, table):
+def transistor_deck(band, vctrl0, ref_delay, t_stop, vdd, table, release=T_RELEASE):
     """The whole transistor PLL in its bench, with the filter preset to vctrl0."""
     return f"""
 .include {TOP}
@@ -88,7 +88,7 @@ vddc vddc 0 {vdd}
 vddd vddd 0 {vdd}
 vbench vbench 0 {vdd}
 {code_sources(band, N, vdd)}
-{clock_sources(ref_delay, vdd)}
+{clock_sources(ref_delay, vdd, release)}
 xdut ref_clk b0 b1 b2 b3 b4 p0 p1 p2 cp_en vc_preset rstpfd out_en
 + clk_i clk_q clk_r4 fb vctrl vdda vddc vddd 0 txpll
 cload_i clk_i 0 50f
@@ -164,7 +164,8 @@ c2 vctrl vss {c2}
 """
 
 
-def mixed_deck(transistors, band, vctrl0, curve, ref_delay, t_stop, vdd, table, ibcp=16e-6):
+def mixed_deck(transistors, band, vctrl0, curve, ref_delay, t_stop, vdd, table, ibcp=16e-6,
+               release=T_RELEASE):
     """The loop with the named blocks (lf, cp, pfd, div) as transistors.
 
     curve is (f0, f1, f2) of the behavioural oscillator about vctrl0. ibcp is
@@ -174,7 +175,7 @@ def mixed_deck(transistors, band, vctrl0, curve, ref_delay, t_stop, vdd, table, 
     lines = [OSCILLATOR, PFD, PUMP, FILTER, BENCH_CELLS]
     lines.append(f"vdd vdd 0 {vdd}\nvbench vbench 0 {vdd}")
     lines.append(code_sources(band, N, vdd))
-    lines.append(clock_sources(ref_delay, vdd))
+    lines.append(clock_sources(ref_delay, vdd, release))
     lines.append(f"xosc vctrl ring fb_beh vdd 0 beh_osc f0={f0:.6e} f1={f1:.6e} "
                  f"f2={f2:.6e} v0={vctrl0:.4f} n={N}")
     if "div" in transistors:
@@ -283,7 +284,8 @@ def supply_power(waves, vdd, start, end):
 def run_transistors(band, vctrl0, folder, t_stop, lead):
     """Place the reference from a short run, then run the transistor loop to t_stop."""
     vdd = spice.corner()["vdd"]
-    place = transistor_deck(band, vctrl0, 0.0, T_RELEASE + 45e-9, vdd, "loop.txt")
+    # the PFD stays in reset through the placing run, so its fb edges are the free ring's
+    place = transistor_deck(band, vctrl0, 0.0, T_RELEASE + 45e-9, vdd, "loop.txt", release=1.0)
     placed = spice.run(place, folder / "place", "loop")
     ref_delay = place_reference(spice.load_table(folder / "place" / "loop.txt"), vdd, 0.0, lead)
 
@@ -299,7 +301,7 @@ def run_mixed(transistors, band, vctrl0, curve, folder, t_stop, lead, ibcp=16e-6
     """The same with a behavioural oscillator and the named blocks as transistors."""
     vdd = spice.corner()["vdd"]
     place = mixed_deck(transistors, band, vctrl0, curve, 0.0, T_RELEASE + 45e-9, vdd,
-                       "loop.txt", ibcp)
+                       "loop.txt", ibcp, release=1.0)
     placed = spice.run(place, folder / "place", "loop")
     ref_delay = place_reference(spice.load_table(folder / "place" / "loop.txt"), vdd, 0.0, lead)
 
