@@ -9,9 +9,6 @@ T {DOWN SINK, SELF-BIASED CASCODE} -200 140 0 0 0.25 0.25 {}
 T {UP STEERING} -200 360 0 0 0.25 0.25 {}
 T {DOWN STEERING} -200 580 0 0 0.25 0.25 {}
 T {ENABLE} -200 800 0 0 0.25 0.25 {}
-T {DUMP FOLLOWER, PMOS HALF} -200 1020 0 0 0.25 0.25 {}
-T {DUMP FOLLOWER, NMOS HALF} -200 1240 0 0 0.25 0.25 {}
-T {The follower holds dump at vctrl, so the source and sink see no drain step when they switch.} -200 1500 0 0 0.25 0.25 {}
 T {ibcp diode, 4u long for output resistance} 60 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP0 l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=ibcp}
@@ -58,8 +55,8 @@ C {lab_pin.sym} 1060 220 0 0 {name=l27 lab=vcas}
 C {lab_pin.sym} 1100 190 0 0 {name=l28 lab=nsrc}
 C {lab_pin.sym} 1100 250 0 0 {name=l29 lab=cassnk}
 C {lab_pin.sym} 1100 220 0 0 {name=l30 lab=vss}
-T {down sink, 1:1 with the reference} 1500 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 220 0 0 {name=MN1 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {down sink, 0.9% narrow: its mirror error and the up source's cancel at mid-window} 1500 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 220 0 0 {name=MN1 l=2u w=7.93u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 220 0 0 {name=l31 lab=vbn}
 C {lab_pin.sym} 1460 190 0 0 {name=l32 lab=cassnk}
 C {lab_pin.sym} 1460 250 0 0 {name=l33 lab=vss}
@@ -130,54 +127,106 @@ C {lab_pin.sym} 340 880 0 0 {name=l75 lab=cp_en}
 C {lab_pin.sym} 380 910 0 0 {name=l76 lab=cp_enb}
 C {lab_pin.sym} 380 850 0 0 {name=l77 lab=vddc}
 C {lab_pin.sym} 380 880 0 0 {name=l78 lab=vddc}
-T {PMOS pair for the low half, weak inversion, own n-well} 60 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MP3 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {DUMP FOLLOWER, PMOS HALF} -200 1020 0 0 0.25 0.25 {}
+T {low-half pair, lower device of a self-cascode, own n-well} 60 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MP3 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1100 0 0 {name=l79 lab=vctrl}
-C {lab_pin.sym} 20 1130 0 0 {name=l80 lab=pload}
+C {lab_pin.sym} 20 1130 0 0 {name=l80 lab=xp3}
 C {lab_pin.sym} 20 1070 0 0 {name=l81 lab=ptail}
 C {lab_pin.sym} 20 1100 0 0 {name=l82 lab=ptail}
-T {PMOS pair, output side} 420 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1100 0 0 {name=MP4 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1100 0 0 {name=l83 lab=dump}
-C {lab_pin.sym} 380 1130 0 0 {name=l84 lab=dump}
-C {lab_pin.sym} 380 1070 0 0 {name=l85 lab=ptail}
+T {upper device at 16x the W/L: both lower drains see one Vds, so DIBL adds no offset} 420 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1100 0 0 {name=MP3T l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 1100 0 0 {name=l83 lab=vctrl}
+C {lab_pin.sym} 380 1130 0 0 {name=l84 lab=pload}
+C {lab_pin.sym} 380 1070 0 0 {name=l85 lab=xp3}
 C {lab_pin.sym} 380 1100 0 0 {name=l86 lab=ptail}
-T {mirror load} 780 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1100 0 0 {name=MN3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 1100 0 0 {name=l87 lab=pload}
-C {lab_pin.sym} 740 1070 0 0 {name=l88 lab=pload}
-C {lab_pin.sym} 740 1130 0 0 {name=l89 lab=vss}
-C {lab_pin.sym} 740 1100 0 0 {name=l90 lab=vss}
-T {mirror load} 1140 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1100 0 0 {name=MN4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1100 0 0 {name=l91 lab=pload}
-C {lab_pin.sym} 1100 1070 0 0 {name=l92 lab=dump}
-C {lab_pin.sym} 1100 1130 0 0 {name=l93 lab=vss}
-C {lab_pin.sym} 1100 1100 0 0 {name=l94 lab=vss}
-T {NMOS pair for the high half, weak inversion} 60 1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MN5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1320 0 0 {name=l95 lab=vctrl}
-C {lab_pin.sym} 20 1290 0 0 {name=l96 lab=nload}
-C {lab_pin.sym} 20 1350 0 0 {name=l97 lab=ntail}
-C {lab_pin.sym} 20 1320 0 0 {name=l98 lab=vss}
-T {NMOS pair, output side} 420 1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1320 0 0 {name=MN6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1320 0 0 {name=l99 lab=dump}
-C {lab_pin.sym} 380 1290 0 0 {name=l100 lab=dump}
-C {lab_pin.sym} 380 1350 0 0 {name=l101 lab=ntail}
-C {lab_pin.sym} 380 1320 0 0 {name=l102 lab=vss}
-T {mirror load} 780 1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1320 0 0 {name=MP5 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 1320 0 0 {name=l103 lab=nload}
-C {lab_pin.sym} 740 1350 0 0 {name=l104 lab=nload}
-C {lab_pin.sym} 740 1290 0 0 {name=l105 lab=vddc}
-C {lab_pin.sym} 740 1320 0 0 {name=l106 lab=vddc}
-T {mirror load} 1140 1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1320 0 0 {name=MP6 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1320 0 0 {name=l107 lab=nload}
-C {lab_pin.sym} 1100 1350 0 0 {name=l108 lab=dump}
-C {lab_pin.sym} 1100 1290 0 0 {name=l109 lab=vddc}
-C {lab_pin.sym} 1100 1320 0 0 {name=l110 lab=vddc}
+T {as MP3} 780 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1100 0 0 {name=MP4 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 1100 0 0 {name=l87 lab=dump}
+C {lab_pin.sym} 740 1130 0 0 {name=l88 lab=xp4}
+C {lab_pin.sym} 740 1070 0 0 {name=l89 lab=ptail}
+C {lab_pin.sym} 740 1100 0 0 {name=l90 lab=ptail}
+T {as MP3T} 1140 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1100 0 0 {name=MP4T l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1100 0 0 {name=l91 lab=dump}
+C {lab_pin.sym} 1100 1130 0 0 {name=l92 lab=dump}
+C {lab_pin.sym} 1100 1070 0 0 {name=l93 lab=xp4}
+C {lab_pin.sym} 1100 1100 0 0 {name=l94 lab=ptail}
+T {mirror load} 60 1280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1240 0 0 {name=MN3 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1240 0 0 {name=l95 lab=pload}
+C {lab_pin.sym} 20 1210 0 0 {name=l96 lab=xm3}
+C {lab_pin.sym} 20 1270 0 0 {name=l97 lab=vss}
+C {lab_pin.sym} 20 1240 0 0 {name=l98 lab=vss}
+T {cascode from the sink bias: both mirror sides at one Vds} 420 1280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1240 0 0 {name=MN3C l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1240 0 0 {name=l99 lab=vcas}
+C {lab_pin.sym} 380 1210 0 0 {name=l100 lab=pload}
+C {lab_pin.sym} 380 1270 0 0 {name=l101 lab=xm3}
+C {lab_pin.sym} 380 1240 0 0 {name=l102 lab=vss}
+T {mirror output} 780 1280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1240 0 0 {name=MN4 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 1240 0 0 {name=l103 lab=pload}
+C {lab_pin.sym} 740 1210 0 0 {name=l104 lab=xm4}
+C {lab_pin.sym} 740 1270 0 0 {name=l105 lab=vss}
+C {lab_pin.sym} 740 1240 0 0 {name=l106 lab=vss}
+T {as MN3C; keeps this half from pulling dump down when its tail starves at the top} 1140 1280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1240 0 0 {name=MN4C l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1240 0 0 {name=l107 lab=vcas}
+C {lab_pin.sym} 1100 1210 0 0 {name=l108 lab=dump}
+C {lab_pin.sym} 1100 1270 0 0 {name=l109 lab=xm4}
+C {lab_pin.sym} 1100 1240 0 0 {name=l110 lab=vss}
+T {DUMP FOLLOWER, NMOS HALF} -200 1380 0 0 0.25 0.25 {}
+T {high-half pair, lower device of a self-cascode} 60 1500 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1460 0 0 {name=MN5 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1460 0 0 {name=l111 lab=vctrl}
+C {lab_pin.sym} 20 1430 0 0 {name=l112 lab=xn5}
+C {lab_pin.sym} 20 1490 0 0 {name=l113 lab=ntail}
+C {lab_pin.sym} 20 1460 0 0 {name=l114 lab=vss}
+T {upper device, 16x the W/L, as MP3T} 420 1500 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1460 0 0 {name=MN5T l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1460 0 0 {name=l115 lab=vctrl}
+C {lab_pin.sym} 380 1430 0 0 {name=l116 lab=nload}
+C {lab_pin.sym} 380 1490 0 0 {name=l117 lab=xn5}
+C {lab_pin.sym} 380 1460 0 0 {name=l118 lab=vss}
+T {as MN5} 780 1500 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1460 0 0 {name=MN6 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 1460 0 0 {name=l119 lab=dump}
+C {lab_pin.sym} 740 1430 0 0 {name=l120 lab=xn6}
+C {lab_pin.sym} 740 1490 0 0 {name=l121 lab=ntail}
+C {lab_pin.sym} 740 1460 0 0 {name=l122 lab=vss}
+T {as MN5T} 1140 1500 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1460 0 0 {name=MN6T l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1460 0 0 {name=l123 lab=dump}
+C {lab_pin.sym} 1100 1430 0 0 {name=l124 lab=dump}
+C {lab_pin.sym} 1100 1490 0 0 {name=l125 lab=xn6}
+C {lab_pin.sym} 1100 1460 0 0 {name=l126 lab=vss}
+T {mirror load, wide for a low Vsg: nload stays above the pair at the window top} 60 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MP5 l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1600 0 0 {name=l127 lab=nload}
+C {lab_pin.sym} 20 1630 0 0 {name=l128 lab=xm5}
+C {lab_pin.sym} 20 1570 0 0 {name=l129 lab=vddc}
+C {lab_pin.sym} 20 1600 0 0 {name=l130 lab=vddc}
+T {cascode from the ibcp diode: both mirror sides at one Vds} 420 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1600 0 0 {name=MP5C l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 1600 0 0 {name=l131 lab=ibcp}
+C {lab_pin.sym} 380 1630 0 0 {name=l132 lab=nload}
+C {lab_pin.sym} 380 1570 0 0 {name=l133 lab=xm5}
+C {lab_pin.sym} 380 1600 0 0 {name=l134 lab=vddc}
+T {mirror output} 780 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1600 0 0 {name=MP6 l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 1600 0 0 {name=l135 lab=nload}
+C {lab_pin.sym} 740 1630 0 0 {name=l136 lab=xm6}
+C {lab_pin.sym} 740 1570 0 0 {name=l137 lab=vddc}
+C {lab_pin.sym} 740 1600 0 0 {name=l138 lab=vddc}
+T {as MP5C; keeps this half from pulling dump up when its tail starves at the bottom} 1140 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1600 0 0 {name=MP6C l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1600 0 0 {name=l139 lab=ibcp}
+C {lab_pin.sym} 1100 1630 0 0 {name=l140 lab=dump}
+C {lab_pin.sym} 1100 1570 0 0 {name=l141 lab=xm6}
+C {lab_pin.sym} 1100 1600 0 0 {name=l142 lab=vddc}
+T {The follower holds dump at vctrl, so the source and sink see no drain step when they switch.} -200 1760 0 0 0.25 0.25 {}
+T {A dump error of 1 mV moves the static phase offset by about 0.7 ps.} -200 1790 0 0 0.25 0.25 {}
 C {ipin.sym} -300 -400 0 0 {name=p1 lab=up}
 C {ipin.sym} -300 -370 0 0 {name=p2 lab=upb}
 C {ipin.sym} -300 -340 0 0 {name=p3 lab=dn}

@@ -70,7 +70,7 @@ C {lab_pin.sym} 780 480 0 0 {name=l41 lab=y}
 C {lab_pin.sym} 820 450 0 0 {name=l42 lab=s4}
 C {lab_pin.sym} 820 510 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 820 480 0 0 {name=l44 lab=vss}
-T {drives pass gate, qb inverter and pfdrst: full swing in 50 ps, so width does not depend on history} 1260 520 0 0 0.2 0.2 {}
+T {drives the split, the pass gate and pfdrst: full swing in 50 ps, so width does not depend on history} 1260 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 480 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 480 0 0 {name=l45 lab=z}
 C {lab_pin.sym} 1220 510 0 0 {name=l46 lab=qearly}
@@ -82,30 +82,81 @@ C {lab_pin.sym} -20 720 0 0 {name=l49 lab=z}
 C {lab_pin.sym} 20 690 0 0 {name=l50 lab=qearly}
 C {lab_pin.sym} 20 750 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 20 720 0 0 {name=l52 lab=vss}
-T {qb into 10 fF of pump switch gates} 460 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 720 0 0 {name=M14 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {OUTPUT SPLIT} -200 640 0 0 0.25 0.25 {}
+T {q path: one inverter delay, as the pass gate in the qb path} 460 760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 720 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 720 0 0 {name=l53 lab=qearly}
-C {lab_pin.sym} 420 750 0 0 {name=l54 lab=qb}
+C {lab_pin.sym} 420 750 0 0 {name=l54 lab=na}
 C {lab_pin.sym} 420 690 0 0 {name=l55 lab=vddd}
 C {lab_pin.sym} 420 720 0 0 {name=l56 lab=vddd}
-T {half of M14} 860 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 720 0 0 {name=M15 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of M14} 860 760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 720 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 720 0 0 {name=l57 lab=qearly}
-C {lab_pin.sym} 820 690 0 0 {name=l58 lab=qb}
+C {lab_pin.sym} 820 690 0 0 {name=l58 lab=na}
 C {lab_pin.sym} 820 750 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 820 720 0 0 {name=l60 lab=vss}
-T {always-on pass gate sized so q and qb cross near mid-rail} 1260 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 720 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {qb path: always-on pass gate} 1260 760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 720 0 0 {name=M16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 720 0 0 {name=l61 lab=vddd}
-C {lab_pin.sym} 1220 690 0 0 {name=l62 lab=q}
+C {lab_pin.sym} 1220 690 0 0 {name=l62 lab=nb}
 C {lab_pin.sym} 1220 750 0 0 {name=l63 lab=qearly}
 C {lab_pin.sym} 1220 720 0 0 {name=l64 lab=vss}
-T {pass gate, PMOS half, as M16} 60 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pass gate, PMOS half, as M16} 60 1000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=M17 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 960 0 0 {name=l65 lab=vss}
-C {lab_pin.sym} 20 990 0 0 {name=l66 lab=q}
+C {lab_pin.sym} 20 990 0 0 {name=l66 lab=nb}
 C {lab_pin.sym} 20 930 0 0 {name=l67 lab=qearly}
 C {lab_pin.sym} 20 960 0 0 {name=l68 lab=vddd}
+T {cross-coupled pair: na and nb cross together, as M14} 460 1000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 960 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 960 0 0 {name=l69 lab=nb}
+C {lab_pin.sym} 420 990 0 0 {name=l70 lab=na}
+C {lab_pin.sym} 420 930 0 0 {name=l71 lab=vddd}
+C {lab_pin.sym} 420 960 0 0 {name=l72 lab=vddd}
+T {as M15} 860 1000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 960 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 960 0 0 {name=l73 lab=nb}
+C {lab_pin.sym} 820 930 0 0 {name=l74 lab=na}
+C {lab_pin.sym} 820 990 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 820 960 0 0 {name=l76 lab=vss}
+T {as M18} 1260 1000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 960 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 960 0 0 {name=l77 lab=na}
+C {lab_pin.sym} 1220 990 0 0 {name=l78 lab=nb}
+C {lab_pin.sym} 1220 930 0 0 {name=l79 lab=vddd}
+C {lab_pin.sym} 1220 960 0 0 {name=l80 lab=vddd}
+T {as M19} 60 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1200 0 0 {name=l81 lab=na}
+C {lab_pin.sym} 20 1170 0 0 {name=l82 lab=nb}
+C {lab_pin.sym} 20 1230 0 0 {name=l83 lab=vss}
+C {lab_pin.sym} 20 1200 0 0 {name=l84 lab=vss}
+T {OUTPUT DRIVERS} -200 1120 0 0 0.25 0.25 {}
+T {q into 10 fF and a pump switch gate} 460 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=M22 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1200 0 0 {name=l85 lab=na}
+C {lab_pin.sym} 420 1230 0 0 {name=l86 lab=q}
+C {lab_pin.sym} 420 1170 0 0 {name=l87 lab=vddd}
+C {lab_pin.sym} 420 1200 0 0 {name=l88 lab=vddd}
+T {half of M22} 860 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=M23 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 1200 0 0 {name=l89 lab=na}
+C {lab_pin.sym} 820 1170 0 0 {name=l90 lab=q}
+C {lab_pin.sym} 820 1230 0 0 {name=l91 lab=vss}
+C {lab_pin.sym} 820 1200 0 0 {name=l92 lab=vss}
+T {qb driver, the same as M22} 1260 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=M24 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 1200 0 0 {name=l93 lab=nb}
+C {lab_pin.sym} 1220 1230 0 0 {name=l94 lab=qb}
+C {lab_pin.sym} 1220 1170 0 0 {name=l95 lab=vddd}
+C {lab_pin.sym} 1220 1200 0 0 {name=l96 lab=vddd}
+T {as M23} 60 1480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=M25 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1440 0 0 {name=l97 lab=nb}
+C {lab_pin.sym} 20 1410 0 0 {name=l98 lab=qb}
+C {lab_pin.sym} 20 1470 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 20 1440 0 0 {name=l100 lab=vss}
+T {The pump reads q on one edge and qb on the other, so both are driven alike and made to cross together.} -200 1560 0 0 0.25 0.25 {}
 C {ipin.sym} -300 -400 0 0 {name=p1 lab=d}
 C {ipin.sym} -300 -370 0 0 {name=p2 lab=clk}
 C {ipin.sym} -300 -340 0 0 {name=p3 lab=rst}

@@ -16,8 +16,8 @@ Block benches at tt
      - CPU time
      - Run
    * - ring (32 bands, 108 points, c2c loads)
-     - 1,204 s (about 10 minutes of wall time at two runs side by side)
-     - signoff sim ring at tt (cpu_s)
+     - 1,030 s (8 minutes 46 s of wall time at two runs side by side); 1,025 s at ss, 1,062 s at ff
+     - signoff sim ring at each corner (cpu_s)
    * - pump
      - 5 s
      - signoff sim pump at tt
