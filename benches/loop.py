@@ -12,7 +12,7 @@ FREF = 50e6
 N = 12
 PHASE_STEP = 0.5e-9           # reference leads the feedback at release
 T_STOP = 2.5e-6
-T_RELEASE = 150e-9            # PFD held in reset while bias and ring settle from power-up
+T_RELEASE = 400e-9            # PFD held in reset while bias and ring settle from power-up
 LOCK_CYCLES = 10
 LOCK_PS = 20.0
 BAND_B0 = 13
@@ -365,11 +365,24 @@ def two_runs(folder):
     lead = NUDGE - settled_phase
     waves, ring_edges, cpu = run_transistors(band, vctrl_settled, folder / "transistor",
                                              t_stop, lead)
-    ref, errors, _ = track(waves, vdd, ring_edges)
-    if errors.size < LOCK_CYCLES:
-        raise measure.MeasureError(f"{errors.size} reference cycles in the transistor run")
-    errors = errors[:LOCK_CYCLES]
-    count = count_ring_cycles(ring_edges, ref[:LOCK_CYCLES + 1])
+    time = waves["time"]
+    ref = measure.crossings(time, waves["ref_clk"], vdd / 2, "rise")
+    ref = ref[ref > T_RELEASE][:LOCK_CYCLES + 1]
+    if ref.size < LOCK_CYCLES + 1:
+        raise measure.MeasureError(f"{ref.size} reference edges in the transistor run")
+    print(f"power_mw = {supply_power(waves, vdd, ref[0], ref[-1]) * 1e3:.3f}")
+    print(f"tr_cpu_s = {cpu:.1f}")
+    count = count_ring_cycles(ring_edges, ref)
+    print(f"tr_ring_cycles = {count}")
+    fb = measure.crossings(time, waves["fb"], vdd / 2, "rise")
+    try:
+        errors = measure.phase_errors(ref[:-1], fb)
+    except measure.MeasureError as slip:
+        # a feedback edge more than half a period away is a slipped cycle: not in lock
+        print(f"transistor run slipped: {slip}")
+        print("tr_slipped = 1")
+        print("locked = 0")
+        return
     correction = errors[-1] - errors[0]
     # ref leads by NUDGE more than in lock, so fb must move earlier: the error falls
     correction_ok = int(correction < 0)
@@ -377,15 +390,13 @@ def two_runs(folder):
     for cycle, error in enumerate(errors, 1):
         print(f"tr_perr_{cycle:03d}_ps = {error * 1e12:.2f}")
     print(f"tr_correction_ps = {correction * 1e12:.2f}")
-    print(f"tr_ring_cycles = {count}")
     print(f"tr_count_ok = {count_ok}")
     print(f"tr_correction_ok = {correction_ok}")
-    print(f"tr_cpu_s = {cpu:.1f}")
-    print(f"power_mw = {supply_power(waves, vdd, ref[0], ref[LOCK_CYCLES]) * 1e3:.3f}")
     print(f"locked = {int(settle_locked and count_ok and correction_ok)}")
 
 
 def main():
+    sys.stdout.reconfigure(line_buffering=True)
     folder = spice.corner()["dir"]
     if "--whole" in sys.argv[1:]:
         whole_loop(folder)

@@ -71,4 +71,21 @@ transistor run is the whole transistor deck, started at the settled control
 voltage and phase, for ten reference cycles. The whole run stays available as
 make loop-whole.
 
-TWO_RUN_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Run of the two-run form
+     - tt
+     - ss
+     - ff
+   * - Settling run, 2.5 us with its placing run (settle_cpu_s, final runs)
+     - 157 s
+     - 152 s
+     - 151 s
+   * - Transistor run with its placing run, PFD released at 150 ns (tr_cpu_s, first CI run)
+     - failed before printing
+     - failed before printing
+     - 469 s
+
+The first clean-clone run of .ci/run took 20 minutes 52 seconds of wall time on
+8 cores, with the three corners side by side.

@@ -12,3 +12,9 @@ Started this way, the bias and the ring at ss ran at 177 MHz for the first 30 ns
 and were still moving at 58 ns, so a PFD released at 60 ns saw a ring 6% slow and
 the phase error grew to 1.9 ns before the loop pulled it in. The PFD is now held
 in reset for 150 ns.
+
+With the final bias (about 3 pF on vbn and 2.5 pF on vbp), 150 ns was not enough:
+in the first clean-clone CI run the ring at tt still moved between 490 and
+1,090 MHz at 140 to 200 ns with vctrl held, and the transistor run of the
+two-run form slipped at tt and ss and counted 121 cycles at ff. The PFD is now
+held in reset for 400 ns.
