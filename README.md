@@ -33,7 +33,7 @@ are not built. "CI run" is the first clean-clone run of .ci/run on this machine
 | ring_starts | 1 | 1 | 1 | 1 | schematic, CI run, ring bench |
 | pair_to_latch | >= 2 | 3.0 | 3.0 | 3.0 | schematic netlist, CI run, ring bench |
 | lock_typical, lock | 1 | not met | not met | not met | schematic, loop bench (two-run form), final runs by signoff sim |
-| power (mW) | <= 14 | 4.1 | | | schematic, whole transistor loop at tt (loop_whole, earlier cut) |
+| power (mW) | <= 14 | 5.1 | | | schematic, transistor run of the loop bench at tt (final runs by signoff sim; the loop is not in lock there) |
 | every other row | | pending | | | signoff/pending |
 
 The loop bench's settling run (transistor PFD, pump and filter around an
