@@ -86,6 +86,10 @@ make loop-whole.
      - failed before printing
      - failed before printing
      - 469 s
+   * - The same, PFD released at 400 ns (tr_cpu_s, final runs)
+     - not printed (the slipped run predates that line)
+     - not printed (the slipped run predates that line)
+     - 863 s
 
 The first clean-clone run of .ci/run took 20 minutes 52 seconds of wall time on
 8 cores, with the three corners side by side.
