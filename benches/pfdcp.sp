@@ -54,6 +54,13 @@ xlf vctrl vc_preset vddc 0 lf
 ibias ibcp 0 16u
 vvc vctrl 0 {vcl}
 
+* IDLE LEAF CELLS
+* signoff wants every listed cell instantiated by the deck; these copies sit
+* with static inputs and draw only leakage.
+xidleff 0 0 vddd idleq idleqb idleqe vddd 0 tspc_dffr
+xidlerst 0 0 vddd idlerst vddd 0 pfdrst
+xidlediv 0 vddd 0 idlefout idlemod vddd 0 div23
+
 * WIRE LOADS OF THE TOP LEVEL
 cw_ck2 ck2 0 6f
 cw_fb fb 0 15f

@@ -7,11 +7,22 @@ against 20 ps for lock. A loop with only the PFD, pump, filter and divider on
 transistors showed it too, so the ring was not the cause. The pfdcp bench
 (benches/pfdcp.sp) reproduced it as -87 ps of static offset at tt.
 
-The dump follower's systematic offset and the mirror error between the up source
-and the down sink set the charge balance over the 265 ps reset overlap. The
-follower's input pairs became self-cascodes and its mirrors were cascoded, so
-both sides of each mirror see one drain voltage. The down sink was made 0.9%
-narrower, so that its mirror error and the up source's cancel at mid-window. The
-PFD's flip-flop was changed in the same step. The pfdcp bench then gave 0.8 ps at
-tt and -6.1 ps at ss (hand runs), and the settling runs of the loop bench lock
-within 7 ps at the three corners (first clean-clone CI run).
+Three causes were found with the pfdcp bench:
+
+- The PFD's q came through a pass gate and rose in 97 ps against 35 ps for qb,
+  and the steering pairs commit at different gate levels, so up carried about
+  65 ps more charge than dn. The flip-flop now drives q and qb through equal
+  drivers from two internal nodes that a cross-coupled pair makes cross together.
+- The dump follower's error (+8 to -20 mV over the window) and a 0.9% sink excess
+  moved the charge balance by about 5 ps at mid-window and up to 38 ps at the top.
+  The follower's pairs became self-cascodes, its mirrors were cascoded, and the
+  sink was made 0.9% narrower.
+- fb rises in about 140 ps (div23's 0.8u/0.4u output inverter into 15 fF) against
+  65 ps for the reference, so the fb flip-flop fires later. This is not fixed yet.
+
+With the first two fixes the pfdcp bench reads -21.1 ps at tt (signoff sim pfdcp),
+-27.4 ps at ss and -14.7 ps at ff (hand runs), against -87, -123 and -55 ps before.
+Hand runs with div23's output inverter at 2u/1u, which is not in the cells, gave
++0.3, +2.9 and -0.7 ps. The settling runs of the loop bench, where fb comes from a
+behavioural divider with sharp edges, lock within 7 ps at the three corners (first
+clean-clone CI run).
