@@ -38,9 +38,9 @@ C2C_LOAD = 20e-15
 
 # Each loop: the node kicked, and the gate where the AC run breaks it.
 LOOPS = {
-    "core": {"kick": "nc", "device": "XMr2", "net": "nb"},
-    "vi": {"kick": "nx", "device": "XMv2", "net": "nx"},
-    "replica": {"kick": "nrep", "device": "XMo1", "net": "nrep"},
+    "core": {"kick": "nc", "device": "XMr2", "net": "nb", "channel": ("na", "nc")},
+    "vi": {"kick": "nx", "device": "XMv2", "net": "nx", "channel": ("nge", "nvt")},
+    "replica": {"kick": "nrep", "device": "XMo1", "net": "nrep", "channel": ("no1", "not")},
 }
 PORT_NODES = ("vbn", "vbc", "vbp")
 INNER_NODES = ("nb", "nc", "nga", "nx")
@@ -50,8 +50,13 @@ AC_STOP = 10e9
 AC_POINTS = 40                # a decade
 
 
+# The extracted vco is flat, so its inner nets take other names (main sets this).
+FLAT = False
+
+
 def node_path(node):
-    return f"xvco.{node}" if node in PORT_NODES else f"xvco.xbias.{node}"
+    path = f"xvco.{node}" if node in PORT_NODES else f"xvco.xbias.{node}"
+    return spice.inner_net(path, FLAT)
 
 
 def probe_input(loop):
@@ -65,6 +70,12 @@ def probed_netlist(text):
     The AC deck joins that net to the old one through a Tian probe. Every rbias
     definition must hold each broken device once, with the expected gate.
     """
+    try:
+        flat = spice.vco_is_flat(text)
+    except spice.SimulationError:
+        flat = False
+    if flat:
+        return probed_flat_netlist(text)
     lines = text.splitlines()
     out = []
     inside = False
@@ -96,6 +107,35 @@ def probed_netlist(text):
         raise measure.MeasureError("rbias has no .ends")
     if definitions == 0:
         raise measure.MeasureError("no rbias subcircuit in the netlist")
+    return "\n".join(out) + "\n"
+
+
+def probed_flat_netlist(text):
+    """The same breaks in the extracted vco, whose devices are found by their nets.
+
+    A device may come as several fingers; every one of them is moved.
+    """
+    out = []
+    inside = False
+    found = {loop: 0 for loop in LOOPS}
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "vco"
+        elif head.startswith(".ends"):
+            inside = False
+        elif inside and head.startswith("x") and len(words) > 5:
+            for loop, spec in LOOPS.items():
+                channel = {f"xbias_{net}" for net in spec["channel"]}
+                if words[2] == f"xbias_{spec['net']}" and {words[1], words[3]} == channel:
+                    words[2] = f"xbias_{probe_input(loop)}"
+                    line = " ".join(words)
+                    found[loop] += 1
+        out.append(line)
+    missing = [loop for loop, count in found.items() if count == 0]
+    if missing:
+        raise measure.MeasureError(f"the extracted vco lacks the break of {', '.join(missing)}")
     return "\n".join(out) + "\n"
 
 
@@ -149,7 +189,7 @@ def kick_deck(loop, corner, table):
     vdd = corner["vdd"]
     vctrl = vdd / 2
     step = 1 / ring.frequency_guess(KICK_BAND, vctrl, corner) / STEPS_PER_CYCLE
-    node = f"xvco.xbias.{LOOPS[loop]['kick']}"
+    node = node_path(LOOPS[loop]['kick'])
     pulse = f"pulse(0 {KICK_CURRENT} {KICK_AT:.3e} 100p 100p {KICK_WIDTH:.3e} 1)"
     return f"""
 {bench_lines(KICK_BAND, vctrl, vdd)}
@@ -195,8 +235,8 @@ def ac_deck(band, corner, prefix):
     probes = []
     runs = []
     for loop, spec in LOOPS.items():
-        inner = f"xvco.xbias.{probe_input(loop)}"
-        outer = f"xvco.xbias.{spec['net']}"
+        inner = node_path(probe_input(loop))
+        outer = node_path(spec["net"])
         probes.append(f"vp_{loop} {inner} {outer} dc 0 ac 0\nip_{loop} 0 {inner} dc 0 ac 0")
         sweep = f"ac dec {AC_POINTS} {AC_START:.3e} {AC_STOP:.3e}"
         runs.append(f"""alter @vp_{loop}[acmag]=1
@@ -338,8 +378,10 @@ def run_ac(corner, folder):
 
 # BENCH
 def main():
+    global FLAT
     corner = spice.corner()
     folder = Path(corner["dir"])
+    FLAT = spice.vco_is_flat(Path(corner["netlist"]).read_text())
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         kicks = {loop: pool.submit(run_kick, loop, corner, folder) for loop in LOOPS}
         power = pool.submit(run_power_up, corner, folder)

@@ -482,11 +482,17 @@ def held_vco(netlist, levels):
     lines are decoupled at the ring's frequency, and the bias's noise enters
     as a control voltage noise of its own.
     """
-    lines = Path(netlist).read_text().splitlines()
+    text = Path(netlist).read_text()
+    lines = text.splitlines()
     start = next((i for i, line in enumerate(lines)
                   if line.lower().split()[:2] == [".subckt", "vco"]), None)
     if start is None:
         raise spice.SimulationError(f"no vco subcircuit in {netlist}")
+    if spice.vco_is_flat(text):
+        body = flat_ring(spice.subcircuit(text, "vco"))
+        held = [f"vhold_{node} {node} vss {levels[node]:.6f}" for node in BIAS_NODES]
+        return "\n".join([".subckt vco_held s1p s1n s2p s2n s3p s3n s4p s4n vdda vss",
+                          *held, *body, ".ends vco_held"])
     body = []
     skipping = found = False
     for line in lines[start + 1:]:
@@ -507,6 +513,45 @@ def held_vco(netlist, levels):
     held = [f"vhold_{node} {node} vss {levels[node]:.6f}" for node in BIAS_NODES]
     return "\n".join([".subckt vco_held s1p s1n s2p s2n s3p s3n s4p s4n vdda vss",
                       *held, *body, ".ends vco_held"])
+
+
+# Nets that only rbias reaches, besides its own (xbias_*) nets.
+BIAS_ONLY = ("vctrl", "b0", "b1", "b2", "b3", "b4", "ibcp")
+
+
+def flat_ring(body):
+    """The extracted vco's lines without rbias.
+
+    An element goes with rbias when it touches one of rbias's own nets or
+    inputs, or lies wholly on the bias lines and rails (the decaps). A wiring
+    capacitor from a ring net to an rbias net stays, tied to vss instead.
+    """
+    held = set(BIAS_NODES) | {"vdda", "vss"}
+    kept = []
+    found = False
+    for line in body:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].lower()
+        if kind == "c":
+            nets = words[1:3]
+        elif kind == "x":
+            nets = [word for word in words[1:] if "=" not in word][:-1]
+        elif kind == "r":
+            nets = words[1:3]
+        else:
+            raise spice.SimulationError(f"unexpected line in the extracted vco: {line}")
+        bias = [net.startswith("xbias_") or net in BIAS_ONLY for net in nets]
+        found = found or any(bias)
+        if kind == "c" and any(bias) and not all(bias):
+            ring_net = nets[bias.index(False)]
+            kept.append(f"{words[0]} {ring_net} vss {words[3]}")
+        elif not any(bias) and not all(net in held for net in nets):
+            kept.append(line)
+    if not found:
+        raise spice.SimulationError("the extracted vco has no rbias nets to take out")
+    return kept
 
 
 def isf_deck(vdd, levels, frequency, times):

@@ -168,8 +168,20 @@ def measure_points(points, folder):
     return [found[point] for point in points]
 
 
+# Each stage's inputs and outputs in vco, stage 1 taking stage 4 crossed.
+STAGES = {1: (("s4n", "s4p"), ("s1p", "s1n")), 2: (("s1p", "s1n"), ("s2p", "s2n")),
+          3: (("s2p", "s2n"), ("s3p", "s3n")), 4: (("s3p", "s3n"), ("s4p", "s4n"))}
+
+
 def pair_to_latch(netlist):
-    """Least total input-pair width over total latch width among the dcell definitions."""
+    """Least total input-pair width over total latch width among the delay cells."""
+    text = Path(netlist).read_text()
+    try:
+        flat = spice.vco_is_flat(text)
+    except spice.SimulationError:
+        flat = False
+    if flat:
+        return flat_pair_to_latch(text)
     ratios = []
     inside = False
     pair = latch = 0.0
@@ -197,6 +209,36 @@ def pair_to_latch(netlist):
                 latch += width
     if not ratios:
         raise measure.MeasureError(f"no dcell subcircuit in {netlist}")
+    return min(ratios)
+
+
+def flat_pair_to_latch(text):
+    """The same ratio in the extracted vco, each stage's devices found by their nets.
+
+    A pair device has its gate on the stage's input and its channel on the
+    stage's tail; a latch device has its gate on the stage's own output.
+    """
+    widths = {stage: {"pair": 0.0, "latch": 0.0} for stage in STAGES}
+    for line in spice.subcircuit(text, "vco"):
+        words = line.split()
+        if len(words) < 6 or words[0][0].lower() != "x" or words[5] != "sg13_lv_nmos":
+            continue
+        drain, gate, source = words[1:4]
+        params = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        for stage, (inputs, outputs) in STAGES.items():
+            if f"x{stage}_tail" not in (drain, source):
+                continue
+            kind = "pair" if gate in inputs else "latch" if gate in outputs else None
+            if kind is None:
+                continue
+            if "w" not in params:
+                raise measure.MeasureError(f"no width on {words[0]}")
+            widths[stage][kind] += spice_number(params["w"]) * spice_number(params.get("m", "1"))
+    ratios = []
+    for stage, found in widths.items():
+        if found["pair"] <= 0 or found["latch"] <= 0:
+            raise measure.MeasureError(f"stage {stage} of the extracted vco has no pair or no latch")
+        ratios.append(found["pair"] / found["latch"])
     return min(ratios)
 
 

@@ -109,3 +109,42 @@ def load_table(path):
 
 # Lines for a .control section: tables with one time column and a name row.
 WRDATA_SETUP = "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
+
+
+# DRAWN VCO
+def subcircuit(text, name):
+    """The lines of one subcircuit's body; a netlist without it raises."""
+    body = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            body = []
+        elif head.startswith(".ends") and body is not None:
+            return body
+        elif body is not None:
+            body.append(line)
+    raise SimulationError(f"no complete subcircuit {name} in the netlist")
+
+
+def vco_is_flat(text):
+    """True when vco holds its devices itself, as the extraction does, not rbias and dcells."""
+    for line in subcircuit(text, "vco"):
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0][0].lower() == "x" and words[-1].lower() in ("rbias", "dcell"):
+            return False
+    return True
+
+
+def inner_net(path, flat):
+    """A net inside vco by its schematic path (xvco.xbias.nb), as the netlist names it.
+
+    The extraction is flat, with each lower level's instance name joined to the
+    net by an underscore (xvco.xbias_nb).
+    """
+    top, _, rest = path.partition(".")
+    if not rest or not flat:
+        return path
+    return f"{top}.{rest.replace('.', '_')}"

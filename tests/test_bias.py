@@ -390,3 +390,30 @@ def test_ac_deck_probes_the_nets_that_the_netlist_breaks():
         assert f"ip_{loop} 0 xvco.xbias.{inner} dc 0 ac 0" in deck
     assert "vb0 b0_src 0 0.0" in deck and "vb4 b4_src 0 0.0" in deck
     assert "vb0 b0_src 0 1.2" in bias.ac_deck(31, CORNER, "band31")
+
+
+# EXTRACTED VCO
+FLAT = open("tests/cases/vco_flat.spice").read()
+
+
+def test_probed_flat_netlist_moves_every_finger_of_each_break():
+    lines = bias.probed_netlist(FLAT).splitlines()
+    assert sum("xbias_nb_core_in" in line for line in lines) == 2
+    assert sum("xbias_nx_vi_in" in line for line in lines) == 1
+    assert sum("xbias_nrep_replica_in" in line for line in lines) == 1
+    # the device with nb on its drain, and the V-I pair's other half, keep their nets
+    assert any(line.startswith("X") and line.split()[1:3] == ["xbias_nb", "xbias_nc"] for line in lines)
+    assert any(line.split()[1:3] == ["xbias_nga", "vctrl"] for line in lines)
+
+
+def test_probed_flat_netlist_refuses_a_missing_break():
+    with pytest.raises(MeasureError):
+        bias.probed_netlist(FLAT.replace("xbias_nrep", "xbias_nrx"))
+
+
+def test_node_path_follows_the_flat_names(monkeypatch):
+    monkeypatch.setattr(bias, "FLAT", True)
+    assert bias.node_path("nb") == "xvco.xbias_nb"
+    assert bias.node_path("vbn") == "xvco.vbn"
+    monkeypatch.setattr(bias, "FLAT", False)
+    assert bias.node_path("nb") == "xvco.xbias.nb"

@@ -167,3 +167,17 @@ def test_a_slipped_transistor_loop_prints_no_gap(monkeypatch, capsys, tmp_path):
     captured = capsys.readouterr()
     assert "step_err_pct" not in figures(captured.out)
     assert "slipped" in captured.err
+
+
+def test_held_vco_takes_rbias_out_of_the_extracted_vco():
+    text = model.held_vco("tests/cases/vco_flat.spice", LEVELS)
+    lines = text.splitlines()
+    assert lines[0].split()[:2] == [".subckt", "vco_held"]
+    assert not any("xbias_" in line for line in lines)
+    assert not any(line.startswith(("X90 ", "X91 ", "X92 ")) for line in lines)
+    assert "Cw2 s1p vss 0.4e-15" in lines
+    assert "Cw4 s2n vbn 0.6e-15" in lines
+    assert not any(line.startswith("Cw3 ") for line in lines)
+    assert sum(line.startswith("X") for line in lines) == 4 * 8
+    for node, level in LEVELS.items():
+        assert f"vhold_{node} {node} vss {level:.6f}" in lines
