@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists venv test signoff loop loop-two-runs swap curves crossings plots clean
+.PHONY: all netlists venv layout layout-netlist layout-png test signoff loop loop-two-runs swap curves crossings plots clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -37,8 +37,34 @@ build/netlist/%.spice: cells/%.sch
 	    -o $(abspath $(@D)) -N $(notdir $@) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# DRAWN RING
+# Magic draws dcell, rbias and the top cell vco into build/layout. It can exit
+# with 0 after a script error, so the GDS must exist as well. Magic leaves
+# EXTBlock out around rppd, which fix_gds.py adds.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+layout: build/layout/vco.gds
+
+build/layout/vco.gds: layout/vco.tcl layout/rbias.tcl layout/fix_gds.py
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl < /dev/null
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+	$(PYTHON_EXE) layout/fix_gds.py $@
+
+# The extraction has a device for every finger, five times the schematic's
+# PSP instances. Identical fingers become one instance with m, which the
+# configurations sign off on; signoff holds it to its own extraction.
+layout-netlist: build/layout/vco.spice
+
+build/layout/vco.spice: build/layout/vco.gds cells/vco.spice layout/fingers.py $(NETLISTS) | venv
+	signoff extract signoff/vco.toml vco -D merged=""
+	$(PYTHON) layout/fingers.py build/extracted/vco.spice $@
+
+# Picture of the drawn vco for the README (committed with this target).
+layout-png: build/layout/vco.gds
+	$(PYTHON_EXE) doc/plots/layout.py build/layout/vco.gds doc/plots/vco_layout.png
+
 # TESTS AND SIGN-OFF
-test: netlists venv
+test: netlists venv build/layout/vco.spice
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
@@ -47,23 +73,23 @@ test: netlists venv
 	@echo "signoff/pending:"; cat signoff/pending
 
 # TYPICAL CLOSED LOOP
-loop: netlists venv
+loop: netlists venv build/layout/vco.spice
 	signoff sim signoff/txpll.toml loop --corner tt
 
 # TWO-RUN FORM OF THE LOOP
 CORNER ?= tt
-loop-two-runs: netlists venv
+loop-two-runs: netlists venv build/layout/vco.spice
 	signoff sim signoff/txpll.toml loop_two_runs --corner $(CORNER)
 
 # BLOCKS SWAPPED INTO A BEHAVIOURAL LOOP
-swap: netlists venv
+swap: netlists venv build/layout/vco.spice
 	signoff sim signoff/txpll.toml swap --corner tt
 
 # RING CURVES FOR THE LOGIC BENCH
 # The logic bench runs at no corner, so it reads each corner's curves from
 # tests/cases; this target makes them anew from the ring bench.
 RING_RUNS := build/signoff/txpll.sim.ring/spec/ring
-curves: netlists venv
+curves: netlists venv build/layout/vco.spice
 	signoff sim signoff/txpll.toml ring --corner tt,ss,ff
 	for corner in tt ss ff; do \
 	    $(PYTHON) -m model.curves $(RING_RUNS)/$$corner/ring_curves.csv \
@@ -79,7 +105,7 @@ CROSSING_BENCHES := pump filter pfd div div4 c2c cgate pfdcp bias ring model
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
 	$(PYTHON) -m benches.crossings build/crossings doc/crossings.rst $(CROSSING_BENCHES)
 
-build/crossings/%.log: netlists venv
+build/crossings/%.log: netlists venv build/layout/vco.spice
 	@mkdir -p $(@D)
 	-signoff sim signoff/crossings/txpll.toml $* --corner $(CROSSINGS) > $@ 2>&1
 

@@ -1,4 +1,4 @@
-"""Merges the parallel fingers of an extracted netlist into one device each."""
+"""Merges identical parallel fingers of an extracted netlist into one instance each."""
 
 import re
 import sys
@@ -51,16 +51,17 @@ def device(words):
 
 
 def merge(lines):
-    """The netlist's lines with the fingers of every device merged.
+    """The netlist's lines with identical parallel fingers in one instance each.
 
     Magic writes each finger as a device of its own, which gives the vco five
     times the schematic's PSP instances and a closed loop too slow to run.
-    Fingers that share gate, bulk, length, finger width and their two channel
-    nets become one instance, with the junctions summed on the side they belong
-    to. The kit's wrapper takes given junctions as they are.
+    Fingers with the same nets, sizes and junctions become one instance with m
+    set to their number, which the kit's wrapper hands to the model as an
+    exact multiplier. Merging them into one device with ng fingers would not
+    do: the model gives such a device about 15% less gate and 40% less drain
+    capacitance than the same fingers apart.
     """
     groups = {}
-    order = []
     out = []
     for line in lines:
         found = device(line.split())
@@ -68,28 +69,20 @@ def merge(lines):
             out.append(line)
             continue
         name, (drain, gate, source, bulk), model, params = found
-        fingers = int(round(number(params.get("ng", "1"))))
-        width = number(params["w"])
-        length = number(params["l"])
-        ends = tuple(sorted((drain, source)))
-        key = (model, gate, bulk, ends, round(length * 1e12), round(width / fingers * 1e12))
-        if key not in groups:
-            groups[key] = {"name": name, "drain": ends[0], "source": ends[1], "w": 0.0, "ng": 0,
-                           "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "l": length,
-                           "model": model, "gate": gate, "bulk": bulk}
-            order.append(key)
-            out.append(key)
-        group = groups[key]
-        group["w"] += width
-        group["ng"] += fingers
-        flipped = drain != group["drain"]
-        for side, other in (("d", "s"), ("s", "d")):
-            area = number(params.get(f"a{side}", "0"))
-            perimeter = number(params.get(f"p{side}", "0"))
-            target = other if flipped else side
-            group[f"a{target}"] += area
-            group[f"p{target}"] += perimeter
-    if not order:
+        if drain > source:
+            drain, source = source, drain
+            params = swapped(params)
+        rest = tuple(sorted((key, value) for key, value in params.items()
+                            if key not in ("ad", "as", "pd", "ps", "w", "l", "m")))
+        sizes = tuple(round(number(params.get(key, "0")) * 1e15) for key in ("w", "l", "pd", "ps"))
+        areas = tuple(round(number(params.get(key, "0")) * 1e18) for key in ("ad", "as"))
+        key = (model, drain, gate, source, bulk, sizes, areas, rest)
+        if key in groups:
+            groups[key]["count"] += 1
+            continue
+        groups[key] = {"words": [name, drain, gate, source, bulk, model], "params": params, "count": 1}
+        out.append(key)
+    if not groups:
         raise NetlistError("no transistor in the netlist")
 
     written = []
@@ -98,12 +91,18 @@ def merge(lines):
             written.append(item)
             continue
         group = groups[item]
-        written.append(
-            f"{group['name']} {group['drain']} {group['gate']} {group['source']} {group['bulk']} "
-            f"{group['model']} w={group['w'] * 1e6:.6g}u l={group['l'] * 1e6:.6g}u ng={group['ng']} "
-            f"ad={group['ad'] * 1e12:.6g}p as={group['as'] * 1e12:.6g}p "
-            f"pd={group['pd'] * 1e6:.6g}u ps={group['ps'] * 1e6:.6g}u pre_layout=0")
+        params = " ".join(f"{key}={value}" for key, value in group["params"].items() if key != "m")
+        written.append(" ".join(group["words"]) + f" {params} m={group['count']}")
     return written
+
+
+def swapped(params):
+    """Parameters of a device written with drain and source exchanged."""
+    out = dict(params)
+    for first, second in (("ad", "as"), ("pd", "ps")):
+        if first in params or second in params:
+            out[first], out[second] = params.get(second, "0"), params.get(first, "0")
+    return out
 
 
 def main(argv):
@@ -119,8 +118,8 @@ def main(argv):
     target.write_text("* fingers merged by layout/fingers.py from " + source.name + "\n"
                       + "\n".join(merged) + "\n")
     before = sum(1 for line in lines if device(line.split()))
-    after = sum(1 for line in merged if device(line.split()))
-    print(f"{source}: {before} fingers into {after} devices")
+    after = sum(1 for line in merged if line.split()[5:6] and line.split()[5] in MOS)
+    print(f"{source}: {before} fingers into {after} instances")
     return 0
 
 

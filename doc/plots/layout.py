@@ -1,0 +1,32 @@
+"""The drawn vco as a PNG, with the kit's layer colours (run by make layout-png)."""
+
+import os
+import sys
+from pathlib import Path
+
+import klayout.lay as lay
+
+WIDTH = 1200
+HEIGHT = 900
+
+
+def main(gds, png):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech"
+    if not Path(gds).is_file():
+        print(f"no layout: {gds}", file=sys.stderr)
+        return 1
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(str(kit / "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, WIDTH, HEIGHT)
+    print(f"wrote {png} from {gds}")
+    return 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        print("usage: layout.py GDS PNG", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(main(sys.argv[1], sys.argv[2]))
