@@ -88,9 +88,9 @@ swap: netlists venv build/layout/vco.spice
 # RING CURVES FOR THE LOGIC BENCH
 # The logic bench runs at no corner, so it reads each corner's curves from
 # tests/cases; this target makes them anew from the ring bench.
-RING_RUNS := build/signoff/txpll.sim.ring/spec/ring
+RING_RUNS := build/signoff/vco.sim.ring/spec/ring
 curves: netlists venv build/layout/vco.spice
-	signoff sim signoff/txpll.toml ring --corner tt,ss,ff
+	signoff sim signoff/vco.toml ring --corner tt,ss,ff
 	for corner in tt ss ff; do \
 	    $(PYTHON) -m model.curves $(RING_RUNS)/$$corner/ring_curves.csv \
 	        tests/cases/ring_curves_$$corner.csv $$corner || exit 1; \
