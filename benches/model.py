@@ -603,6 +603,9 @@ def cycle_levels(waves, edges, start, phases):
     return {name: np.interp(at, time, waves[f"v({name})"]) for name in ("s1p", "s1n", "s4p", "s4n")}
 
 
+DCELL_SCHEMATIC = "build/netlist/dcell.spice"
+
+
 def cell_noise_deck(vdd, levels, cycle, phases):
     """One dcell held at each bias point of the cycle.
 
@@ -654,6 +657,12 @@ def run_ring_noise(folder, vdd, levels, frequency):
     phases = np.arange(NOISE_PHASES) / NOISE_PHASES
     cycle = cycle_levels(waves, edges, edges[0], phases)
     deck = cell_noise_deck(vdd, levels, cycle, phases)
+    netlist = spice.corner()["netlist"]
+    if spice.vco_is_flat(Path(netlist).read_text()):
+        # The extracted vco has no dcell of its own. The noise sources are the
+        # dcell's devices at the cycle's bias points, taken from its schematic
+        # (the same devices, by LVS); the extraction's wiring acts through the ISF.
+        deck = f".include {Path(DCELL_SCHEMATIC).resolve()}\n" + deck
     run = spice.run(deck, folder / "cell", "cell_noise")
     isf = noise.periodic(kick_phase, shifts / KICK_CHARGE, phases)
     modes = []
