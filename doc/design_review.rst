@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 worked concrete cases through it and kept nine findings (DR-1 to DR-9). A second
 reading of the plan and the specification added three cases (R2-1 to R2-3). The
 first landing was then read and run (RV-1 to RV-4), and the plan for the logic and
-the model was read again (LR-1 to LR-7). The last table holds what our own runs
-found while building the logic, the model and the corners (OF-1 onwards). Each
+the model was read again (LR-1 to LR-7). The last two tables hold what our own
+runs found while building the logic, the model and the corners (OF-1 onwards) and
+while drawing the ring and its bias (DF-1 onwards). Each
 row gives the failing case, its severity, the fix that the design carries, and the
 test or run that covers it. Where the covering part is not built yet, the row names
 the work that will cover it, and the part stands in signoff/pending.
@@ -308,3 +309,74 @@ Found while building the logic, the model and the corners
        rows hold at every crossing (band_overlap 40.7% at ss and -40 C).
      - Not mended yet.
      - doc/crossings.rst; signoff/pending (corner_crossings).
+
+Found while drawing the ring and its bias
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DF-1
+     - high
+     - Magic writes every finger as a device, 1,225 PSP instances for the vco
+       against about 200 in the schematic. The ring bench at tt took 4,203 CPU
+       seconds on it and the whole loop would have left its budget. Merging each
+       transistor's fingers into one device with ng ran the ring 20% fast (778
+       against 651 MHz at band 11), because the model gives a device with ng
+       fingers about 16% less gate and 40% less drain capacitance than the same
+       fingers apart.
+     - layout/fingers.py gathers only identical fingers (same nets, sizes and
+       junctions) into one instance with m, which the kit's wrapper hands to the
+       model as an exact multiplier: 244 instances. signoff's pex and lvs items
+       hold this netlist to Magic's own.
+     - tests/test_fingers.py; the band 11 point at 0.35 V reads 605.18 MHz on both
+       forms (hand runs, doc/notes/vco-layout-speed.rst); lvs and pex in the vco
+       configuration.
+   * - DF-2
+     - high
+     - Benches that reach inside vco (the bias bench's loop breaks and probes, the
+       model's held-bias ring and cell noise, the ring's pair-to-latch ratio)
+       assumed the hierarchical schematic, and the extraction is flat.
+     - They find rbias's devices and nets by their connections and flat names
+       (xbias_nb), and the cell-noise deck takes the dcell's devices from its
+       schematic at the bias points of the extracted ring's cycle.
+     - tests/test_vco_netlist.py, tests/test_bias.py, tests/test_model_bench.py;
+       the ring, bias and loop benches on the extraction.
+   * - DF-3
+     - medium
+     - The latch-width fault patched the schematic alone. With vco drawn it would
+       fail LVS, which is no catch of the row it aims at.
+     - The patch draws the slip in both views: latch and pair 24 um each, in
+       dcell.sch and in the drawn row.
+     - The fault (spec:pair_to_latch); the patched copy's extraction reads a ratio
+       of 1.0 (hand run).
+   * - DF-4
+     - high
+     - supply_jitter reads 93.0, 94.5 and 78.0 ps against 30 ps on the schematic.
+       The injector that gives 20 mV of 20 MHz component through 0.052 Ohm draws
+       peaks near 1 A and a raw droop of 233 to 318 mV. The ring's gain from vdda
+       at 20 MHz is 81 to 215 MHz/V against the 50 MHz/V of the budget, mostly
+       through vbp's, vbn's and vbc's tracking of vdda near 20 to 44 MHz.
+     - Three recorded attempts on the bias decaps (best 53.4 ps at tt, not taken
+       into the design). Not met.
+     - Supply bench at three corners; doc/notes/vco-supply-jitter.rst and
+       doc/notes/vco-supply-attempts.rst; signoff/pending.
+   * - DF-5
+     - medium
+     - The stretch row's quadrature error reads 16.7 deg at 3 sigma of mismatch,
+       against 4 deg. The ring's own phases hold 0.8 deg sigma; the two c2c
+       buffers differ by up to 50 ps of delay.
+     - None (a stretch row). Larger c2c devices would help.
+     - Quad bench (quad_err_deg, ring_quad_err_deg); doc/notes/c2c-quadrature-mismatch.rst.
+   * - DF-6
+     - medium
+     - The first rbias placement put the V-I mirrors far from their pair; the
+       extraction's V-I loop margin fell from 59.3 to 49.8 deg at tt.
+     - Mirrors, Rvi and Cc placed beside the pair: 57.1 deg.
+     - Bias bench (bias_margin) on the extraction at three corners.

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-WIDTH = 1200
-HEIGHT = 900
+WIDTH = 1600
+MARGIN = 0.04
 
 
 def main(gds, png):
@@ -19,8 +19,11 @@ def main(gds, png):
     view.load_layout(gds, True)
     view.load_layer_props(str(kit / "sg13g2.lyp"))
     view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, WIDTH, HEIGHT)
+    box = view.active_cellview().cell.dbbox()
+    box = box.enlarged(box.width() * MARGIN, box.width() * MARGIN)
+    view.zoom_box(box)
+    height = int(WIDTH * box.height() / box.width())
+    view.save_image(png, WIDTH, height)
     print(f"wrote {png} from {gds}")
     return 0
 
