@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 .PHONY: all netlists venv layout layout-netlist layout-png test signoff loop loop-two-runs swap curves crossings plots clean
 .DELETE_ON_ERROR:
 
-all: netlists
+all: netlists build/layout/vco.spice
 
 # PYTHON ENVIRONMENT
 # The machine's python3 has neither SciPy nor pytest. The command benches call
@@ -45,7 +45,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 layout: build/layout/vco.gds
 
-build/layout/vco.gds: layout/vco.tcl layout/rbias.tcl layout/fix_gds.py
+build/layout/vco.gds: layout/vco.tcl layout/fix_gds.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl < /dev/null
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 	$(PYTHON_EXE) layout/fix_gds.py $@
@@ -55,9 +55,9 @@ build/layout/vco.gds: layout/vco.tcl layout/rbias.tcl layout/fix_gds.py
 # configurations sign off on; signoff holds it to its own extraction.
 layout-netlist: build/layout/vco.spice
 
-build/layout/vco.spice: build/layout/vco.gds cells/vco.spice layout/fingers.py $(NETLISTS) | venv
+build/layout/vco.spice: build/layout/vco.gds cells/vco.spice layout/fingers.py $(NETLISTS)
 	signoff extract signoff/vco.toml vco -D merged=""
-	$(PYTHON) layout/fingers.py build/extracted/vco.spice $@
+	python3 layout/fingers.py build/extracted/vco.spice $@
 
 # Picture of the drawn vco for the README (committed with this target).
 layout-png: build/layout/vco.gds

@@ -625,12 +625,778 @@ proc draw_vco {} {
     save vco
 }
 
+# RBIAS
+# draw_rbias draws the cell rbias (cells/rbias.sch) in the current Magic session
+# and leaves it as the edit cell. The ring row goes on its right.
+#
+# Ring side, right edge at x = 191.14: the outputs and both rails end there as
+# Metal2 stubs with their port labels. From the bottom up (y of the stub centre):
+#   vdda 4.36 (1 um wide), vbp4 13.46, vbp3 13.96, vbp2 14.46, vbp1 14.96,
+#   vbp0 15.46, vbp 15.96, vbn 16.46, vbc 16.96, vbc0 17.46, vbc1 17.96,
+#   vbc2 18.46, vbc3 18.96, vbc4 19.46, vss 26.62 (1 um wide)
+# Inputs, left edge at x = 0, Metal2 stubs from the bottom up:
+#   b4 8.96, b3 9.46, b2 9.96, b1 10.46, b0 10.96, vctrl 60.16, ibcp 60.66
+# After the call rbias::ports holds every stub's y.
+
+namespace eval rbias {
+    variable tracks {}
+    variable used {}
+    variable ports {}
+}
+
+proc rbias::q {v} {
+    return [expr {round($v * 200) / 200.0}]
+}
+
+proc rbias::rect {layer x1 y1 x2 y2} {
+    box values [q [expr {min($x1, $x2)}]] [q [expr {min($y1, $y2)}]] \
+        [q [expr {max($x1, $x2)}]] [q [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# VIAS
+proc rbias::via1 {x y} {
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.26}] [expr {$x + 0.14}] [expr {$y + 0.26}]
+}
+
+proc rbias::via2 {x y} {
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.12}] [expr {$x + 0.14}] [expr {$y + 0.12}]
+    rect m3 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
+}
+
+proc rbias::via3 {x y} {
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    rect m4 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+}
+
+proc rbias::via4 {x y} {
+    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m4 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    rect m5 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# DIFFUSION STRIP
+# seq alternates contacts {net route} and gates {net side}. A route is t or b
+# (Metal1 bus above or below the diffusion) or a number (Metal2 track over the
+# diffusion). Gates join a poly strap on side t or b with a contact pad at the
+# ends listed in pads. Returns a dict of net -> terminals
+# {kind x1 y1 x2 y2}, kinds t b m2 lt rt lb rb, and the right edge as end.
+proc rbias::fet {kind x y w l h seq {pads {t lr b lr}}} {
+    if {$kind eq "n"} {
+        set diff ndiff; set cont ndc
+    } else {
+        set diff pdiff; set cont pdc
+    }
+    set pads [dict merge {t lr b lr} $pads]
+    # narrow fingers get wider diffusion at the contacts
+    set dogbone [expr {$w < 0.3}]
+    set sgc [expr {$dogbone ? 0.14 : 0.11}]
+    set yc [expr {$y + $w / 2.0}]
+    if {$dogbone} {
+        set cy1 [expr {$yc - 0.08}]; set cy2 [expr {$yc + 0.08}]
+    } else {
+        set cy1 [expr {$y + 0.07}]; set cy2 [expr {$y + $w - 0.07}]
+    }
+    set level [dict create t [expr {$y + $h + 0.36}] b [expr {$y - 0.66}]]
+    set out [dict create]
+    set gates {t {} b {}}
+    set buses {}
+    set tracks {}
+
+    # contacts and gates
+    set cx [expr {$x + 0.07}]
+    set n [llength $seq]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $seq $i] net route
+        if {$i % 2 == 0} {
+            set c1 $cx
+            set c2 [expr {$cx + 0.16}]
+            rect $cont $c1 $cy1 $c2 $cy2
+            if {$dogbone} {
+                rect $diff [expr {$c1 - 0.07}] [expr {$yc - 0.15}] [expr {$c2 + 0.07}] [expr {$yc + 0.15}]
+            }
+            switch -- $route {
+                t {
+                    rect m1 $c1 [expr {$cy1 - 0.05}] $c2 [expr {[dict get $level t] + 0.3}]
+                    lappend buses $net t $c1 $c2
+                }
+                b {
+                    rect m1 $c1 [dict get $level b] $c2 [expr {$cy2 + 0.05}]
+                    lappend buses $net b $c1 $c2
+                }
+                default {
+                    rect m1 $c1 [expr {$cy1 - 0.05}] $c2 [expr {$cy2 + 0.05}]
+                    set ty [expr {$y + 0.25 + 0.5 * $route}]
+                    set xm [expr {($c1 + $c2) / 2.0}]
+                    rect via1 [expr {$xm - 0.1}] [expr {$ty - 0.1}] [expr {$xm + 0.1}] [expr {$ty + 0.1}]
+                    rect m1 [expr {$xm - 0.105}] [expr {$ty - 0.145}] [expr {$xm + 0.105}] [expr {$ty + 0.145}]
+                    lappend tracks $net $ty $xm
+                }
+            }
+            set cx [expr {$c2 + $sgc}]
+        } else {
+            set g2 [expr {$cx + $l}]
+            if {$route eq "t"} {
+                rect poly $cx [expr {$y - 0.18}] $g2 [expr {[dict get $level t] + 0.3}]
+            } else {
+                rect poly $cx [dict get $level b] $g2 [expr {$y + $w + 0.18}]
+            }
+            dict lappend gates $route $net
+            set cx [expr {$g2 + $sgc}]
+        }
+    }
+    set x2 [expr {$cx - $sgc + 0.07}]
+    rect $diff $x $y $x2 [expr {$y + $w}]
+
+    # Metal1 buses, each free to grow up to the stripes of other nets
+    set span {}
+    foreach {net side c1 c2} $buses {
+        dict lappend span [list $net $side] $c1 $c2
+    }
+    dict for {key xs} $span {
+        lassign $key net side
+        set ys [dict get $level $side]
+        set xa [tcl::mathfunc::min {*}$xs]
+        set xb [tcl::mathfunc::max {*}$xs]
+        set lo [expr {[string match *l* [dict get $pads $side]] && [dict get $gates $side] ne "" ? $x : $x - 0.55}]
+        set hi [expr {[string match *r* [dict get $pads $side]] && [dict get $gates $side] ne "" ? $x2 : $x2 + 0.55}]
+        foreach {other s c1 c2} $buses {
+            if {$other eq $net || $s ne $side} continue
+            if {$c2 < $xa} {set lo [expr {max($lo, $c2 + 0.18)}]}
+            if {$c1 > $xb} {set hi [expr {min($hi, $c1 - 0.18)}]}
+        }
+        rect m1 $xa $ys $xb [expr {$ys + 0.3}]
+        dict lappend out $net [list $side $xa $ys $xb [expr {$ys + 0.3}] $lo $hi]
+    }
+
+    # Metal2 tracks over the diffusion
+    set tspan {}
+    foreach {net ty xm} $tracks {
+        dict lappend tspan $net $ty $xm
+    }
+    dict for {net list} $tspan {
+        set ty [lindex $list 0]
+        set xs {}
+        foreach {t xm} $list {lappend xs $xm}
+        set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.32}]
+        set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.32}]
+        rect m2 $xa [expr {$ty - 0.12}] $xb [expr {$ty + 0.12}]
+        dict lappend out $net [list m2 $xa [expr {$ty - 0.12}] $xb [expr {$ty + 0.12}]]
+    }
+
+    # gate straps and their pads
+    foreach side {t b} {
+        set nets [dict get $gates $side]
+        if {$nets eq ""} continue
+        set net [lindex $nets 0]
+        set ys [dict get $level $side]
+        rect poly [expr {$x - 0.5}] $ys [expr {$x2 + 0.5}] [expr {$ys + 0.3}]
+        foreach end [split [dict get $pads $side] ""] {
+            set px [expr {$end eq "l" ? $x - 0.35 : $x2 + 0.35}]
+            rect pc [expr {$px - 0.08}] [expr {$ys + 0.07}] [expr {$px + 0.08}] [expr {$ys + 0.23}]
+            rect m1 [expr {$px - 0.15}] $ys [expr {$px + 0.15}] [expr {$ys + 0.3}]
+            dict lappend out $net [list $end$side [expr {$px - 0.15}] $ys [expr {$px + 0.15}] [expr {$ys + 0.3}]]
+        }
+    }
+    dict set out start $x
+    dict set out end $x2
+    return $out
+}
+
+# Fingers of one device, sources at both ends when n is even
+proc rbias::fingers {d g s n {droute t} {sroute b} {gside t}} {
+    set seq {}
+    for {set i 0} {$i <= $n} {incr i} {
+        if {$i > 0} {lappend seq [list $g $gside]}
+        lappend seq [expr {$i % 2 ? [list $d $droute] : [list $s $sroute]}]
+    }
+    return $seq
+}
+
+# n series pairs, drain gate gd, source gate gs; the middle nodes are joined
+# on Metal2 as in the schematic, where each device has ng fingers
+proc rbias::stack {d gd gs s n droute sroute gdside gsside} {
+    set seq [list [list $d $droute]]
+    for {set i 1} {$i <= 2 * $n} {incr i} {
+        set k [expr {$i % 4}]
+        if {$k == 1 || $k == 0} {
+            lappend seq [list $gd $gdside]
+        } else {
+            lappend seq [list $gs $gsside]
+        }
+        switch $k {
+            1 - 3 {lappend seq [list - 0]}
+            2 {lappend seq [list $s $sroute]}
+            0 {lappend seq [list $d $droute]}
+        }
+    }
+    return $seq
+}
+
+proc rbias::term {strip net kind} {
+    foreach t [dict get $strip $net] {
+        if {[lindex $t 0] eq $kind} {return $t}
+    }
+    error "rbias: no $kind terminal of $net"
+}
+
+# GUARD RINGS AND RAILS
+# Taps 0.3 um wide with Metal1 over them, outer edges x1 y1 x2 y2
+proc rbias::ring {kind x1 y1 x2 y2} {
+    if {$kind eq "n"} {
+        set tap psd; set cont psc
+    } else {
+        set tap nsd; set cont nsc
+        rect nwell [expr {$x1 - 0.24}] [expr {$y1 - 0.24}] [expr {$x2 + 0.24}] [expr {$y2 + 0.24}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.3}] $x1 [expr {$y2 - 0.3}] $x2 $y2 \
+            $x1 $y1 [expr {$x1 + 0.3}] $y2 [expr {$x2 - 0.3}] $y1 $x2 $y2] {
+        rect $tap $a $b $c $d
+        rect $cont [expr {$a + 0.07}] [expr {$b + 0.07}] [expr {$c - 0.07}] [expr {$d - 0.07}]
+        rect m1 [expr {$a + 0.02}] [expr {$b + 0.02}] [expr {$c - 0.02}] [expr {$d - 0.02}]
+    }
+}
+
+# Join a bus of a strip to the ring edge at y with Metal1 over its whole length
+proc rbias::rail {strip net side y} {
+    foreach t [dict get $strip $net] {
+        lassign $t kind x1 y1 x2 y2
+        if {$kind ne $side} continue
+        if {$side eq "b"} {
+            rect m1 $x1 $y $x2 $y1
+        } else {
+            rect m1 $x1 $y2 $x2 $y
+        }
+    }
+}
+
+# Metal1 between two terminals at the same height
+proc rbias::jumper {t1 t2} {
+    lassign $t1 k a1 b1 a2 b2
+    lassign $t2 k c1 d1 c2 d2
+    rect m1 [expr {min($a1, $c1)}] [expr {max($b1, $d1)}] [expr {max($a2, $c2)}] [expr {min($b2, $d2)}]
+}
+
+# CHANNELS
+# Metal2 tracks, one a net, 0.5 um apart upwards from y. Links reach them on
+# Metal3 columns at least 0.5 um from any other column they overlap.
+proc rbias::channel {y nets} {
+    variable tracks
+    variable used
+    set tracks {}
+    set used {}
+    foreach net $nets {
+        dict set tracks $net y $y
+        dict set tracks $net xs {}
+        set y [expr {$y + 0.5}]
+    }
+    return $y
+}
+
+proc rbias::reach {net x} {
+    variable tracks
+    set xs [dict get $tracks $net xs]
+    lappend xs $x
+    dict set tracks $net xs $xs
+}
+
+proc rbias::column {target lo hi ya yb} {
+    variable used
+    set y1 [expr {min($ya, $yb) - 0.35}]
+    set y2 [expr {max($ya, $yb) + 0.35}]
+    for {set k 0} {$k <= 200} {incr k} {
+        foreach x [list [expr {$target + 0.05 * $k}] [expr {$target - 0.05 * $k}]] {
+            if {$x < $lo || $x > $hi} continue
+            set free 1
+            foreach u $used {
+                lassign $u ux uy1 uy2
+                if {abs($ux - $x) < 0.5 && $uy1 < $y2 && $uy2 > $y1} {set free 0; break}
+            }
+            if {$free} {
+                lappend used [list $x $y1 $y2]
+                return [q $x]
+            }
+        }
+    }
+    error "rbias: no free column near $target"
+}
+
+# Bring a terminal to a height on Metal2 at a free column; returns the column
+proc rbias::drop {term yt {xc ""}} {
+    lassign $term kind x1 y1 x2 y2 lo hi
+    set ym [expr {($y1 + $y2) / 2.0}]
+    set mid [expr {($x1 + $x2) / 2.0}]
+    switch -glob $kind {
+        t - b {
+            if {$lo eq ""} {set lo $x1; set hi $x2}
+            if {$xc eq ""} {set xc [column $mid [expr {$lo + 0.15}] [expr {$hi - 0.15}] $ym $yt]}
+            rect m1 [expr {min($x1, $xc - 0.15)}] $y1 [expr {max($x2, $xc + 0.15)}] $y2
+            via1 $xc $ym
+        }
+        m2 {
+            if {$xc eq ""} {set xc [column $mid [expr {$x1 - 0.35}] [expr {$x2 + 0.35}] $ym $yt]}
+            rect m2 [expr {min($x1, $xc - 0.25)}] $y1 [expr {max($x2, $xc + 0.25)}] $y2
+        }
+        l* - r* {
+            if {[string index $kind 0] eq "l"} {
+                set lo [expr {$mid - 0.9}]; set hi $mid
+            } else {
+                set lo $mid; set hi [expr {$mid + 0.9}]
+            }
+            if {$xc eq ""} {set xc [column $mid $lo $hi $ym $yt]}
+            via1 $mid $ym
+            rect m2 [expr {min($mid, $xc) - 0.14}] [expr {$ym - 0.15}] [expr {max($mid, $xc) + 0.14}] [expr {$ym + 0.15}]
+        }
+    }
+    via2 $xc $ym
+    via2 $xc $yt
+    rect m3 [expr {$xc - 0.105}] $ym [expr {$xc + 0.105}] $yt
+    return $xc
+}
+
+# Link a terminal of a strip to the channel track of its net
+proc rbias::hook {strip net kind {xc ""}} {
+    variable tracks
+    set yt [dict get $tracks $net y]
+    if {[catch {drop [term $strip $net $kind] $yt $xc} xc]} {
+        error "rbias: $net $kind: $xc"
+    }
+    reach $net $xc
+}
+
+# Two terminals joined straight across a channel
+proc rbias::direct {t1 t2} {
+    lassign $t1 k a1 b1 a2 b2
+    lassign $t2 k c1 d1 c2 d2
+    set y2 [expr {($d1 + $d2) / 2.0}]
+    set xc [drop $t1 $y2]
+    if {$xc < $c1 || $xc > $c2} {
+        rect m1 [expr {min($c1, $xc - 0.15)}] $d1 [expr {max($c2, $xc + 0.15)}] $d2
+    }
+    via1 $xc $y2
+}
+
+proc rbias::draw_tracks {} {
+    variable tracks
+    dict for {net info} $tracks {
+        set xs [dict get $info xs]
+        if {[llength $xs] < 2} continue
+        set y [dict get $info y]
+        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.12}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.12}]
+    }
+}
+
+# Port label on a Metal2 stub ending at the cell edge x
+proc rbias::pin {net x1 x2 y {half 0.12}} {
+    variable ports
+    rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    box values [q $x1] [q [expr {$y - $half}]] [q $x2] [q [expr {$y + $half}]]
+    label $net c m2
+    port make
+    dict set ports $net [q $y]
+}
+
+# RESISTORS
+# rppd of b bends, segments along x stacked upwards from x y, with a contact
+# head at each end. Returns the two head pads and the right edge.
+proc rbias::rppd {x y w l b {ps 0.18}} {
+    set pitch [expr {$w + $ps}]
+    # The end segments run 1 um past the bends to keep the heads clear of them;
+    # the body keeps the length of b bends drawn by the kit's cell.
+    set ext [expr {$b >= 2 ? $w + 0.5 : 0}]
+    set l [expr {$l - 2.0 * $ext / ($b + 1)}]
+    set xr [expr {$x + $l}]
+    for {set i 0} {$i <= $b} {incr i} {
+        set yi [expr {$y + $i * $pitch}]
+        set x1 $x
+        set x2 $xr
+        if {$i == 0 || ($i == $b && $b % 2)} {set x1 [expr {$x - $ext}]}
+        if {$i == $b && $b % 2 == 0} {set x2 [expr {$xr + $ext}]}
+        rect pres $x1 $yi $x2 [expr {$yi + $w}]
+        if {$i < $b} {
+            if {$i % 2} {
+                rect pres [expr {$x - $w}] $yi $x [expr {$yi + 2 * $w + $ps}]
+            } else {
+                rect pres $xr $yi [expr {$xr + $w}] [expr {$yi + 2 * $w + $ps}]
+            }
+        }
+    }
+    set out {}
+    set ends [list [expr {$x - $ext}] $y -1]
+    if {$b % 2} {
+        lappend ends [expr {$x - $ext}] [expr {$y + $b * $pitch}] -1
+    } else {
+        lappend ends [expr {$xr + $ext}] [expr {$y + $b * $pitch}] 1
+    }
+    foreach {xe ye dir} $ends {
+        rect poly $xe $ye [expr {$xe + $dir * 0.43}] [expr {$ye + $w}]
+        set xc [expr {$xe + $dir * 0.28}]
+        set yc [expr {$ye + $w / 2.0}]
+        rect pc [expr {$xc - 0.08}] [expr {$yc - 0.08}] [expr {$xc + 0.08}] [expr {$yc + 0.08}]
+        rect m1 [expr {$xc - 0.13}] [expr {$yc - 0.18}] [expr {$xc + 0.13}] [expr {$yc + 0.18}]
+        lappend out [list [expr {$dir < 0 ? "lt" : "rt"}] [expr {$xc - 0.13}] [expr {$yc - 0.18}] \
+            [expr {$xc + 0.13}] [expr {$yc + 0.18}]]
+    }
+    lappend out [expr {$xr + $ext + 0.43}]
+    return $out
+}
+
+# MIM CAPACITOR
+# cap_cmim of w by l with its lower left corner at x y, as the kit's cell draws it
+proc rbias::cmim {x y w l} {
+    rect m5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $w + 0.6}] [expr {$y + $l + 0.6}]
+    rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
+    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $l - 0.2}]
+}
+
+# ROWS
+# Strips are placed left to right from the cursor of the current row
+proc rbias::start {kind y h} {
+    variable row
+    set row [dict create kind $kind y $y h $h x 7.5]
+}
+
+proc rbias::put {w l seq {pads {t lr b lr}} {gap 2.0}} {
+    variable row
+    variable ends
+    dict with row {
+        set s [fet $kind $x [expr {$y + 1.26}] $w $l $h $seq $pads]
+        set x [expr {[dict get $s end] + $gap}]
+        lappend ends [dict get $s end]
+    }
+    return $s
+}
+
+# CELL
+proc draw_rbias {} {
+    set saved [units]
+    units microns
+    load rbias
+    select top cell
+    erase *
+    erase labels
+    set rbias::ends {}
+    set rbias::ports {}
+
+    # ROW HEIGHTS
+    set ypb 0.6
+    set ychb [expr {$ypb + 7.52 + 0.84}]
+    set ynb [expr {$ychb + 26 * 0.5 + 0.9}]
+    set yd1 [expr {$ynb + 7.52 - 0.3}]
+    set yd2 [expr {$yd1 + 7.52 - 0.3}]
+    set yd3 [expr {$yd2 + 7.52 - 0.3}]
+    set yna [expr {$yd3 + 7.52 - 0.3}]
+    set ycha [expr {$yna + 7.52 + 0.9}]
+    set ypa [expr {$ycha + 15 * 0.5 + 1.14}]
+
+    # P ROW A: V-I mirrors under Cc, then the reference mirror
+    rbias::start p $ypa 5
+    set mv45 [rbias::put 2 1 {{nge b} {nge t} {vdda t} {nge t} {nga b}}]
+    set seq {}
+    foreach k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {
+        if {$k > 0} {lappend seq {nga t}}
+        if {$k % 2 == 0} {
+            lappend seq {vdda t}
+        } elseif {$k == 7 || $k == 9} {
+            lappend seq {nx 0}
+        } else {
+            lappend seq {vbn b}
+        }
+    }
+    set mv67 [rbias::put 5 1 $seq]
+    set msu1 [rbias::put 0.15 10 {{nsu b} {vss t} {vdda t}}]
+    set mr34 [rbias::put 4 2 {{vdda t} {na t} {na b} {na t} {vdda t} {na t} {nb 0} {na t} {vdda t} {na t} {na b} {na t} {vdda t}}]
+    set mbc1 [rbias::put 4 2 [rbias::fingers vbc na vdda 8 b t]]
+    set mfix [rbias::put 4.04 2 [rbias::fingers vbn na vdda 24 b t]]
+
+    # N ROW A: V-I pair and Rvi, reference core, vbc and vbn diodes, resistors
+    rbias::start n $yna 5
+    set mv12 [rbias::put 5 1 {{nga t} {vctrl t} {nvt 0} {nx b} {nge b} {nx b} {nvt 0} {vctrl t} {nga t}}]
+    set mv3 [rbias::put 2 8 [rbias::fingers nvt nc vss 2]]
+    set y [expr {$yna + 1.26}]
+    set rvi [rbias::rppd [expr {[dict get $mv3 end] + 3.5}] $y 0.5 24.2 4]
+    dict set rbias::row x [expr {[lindex $rvi 2] + 2.5}]
+    set mcp [rbias::put 2.14 2 [rbias::fingers ibcp nc vss 4]]
+    set msw [rbias::put 2 2 [rbias::fingers vsw nc vss 2]]
+    set mr1 [rbias::put 2 2 [rbias::fingers nb nc vss 2]]
+    set mr2 [rbias::put 5 0.5 [rbias::fingers na nb nc 8 t 0 b]]
+    set msu2 [rbias::put 1 0.5 [rbias::fingers nsu nc vss 1]]
+    set msu3 [rbias::put 0.5 0.5 [rbias::fingers na nsu vss 1]]
+    set mbc2 [rbias::put 2 0.26 [rbias::fingers nbc nbc vss 2]]
+    set mds [rbias::put 2 0.26 [rbias::stack vbn vbc vbn vss 6 t b t b]]
+
+    set rsw [rbias::rppd [expr {[dict get $mds end] + 3.5}] $y 0.5 19.1 4]
+    set rref [rbias::rppd [expr {[lindex $rsw 2] + 3.5}] $y 0.5 8.72 4]
+    set rbc [rbias::rppd [expr {[lindex $rref 2] + 2.5}] $y 0.5 10.5 0]
+    lappend rbias::ends [lindex $rbc 2]
+
+    # N ROW B: replica, its amplifier and the band switches
+    rbias::start n $ynb 5
+    foreach k {0 1 2 3 4} {
+        set mp($k) [rbias::put 1 0.13 [list {vbp t} [list b$k t] [list vbp$k b]] {t lr} 1.5]
+        set mc($k) [rbias::put 1 0.13 [list {vbc t} [list b$k t] [list vbc$k b]] {t lr} 1.5]
+        set mi($k) [rbias::put 0.5 0.13 [list [list vbc$k b] [list nbb$k b] {vss t} [list b$k t] [list nbb$k b]] {t lr b r}]
+    }
+    set mo3 [rbias::put 2 2 [rbias::fingers not nc vss 8 b t b]]
+    set mo12 [rbias::put 5 0.5 {{no1 b} {nrep t} {not 0} {vsw b} {no2 b}}]
+    set mo89 [rbias::put 4 0.5 {{no3 b} {no3 b} {vss t} {no3 b} {vbp 0} {no3 b} {vss t} {no3 b} {no3 b}}]
+    set mrin [rbias::put 2 0.26 [rbias::fingers nrep vdda nrt 12 t b t]]
+    set mrf [rbias::put 1 0.26 [rbias::stack nrt vbc vbn vss 13 b t b t]]
+    foreach k {0 1 2 3 4} {
+        set mr($k) [rbias::put 1 0.26 [rbias::stack nrt vbc$k vbn vss [expr {1 << $k}] b t b t]]
+    }
+
+    # P ROW B: replica loads, amplifier mirrors, vbp decap, band switches
+    rbias::start p $ypb 5
+    foreach k {0 1 2 3 4} {
+        # under the switch of the same band, for a straight link across the channel
+        dict set rbias::row x [dict get $mi($k) start]
+        set mu($k) [rbias::put 1 0.13 [list [list nbb$k t] [list b$k b] {vdda b} [list b$k b] [list vbp$k t]]]
+    }
+    set mo45 [rbias::put 4 0.5 {{no1 t} {no1 t} {vdda b} {no2 b} {no2 0} {no2 b} {vdda b} {no1 t} {no1 t}}]
+    set mo67 [rbias::put 4 0.5 {{vbp t} {no1 t} {vdda b} {no2 b} {no3 0} {no2 b} {vdda b} {no1 t} {vbp t}}]
+    set mrlf [rbias::put 0.25 0.26 [rbias::fingers nrep vbp vdda 13 t b]]
+    foreach k {0 1 2 3 4} {
+        set ml($k) [rbias::put 0.25 0.26 [rbias::fingers nrep vbp$k vdda [expr {1 << $k}] t b]]
+    }
+    set mkp [rbias::put 5 8 [rbias::fingers vdda vbp vdda 10 b b]]
+
+    # DECAPS: vdda, vbn and vbc to vss
+    rbias::start n $yd1 5
+    set mks1 [rbias::put 5 30 [rbias::fingers vss vdda vss 4 b b]]
+    set mkc [rbias::put 5 10 [rbias::fingers vss vbc vss 2 b b]]
+    rbias::start n $yd2 5
+    set mks2 [rbias::put 5 30 [rbias::fingers vss vdda vss 3 b b]]
+    set mkn1 [rbias::put 5 10 [rbias::fingers vss vbn vss 4 b b]]
+    rbias::start n $yd3 5
+    set mks3 [rbias::put 5 30 [rbias::fingers vss vdda vss 3 b b]]
+    set mkn2 [rbias::put 5 10 [rbias::fingers vss vbn vss 4 b b]]
+
+    # GUARD RINGS
+    set xl 6.0
+    set xr [expr {[tcl::mathfunc::max {*}$rbias::ends] + 1.1}]
+    rbias::ring p $xl $ypa $xr [expr {$ypa + 7.52}]
+    rbias::ring n $xl $yna $xr [expr {$yna + 7.52}]
+    foreach y [list $yd3 $yd2 $yd1 $ynb] {
+        rbias::ring n $xl $y $xr [expr {$y + 7.52}]
+    }
+    rbias::ring p $xl $ypb $xr [expr {$ypb + 7.52}]
+
+    # RAILS
+    set top [expr {$ypa + 7.24}]
+    foreach s [list $msu1 $mr34 $mbc1 $mfix $mv45 $mv67] {rbias::rail $s vdda t $top}
+    set bot [expr {$yna + 0.28}]
+    foreach s [list $mv3 $mcp $msw $mr1 $msu2 $msu3 $mbc2 $mds] {rbias::rail $s vss b $bot}
+    set top [expr {$ynb + 7.24}]
+    foreach s [list $mo3 $mo89 $mrf] {rbias::rail $s vss t $top}
+    foreach k {0 1 2 3 4} {
+        rbias::rail $mr($k) vss t $top
+        rbias::rail $mi($k) vss t $top
+    }
+    set bot [expr {$ypb + 0.28}]
+    foreach s [list $mkp $mo45 $mo67 $mrlf] {rbias::rail $s vdda b $bot}
+    foreach k {0 1 2 3 4} {
+        rbias::rail $ml($k) vdda b $bot
+        rbias::rail $mu($k) vdda b $bot
+    }
+    foreach {s y} [list $mks1 $yd1 $mkc $yd1 $mks2 $yd2 $mkn1 $yd2 $mks3 $yd3 $mkn2 $yd3] {
+        rbias::rail $s vss b [expr {$y + 0.28}]
+    }
+    foreach r [list $rvi $rref] {
+        lassign [lindex $r 0] k x1 y1 x2 y2
+        rbias::rect m1 $x1 [expr {$yna + 0.28}] $x2 $y1
+    }
+
+    # LOCAL JUMPERS
+    rbias::jumper [rbias::term $mbc2 nbc lt] [rbias::term $mbc2 nbc t]
+    rbias::jumper [rbias::term $mo45 no1 lt] [rbias::term $mo45 no1 t]
+    rbias::jumper [rbias::term $mo89 no3 lb] [rbias::term $mo89 no3 b]
+    foreach k {0 1 2 3 4} {
+        rbias::jumper [rbias::term $mi($k) nbb$k rb] [rbias::term $mi($k) nbb$k b]
+        rbias::jumper [rbias::term $mc($k) vbc$k b] [rbias::term $mi($k) vbc$k b]
+        rbias::jumper [rbias::term $mp($k) b$k rt] [rbias::term $mc($k) b$k lt]
+        rbias::jumper [rbias::term $mc($k) b$k rt] [rbias::term $mi($k) b$k lt]
+    }
+
+    # CHANNEL A
+    rbias::channel $ycha {vctrl ibcp nvt nc vsw nbc vdda vbc vbn nb na nsu nx nge nga vss}
+    foreach {s net kind} [list \
+            $msu1 nsu b $msu1 vss lt \
+            $mr34 na b $mr34 nb m2 $mr34 na rt \
+            $mbc1 vbc b $mbc1 na rt \
+            $mfix vbn b $mfix na lt $mfix na rt \
+            $mv45 nge b $mv45 nga b $mv45 nge rt \
+            $mv67 vbn b $mv67 nx m2 $mv67 nga lt \
+            $mv3 nvt t $mv3 nc rt \
+            $mv12 nga t $mv12 vctrl lt $mv12 nvt m2 $mv12 nx rb $mv12 nge b \
+            $mcp ibcp t $mcp nc rt \
+            $msw vsw t $msw nc rt \
+            $mr1 nb t $mr1 nc rt \
+            $mr2 na t $mr2 nc m2 $mr2 nb rb \
+            $msu2 nsu t $msu2 nc lt \
+            $msu3 na t $msu3 nsu lt \
+            $mbc2 nbc t \
+            $mds vbn t $mds vbc rt $mds vbn rb \
+            ] {
+        rbias::hook $s $net $kind
+    }
+    foreach {r a b} [list $rvi {} nx $rsw vsw vdda $rref {} nc $rbc vbc nbc] {
+        foreach net [list $a $b] t [lrange $r 0 1] {
+            if {$net eq ""} continue
+            rbias::reach $net [rbias::drop $t [dict get $rbias::tracks $net y]]
+        }
+    }
+
+    # capacitor drops, left spine, right spine and input ports
+    # Cc lies over P row A, Cnb over the decaps; both reach channel A on Metal4.
+    set yc [expr {$ypa - 6.0}]
+    set ycnb [expr {$yd1 - 5.0}]
+    foreach {net x y} [list nga 3.3 [expr {$yc + 7.0}] nx 5.0 [expr {$yc - 1.0}] nb 4.0 [expr {$ycnb + 16.0}]] {
+        rbias::column $x $x $x $y [dict get $rbias::tracks $net y]
+    }
+    foreach {net x y} [list nga 3.3 [expr {$yc + 7.0}] nx 5.0 [expr {$yc - 1.0}] nb 4.0 [expr {$ycnb + 16.0}]] {
+        set yt [dict get $rbias::tracks $net y]
+        rbias::rect m4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $yt
+        rbias::via3 $x $yt
+        rbias::via2 $x $yt
+        rbias::reach $net $x
+    }
+    foreach {net x} {nc 0.7 vsw 1.4 vdda 2.3} {
+        rbias::via2 $x [dict get $rbias::tracks $net y]
+        rbias::reach $net $x
+    }
+    foreach {net x} [list vbn [expr {$xr + 0.8}] vbc [expr {$xr + 1.5}]] {
+        rbias::via2 $x [dict get $rbias::tracks $net y]
+        rbias::reach $net $x
+    }
+    foreach net {vctrl ibcp} {
+        rbias::reach $net 0.25
+        rbias::pin $net 0 0.5 [dict get $rbias::tracks $net y]
+    }
+    rbias::reach vss [rbias::drop [list t 8.0 [expr {$yna + 7.22}] 10.0 [expr {$yna + 7.52}]] [dict get $rbias::tracks vss y]]
+    set cha $rbias::tracks
+
+    # CHANNEL B
+    rbias::channel $ychb {b4 b3 b2 b1 b0 nrep no1 no2 no3 vbp4 vbp3 vbp2 vbp1 vbp0 vbp vbn vbc vbc0 vbc1 vbc2 vbc3 vbc4 nrt not vsw nc vdda}
+    foreach {s net kind} [list \
+            $mo3 not b $mo3 nc rb \
+            $mo12 no1 b $mo12 no2 b $mo12 not m2 $mo12 nrep lt $mo12 vsw rb \
+            $mo89 no3 b $mo89 vbp m2 \
+            $mrin nrep t $mrin nrt b $mrin vdda rt \
+            $mrf nrt b $mrf vbc rb $mrf vbn rt \
+            $mkp vbp rt \
+            $mo45 no1 t $mo45 no2 m2 $mo45 no2 rb \
+            $mo67 vbp t $mo67 no3 m2 $mo67 no1 lt $mo67 no2 rb \
+            $mrlf nrep t $mrlf vbp rt \
+            ] {
+        rbias::hook $s $net $kind
+    }
+    foreach k {0 1 2 3 4} {
+        rbias::hook $mr($k) nrt b
+        rbias::hook $mr($k) vbc$k rb
+        rbias::hook $mr($k) vbn rt
+        rbias::hook $ml($k) nrep t
+        rbias::hook $ml($k) vbp$k rt
+        rbias::hook $mp($k) vbp t
+        rbias::hook $mp($k) vbp$k b
+        rbias::hook $mc($k) vbc t
+        rbias::hook $mi($k) vbc$k b
+        rbias::hook $mi($k) b$k rt
+        rbias::hook $mu($k) b$k rb
+        rbias::hook $mu($k) vbp$k t
+        rbias::direct [rbias::term $mi($k) nbb$k b] [rbias::term $mu($k) nbb$k t]
+    }
+
+    # left spine, right spine and ports
+    foreach {net x} {nc 0.7 vsw 1.4 vdda 2.3} {
+        rbias::via2 $x [dict get $rbias::tracks $net y]
+        rbias::reach $net $x
+    }
+    set xe [expr {$xr + 2.5}]
+    foreach {net x} [list vbn [expr {$xr + 0.8}] vbc [expr {$xr + 1.5}]] {
+        rbias::via2 $x [dict get $rbias::tracks $net y]
+    }
+    foreach net {vbp4 vbp3 vbp2 vbp1 vbp0 vbp vbn vbc vbc0 vbc1 vbc2 vbc3 vbc4} {
+        rbias::reach $net [expr {$xe - 0.25}]
+        rbias::pin $net [expr {$xe - 0.5}] $xe [dict get $rbias::tracks $net y]
+    }
+    foreach net {b4 b3 b2 b1 b0} {
+        rbias::reach $net 0.25
+        rbias::pin $net 0 0.5 [dict get $rbias::tracks $net y]
+    }
+    rbias::draw_tracks
+    set chb $rbias::tracks
+    set rbias::tracks $cha
+    rbias::draw_tracks
+
+    # SPINES
+    foreach {net x} [list nc 0.7 vsw 1.4 vbn [expr {$xr + 0.8}] vbc [expr {$xr + 1.5}]] {
+        rbias::rect m3 [expr {$x - 0.105}] [dict get $chb $net y] [expr {$x + 0.105}] [dict get $cha $net y]
+    }
+    rbias::rect m3 2.0 [expr {$ypb + 3.0}] 2.6 [expr {$ypa + 3.0}]
+    foreach y [list [expr {$ypb + 3.0}] [expr {$ypa + 3.0}]] {
+        rbias::rect m1 2.0 [expr {$y - 0.15}] 6.2 [expr {$y + 0.15}]
+        rbias::via1 2.3 $y
+        rbias::via2 2.3 $y
+    }
+    foreach s [list $mks1 $mks2 $mks3] {
+        lassign [rbias::term $s vdda lt] k x1 y1 x2 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        rbias::via1 [expr {($x1 + $x2) / 2.0}] $y
+        rbias::rect m2 2.05 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+        rbias::via2 2.3 $y
+    }
+    foreach {s net x} [list $mkn1 vbn [expr {$xr + 0.8}] $mkn2 vbn [expr {$xr + 0.8}] $mkc vbc [expr {$xr + 1.5}]] {
+        lassign [rbias::term $s $net rt] k x1 y1 x2 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        rbias::via1 [expr {($x1 + $x2) / 2.0}] $y
+        rbias::rect m2 $x1 [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+        rbias::via2 $x $y
+    }
+
+    # RAIL PORTS
+    foreach {net y} [list vdda [expr {$ypb + 3.76}] vss [expr {$ynb + 3.76}]] {
+        rbias::rect m1 [expr {$xr - 0.28}] [expr {$y - 0.5}] [expr {$xe - 0.2}] [expr {$y + 0.5}]
+        foreach dy {-0.25 0.25} {rbias::via1 [expr {$xe - 0.5}] [expr {$y + $dy}]}
+        rbias::pin $net [expr {$xe - 0.8}] $xe $y 0.5
+    }
+
+    # CAPACITORS
+    # Cc: nga on the top plate, nx below; Cnb: nb on the top plate, vss below
+    # vias to a bottom plate keep 0.81 um from the MIM
+    rbias::cmim 5.2 $yc 14 14
+    rbias::rect m5 4.6 [expr {$yc - 1.35}] 5.4 $yc
+    rbias::via4 5.0 [expr {$yc - 1.0}]
+    rbias::rect m6 2.6 [expr {$yc + 6.18}] 5.8 [expr {$yc + 7.82}]
+    rbias::rect m5 2.85 [expr {$yc + 6.55}] 3.75 [expr {$yc + 7.45}]
+    rbias::rect via5 2.99 [expr {$yc + 6.69}] 3.61 [expr {$yc + 7.31}]
+    rbias::via4 3.3 [expr {$yc + 7.0}]
+    rbias::cmim 6.6 $ycnb 32 32
+    set y [expr {$ycnb + 16.0}]
+    rbias::rect m6 3.2 [expr {$y - 0.82}] 7.2 [expr {$y + 0.82}]
+    rbias::rect m5 3.55 [expr {$y - 0.45}] 4.45 [expr {$y + 0.45}]
+    rbias::rect via5 3.69 [expr {$y - 0.31}] 4.31 [expr {$y + 0.31}]
+    rbias::via4 4.0 $y
+    foreach y [list [expr {$ycnb + 10.0}] [expr {$ycnb + 23.0}]] {
+        rbias::rect m5 5.3 [expr {$y - 0.35}] 6.1 [expr {$y + 0.35}]
+        rbias::via4 5.6 $y
+        rbias::via3 5.6 $y
+        rbias::via2 5.6 $y
+        rbias::via1 5.6 $y
+        rbias::rect m1 5.45 [expr {$y - 0.15}] 6.1 [expr {$y + 0.15}]
+    }
+
+    units {*}$saved
+}
+
 # MAIN
 # Magic exits with 0 after a script error, so errors leave with 1 here.
-# rbias.tcl draws rbias alone unless vco_layout is set.
-set vco_layout 1
 if {[catch {
-    source [file join $root layout rbias.tcl]
     draw_vco
     gds write vco
 } message]} {
