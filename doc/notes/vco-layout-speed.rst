@@ -1,14 +1,45 @@
 vco layout: the drawn ring runs faster than the schematic
 =========================================================
 
-The ring bench on the extracted vco at tt (``signoff sim`` of a scratch copy of
-the vco configuration with the layout key, c2c still a schematic) gives
-650.6 MHz in band 11 at mid-window, against 604.4 MHz on the schematic, and a
-gap-free range of 349.9 to 1138.2 MHz against 324.5 to 1056.8 MHz. The
-schematic carries an ideal 88 fF on every stage output, while the drawn wiring
-sums to 66.4 to 68.0 fF on each output, 2.9 fF of it to the complement. The gain
-k at band 16 is unchanged (0.282 at mid-window). We kept the drawn wiring as it
-is, since wiring capacitance comes from real wiring only.
+The ring bench on the merged extraction (``signoff sim signoff/vco.toml ring``
+at tt, ss and ff, c2c still a schematic) gives the following against the
+schematic with its 88 fF wire loads (ring bench after the bias noise change).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band 11, mid-window, extracted (MHz)
+     - 650.6
+     - 584.9
+     - 712.6
+   * - Band 11, mid-window, schematic (MHz)
+     - 604.4
+     - 547.2
+     - 657.3
+   * - Ratio
+     - 1.077
+     - 1.069
+     - 1.084
+   * - Gap-free range, extracted (MHz)
+     - 349.9 to 1138.2
+     - 324.3 to 997.0
+     - 370.9 to 1277.5
+   * - k at band 16, mid-window, extracted (1/V)
+     - 0.282
+     - 0.264
+     - 0.305
+
+The schematic carries an ideal 88 fF on every stage output, while the drawn
+wiring sums to 66.4 to 68.0 fF on each output, 2.9 fF of it to the complement.
+The devices, on the other hand, are heavier in the extraction than in the
+schematic (below), and the two together leave the ring 7 to 8% faster.
+The gain k is unchanged within 1%, so the loop's crossover, which follows
+Icp R k, keeps its design. We kept the drawn wiring as it is, since wiring
+capacitance comes from real wiring only.
 
 The extraction gives each finger as a device of its own, 1,225 PSP instances
 for the vco against about 200 in the schematic, and a band 11 point of the ring
