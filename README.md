@@ -87,8 +87,9 @@ CPU times in doc/cpu_time.rst.
 ## Set-up and use
 
 The project needs the sign-off command `signoff`, ngspice 45 (with its d_cosim
-code model for Icarus), xschem, Icarus Verilog 13 and the IHP SG13G2 kit under
-`$PDK_ROOT` (default /opt/pdk), plus Python 3.11. make builds a Python
+code model for Icarus), xschem, Icarus Verilog 13, Magic, netgen, KLayout with its
+Python module in `$PYTHON_EXE` (default /opt/eda/bin/python3) and the IHP SG13G2
+kit under `$PDK_ROOT` (default /opt/pdk), plus Python 3.11. make builds a Python
 environment in build/venv from requirements.txt (NumPy, SciPy, pytest, cocotb)
 for every target that runs Python, and puts it first on PATH. `signoff run` ends in one line, and only
 `SIGNOFF PASS` on that line is signed off; `SIGNOFF OPEN` means that what fails
@@ -96,7 +97,10 @@ is on the pending list (signoff/pending), which the test command prints.
 
 | Command | What it does |
 |---|---|
-| `make test` | Builds the netlists, runs the pytest tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make test` | Builds the netlists and the drawn vco, runs the pytest tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make layout` | Draws dcell, rbias and the top cell vco in Magic (layout/vco.tcl) into build/layout/vco.gds |
+| `make layout-netlist` | Extracts the drawn vco (`signoff extract`) and merges its identical fingers into build/layout/vco.spice, the netlist every bench reads |
+| `make layout-png` | Writes doc/plots/vco_layout.png from the GDS |
 | `make loop` | Runs the model bench and the whole transistor loop at the typical corner, printing their figures (about 25 CPU minutes) |
 | `make loop-two-runs` | The specification's two-run form of the loop at CORNER (default tt) |
 | `make swap` | The behavioural loop with one transistor block swapped in at a time |
@@ -113,6 +117,7 @@ transistor loop alone takes 22 to 27 CPU minutes a corner.
 | Folder | Contents |
 |---|---|
 | cells/ | Leaf cells as xschem schematics; the SPICE levels vco, pfd, div and the top txpll |
+| layout/ | The Magic script that draws vco, the GDS fix for rppd, and the finger merge of the extraction |
 | rtl/ | The control logic in SystemVerilog, top txpll_ctrl |
 | benches/ | Block benches (ngspice decks and Python), the model, loop, lor and logic benches, the measurements |
 | model/ | The phase-domain model: block fits, loop, noise, step response, search |
