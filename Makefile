@@ -43,6 +43,7 @@ build/netlist/%.spice: cells/%.sch
 # EXTBlock out around rppd, which fix_gds.py adds.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 layout: build/layout/vco.gds
 
 build/layout/vco.gds: layout/vco.tcl layout/fix_gds.py
