@@ -11,6 +11,9 @@ ngspice jobs side by side.
 Block benches
 -------------
 
+The benches that simulate vco read its merged extraction since the ring was
+drawn (commit 6222e00 and its hand runs); the others are unchanged.
+
 .. list-table::
    :header-rows: 1
 
@@ -19,21 +22,56 @@ Block benches
      - ss
      - ff
      - Run
-   * - ring (32 bands, 108 points, c2c loads)
+   * - ring (32 bands, 108 points, c2c loads), extracted
+     - 996 s
+     - 845 s
+     - 1,024 s
+     - signoff sim signoff/vco.toml ring (cpu_s)
+   * - ring, schematic
      - 691 s
      - 697 s
      - 728 s
      - signoff sim ring after the bias noise change (cpu_s)
-   * - bias (three kicked holds of 1 us, broken-loop AC, power-up)
+   * - ring, extracted one finger a device (before the merge)
+     - 4,203 s
+     -
+     -
+     - the ring layout's scratch run at tt (cpu_s)
+   * - bias (three kicked holds of 1 us, broken-loop AC, power-up), extracted
+     -
+     - 549 s
+     - 769 s
+     - signoff sim bias (cpu_s); tt was run only on the unmerged extraction (3,117 s)
+   * - bias, schematic
      - 491 s
      - 430 s
      - 595 s
      - signoff sim bias after the bias noise change (cpu_s)
-   * - bandstep (five band steps, a 3.5 us power-up)
-     - 2,022 s
-     - 1,627 s
-     - 2,253 s
-     - signoff sim bandstep before the bias noise change (cpu_s); the power-up is about half; the band steps settle faster since (clean-clone CI run)
+   * - bandstep (five band steps, a 3.5 us power-up), extracted
+     - 2,312 s
+     - 2,019 s
+     - 2,707 s
+     - signoff sim bandstep (cpu_s)
+   * - lor (two runs of 0.81 us, logic in d_cosim), extracted
+     - 1,069 s
+     - 657 s
+     - 1,091 s
+     - signoff sim lor, both runs added
+   * - supply (operating point search, injector scaling, one 350 ns run), extracted
+     - 169 s
+     - 184 s
+     - 232 s
+     - signoff sim supply (cpu_s)
+   * - quad (one sample), extracted
+     - 40 to 90 s
+     -
+     -
+     - signoff sim quad with 20 samples at tt
+   * - model (block fits, noise, search), extracted
+     - 212 s
+     - 203 s
+     - 224 s
+     - the model part of the loop bench (cpu_s)
    * - pfdcp
      - 271 s
      - 373 s
@@ -49,18 +87,8 @@ Block benches
      - 35 s
      - 34 s
      - hand runs of benches/cgate.sp
-   * - lor (two runs of 0.81 us, logic in d_cosim)
-     - 715 s
-     - 658 s
-     - 938 s
-     - signoff sim lor, both runs added
-   * - model (block fits, noise, search)
-     - 236 s
-     - 236 s
-     - 214 s
-     - the model part of the loop bench (cpu_s)
    * - logic (cocotb cases and the reset test on Icarus)
-     - 20 s
+     - 18 s
      -
      -
      - signoff sim logic (no corners)
@@ -87,7 +115,11 @@ from 0 V. The run then lasts 1.5 us and ten reference cycles.
      - tt
      - ss
      - ff
-   * - Whole transistor loop, 2.12 us with its placing run (loop_cpu_s, loop bench)
+   * - Whole transistor loop with the extracted vco, 2.12 us with its placing run (loop_cpu_s, loop bench)
+     - 1,694 s
+     - 1,452 s
+     - 1,811 s
+   * - The same on the schematic
      - 1,440 s
      - 1,307 s
      - 1,615 s
@@ -100,10 +132,12 @@ from 0 V. The run then lasts 1.5 us and ten reference cycles.
      - 1,630 s
      - 2,112 s
 
-The whole transistor loop fits in the 30 CPU minutes that the specification
-allows a corner at every corner (27 minutes at ff), so the loop bench is the whole
-loop everywhere. With the model's fits in front, the bench takes 30.5 CPU minutes
-at ff. The two-run form stays available as make loop-two-runs.
+On the schematic the whole transistor loop fitted in the 30 CPU minutes that
+the specification allows a corner (27 minutes at ff), so the loop bench is the
+whole loop everywhere. With the extracted vco it takes 28.2, 24.2 and 30.2 CPU
+minutes, the last at ff, measured with up to nine other ngspice runs beside it on the
+8 cores. ff is therefore at the line, and the two-run form stays available as
+make loop-two-runs.
 
 The clean-clone run of .ci/run (make test: pytest, then signoff run on
 signoff/txpll.toml and signoff/vco.toml) took 57 minutes 21 seconds of wall time

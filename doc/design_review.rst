@@ -380,3 +380,11 @@ Found while drawing the ring and its bias
        extraction's V-I loop margin fell from 59.3 to 49.8 deg at tt.
      - Mirrors, Rvi and Cc placed beside the pair: 57.1 deg.
      - Bias bench (bias_margin) on the extraction at three corners.
+   * - DF-7
+     - medium
+     - With the extracted vco the whole transistor loop takes 1,811 CPU seconds at
+       ff (30.2 minutes, with other runs beside it), at the specification's
+       30 minutes a corner, and model_agreement reads 18.6% at ss against 20%,
+       where the bias at ss is still settling when the PFD is released at 400 ns.
+     - None yet. The two-run form stays ready (make loop-two-runs).
+     - doc/cpu_time.rst; the loop bench at three corners.

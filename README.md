@@ -20,69 +20,95 @@ is a ratio of like resistors.
 
 ## Results
 
-Every figure comes from the schematic (xschem leaf cells and SPICE levels with
-estimated wire loads) or from the model fitted to it; nothing is drawn or
-extracted yet. Each figure names the hand run of `signoff sim` that made it, all
-on the committed cells unless the row says otherwise. "Loop bench" is the last
-hand run of `signoff sim signoff/txpll.toml loop` at each corner (PFD released at
-400 ns). The clean-clone CI run repeats every row at the three corners.
+The ring and its replica bias are drawn as one cell, vco, in Magic
+(layout/vco.tcl), with zero DRC errors in the kit's deck and an LVS match in
+netgen (201 devices, 17 ports; 26,345 um2, 2,648 fF of wiring). Every bench that
+simulates vco reads its extraction, capacitance only, with identical fingers
+merged into one instance each (build/layout/vco.spice, made by
+`make layout-netlist`). The other blocks are schematics (xschem leaf cells and
+SPICE levels), and some rows come from the model fitted to them. Each figure
+names its run: "extracted" figures are hand runs of `signoff sim` on the inputs
+of commit 6222e00, which the clean-clone CI run on that commit repeats at the
+three corners; "schematic" figures are from earlier runs on cells that have not
+changed since.
+
+![The drawn vco: rbias on the left, four dcells on the right](doc/plots/vco_layout.png)
 
 | Row (specification) | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| range_low (MHz) | <= 500 | 324.5 | 303.2 | 341.1 | schematic, ring bench after the bias noise change |
-| range_high (MHz) | >= 600 | 1056.8 | 932.5 | 1179.3 | schematic, same run |
-| band_overlap (%) | >= 20 | 55.1 | 47.6 | 63.1 | schematic, same run |
-| ring_starts | 1 | 1 | 1 | 1 | schematic, same run |
-| pair_to_latch | >= 2 | 3.0 | 3.0 | 3.0 | schematic netlist, same run |
-| lock_typical, lock | 1 | 1 | 1 | 1 | schematic, loop bench (whole transistor loop, last ten cycles within 12 ps with 120 ring cycles) |
-| power (mW) | <= 14 | 4.21 | 3.77 | 4.79 | schematic, loop bench, last ten cycles in lock |
-| model_agreement (%) | <= 20 | 10.7 | 16.2 | 6.2 | model against the whole transistor loop, loop bench |
-| bandwidth (MHz) | 1.5 to 3 | 1.93 | 1.79 | 2.13 | model, worst of N = 10, 11, 12, loop bench |
-| phase_margin (deg) | >= 55 | 64.5 | 65.1 | 63.5 | model, worst of N = 10, 11, 12, loop bench |
-| lock_time (us) | <= 20 | 11.67 | 11.67 | 11.67 | model (search model with the RTL's numbers), loop bench |
-| random_jitter (ps) | <= 12 | 20.2, not met | | | model estimate, loop bench at tt (signoff/pending) |
-| lor_flag (periods) | <= 8 | 3.40 | 3.90 | 3.26 | RTL in d_cosim with gates on transistors, lor bench before the bias noise change (the clean-clone CI run reads 3.45, 3.65, 3.18) |
+| range_low (MHz) | <= 500 | 349.9 | 324.3 | 370.9 | extracted, ring bench (`signoff sim signoff/vco.toml ring`) |
+| range_high (MHz) | >= 600 | 1138.2 | 997.0 | 1277.5 | extracted, same run |
+| drawn_range_high (MHz, vco configuration) | >= 600 | 1138.2 | 997.0 | 1277.5 | extracted, same run |
+| band_overlap (%) | >= 20 | 54.7 | 47.1 | 62.6 | extracted, same run |
+| ring_starts | 1 | 1 | 1 | 1 | extracted, same run |
+| pair_to_latch | >= 2 | 3.0 | 3.0 | 3.0 | extracted netlist, same run |
+| ring_starts_mismatch (20 samples) | 1 | 1 in 20 of 20 | | | extracted, quad bench at tt |
+| quadrature_error (stretch, deg) | +-4 at 3 sigma | 17.1, not met | | | extracted, quad bench at tt (mean +0.2, sigma 5.7; c2c mismatch) |
+| lock_typical, lock | 1 | 1 | 1 | 1 | extracted vco, loop bench (whole transistor loop) |
+| power (mW) | <= 14 | 3.99 | 3.57 | 4.56 | extracted vco, loop bench, last ten cycles in lock |
+| model_agreement (%) | <= 20 | 10.6 | 18.6 | 6.9 | model against the whole transistor loop, loop bench |
+| bandwidth (MHz) | 1.5 to 3 | 1.95 | 1.81 | 2.14 | model fitted to the extracted ring, worst of N = 10, 11, 12, loop bench |
+| phase_margin (deg) | >= 55 | 64.5 | 65.1 | 63.5 | same |
+| lock_time (us) | <= 20 | 11.03 | 11.67 | 11.67 | model (search model with the RTL's numbers), loop bench |
+| random_jitter (ps) | <= 12 | 20.4, not met | | | model estimate on the extracted ring, loop bench at tt (signoff/pending) |
+| supply_jitter (ps) | <= 30 | 95.2, not met | 112.5, not met | 112.6, not met | extracted, supply bench (signoff/pending) |
+| supply_ripple (mV, 20 MHz component) | >= 20 | 20.44 | 20.40 | 20.41 | extracted, supply bench (raw 281, 233, 319 mV pk-pk) |
+| lor_flag (periods) | <= 8 | 3.19 | 3.45 | 3.01 | RTL in d_cosim with the extracted vco and gates on transistors, lor bench |
 | lor_stopped | 1 | 1 | 1 | 1 | same runs |
-| lor_min_pulse (%) | >= 45 | 48.9 | 48.5 | 49.5 | same runs |
-| logic_bench (failures) | 0 | 0 | | | cocotb on Icarus, logic bench (no corners) |
+| lor_min_pulse (%) | >= 45 | 48.95 | 48.57 | 49.52 | same runs |
+| logic_bench (failures) | 0 | 0 | | | cocotb on Icarus on the extracted ring's curves, logic bench (no corners) |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus, logic bench |
 | every other row | | pending | | | signoff/pending |
 
 The random jitter is a model estimate from .noise at the lock point and the
-ring's impulse sensitivity. At tt the ring's own cells give 11.0 ps, the tail bias
+ring's impulse sensitivity. At tt the ring's own cells give 11.3 ps, the tail bias
 line vbn 16.9 ps, the pump 1.2 ps and the filter resistor 1.3 ps. Three recorded
-attempts on the replica bias took the estimate from 29.5 ps to 20.2 ps
-(doc/notes/rbias-vbn-noise.rst); the row stays in signoff/pending, because a
-quieter delay cell is needed as well.
+attempts on the replica bias took the estimate from 29.5 ps to 20.2 ps on the
+schematic (doc/notes/rbias-vbn-noise.rst); the row stays in signoff/pending,
+because a quieter delay cell is needed as well.
+
+The supply bench drives vdda through 0.1 nH and 50 mOhm with the IP's own decap,
+and scales a 20 MHz inverter injector (RC 5 ns) to 20 mV pk-pk of 20 MHz
+component, which takes peaks near 1 A. The ring's gain from vdda at 20 MHz is
+112, 295 and 169 MHz/V against the 50 MHz/V budget, mostly through the bias
+lines' tracking of vdda near 20 to 44 MHz. Three recorded attempts on the bias
+decaps reached 53.4 ps at tt at best (doc/notes/vco-supply-attempts.rst).
 
 | Block row (signoff/txpll.toml) | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| bias_settled: bias node spread after a kick (mV) | <= 2 | 0.0003 | 0.0003 | 0.0006 | schematic, bias bench after the noise change |
-| bias_ring_steady: ring frequency spread (%) | <= 0.2 | 0.026 | 0.0005 | 0.041 | same runs |
-| bias_margin: worst loop phase margin (deg) | >= 45 | 59.3 | 63.5 | 54.3 | same runs, Tian's method, bands 0 and 31 |
-| bias_starts: start-up from 0 V | 1 | 1 | 1 | 1 | same runs |
+| bias_settled: bias node spread after a kick (mV) | <= 2 | 0.0003 | 0.0002 | 0.0004 | extracted, bias bench (tt by the bias layout's run on the unmerged extraction) |
+| bias_ring_steady: ring frequency spread (%) | <= 0.2 | 0.028 | 0.007 | 0.062 | same runs |
+| bias_margin: worst loop phase margin (deg) | >= 45 | 57.1 | 61.6 | 51.9 | same runs, Tian's method, bands 0 and 31 |
+| bias_starts: start-up from 0 V within 400 ns | 1 | 1 | 0, not met | 1 | same runs (ss ends 3.8% from the operating point; signoff/pending) |
 | pfdcp_offset: static phase offset (ps) | -10 to 10 | +0.26 | +2.86 | -0.67 | schematic, pfdcp bench |
-| bandstep_band_settle (ns) | <= 320 | 57.7 | 72.4 | 49.5 | schematic, band-step bench, clean-clone CI run |
-| bandstep_powerup_settle (ns) | <= 2560 | 1011 | 1209 | 836 | same run |
+| bandstep_band_settle (ns) | <= 320 | 64.8 | 82.7 | 55.3 | extracted vco, band-step bench |
+| bandstep_powerup_settle (ns) | <= 2560 | 1003 | 1209 | 827 | same run |
 | gate_min_pulse (%) | >= 45 | 48.6 | 47.7 | 48.8 | schematic, cgate bench with the shared enable |
-| gate_iq_cycle, gate_iq_stop and start | same cycle | 1, 0 | 1, 0 | 1, 0 | cgate and lor benches |
+| gate_iq_cycle, gate_iq_stop and start | same cycle | 1, 0 | 1, 0 | 1, 0 | cgate bench (schematic) and lor bench (extracted vco) |
 
 | Design figure | tt | ss | ff | Source, run |
 |---|---|---|---|---|
-| Ring at band 11, mid-window (MHz) | 604.4 | 547.2 | 657.3 | schematic, ring bench after the noise change |
-| k at band 16, mid-window (1/V) | 0.282 | 0.266 | 0.307 | same run |
-| Ring and bias power (mW) | 2.96 | 2.52 | 3.44 | same run |
+| Ring at band 11, mid-window, extracted (MHz) | 650.6 | 584.9 | 712.6 | extracted, ring bench |
+| Ring at band 11, mid-window, schematic with 88 fF wire loads (MHz) | 604.4 | 547.2 | 657.3 | schematic, ring bench after the bias noise change |
+| k at band 16, mid-window (1/V) | 0.282 | 0.264 | 0.305 | extracted, ring bench |
+| Ring and bias power (mW) | 2.96 | 2.52 | 3.44 | extracted, ring bench |
+| Lock band at N = 12 | 9 | 12 | 7 | model search on the extracted ring, loop bench |
 | Icp R k at N = 12 | 0.164 | 0.155 | 0.179 | model, loop bench |
 | Filter preset time to 10 mV (us) | 1.14 | 1.44 | 0.90 | schematic, filter bench |
 | Static offset at the window's ends, 0.35 V / vdd - 0.35 V (ps) | -0.5 / +4.6 | -7.7 / +34.2 | +2.9 / -5.0 | schematic, pfdcp bench |
 | Enable synchroniser delay, ck1 fall to ens (ps) | 143 | 203 | 103 | schematic, cgate bench |
-| Lock time, RTL and search model, 27 cold starts (us) | 11.67 at most | | | logic bench on the committed ring curves |
+| Lock time, RTL and search model, 27 cold starts (us) | 11.67 at most | | | logic bench on the extracted ring's curves |
 
-Icp R k moves by -5% at ss and +9% at ff against tt at N = 12, inside the plan's +-15%.
-The pump's static offset at the top of the control window at ss (+34 ps) is
-outside the 20 ps lock window; the loop locks near mid-window, where the
-pfdcp_offset row holds it. The corner crossings are in doc/crossings.rst, and
-CPU times in doc/cpu_time.rst.
+The extracted ring runs 7 to 8% faster than the schematic with its estimated
+88 fF wire loads: the drawn wiring is 66 to 68 fF on each stage output, while the
+extracted devices, one instance per finger group, carry more capacitance than the
+schematic's ng form (doc/notes/vco-layout-speed.rst). The gain k is unchanged
+within 1%, so the loop keeps its design; the search picks a band or two lower.
+Icp R k moves by -5% at ss and +9% at ff against tt at N = 12, inside the plan's
++-15%. The pump's static offset at the top of the control window at ss (+34 ps)
+is outside the 20 ps lock window; the loop locks near mid-window, where the
+pfdcp_offset row holds it. The corner crossings are in doc/crossings.rst (run on
+the schematic), and CPU times in doc/cpu_time.rst.
 
 ## Set-up and use
 
