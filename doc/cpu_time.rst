@@ -38,10 +38,10 @@ drawn (commit 6222e00 and its hand runs); the others are unchanged.
      -
      - the ring layout's scratch run at tt (cpu_s)
    * - bias (three kicked holds of 1 us, broken-loop AC, power-up), extracted
-     -
+     - 581 s
      - 549 s
      - 769 s
-     - signoff sim bias (cpu_s); tt was run only on the unmerged extraction (3,117 s)
+     - clean-clone CI run at tt, signoff sim bias at ss and ff (cpu_s); 3,117 s at tt on the unmerged extraction
    * - bias, schematic
      - 491 s
      - 430 s
@@ -115,10 +115,14 @@ from 0 V. The run then lasts 1.5 us and ten reference cycles.
      - tt
      - ss
      - ff
-   * - Whole transistor loop with the extracted vco, 2.12 us with its placing run (loop_cpu_s, loop bench)
+   * - Whole transistor loop with the extracted vco, 2.12 us with its placing run (loop_cpu_s, loop bench, hand runs)
      - 1,694 s
      - 1,452 s
      - 1,811 s
+   * - The same in the clean-clone CI run
+     - 1,371 s
+     - 1,299 s
+     - 1,631 s
    * - The same on the schematic
      - 1,440 s
      - 1,307 s
@@ -134,10 +138,10 @@ from 0 V. The run then lasts 1.5 us and ten reference cycles.
 
 On the schematic the whole transistor loop fitted in the 30 CPU minutes that
 the specification allows a corner (27 minutes at ff), so the loop bench is the
-whole loop everywhere. With the extracted vco it takes 28.2, 24.2 and 30.2 CPU
-minutes, the last at ff, measured with up to nine other ngspice runs beside it on the
-8 cores. ff is therefore at the line, and the two-run form stays available as
-make loop-two-runs.
+whole loop everywhere. With the extracted vco the hand runs took 28.2, 24.2 and
+30.2 CPU minutes, with up to nine other ngspice runs beside them on the 8 cores,
+and the clean-clone CI run 22.9, 21.6 and 27.2 minutes. ff is near the line, and
+the two-run form stays available as make loop-two-runs.
 
 The clean-clone run of .ci/run (make test: pytest, then signoff run on
 signoff/txpll.toml and signoff/vco.toml) took 57 minutes 21 seconds of wall time

@@ -382,9 +382,10 @@ Found while drawing the ring and its bias
      - Bias bench (bias_margin) on the extraction at three corners.
    * - DF-7
      - medium
-     - With the extracted vco the whole transistor loop takes 1,811 CPU seconds at
-       ff (30.2 minutes, with other runs beside it), at the specification's
-       30 minutes a corner, and model_agreement reads 18.6% at ss against 20%,
+     - With the extracted vco the whole transistor loop took 1,811 CPU seconds at
+       ff in a hand run with other runs beside it (30.2 minutes, at the
+       specification's 30 minutes a corner; 27.2 minutes in the clean-clone CI
+       run), and model_agreement reads 18.6% at ss against 20%,
        where the bias at ss is still settling when the PFD is released at 400 ns.
      - None yet. The two-run form stays ready (make loop-two-runs).
      - doc/cpu_time.rst; the loop bench at three corners.

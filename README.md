@@ -28,9 +28,11 @@ merged into one instance each (build/layout/vco.spice, made by
 `make layout-netlist`). The other blocks are schematics (xschem leaf cells and
 SPICE levels), and some rows come from the model fitted to them. Each figure
 names its run: "extracted" figures are hand runs of `signoff sim` on the inputs
-of commit 6222e00, which the clean-clone CI run on that commit repeats at the
-three corners; "schematic" figures are from earlier runs on cells that have not
-changed since.
+of commit 6222e00, which the clean-clone CI run on that commit repeated at the
+three corners with the same figures; "schematic" figures are from earlier runs on
+cells that have not changed since. signoff's own tables label every row of the
+txpll configuration "schematic", because c2c and the other blocks are not drawn;
+the vco in those runs is the extraction.
 
 ![The drawn vco: rbias on the left, four dcells on the right](doc/plots/vco_layout.png)
 
@@ -76,7 +78,7 @@ decaps reached 53.4 ps at tt at best (doc/notes/vco-supply-attempts.rst).
 
 | Block row (signoff/txpll.toml) | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| bias_settled: bias node spread after a kick (mV) | <= 2 | 0.0003 | 0.0002 | 0.0004 | extracted, bias bench (tt by the bias layout's run on the unmerged extraction) |
+| bias_settled: bias node spread after a kick (mV) | <= 2 | 0.0003 | 0.0002 | 0.0004 | extracted, bias bench (clean-clone CI run) |
 | bias_ring_steady: ring frequency spread (%) | <= 0.2 | 0.028 | 0.007 | 0.062 | same runs |
 | bias_margin: worst loop phase margin (deg) | >= 45 | 57.1 | 61.6 | 51.9 | same runs, Tian's method, bands 0 and 31 |
 | bias_starts: start-up from 0 V within 400 ns | 1 | 1 | 0, not met | 1 | same runs (ss ends 3.8% from the operating point; signoff/pending) |
@@ -93,7 +95,7 @@ decaps reached 53.4 ps at tt at best (doc/notes/vco-supply-attempts.rst).
 | k at band 16, mid-window (1/V) | 0.282 | 0.264 | 0.305 | extracted, ring bench |
 | Ring and bias power (mW) | 2.96 | 2.52 | 3.44 | extracted, ring bench |
 | Lock band at N = 12 | 9 | 12 | 7 | model search on the extracted ring, loop bench |
-| Icp R k at N = 12 | 0.164 | 0.155 | 0.179 | model, loop bench |
+| Icp R k at N = 12 | 0.163 | 0.155 | 0.178 | model on the extracted ring, loop bench |
 | Filter preset time to 10 mV (us) | 1.14 | 1.44 | 0.90 | schematic, filter bench |
 | Static offset at the window's ends, 0.35 V / vdd - 0.35 V (ps) | -0.5 / +4.6 | -7.7 / +34.2 | +2.9 / -5.0 | schematic, pfdcp bench |
 | Enable synchroniser delay, ck1 fall to ens (ps) | 143 | 203 | 103 | schematic, cgate bench |
