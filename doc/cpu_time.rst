@@ -143,7 +143,8 @@ whole loop everywhere. With the extracted vco the hand runs took 28.2, 24.2 and
 and the clean-clone CI run 22.9, 21.6 and 27.2 minutes. ff is near the line, and
 the two-run form stays available as make loop-two-runs.
 
-The clean-clone run of .ci/run (make test: pytest, then signoff run on
-signoff/txpll.toml and signoff/vco.toml) took 57 minutes 21 seconds of wall time
-on 8 cores, with the faults check 631 s of it and the vco configuration's ring
-bench 396 s.
+The clean-clone run of .ci/run (make test: the drawn vco and its extraction,
+pytest, then signoff run on signoff/txpll.toml and signoff/vco.toml) took
+69 minutes 18 seconds of wall time on 8 cores on commit 6222e00, with the txpll
+spec check 2,984 s, its faults check 754 s and the vco configuration's ring
+bench 382 s. Before the ring was drawn it took 57 minutes 21 seconds.

@@ -136,9 +136,12 @@ is on the pending list (signoff/pending), which the test command prints.
 | `make crossings` | Each block's shortest bench and the model at the crossings of the ranges, recorded in doc/crossings.rst |
 
 CI runs `bash .ci/run`, which checks the tools, installs make and git where they
-are missing, and calls `make test`. The clean-clone run with an empty HOME took
-57 minutes of wall time on 8 cores, above the 30 minutes we aim at; the whole
-transistor loop alone takes 22 to 27 CPU minutes a corner.
+are missing, and calls `make test`. The clean-clone run with an empty HOME on
+commit 6222e00 took 69 minutes of wall time on 8 cores, above the 30 minutes we
+aim at; the whole transistor loop alone takes 22 to 27 CPU minutes a corner. That
+run ended red on the vco configuration's drawn_range_high, whose pending row was
+missing; with the row back (commit f9a233d), `signoff run signoff/vco.toml` in
+the same clone ends SIGNOFF OPEN in 7 minutes.
 
 ## Layout
 
