@@ -34,7 +34,6 @@ SWING_MIN = 0.4
 FILTER_R = 36e3
 FILTER_C1 = 16.1e-12
 FILTER_C2 = 0.55e-12
-C2C_LOAD = 20e-15
 
 # Each loop: the node kicked, and the gate where the AC run breaks it.
 LOOPS = {
@@ -151,8 +150,7 @@ def bench_lines(band, vctrl, vdd, ramp=False):
         level = vdd * ((band >> k) & 1)
         source = f"pwl(0 0 {RAMP:.3e} {level})" if ramp else f"{level}"
         bits.append(f"vb{k} b{k}_src 0 {source}\nrb{k} b{k}_src b{k} 1k")
-    buffers = "\n".join(f"xc{k} s{k}p s{k}n o{k} vddd 0 c2c\ncl{k} o{k} 0 {C2C_LOAD}"
-                        for k in range(1, 5))
+    buffers = ring.buffers()
     return f"""
 vdda vdda 0 {supply}
 vddd vddd 0 {supply}

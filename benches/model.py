@@ -24,7 +24,6 @@ WORKERS = 2
 SCALE_BANDS = (0, 8, 16, 24, 31)
 WINDOW_POINTS = 5
 ICP_NOMINAL = 16e-6
-C2C_LOAD = ring.C2C_LOAD
 BIAS_NODES = ("vbn", "vbc", "vbc0", "vbc1", "vbc2", "vbc3", "vbc4",
               "vbp", "vbp0", "vbp1", "vbp2", "vbp3", "vbp4")
 
@@ -566,14 +565,7 @@ def isf_deck(vdd, levels, frequency, times):
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 xring s1p s1n s2p s2n s3p s3n s4p s4n vdda 0 vco_held
-xc1 s1p s1n o1 vddd 0 c2c
-xc2 s2p s2n o2 vddd 0 c2c
-xc3 s3p s3n o3 vddd 0 c2c
-xc4 s4p s4n o4 vddd 0 c2c
-cl1 o1 0 {C2C_LOAD}
-cl2 o2 0 {C2C_LOAD}
-cl3 o3 0 {C2C_LOAD}
-cl4 o4 0 {C2C_LOAD}
+{ring.buffers()}
 {kick_source(times)}
 .ic {ic}
 .option method=trap

@@ -32,6 +32,12 @@ PAIR = re.compile(r"^xmin\d*$", re.I)
 LATCH = re.compile(r"^xmlat\d*$", re.I)
 
 
+def buffers():
+    """A c2c on every stage, each loaded like the gate or divider behind it."""
+    return "\n".join(f"xc{k} s{k}p s{k}n o{k} vddd 0 c2c\ncl{k} o{k} 0 {C2C_LOAD}"
+                     for k in range(1, 5))
+
+
 def window(vdd, points):
     return list(np.linspace(0.35, vdd - 0.35, points))
 
@@ -83,14 +89,7 @@ xvco vctrl b0 b1 b2 b3 b4 s1p s1n s2p s2n s3p s3n s4p s4n ibcp vdda 0 vco
 xmcp ibcp ibcp vddc vddc sg13_lv_pmos w=16u l=4u ng=4
 
 * BUFFERS
-xc1 s1p s1n o1 vddd 0 c2c
-xc2 s2p s2n o2 vddd 0 c2c
-xc3 s3p s3n o3 vddd 0 c2c
-xc4 s4p s4n o4 vddd 0 c2c
-cl1 o1 0 {C2C_LOAD}
-cl2 o2 0 {C2C_LOAD}
-cl3 o3 0 {C2C_LOAD}
-cl4 o4 0 {C2C_LOAD}
+{buffers()}
 
 .ic {ic}
 .option method=trap

@@ -35,7 +35,6 @@ JUDGED_PERIODS = 4
 SEARCH_SETTLE_PERIODS = 1
 SEARCH_JUDGED_PERIODS = 1
 
-C2C_LOAD = ring.C2C_LOAD
 STAGES = [f"s{k}{side}" for k in range(1, 5) for side in "pn"]
 
 
@@ -49,8 +48,7 @@ def fixture(band, vctrl, vdd, injector=None):
     """
     bits = "\n".join(
         f"vb{k} b{k}_src 0 {vdd * ((band >> k) & 1)}\nrb{k} b{k}_src b{k} 1k" for k in range(5))
-    buffers = "\n".join(f"xc{k} s{k}p s{k}n o{k} vddd 0 c2c\ncl{k} o{k} 0 {C2C_LOAD}"
-                        for k in range(1, 5))
+    buffers = ring.buffers()
     if injector is None:
         supply = f"vdda vdda 0 {vdd}"
     else:
