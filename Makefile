@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists venv layout layout-netlist layout-png test signoff loop loop-two-runs swap curves crossings plots clean
+.PHONY: all netlists venv layout layout-netlist layout-png test signoff loop loop-two-runs swap curves crossings plots datasheet clean
 .DELETE_ON_ERROR:
 
 all: netlists build/layout/vco.spice
@@ -113,7 +113,13 @@ build/crossings/%.log: netlists venv build/layout/vco.spice
 clean:
 	rm -rf build
 
-# PLOTS
-# From the last whole signoff run; matplotlib is needed here only.
+# DATASHEET
+# Plots and result tables from a whole signoff run of both configurations, as
+# make test leaves in build/signoff. RUN_LABEL names that run in every file.
+RUN_DIR ?= build/signoff
+RUN_LABEL ?= signoff run in $(RUN_DIR)
 plots: venv
-	$(PYTHON) doc/plots/plots.py
+	$(PYTHON) doc/plots/plots.py $(RUN_DIR) --label "$(RUN_LABEL)"
+
+datasheet: plots
+	$(PYTHON) doc/datasheet.py $(RUN_DIR) --label "$(RUN_LABEL)"

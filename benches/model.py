@@ -675,6 +675,8 @@ def run_ring_noise(folder, vdd, levels, frequency):
 FB_NODE_C = 15e-15
 PUMP_SWITCH_C = 8e-15
 STAGES = 4
+PLOT_BAND = (1e3, noise.JITTER_BAND[1])
+PLOT_POINTS = 201
 
 
 def edge_sigma(capacitance, rate, temp_c):
@@ -712,10 +714,28 @@ def noise_sources(found, loop, temp_c, freqs):
     }, ring_free
 
 
-def report_noise(found, loop, temp_c):
+def write_phase_noise(path, freqs, sources, carrier):
+    """Phase noise of each source and of their sum, in dBc/Hz at the carrier."""
+    columns = {"total": sum(sources.values()), **sources}
+    with open(path, "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["frequency_hz", *columns])
+        for index, frequency in enumerate(freqs):
+            levels = [noise.phase_noise_dbc(spectrum[index], carrier) for spectrum in columns.values()]
+            writer.writerow([f"{frequency:.6g}", *(f"{level:.3f}" for level in levels)])
+
+
+def report_noise(found, loop, temp_c, folder):
     freqs = noise.grid()
     sources, ring_free = noise_sources(found, loop, temp_c, freqs)
     total, shares = noise.jitter(sources, freqs)
+
+    # The table starts below the jitter band to show the flicker region, and stops with it at
+    # half the reference frequency, beyond which a continuous-time model of the sampled loop fails.
+    wide = noise.grid(PLOT_BAND, PLOT_POINTS)
+    write_phase_noise(folder / "phase_noise.csv", wide,
+                      noise_sources(found, loop, temp_c, wide)[0], loop.n * FREF)
+
     one_mhz = noise.ring_time_noise(found["ring_noise"]["modes"], STAGES, np.array([1e6]))
     print(f"ring_period_ps = {found['ring_noise']['period'] * 1e12:.2f}")
     print(f"ring_pn_1mhz_dbc = {noise.phase_noise_dbc(one_mhz, loop.n * FREF)[0]:.2f}")
@@ -867,7 +887,7 @@ def main():
     built = report_loop(found, points)
     lock_blocks(folder, vdd, points[LOOP_N], found, cpu)
     report_lock_blocks(found)
-    report_noise(found, built[LOOP_N], here["temp"])
+    report_noise(found, built[LOOP_N], here["temp"], folder)
 
     for name, seconds in cpu.items():
         print(f"{name}_cpu_s = {seconds:.1f}")
