@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists venv layout layout-netlist layout-png test signoff loop loop-two-runs swap curves crossings plots datasheet clean
+.PHONY: all netlists venv layout layout-netlist layout-png test signoff loop loop-two-runs swap curves crossings plots datasheet flow clean
 .DELETE_ON_ERROR:
 
 all: netlists build/layout/vco.spice
@@ -72,6 +72,11 @@ test: netlists venv build/layout/vco.spice
 	    signoff run $$config || exit 1; \
 	done
 	@echo "signoff/pending:"; cat signoff/pending
+
+# LOGIC THROUGH THE STOCK FLOW
+# ORFS from synthesis to the GDS and its DRC, in build/flow.
+flow:
+	flow/run.sh build/flow
 
 # TYPICAL CLOSED LOOP
 loop: netlists venv build/layout/vco.spice

@@ -147,3 +147,79 @@ registers.
      - count and restarts
      - read only
      - bit 0 count bit 8, bits 3:1 restarts
+
+Implementation
+--------------
+
+The logic goes from RTL to a routed GDS through the PDK's stock OpenROAD flow
+(ORFS, platform ihp-sg13g2), started by ``make flow`` or by the flow bench. The
+settings are in flow/config.mk and the constraints in flow/constraint.sdc.
+Yosys reads the RTL through its slang front end. The flow runs on two threads,
+and the flow's ``make lvs`` is left out, because it fails as installed.
+
+- The flow loads its slow and fast corners together (1.08 V at 125 C and 1.32 V
+  at -40 C) and repairs setup and hold at both, with 50 ps of margin. With one
+  corner loaded it repairs only that one.
+- Every cell and net delay is derated by 5%, early and late.
+- clk_r4 is timed at 2.5 ns, its period in the fastest band, and ref_clk at
+  20 ns. Both have 100 ps of setup and 50 ps of hold uncertainty.
+- The register port and the outputs on ref_clk leave 6 ns of the reference
+  period outside the block, and lor 0.5 ns of clk_r4. Port delays count from the
+  mean clock arrival at the registers, so the SDC is read again once the clock
+  tree is built and the timing is repaired after that.
+- Every path between the two clocks ends on the first flop of a synchroniser
+  (the Gray count, the lordet limit bus, the clear and the reference itself).
+  Each is bounded at one clk_r4 period without clock latency and has no hold
+  check. The loss-of-reference flag is bounded in the same way into lorsync's
+  set and out to cp_en, rstpfd and out_en. rst_n reaches only the two reset
+  synchronisers and is bounded at 2 ns.
+- Liberty's fanout limit of 8 holds on clock nets too. The tree takes at most 8
+  sinks to a cluster and a buffer every 50 um, which keeps the root of clk_r4
+  within the limit (doc/notes/logic-flow-clock-root.rst).
+- The routing tracks follow the cells' grid (0.48 um by 0.42 um on Metal1 to
+  Metal5) instead of the platform's, and global routing takes 30% off every
+  layer's capacity.
+
+The bench counts as violations the detailed router's DRC errors, antenna
+violations, slew, capacitance and fanout violations after routing, and the
+errors of the PDK's minimal KLayout deck on the final GDS. The deck's whole-chip
+density rules are not counted, because the block meets them only with the
+chip's fill (doc/notes/logic-flow-density.rst). Slack is read from OpenSTA in
+the flow's last step, on the OpenRCX extraction. The flow extracts one RC corner
+and uses it at both timing corners.
+
+The figures below are from ``signoff sim signoff/txpll.toml flow`` on the RTL
+of commit efaf58e (5.1 minutes of wall time, 475 s of CPU).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Worst setup slack (ns)
+     - 0.148
+     - 1.456
+   * - Worst hold slack (ns)
+     - 0.212
+     - 0.055
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Standard cells
+     - 1,975 (284 flip-flops, 112 clock buffers and inverters, 152 timing repair buffers)
+   * - Cell area
+     - 33,178 um2
+   * - Die
+     - 310.4 um by 310.4 um
+   * - Utilisation of the core
+     - 44.3%
+   * - Violations
+     - 0 (router DRC, antenna, electrical and KLayout DRC), and 12 whole-chip density rules
+
+The worst setup path is lordet's gap counter against its limit into the flag,
+at the slow corner. The worst hold path is a register write from reg_wdata at
+the fast corner.
