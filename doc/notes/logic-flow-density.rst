@@ -9,6 +9,7 @@ from the flow (USE_FILL = 1, run2) brought this to 9, because it fills no Activ
 and leaves Metal1 to Metal4 under their minimum. The platform's decap fillers
 without metal fill (run3) gave 12, all density rules again.
 
-These rules are met by the chip's fill around and over the block, so the flow
-bench reports them on a comment line and counts every other rule of the deck.
+These rules can only be judged on the chip, after the fill around and over
+the block, so the flow bench prints their count on a comment line and counts
+every other rule of the deck. They are not checked anywhere in this project.
 The block carries no metal fill of its own.
