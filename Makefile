@@ -7,11 +7,12 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+DRAWN := build/layout/vco.spice build/layout/c2c.spice
 
 .PHONY: all netlists venv layout layout-netlist layout-png test signoff loop loop-two-runs swap curves crossings plots datasheet flow clean
 .DELETE_ON_ERROR:
 
-all: netlists build/layout/vco.spice
+all: netlists $(DRAWN)
 
 # PYTHON ENVIRONMENT
 # The machine's python3 has neither SciPy nor pytest. The command benches call
@@ -44,28 +45,39 @@ build/netlist/%.spice: cells/%.sch
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
-layout: build/layout/vco.gds
+layout: build/layout/vco.gds build/layout/c2c.gds
 
 build/layout/vco.gds: layout/vco.tcl layout/fix_gds.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl < /dev/null
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 	$(PYTHON_EXE) layout/fix_gds.py $@
 
+# c2c, drawn alone by layout/c2c.tcl. vco.tcl clears build/layout, so c2c is
+# drawn again after it.
+build/layout/c2c.gds: layout/c2c.tcl layout/fix_gds.py build/layout/vco.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/c2c.tcl < /dev/null
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+	$(PYTHON_EXE) layout/fix_gds.py $@
+
 # The extraction has a device for every finger, five times the schematic's
 # PSP instances. Identical fingers become one instance with m, which the
 # configurations sign off on; signoff holds it to its own extraction.
-layout-netlist: build/layout/vco.spice
+layout-netlist: $(DRAWN)
 
 build/layout/vco.spice: build/layout/vco.gds cells/vco.spice layout/fingers.py $(NETLISTS)
 	signoff extract signoff/vco.toml vco -D merged=""
 	python3 layout/fingers.py build/extracted/vco.spice $@
+
+build/layout/c2c.spice: build/layout/c2c.gds layout/fingers.py build/netlist/c2c.spice
+	signoff extract signoff/vco.toml c2c -D c2c_merged=""
+	python3 layout/fingers.py build/extracted/c2c.spice $@
 
 # Picture of the drawn vco for the README (committed with this target).
 layout-png: build/layout/vco.gds
 	$(PYTHON_EXE) doc/plots/layout.py build/layout/vco.gds doc/plots/vco_layout.png
 
 # TESTS AND SIGN-OFF
-test: netlists venv build/layout/vco.spice
+test: netlists venv $(DRAWN)
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
@@ -79,23 +91,23 @@ flow:
 	flow/run.sh build/flow
 
 # TYPICAL CLOSED LOOP
-loop: netlists venv build/layout/vco.spice
+loop: netlists venv $(DRAWN)
 	signoff sim signoff/txpll.toml loop --corner tt
 
 # TWO-RUN FORM OF THE LOOP
 CORNER ?= tt
-loop-two-runs: netlists venv build/layout/vco.spice
+loop-two-runs: netlists venv $(DRAWN)
 	signoff sim signoff/txpll.toml loop_two_runs --corner $(CORNER)
 
 # BLOCKS SWAPPED INTO A BEHAVIOURAL LOOP
-swap: netlists venv build/layout/vco.spice
+swap: netlists venv $(DRAWN)
 	signoff sim signoff/txpll.toml swap --corner tt
 
 # RING CURVES FOR THE LOGIC BENCH
 # The logic bench runs at no corner, so it reads each corner's curves from
 # tests/cases; this target makes them anew from the ring bench.
 RING_RUNS := build/signoff/vco.sim.ring/spec/ring
-curves: netlists venv build/layout/vco.spice
+curves: netlists venv $(DRAWN)
 	signoff sim signoff/vco.toml ring --corner tt,ss,ff
 	for corner in tt ss ff; do \
 	    $(PYTHON) -m model.curves $(RING_RUNS)/$$corner/ring_curves.csv \
@@ -111,7 +123,7 @@ CROSSING_BENCHES := pump filter pfd div div4 c2c cgate pfdcp bias ring model
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
 	$(PYTHON) -m benches.crossings build/crossings doc/crossings.rst $(CROSSING_BENCHES)
 
-build/crossings/%.log: netlists venv build/layout/vco.spice
+build/crossings/%.log: netlists venv $(DRAWN)
 	@mkdir -p $(@D)
 	-signoff sim signoff/crossings/txpll.toml $* --corner $(CROSSINGS) > $@ 2>&1
 
