@@ -47,10 +47,15 @@ def filter_deck(vdd):
 {BENCH_CELLS}
 vsup vddc 0 {vdd}
 vdrv vddd 0 {vdd}
-vpre pre 0 dc {vdd} pulse(0 0 0 1n 1n 1n 2n)
+vpre pre 0 dc {vdd} pulse({vdd} {vdd} 0 1n 1n 1n 2n)
 xpre pre vc_preset vddd 0 bench_inv
 iac 0 vctrl dc 0 ac 1
-rhold vctrl hold 1e12
+
+* The inductor holds vctrl at vdd/2 for the operating point and is open across
+* the sweep. At ff, 105 C the preset's off leakage (nA) pulled vctrl to 1.09 V
+* through a 1 TOhm hold, and the sweep read the leakage's slope there.
+lhold vctrl feed 1e9
+rhold feed hold 1
 vhold hold 0 {vdd / 2}
 xdut vctrl vc_preset vddc 0 lf
 .ic v(vctrl)=0 v(xdut.vz)=0
@@ -63,7 +68,13 @@ let zr = real(v(vctrl))
 let zi = imag(v(vctrl))
 wrdata filter_ac.txt zr zi
 destroy all
+
+* Preset on, hold off. vpre's pulse matches its DC level in both states,
+* because ngspice falls back to a transient for an operating point it can't
+* solve (at ss, -40 C) and that reads the pulse.
 alter @vpre[dc] = 0
+alter @vpre[pulse] = [ 0 0 0 1n 1n 1n 2n ]
+alter rhold = 1e12
 op
 let vp = v(vctrl)
 echo preset_level = $&vp

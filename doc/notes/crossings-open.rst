@@ -3,18 +3,27 @@ Crossings: cases not mended yet
 
 make crossings ran each block's shortest bench and the model at the four
 crossings of the ranges (doc/crossings.rst). The ring's rows hold at all four.
-These cases fail and are not mended yet:
+This case fails and is not mended yet:
 
-- div at ff, 1.14 V, 105 C gives 9.4 for modulus 9, 11 for 10 and 12.5 for 11.
-  The cause is not found yet; charge sharing in div23's dynamic nodes at high
-  leakage is the first suspect (doc/notes/div23-charge-sharing.rst).
 - bias at ss, -40 C and at ss with best-case passives does not reach its levels
   within the bench's 400 ns start-up run, and its worst loop margin at ss, -40 C
   is 40 deg against 45. The start-up slowed with the noise change's larger
   mirrors (doc/notes/rbias-startup-na.rst).
-- pfdcp's operating point does not converge at ss, -40 C.
-- The model's filter fit departs 32% (ss, -40 C) and 47% (ff, 1.14 V, 105 C)
-  from R + C1 beside C2, so the model gives no figure there. The second preset
-  gate's junctions on C1's plate are the first suspect.
 
-They stand in signoff/pending under corner_crossings.
+These were mended, and the benches were rerun at all four crossings with
+signoff sim signoff/crossings/txpll.toml and at tt, ss and ff with
+signoff/txpll.toml:
+
+- div at ff, 1.14 V, 105 C gave 9.4 for modulus 9, 11 for 10 and 12.5 for 11.
+  A stack node in div23 lifted a floating xq (doc/notes/div-hot-charge-sharing.rst).
+  The divider now gives exact moduli 8 to 15 at every crossing.
+- pfdcp's operating point did not converge at ss, -40 C, because the stopped
+  divider's dynamic nodes have no DC level there
+  (doc/notes/pfdcp-cold-operating-point.rst). The static offset at mid-window
+  is now -7.97 ps at ss, -40 C, the largest of the crossings.
+- The model's filter fit departed 32% (ss, -40 C) and 47% (ff, 1.14 V, 105 C)
+  from R + C1 beside C2. Both came from the bench's operating point, not from
+  the filter (doc/notes/filter-fit-crossings.rst). The model now gives its
+  figures at all four crossings.
+
+The bias case stands in signoff/pending under corner_crossings.
