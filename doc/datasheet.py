@@ -6,6 +6,7 @@ import math
 import re
 import sys
 import tomllib
+from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,7 +18,10 @@ from benches import loop, measure, spice  # noqa: E402
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"^(\w+)(?: sample (\d+)|, (\w+) of (\d+) samples)?$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+CELLS_TITLE = re.compile(r"^\* The cells of bench (\w+)$")
+CELL_HEADER = re.compile(r"^\* (\w+)(, extracted by .+)?$")
 POWER_TOLERANCE_MW = 0.01     # the loop bench prints its total to 1 uW
+NAMED_SCHEMATICS = 3          # more schematic cells than this are "schematic blocks"
 SUPPLIES = (("vdda", "ring and replica bias"),
             ("vddc", "pump and filter"),
             ("vddd", "PFD, dividers, c2c buffers, output gates"))
@@ -25,16 +29,22 @@ NOISE_NAMES = {"ring": "ring cells", "ring_bias": "tail bias line (vbn)", "pump"
                "pfd": "PFD", "filter_r": "filter resistor", "divider": "divider"}
 
 # SOURCES
-# A cell with a layout key in its configuration is drawn, and every bench that
-# simulates it reads its extraction; all other cells are schematics. A bench
-# with no cell runs the RTL alone. The rows below are figures of the
-# phase-domain model, whatever the bench simulates to fit it.
+# What a bench simulated is read from the cells.spice that signoff wrote for
+# each of its runs, because the configuration today may draw cells that the
+# run still read as schematics. A bench with no cell runs the RTL alone. The
+# rows below are figures of the phase-domain model, whatever the bench
+# simulates to fit it.
 MODEL_ROWS = {"bandwidth", "phase_margin", "random_jitter", "lock_time"}
 RTL_BENCHES = {"lor"}         # the RTL in d_cosim beside the transistors
+FLOW_BENCHES = {"flow"}       # the RTL through OpenROAD, no simulation
 
 
 class DatasheetError(ValueError):
     pass
+
+
+# a line of values.csv; count is the sample count of a statistic
+Figure = namedtuple("Figure", "corner sample statistic value count", defaults=(None,))
 
 
 # INPUTS
@@ -72,14 +82,12 @@ def load_config(path, project):
             raise DatasheetError(f"{path}: a row without a name or a BENCH.NAME figure")
         if "min" not in row and "max" not in row:
             raise DatasheetError(f"{path}: row {row['name']} has no limit")
-    drawn = {cell["name"] for cell in own.get("cell", []) if cell.get("layout")}
     benches = {bench["name"]: bench.get("cell", []) for bench in own.get("bench", [])}
-    return {"name": path.stem, "corners": corners, "rows": rows, "benches": benches,
-            "drawn": drawn}
+    return {"name": path.stem, "corners": corners, "rows": rows, "benches": benches}
 
 
 def read_values(path):
-    """Figures of one configuration's run, {row: [(corner, sample, statistic, value)]}."""
+    """Figures of one configuration's run, {row: [Figure]}."""
     if not path.is_file():
         raise DatasheetError(f"no {path}")
     figures = {}
@@ -102,10 +110,33 @@ def read_values(path):
                 raise DatasheetError(f"{path}:{line}: {text!r} is not a number") from None
             if not math.isfinite(value):
                 raise DatasheetError(f"{path}:{line}: {text!r} is not finite")
-            corner, sample, statistic, _ = match.groups()
-            figures.setdefault(row, []).append(
-                (corner, int(sample) if sample else None, statistic, value))
+            corner, sample, statistic, count = match.groups()
+            figures.setdefault(row, []).append(Figure(
+                corner, int(sample) if sample else None, statistic, value,
+                int(count) if count else None))
     return figures
+
+
+def read_cells(path):
+    """Cells of one bench run in the order of its cells.spice, and those read from an extraction."""
+    if not path.is_file():
+        raise DatasheetError(f"no {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or not CELLS_TITLE.match(lines[0].strip()):
+        raise DatasheetError(f"{path}: not a cell netlist of a bench")
+    cells, extracted = [], []
+    for line in lines[1:]:
+        match = CELL_HEADER.match(line.strip())
+        if not match:
+            continue
+        name = match.group(1)
+        group = extracted if match.group(2) else cells
+        if name not in group:
+            group.append(name)
+    if not set(extracted) <= set(cells):
+        raise DatasheetError(f"{path}: {', '.join(sorted(set(extracted) - set(cells)))} "
+                             f"extracted but not included")
+    return cells, extracted
 
 
 def read_report(path):
@@ -181,68 +212,103 @@ def required_corners(row, corners):
     return [corners[0]] if "samples" in row else list(corners)
 
 
-def source(row, config):
+def source(row, config, folder, found):
     if row["name"] in MODEL_ROWS:
         return "model"
-    return bench_source(row["figure"].split(".")[0], config)
+    corners = required_corners(row, config["corners"])
+    corners += [entry.corner for entry in found if entry.corner not in corners]
+    measured = {entry.corner for entry in found}
+    return run_source(folder, row["figure"].split(".")[0], corners, measured)
 
 
-def bench_source(bench, config):
-    """What a bench simulates: extracted, schematic or both, or the RTL alone."""
-    if bench not in config["benches"]:
-        return "no bench yet"
-    cells = config["benches"][bench]
+def cells_text(cells, extracted, bench):
+    """extracted, schematic or both, or the RTL alone."""
     if not cells:
-        return "RTL"
-    drawn = sorted(set(cells) & config["drawn"])
-    if not drawn:
+        return "logic flow" if bench in FLOW_BENCHES else "RTL"
+    schematics = [cell for cell in cells if cell not in extracted]
+    if not extracted:
         text = "schematic"
-    elif len(drawn) == len(set(cells)):
-        text = "extracted " + ", ".join(drawn)
+    elif not schematics:
+        text = "extracted " + ", ".join(extracted)
+    elif len(schematics) <= NAMED_SCHEMATICS:
+        text = f"extracted {', '.join(extracted)} with schematic {', '.join(schematics)}"
     else:
-        text = f"extracted {', '.join(drawn)} with schematic blocks"
+        text = f"extracted {', '.join(extracted)} with schematic blocks"
     return text + " and RTL" if bench in RTL_BENCHES else text
 
 
-def judge(row, config, figures, report, pending):
-    """One table row: figures by corner, worst margin, status, source and bench."""
+def run_source(folder, bench, corners, measured=()):
+    """What a bench simulated in the run at the given corners, from its cells.spice.
+
+    A corner with a figure must have a run folder; a corner the bench did not
+    reach is left out, and a bench with no run at all is "not run".
+    """
+    texts = {}
+    for corner in corners:
+        runs = [path for path in sorted((folder / "spec" / bench).glob(f"{corner}*"))
+                if path.is_dir() and re.fullmatch(rf"{re.escape(corner)}(_sample_\d+)?", path.name)]
+        if not runs and corner in measured:
+            raise DatasheetError(f"{folder / 'spec' / bench}: figures at {corner} but no run folder")
+        for run in runs:
+            text = cells_text(*read_cells(run / "cells.spice"), bench)
+            if corner not in texts.setdefault(text, []):
+                texts[text].append(corner)
+    if not texts:
+        return "not run"
+    if len(texts) == 1:
+        return next(iter(texts))
+    return "; ".join(f"{text} ({', '.join(where)})" for text, where in texts.items())
+
+
+def judge(row, config, figures, report, pending, folder):
+    """One table row: figures by corner, worst margin, status, source and bench.
+
+    folder is the configuration's run, for the cells that each bench read.
+    """
     name = row["name"]
     found = figures.get(name, [])
     corners = required_corners(row, config["corners"])
-    cells, absent = {}, []
+    cells, absent, short = {}, [], []
     for corner in corners:
-        here = [entry for entry in found if entry[0] == corner]
+        here = [entry for entry in found if entry.corner == corner]
         if "statistic" in row:
-            values = [entry[3] for entry in here if entry[2] is not None]
-            if values:
-                span = " to ".join(number(value) for value in sorted(set(values)))
-                cells[corner] = f"{span} ({row['statistic']}, {row['samples']} samples)"
+            stats = [entry for entry in here if entry.statistic is not None]
+            if stats:
+                values = sorted({entry.value for entry in stats})
+                count = min(entry.count for entry in stats)
+                span = " to ".join(number(value) for value in values)
+                cells[corner] = f"{span} ({stats[0].statistic}, {count} samples)"
+                if count < row["samples"]:
+                    short.append(f"{count} of {row['samples']} samples at {corner}")
             else:
                 absent.append(corner)
         elif "samples" in row:
-            values = [entry[3] for entry in here if entry[1] is not None]
+            values = [entry.value for entry in here if entry.sample is not None]
             if values:
                 worst = min(values, key=lambda value: margin(value, row))
                 cells[corner] = f"worst {number(worst)} of {len(values)} samples"
-            if len(values) < row["samples"]:
+                if len(values) < row["samples"]:
+                    short.append(f"{len(values)} of {row['samples']} samples at {corner}")
+            else:
                 absent.append(corner)
         elif here:
-            cells[corner] = " / ".join(number(entry[3]) for entry in here)
+            cells[corner] = " / ".join(number(entry.value) for entry in here)
         else:
             absent.append(corner)
 
     # ties go to the first corner in the configuration's order
-    measured = [(margin(entry[3], row), corner) for corner in corners
-                for entry in found if entry[0] == corner]
+    measured = [(margin(entry.value, row), corner) for corner in corners
+                for entry in found if entry.corner == corner]
     worst = min(measured, key=lambda item: item[0]) if measured else None
     inside = worst is not None and worst[0] >= 0
     item = report["items"].get(name)
     reason = pending_reason(pending, config["name"], name)
 
+    gaps = ([f"no figure at {', '.join(absent)}"] if absent else []) + short
     if not found:
         status = "missing"
-    elif absent:
-        status = f"incomplete, no figure at {', '.join(absent)}"
+    elif gaps:
+        status = "incomplete, " + "; ".join(gaps)
     elif row.get("stretch"):
         status = "met" if inside else "not met"
     elif item is None:
@@ -265,7 +331,7 @@ def judge(row, config, figures, report, pending):
         "limit": limit(row),
         "cells": cells,
         "margin": f"{signed(worst[0])} ({worst[1]})" if worst else "",
-        "source": source(row, config),
+        "source": source(row, config, folder, found),
         "bench": row["figure"].split(".")[0],
         "status": status,
         "reason": reason if status != "met" else None,
@@ -325,7 +391,11 @@ def heading(text, mark="-"):
 
 # SECTIONS
 def band_table(run, corners):
-    """Ring frequency at the window's ends and middle for every band and corner."""
+    """Ring frequency at the window's ends and middle for every band and corner.
+
+    A sentence ahead of the table names the netlists that the ring bench read.
+    """
+    netlists = run_source(run / "txpll", "ring", corners, corners)
     pattern = re.compile(r"^f_b(\d\d)_(lo|mid|hi)_mhz$")
     tables = {}
     for corner in corners:
@@ -349,7 +419,7 @@ def band_table(run, corners):
                 cells.append(f"{tables[corner][(band, point)]:.1f}")
         rows.append(cells)
     header = ["Band"] + [f"{corner} {point}" for corner in corners for point in ("low", "mid", "high")]
-    return simple_table(header, rows)
+    return [f"Netlists of the ring bench in this run: {netlists}.", ""] + simple_table(header, rows)
 
 
 def loop_table(run, corners):
@@ -505,7 +575,7 @@ def build(run, project, label):
         figures = read_values(folder / "spec" / "values.csv")
         reports[config["name"]] = read_report(folder / "report.json")
         for row in config["rows"]:
-            judged.append(judge(row, config, figures, reports[config["name"]], pending))
+            judged.append(judge(row, config, figures, reports[config["name"]], pending, folder))
     main = next((config for config in configs if config["name"] == "txpll"), None)
     if main is None:
         raise DatasheetError("no txpll configuration")

@@ -28,8 +28,13 @@ Use
 
 - Hold rst_n low while the supplies ramp, and release it with ref_clk running.
   The sequencer then brings the loop to lock without further writes.
-- N is register 1 (reset value 12). A new N takes effect when the search is
-  restarted (register 0, bit 1).
+- N is register 1 (reset value 12). The divider and the count target follow it
+  on the next reference edge, so N should be written before the first search
+  (in BIAS, after reset is released) or followed by a restart (register 0,
+  bit 1), which searches the band again. A write in RUN moves the divider at
+  once, and the loop re-acquires through its loss-of-lock path, with the
+  outputs stopped until it is in lock again. A write during a search changes
+  the target partway and is not supported.
 - locked rises together with the output enable. clk_i and clk_q run from then
   on, and clk_q follows clk_i by a quarter period.
 - cal_fail rises when no band can be found: clk_r4 is silent, the chosen band
@@ -176,8 +181,9 @@ Bands
 The ring's tail is 13 + band unit fingers, and vctrl sets the unit current.
 The ring bench measures every band at both ends and in the middle of the
 control window, which runs from 0.35 V to vdd - 0.35 V, on the extracted vco
-with a schematic c2c on every stage. The table gives the ring frequency in MHz.
-The search picks the band whose count at the preset (vdd/2) is nearest 8N.
+with the extracted c2c on every stage. The table gives the ring frequency in
+MHz, and the line above it names the netlists that the run read. The search
+picks the band whose count at the preset (vdd/2) is nearest 8N.
 
 .. include:: datasheet_results.rst
    :start-after: .. part: bands
@@ -338,12 +344,15 @@ registers.
 Layout
 ------
 
-The ring and its replica bias are drawn as one cell, vco, in Magic by
-layout/vco.tcl, with rbias on the left and the four dcells on the right. The
-cell is checked with the kit's DRC deck in Magic and with netgen LVS, and is
-extracted with capacitance only. Identical fingers are merged into one
-instance before simulation. Every other block is a schematic with estimated
-wire loads.
+Two cells are drawn in Magic. The ring and its replica bias form one cell, vco,
+drawn by layout/vco.tcl with rbias on the left and the four dcells on the
+right. The c2c buffer is drawn alone by layout/c2c.tcl, and the four buffers of
+txpll are instances of it. Both cells are checked with the kit's DRC deck in
+Magic and with netgen LVS, and are extracted with capacitance only. Identical
+fingers are merged into one instance before simulation, and every bench that
+simulates vco or c2c reads this merged extraction. Every other block is a
+schematic with estimated wire loads. The table lists the cells that the run
+checked.
 
 .. include:: datasheet_results.rst
    :start-after: .. part: layout
@@ -358,18 +367,23 @@ Results
 
 Every row of the specification and every block row is listed below with its
 figure at each corner. The margin is the worst over the corners, in the row's
-unit, and positive inside the limit. The source says what was simulated:
+unit, and positive inside the limit. The source says what was simulated, as
+read from the cell netlists that the bench was given in the run:
 
-- extracted vco: the drawn ring and bias alone;
-- extracted vco with schematic blocks: the drawn vco with the blocks around it
-  (c2c and the others) as schematics;
+- extracted vco, c2c: the drawn ring, bias and buffers alone;
+- extracted vco, c2c with schematic blocks: the drawn cells with the blocks
+  around them (PFD, pump, filter, dividers, gates) as schematics, which are
+  named when there are at most three;
 - schematic: blocks that are not drawn;
-- RTL: the logic in Icarus;
-- model: the phase-domain model, fitted to block benches at the same corner.
+- RTL: the logic alone in Icarus;
+- logic flow: txpll_ctrl through the OpenROAD flow;
+- model: the phase-domain model, fitted to block benches at the same corner;
+- not run: the run has no result of the bench.
 
-signoff's own tables call every txpll row "schematic", because c2c and the
-other blocks are not drawn. A row without a figure is printed as missing,
-together with its reason from signoff/pending.
+A source that differs between corners is given for each corner. A row without
+a figure is printed as missing, together with its reason from the pending
+list. A row with fewer mismatch samples than it asks for is incomplete and is
+never counted as met.
 
 .. include:: datasheet_results.rst
    :start-after: .. part: results

@@ -30,13 +30,17 @@ def config(project):
     return datasheet.load_config(project / "signoff" / "txpll.toml", project)
 
 
-@pytest.fixture
-def judged(project, run, config):
+def judge_all(project, run, config):
     figures = datasheet.read_values(run / "txpll" / "spec" / "values.csv")
     report = datasheet.read_report(run / "txpll" / "report.json")
     pending = datasheet.read_pending(project / "signoff" / "pending")
-    return {row["name"]: datasheet.judge(row, config, figures, report, pending)
+    return {row["name"]: datasheet.judge(row, config, figures, report, pending, run / "txpll")
             for row in config["rows"]}
+
+
+@pytest.fixture
+def judged(project, run, config):
+    return judge_all(project, run, config)
 
 
 def copy_run(run, tmp_path):
@@ -59,7 +63,7 @@ def test_margin_of_a_two_sided_row_is_to_the_nearer_limit():
     assert datasheet.margin(3.2, row) == pytest.approx(-0.2)
 
 
-def test_worst_corner_is_found_in_either_order(config, judged):
+def test_worst_corner_is_found_in_either_order(config, judged, run):
     # range_low is listed ss, ff, tt in the case; ff is the highest
     assert judged["range_low"]["margin"] == "+129.14 (ff)"
     assert judged["range_low"]["cells"] == {"tt": "349.92", "ss": "324.29", "ff": "370.86"}
@@ -68,9 +72,9 @@ def test_worst_corner_is_found_in_either_order(config, judged):
     report = {"items": {"range_low": {"status": "pass", "text": ""}}}
     row = next(row for row in config["rows"] if row["name"] == "range_low")
     for order in ([("tt", 400.0), ("ss", 450.0)], [("ss", 450.0), ("tt", 400.0)]):
-        figures = {"range_low": [(corner, None, None, value) for corner, value in order]
-                   + [("ff", None, None, 420.0)]}
-        assert datasheet.judge(row, config, figures, report, {})["margin"] == "+50 (ss)"
+        figures = {"range_low": [datasheet.Figure(corner, None, None, value) for corner, value in order]
+                   + [datasheet.Figure("ff", None, None, 420.0)]}
+        assert datasheet.judge(row, config, figures, report, {}, run / "txpll")["margin"] == "+50 (ss)"
 
 
 def test_limits_read_as_written():
@@ -109,7 +113,7 @@ def test_a_row_open_in_signoff_inside_its_limit(judged):
     assert judged["drawn_top"]["status"] == "open, c2c has no layout yet; met on the schematic, pending"
 
 
-def test_sample_and_statistic_rows(config, judged):
+def test_sample_and_statistic_rows(config, judged, run):
     assert judged["ring_starts_mismatch"]["cells"] == {"tt": "worst 1 of 3 samples"}
     assert judged["ring_starts_mismatch"]["status"] == "met"
     quad = judged["quadrature_error"]
@@ -118,26 +122,113 @@ def test_sample_and_statistic_rows(config, judged):
     assert quad["status"] == "stretch, not met"
 
     row = next(row for row in config["rows"] if row["name"] == "ring_starts_mismatch")
-    figures = {"ring_starts_mismatch": [("tt", 1, None, 1.0), ("tt", 2, None, 1.0)]}
+    figures = {"ring_starts_mismatch": [datasheet.Figure("tt", 1, None, 1.0),
+                                        datasheet.Figure("tt", 2, None, 1.0)]}
     report = {"items": {"ring_starts_mismatch": {"status": "pass", "text": ""}}}
-    assert datasheet.judge(row, config, figures, report, {})["status"].startswith("incomplete")
+    result = datasheet.judge(row, config, figures, report, {}, run / "txpll")
+    assert result["status"] == "incomplete, 2 of 3 samples at tt"
+    assert result["cells"] == {"tt": "worst 1 of 2 samples"}
+
+
+def test_a_statistic_of_fewer_samples_is_incomplete(cases, config, run):
+    figures = datasheet.read_values(cases / "datasheet_short_statistic.csv")
+    assert figures["quadrature_error"][0] == ("tt", None, "3sigma", -3.1, 2)
+    row = {"name": "quadrature_error", "figure": "quad.quad_err_deg", "min": -4, "max": 4,
+           "samples": 20, "statistic": "3sigma", "unit": "deg", "kind": "specification"}
+    report = {"items": {"quadrature_error": {"status": "pass", "text": ""}}}
+    result = datasheet.judge(row, config, figures, report, {}, run / "txpll")
+    assert result["cells"] == {"tt": "-3.1 to 3.4 (3sigma, 2 samples)"}
+    assert result["status"] == "incomplete, 2 of 20 samples at tt"
+    assert datasheet.judge(dict(row, samples=2), config, figures, report, {},
+                           run / "txpll")["status"] == "met"
+    stretch = datasheet.judge(dict(row, stretch=True), config, figures, report, {}, run / "txpll")
+    assert stretch["status"] == "stretch, incomplete, 2 of 20 samples at tt"
 
 
 def test_a_report_that_passes_a_row_outside_its_limit_fails(config):
     row = next(row for row in config["rows"] if row["name"] == "range_high")
-    figures = {"range_high": [(corner, None, None, 550.0) for corner in ("tt", "ss", "ff")]}
+    figures = {"range_high": [datasheet.Figure(corner, None, None, 550.0) for corner in ("tt", "ss", "ff")]}
     report = {"items": {"range_high": {"status": "pass", "text": ""}}}
     with pytest.raises(DatasheetError):
-        datasheet.judge(row, config, figures, report, {})
+        datasheet.judge(row, config, figures, report, {}, Path("nowhere"))
 
 
-def test_sources_follow_the_drawn_cells(judged):
-    assert judged["range_low"]["source"] == "extracted vco with schematic blocks"
+def test_sources_are_read_from_the_run(judged):
+    assert judged["range_low"]["source"] == "extracted vco with schematic c2c"
+    assert judged["ring_starts_mismatch"]["source"] == "extracted vco with schematic c2c"
     assert judged["supply_jitter"]["source"] == "extracted vco"
     assert judged["pump_current"]["source"] == "schematic"
+    assert judged["power"]["source"] == "extracted vco with schematic c2c, cp"
     assert judged["bandwidth"]["source"] == "model"
     assert judged["logic_bench"]["source"] == "RTL"
-    assert judged["reference_spur"]["source"] == "no bench yet"
+    assert judged["reference_spur"]["source"] == "not run"
+
+
+def test_source_text_of_a_bench_run():
+    many = ["vco", "c2c", "cp", "lf", "div", "div4"]
+    assert datasheet.cells_text(many, ["vco", "c2c"], "loop") == "extracted vco, c2c with schematic blocks"
+    assert datasheet.cells_text(many[:5], ["vco", "c2c"], "loop") == (
+        "extracted vco, c2c with schematic cp, lf, div")
+    assert datasheet.cells_text(many, [], "loop") == "schematic"
+    assert datasheet.cells_text(["vco", "c2c", "div4"], ["vco"], "lor") == (
+        "extracted vco with schematic c2c, div4 and RTL")
+    assert datasheet.cells_text([], [], "logic") == "RTL"
+    assert datasheet.cells_text([], [], "flow") == "logic flow"
+
+
+def test_a_drawn_cell_the_run_read_as_schematic_stays_schematic(project, run, tmp_path):
+    # the project draws c2c today; the run's ring bench still read its schematic
+    copy = tmp_path / "project"
+    shutil.copytree(project, copy)
+    toml = copy / "signoff" / "txpll.toml"
+    text = toml.read_text()
+    toml.write_text(text.replace('schematic = "build/netlist/c2c.spice"\n',
+                                 'schematic = "build/netlist/c2c.spice"\n'
+                                 'layout = "build/layout/c2c.gds"\n'
+                                 'extracted = "build/layout/c2c.spice"\n'))
+    assert toml.read_text() != text
+    judged = judge_all(copy, run, datasheet.load_config(toml, copy))
+    assert judged["range_low"]["source"] == "extracted vco with schematic c2c"
+    assert judged["drawn_top"]["source"] == "extracted vco with schematic c2c"
+    out = tmp_path / "results.rst"
+    assert datasheet.main([str(run), "--label", "test", "--project", str(copy), "--out", str(out)]) == 0
+    assert "Netlists of the ring bench in this run: extracted vco with schematic c2c." in out.read_text()
+
+
+def test_sources_by_corner_and_when_both_cells_are_extracted(run, tmp_path):
+    copy = copy_run(run, tmp_path) / "txpll"
+    for corner in ("tt", "ss"):
+        cells = copy / "spec" / "ring" / corner / "cells.spice"
+        cells.write_text(cells.read_text().replace("* c2c\n", "* c2c, extracted by the project\n* c2c\n"))
+    assert datasheet.run_source(copy, "ring", ["tt", "ss"]) == "extracted vco, c2c"
+    assert datasheet.run_source(copy, "ring", ["tt", "ss", "ff"]) == (
+        "extracted vco, c2c (tt, ss); extracted vco with schematic c2c (ff)")
+    assert datasheet.run_source(copy, "ring", ["ff", "tt"]) == (
+        "extracted vco with schematic c2c (ff); extracted vco, c2c (tt)")
+
+
+def test_a_missing_or_garbled_cell_netlist_fails(project, run, tmp_path):
+    copy = copy_run(run, tmp_path)
+    (copy / "txpll" / "spec" / "ring" / "ss" / "cells.spice").unlink()
+    with pytest.raises(DatasheetError):
+        datasheet.run_source(copy / "txpll", "ring", ["tt", "ss", "ff"])
+    out = tmp_path / "results.rst"
+    assert datasheet.main([str(copy), "--label", "test", "--project", str(project), "--out", str(out)]) == 1
+    assert not out.exists()
+
+    # figures at a corner whose run folder is gone
+    shutil.rmtree(copy / "txpll" / "spec" / "pump" / "ff")
+    with pytest.raises(DatasheetError):
+        datasheet.run_source(copy / "txpll", "pump", ["tt", "ss", "ff"], {"ff"})
+    assert datasheet.run_source(copy / "txpll", "pump", ["tt", "ss", "ff"]) == "schematic"
+
+    cells = copy / "txpll" / "spec" / "supply" / "tt" / "cells.spice"
+    cells.write_text("* vco, extracted by the project\n* vco\n")
+    with pytest.raises(DatasheetError):
+        datasheet.read_cells(cells)
+    cells.write_text("* The cells of bench supply\n* c2c, extracted by the project\n* vco\n")
+    with pytest.raises(DatasheetError):
+        datasheet.read_cells(cells)
 
 
 # GARBLED INPUTS

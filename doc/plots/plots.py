@@ -96,9 +96,12 @@ def note(figure, text):
     figure.text(0.005, 0.005, text, fontsize=6, color="0.3", va="bottom")
 
 
-def source(bench):
-    config = datasheet.load_config(ROOT / "signoff" / "txpll.toml", ROOT)
-    return datasheet.bench_source(bench, config)
+def source(run, bench, corners):
+    """The netlists a bench read in the run, from its cells.spice."""
+    for base in (run / "txpll", run):
+        if (base / "spec" / bench).is_dir():
+            return datasheet.run_source(base, bench, corners)
+    raise PlotError(f"no {bench} run in {run}")
 
 
 # PLOTS
@@ -115,7 +118,7 @@ def tuning_curves(run, label, out):
         axis.set_xlabel("vctrl (V)")
         axis.grid(True, lw=0.3)
     axes[0].set_ylabel("ring frequency (MHz)")
-    note(figure, f"{label}; ring bench, {source('ring')}; grey: 500 to 600 MHz")
+    note(figure, f"{label}; ring bench, {source(run, 'ring', CORNERS)}; grey: 500 to 600 MHz")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
@@ -152,7 +155,7 @@ def lock_transient(run, label, out):
     bottom.legend(fontsize=8)
     for axis in (top, bottom):
         axis.grid(True, lw=0.3)
-    note(figure, f"{label}; loop bench at tt, {source('loop')}; grey: lock window")
+    note(figure, f"{label}; loop bench at tt, {source(run, 'loop', ('tt',))}; grey: lock window")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
@@ -182,7 +185,7 @@ def phase_noise(run, label, out):
     axis.grid(True, which="both", lw=0.3)
     axis.legend(fontsize=7, title="source, random jitter", title_fontsize=7,
                 loc="upper left", bbox_to_anchor=(1.01, 1))
-    note(figure, f"{label}; model bench, fitted to {source('model')}")
+    note(figure, f"{label}; model bench, fitted to {source(run, 'model', ('tt',))}")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
