@@ -173,8 +173,8 @@ proc draw_c2c {} {
     set y_res 0.4
     set y_tail 2.65
     set y_pair [expr {$y_tail + 2.85}]
-    set y_da [expr {$y_pair - 1.05}]
-    set y_db [expr {$y_pair - 1.5}]
+    set y_da [expr {$y_pair - 1.5}]
+    set y_db [expr {$y_pair - 1.05}]
     set y_second [expr {$y_pair + 2.5}]
     set p_top [expr {$y_second + 1.4 + $ring}]
     set well [expr {$p_top + 0.34}]
@@ -222,12 +222,13 @@ proc draw_c2c {} {
     cut 1 $xh $yh
 
     # INPUT PAIR
-    # Two copies of M1 and M2 side by side, each drain its own end of a
-    # diffusion, with a shorted dummy at each end at the copies' spacing,
-    # so both devices see the same neighbours and the same drain area. inp
-    # joins on a strap below the row and inn on one above, each with its
-    # contact at the row's middle, so the row is its own image turned half
-    # a turn with the sides exchanged.
+    # Two copies of M1 and M2, the left one mirrored, so the row reads
+    # db inn tail inp da | da inp tail inn db. The two devices share one
+    # centroid at xc and each has a finger with its drain on either side.
+    # Each drain is its own end of a diffusion, with a shorted dummy at each
+    # end at the copies' spacing, so both devices see the same neighbours
+    # and the same drain area. inp joins its inner gates on a strap below the
+    # row and inn its outer gates on one above, each with its contact at xc.
     set gap 0.64                       ;# room for the input contacts at the middle
     set copy [expr {3 * $region + 2 * 0.13}]
     set dummy [expr {2 * $region + 0.13}]
@@ -236,14 +237,14 @@ proc draw_c2c {} {
     set x_copy2 [expr {$xc + $gap / 2}]
     set x_dummy_right [expr {$xc + $gap / 2 + $copy + $gap}]
     lassign [finger_row n $x_dummy_left $y_pair 1 0.13 {tail tail tail}] dl_regions dl_gates
-    lassign [finger_row n $x_copy1 $y_pair 1 0.13 {da inp tail inn db}] c1_regions c1_gates
+    lassign [finger_row n $x_copy1 $y_pair 1 0.13 {db inn tail inp da}] c1_regions c1_gates
     lassign [finger_row n $x_copy2 $y_pair 1 0.13 {da inp tail inn db}] c2_regions c2_gates
     lassign [finger_row n $x_dummy_right $y_pair 1 0.13 {tail tail tail}] dr_regions dr_gates
 
-    set y_inp [strap b $y_pair 1 0.13 [list [lindex $c1_gates 0] [lindex $c2_gates 0]] \
-        [expr {[lindex $c1_gates 0] - 0.065}] [expr {[lindex $c2_gates 0] + 0.065}]]
-    set y_inn [strap t $y_pair 1 0.13 [list [lindex $c1_gates 1] [lindex $c2_gates 1]] \
-        [expr {[lindex $c1_gates 1] - 0.065}] [expr {[lindex $c2_gates 1] + 0.065}]]
+    set y_inp [strap b $y_pair 1 0.13 [list [lindex $c1_gates 1] [lindex $c2_gates 0]] \
+        [expr {[lindex $c1_gates 1] - 0.065}] [expr {[lindex $c2_gates 0] + 0.065}]]
+    set y_inn [strap t $y_pair 1 0.13 [list [lindex $c1_gates 0] [lindex $c2_gates 1]] \
+        [expr {[lindex $c1_gates 0] - 0.065}] [expr {[lindex $c2_gates 1] + 0.065}]]
     foreach y [list $y_inp $y_inn] {
         poly_contact $xc $y
         to_metal3 $xc $y
@@ -302,16 +303,18 @@ proc draw_c2c {} {
         vwire metal1 $x [expr {$y_load + 1.5}] [expr {$n_top - $ring + 0.05}]
     }
 
-    # da and db from the pair, on tracks of equal length below it and up
-    # past the row's ends on metal3, clear of the tail line over the row
-    lassign $c1_regions c1_da c1_tail c1_db
+    # da and db from the pair, on two tracks below it and up past the row's
+    # ends on metal3, clear of the tail line over the row. da takes the lower
+    # track, so the inp via stack sits over db's track and inp couples to both
+    # drains rather than to da alone.
+    lassign $c1_regions c1_db c1_tail c1_da
     lassign $c2_regions c2_da c2_tail c2_db
     foreach {y xs x_load} [list $y_da [list $c1_da $c2_da] $l_da $y_db [list $c1_db $c2_db] $l_db] {
         foreach x $xs {
             vwire metal1 $x [expr {$y - 0.145}] $y_pair
             cut 1 $x $y
         }
-        set xs [lsort -real $xs]
+        set xs [lsort -real [concat $xs $x_load]]
         hwire metal2 $y [expr {[lindex $xs 0] - 0.145}] [expr {[lindex $xs end] + 0.145}]
         cut 2 $x_load $y
         vwire metal3 $x_load [expr {$y - 0.145}] $y_load_strap 0.2
