@@ -1,3 +1,4 @@
+import importlib.util
 import shutil
 import sys
 from pathlib import Path
@@ -7,10 +8,14 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
-sys.path.insert(0, str(ROOT / "doc" / "plots"))
 
 import datasheet  # noqa: E402
-import plots  # noqa: E402
+
+# plots is loaded from its file, because doc/plots on sys.path would hide the
+# layout package behind doc/plots/layout.py for every later test.
+spec = importlib.util.spec_from_file_location("plots", ROOT / "doc" / "plots" / "plots.py")
+plots = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(plots)
 from benches import model  # noqa: E402
 from datasheet import DatasheetError  # noqa: E402
 

@@ -7,8 +7,12 @@ This case fails and is not mended yet:
 
 - bias at ss, -40 C and at ss with best-case passives does not reach its levels
   within the bench's 400 ns start-up run, and its worst loop margin at ss, -40 C
-  is 40 deg against 45. The start-up slowed with the noise change's larger
-  mirrors (doc/notes/rbias-startup-na.rst).
+  is 34.9 deg against 45 on the extracted vco (40.3 deg on the schematic). The
+  start-up slowed with the noise change's larger mirrors
+  (doc/notes/rbias-startup-na.rst).
+
+make crossings was run again on commit 464c90a, with the extracted vco and c2c,
+and every other block's rows hold at all four crossings.
 
 These were mended, and the benches were rerun at all four crossings with
 signoff sim signoff/crossings/txpll.toml and at tt, ss and ff with
