@@ -389,3 +389,110 @@ Found while drawing the ring and its bias
        where the bias at ss is still settling when the PFD is released at 400 ns.
      - None yet. The two-run form stays ready (make loop-two-runs).
      - doc/cpu_time.rst; the loop bench at three corners.
+
+Found while finishing the specification
+---------------------------------------
+
+These came from building the flow, the spur bench, the c2c layout and the
+datasheet, from the corner crossings, and from a review of those parts that read
+their code and checked its claims with short runs (OpenSTA on the routed logic,
+Icarus, and ngspice decks of the spur bench at tighter tolerances).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - FS-1
+     - high
+     - div at ff, 1.14 V, 105 C divided by 9.4, 11 and 12.5 for moduli 9, 10
+       and 11. In div23's series pair under xq the middle node charged while xq
+       was high and lifted the floating-low xq by 0.35 V when modout rose; the
+       hot evaluate device then leaked yq to 0.55 V within the swallow phase.
+     - The pair's gates swapped, p next to xq and modout at the foot (same
+       sizes). Moduli 8 to 15 exact at every crossing.
+     - div bench at tt, ss, ff and at the four crossings
+       (doc/notes/div-hot-charge-sharing.rst).
+   * - FS-2
+     - medium
+     - pfdcp had no operating point at ss, -40 C: the stopped divider's
+       dynamic nodes have no DC level there.
+     - The bench holds those six nodes in a state with fb low for the
+       operating point only, and times from fb's second edge. Static offset
+       -7.97 ps at ss, -40 C.
+     - pfdcp bench at the four crossings (doc/notes/pfdcp-cold-operating-point.rst).
+   * - FS-3
+     - medium
+     - The model's filter fit departed 32% (ss, -40 C) and 47% (ff, 1.14 V,
+       105 C) from R + C1 beside C2, so the model bench gave no figure. The
+       first came from the preset pulse read by ngspice's transient fallback,
+       the second from the preset's leakage pulling vctrl to 1.09 V through
+       the bench's 1 TOhm hold.
+     - filter_deck holds vctrl at vdd/2 through an inductor for the operating
+       point and keeps the preset's pulse at its DC level.
+     - model bench at the four crossings (doc/notes/filter-fit-crossings.rst).
+   * - FS-4
+     - medium
+     - The first c2c placement put 4.66 fF of wiring on node x: at ss the
+       delay was 319 ps and the duty at 1.1 GHz 47.66%, near its 47% limit.
+     - The second stage placed again: x 2.42 fF, duty 48.14% at ss.
+     - c2c bench on the extraction at three corners (doc/notes/c2c-layout-speed.rst).
+   * - FS-5
+     - low
+     - The c2c input pair was drawn as two equal copies, so the pair's
+       centroids lay 0.51 um apart and every finger of each device had its
+       drain on the same side. The merged extraction hides both, and the
+       mismatch samples do not model gradients.
+     - The second copy mirrored (common centroid); inp and inn wiring 0.80
+       and 0.78 fF.
+     - c2c bench on the extraction; DRC and LVS of c2c
+       (doc/notes/c2c-layout-centroid.rst).
+   * - FS-6
+     - medium
+     - In the logic's first routed run the clk_r4 root buffer drove 16 loads
+       against the library's fanout limit of 8, and rst_n had no input delay.
+     - CTS_BUF_DISTANCE 50; rst_n bounded at 2 ns without a hold check.
+     - flow bench (flow_violations, flow_setup, flow_hold)
+       (doc/notes/logic-flow-clock-root.rst).
+   * - FS-7
+     - medium
+     - The datasheet generator took each row's source (extracted or
+       schematic) from the configuration of the day, not from the run it read,
+       so a run with a schematic c2c read as fully extracted; and a statistic
+       row from too few samples printed as met.
+     - The source comes from each bench's cells.spice in the run; a row short
+       of samples prints as incomplete.
+     - tests/test_datasheet.py (a run with schematic c2c under a configuration
+       that draws it; a 3-sigma row from 2 of 20 samples).
+   * - FS-8
+     - low
+     - The datasheet said that a new N takes effect when the search is
+       restarted. The RTL applies register 1 on the next reference edge, so a
+       write during a band search changes its count target partway.
+     - The datasheet now says what the RTL does: write N in reset or before a
+       restart; a write during a search is not supported. The RTL is not
+       changed.
+     - None yet (an Icarus case of a write in RUN was run in the review only).
+   * - FS-9
+     - low
+     - The flow's KLayout deck reports 12 whole-chip density rules on the
+       310 um block, which metal fill does not clear.
+     - None in the block. The flow bench prints them apart and counts every
+       other rule; they are not checked in this project.
+     - flow bench (doc/notes/logic-flow-density.rst).
+   * - FS-10
+     - medium
+     - The spur bench's first deck started from 0 V: vctrl moved 63 mV in the
+       second period and the phase error was still 12 ps after 28 periods. With
+       fb placed on the reference, mismatch samples took over 40 periods to
+       repeat, because the step to each sample's static offset excites the
+       loop's slow mode near the filter zero (R C1 = 580 ns).
+     - The bench solves an operating point at the lock level with the PFD in
+       reset, runs 8 periods, and starts the judged run with fb where the loop
+       put it. Tables carry fifteen digits.
+     - spur bench at three corners and ten mismatch samples
+       (doc/notes/spur-bench-start.rst).
