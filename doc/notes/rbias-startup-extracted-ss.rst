@@ -17,3 +17,9 @@ The cause is not isolated yet, and nothing is mended. The extraction adds
 wiring capacitance to nb, nc and the V-I nodes (see the note on the V-I margin
 after layout), which is the first place to look; a change must keep the loop
 margins of the bias bench. The row stands in signoff/pending.
+
+A change was found later (start-up sensing nb, Msu1 shorter, PMOS halves on the
+band cascode lines' pass gates, a zero in the replica loop), with its own notes.
+It is kept on branch rbias-startup, because it came after the clean-clone CI run
+of this tree; hand runs of the bias bench on its extraction start within 2% at
+tt, ss, ff and the four crossings.

@@ -22,17 +22,20 @@ is a ratio of like resistors.
 
 The ring and its replica bias are drawn as one cell, vco, in Magic
 (layout/vco.tcl), with zero DRC errors in the kit's deck and an LVS match in
-netgen (201 devices, 17 ports; 26,345 um2, 2,648 fF of wiring). Every bench that
-simulates vco reads its extraction, capacitance only, with identical fingers
-merged into one instance each (build/layout/vco.spice, made by
-`make layout-netlist`). The other blocks are schematics (xschem leaf cells and
-SPICE levels), and some rows come from the model fitted to them. Each figure
-names its run: "extracted" figures are hand runs of `signoff sim` on the inputs
-of commit 6222e00, which the clean-clone CI run on that commit repeated at the
-three corners with the same figures; "schematic" figures are from earlier runs on
-cells that have not changed since. signoff's own tables label every row of the
-txpll configuration "schematic", because c2c and the other blocks are not drawn;
-the vco in those runs is the extraction.
+netgen (201 devices, 17 ports; 26,345 um2, 2,648 fF of wiring). The c2c buffer
+is drawn alone (layout/c2c.tcl; 13 devices, 5 ports, 739.6 um2, input pair
+common-centroid). Every bench that simulates vco or c2c reads their extractions,
+capacitance only, with identical fingers merged into one instance each
+(build/layout/vco.spice and c2c.spice, made by `make layout-netlist`). The other
+blocks are schematics (xschem leaf cells and SPICE levels), and some rows come
+from the model fitted to them. Each figure names its run: unless a row says
+otherwise, "extracted" figures are hand runs of `signoff sim` on the inputs of
+commit 6222e00 (schematic c2c), which the clean-clone CI run on that commit
+repeated at the three corners with the same figures; with the drawn c2c the
+ring's figures moved by 0.2% or less (ring bench by hand at three corners).
+"Schematic" figures are from earlier runs on cells that have not changed since.
+The datasheet (doc/datasheet.rst) has every row with its margin, generated from
+a whole run.
 
 ![The drawn vco: rbias on the left, four dcells on the right](doc/plots/vco_layout.png)
 
@@ -40,7 +43,7 @@ the vco in those runs is the extraction.
 |---|---|---|---|---|---|
 | range_low (MHz) | <= 500 | 349.9 | 324.3 | 370.9 | extracted, ring bench (`signoff sim signoff/vco.toml ring`) |
 | range_high (MHz) | >= 600 | 1138.2 | 997.0 | 1277.5 | extracted, same run |
-| drawn_range_high (MHz, vco configuration) | >= 600 | 1138.2 | 997.0 | 1277.5 | extracted, same run |
+| drawn_range_high (MHz, vco configuration) | >= 600 | 1136.7 | 995.4 | 1276.2 | extracted vco and c2c, ring bench by hand after c2c was drawn |
 | band_overlap (%) | >= 20 | 54.7 | 47.1 | 62.6 | extracted, same run |
 | ring_starts | 1 | 1 | 1 | 1 | extracted, same run |
 | pair_to_latch | >= 2 | 3.0 | 3.0 | 3.0 | extracted netlist, same run |
@@ -60,7 +63,11 @@ the vco in those runs is the extraction.
 | lor_min_pulse (%) | >= 45 | 48.95 | 48.57 | 49.52 | same runs |
 | logic_bench (failures) | 0 | 0 | | | cocotb on Icarus on the extracted ring's curves, logic bench (no corners) |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus, logic bench |
-| every other row | | pending | | | signoff/pending |
+| reference_spur (dBc) | <= -32 | -93.1 | -91.4 | -93.1 | PFD, pump and filter on transistors (schematic) around a ring fitted to the extracted vco, spur bench by hand, in the form committed as 42ff982 |
+| reference_spur_mismatch (dBc, 10 samples) | <= -32 | -95.3 to -91.0 | | | same bench, 10 mismatch samples at tt |
+| flow_violations | 0 | 0 | | | the logic through the stock OpenROAD flow, flow bench by hand (no corners) |
+| flow_setup (ns, slow and fast, 5% derate) | >= 0 | 0.148 | | | same run; worst at the slow corner |
+| flow_hold (ns, slow and fast, 5% derate) | >= 0 | 0.055 | | | same run; worst at the fast corner |
 
 The random jitter is a model estimate from .noise at the lock point and the
 ring's impulse sensitivity. At tt the ring's own cells give 11.3 ps, the tail bias
@@ -116,9 +123,11 @@ the schematic), and CPU times in doc/cpu_time.rst.
 
 The project needs the sign-off command `signoff`, ngspice 45 (with its d_cosim
 code model for Icarus), xschem, Icarus Verilog 13, Magic, netgen, KLayout with its
-Python module in `$PYTHON_EXE` (default /opt/eda/bin/python3) and the IHP SG13G2
-kit under `$PDK_ROOT` (default /opt/pdk), plus Python 3.11. make builds a Python
-environment in build/venv from requirements.txt (NumPy, SciPy, pytest, cocotb)
+Python module in `$PYTHON_EXE` (default /opt/eda/bin/python3), Yosys, OpenROAD
+and its stock flow under `$FLOW_HOME` (default /opt/orfs/flow, whose scripts need
+PyYAML in the machine's python3) and the IHP SG13G2 kit under `$PDK_ROOT`
+(default /opt/pdk), plus Python 3.11 or later. make builds a Python environment
+in build/venv from requirements.txt (NumPy, SciPy, pytest, cocotb, matplotlib)
 for every target that runs Python, and puts it first on PATH. `signoff run` ends in one line, and only
 `SIGNOFF PASS` on that line is signed off; `SIGNOFF OPEN` means that what fails
 is on the pending list (signoff/pending), which the test command prints.
@@ -126,32 +135,36 @@ is on the pending list (signoff/pending), which the test command prints.
 | Command | What it does |
 |---|---|
 | `make test` | Builds the netlists and the drawn vco, runs the pytest tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
-| `make layout` | Draws dcell, rbias and the top cell vco in Magic (layout/vco.tcl) into build/layout/vco.gds |
-| `make layout-netlist` | Extracts the drawn vco (`signoff extract`) and merges its identical fingers into build/layout/vco.spice, the netlist every bench reads |
+| `make layout` | Draws dcell, rbias and the top cell vco (layout/vco.tcl) and c2c (layout/c2c.tcl) in Magic into build/layout |
+| `make layout-netlist` | Extracts the drawn vco and c2c (`signoff extract`) and merges their identical fingers into build/layout/vco.spice and c2c.spice, the netlists every bench reads |
 | `make layout-png` | Writes doc/plots/vco_layout.png from the GDS |
 | `make loop` | Runs the model bench and the whole transistor loop at the typical corner, printing their figures (about 25 CPU minutes) |
 | `make loop-two-runs` | The specification's two-run form of the loop at CORNER (default tt) |
 | `make swap` | The behavioural loop with one transistor block swapped in at a time |
 | `make curves` | Runs the ring bench at three corners and writes the ring curves that the logic bench reads (tests/cases/ring_curves_*.csv) |
 | `make crossings` | Each block's shortest bench and the model at the crossings of the ranges, recorded in doc/crossings.rst |
+| `make flow` | The logic through the kit's stock OpenROAD flow (flow/run.sh) into build/flow; the flow bench runs the same |
+| `make plots`, `make datasheet` | The datasheet's plots and result tables (doc/plots/*.png, doc/datasheet_results.rst) from a whole signoff run in RUN_DIR, named by RUN_LABEL |
 
 CI runs `bash .ci/run`, which checks the tools, installs make and git where they
 are missing, and calls `make test`. The clean-clone run with an empty HOME on
 commit 6222e00 took 69 minutes of wall time on 8 cores, above the 30 minutes we
-aim at; the whole transistor loop alone takes 22 to 27 CPU minutes a corner. That
-run ended red on the vco configuration's drawn_range_high, whose pending row was
-missing; with the row back (commit f9a233d), `signoff run signoff/vco.toml` in
-the same clone ends SIGNOFF OPEN in 7 minutes.
+aim at; the whole transistor loop alone takes 22 to 27 CPU minutes a corner. The
+flow bench adds about 5 minutes and the spur bench about 4 CPU minutes a run
+(thirteen runs). A clean-clone run on commit 4e75302, with the flow, the spur
+bench and the drawn c2c, had not finished when this was written: after 78 minutes
+its three whole transistor loops were still running.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | cells/ | Leaf cells as xschem schematics; the SPICE levels vco, pfd, div and the top txpll |
-| layout/ | The Magic script that draws vco, the GDS fix for rppd, and the finger merge of the extraction |
+| layout/ | The Magic scripts that draw vco and c2c, the GDS fix for rppd, and the finger merge of the extraction |
+| flow/ | The logic's OpenROAD flow: driver script, flow settings and constraints |
 | rtl/ | The control logic in SystemVerilog, top txpll_ctrl |
 | benches/ | Block benches (ngspice decks and Python), the model, loop, lor and logic benches, the measurements |
 | model/ | The phase-domain model: block fits, loop, noise, step response, search |
 | signoff/ | The sign-off configuration, the specification's locked rows and the pending list |
 | tests/ | pytest tests; tests/cases holds the inputs they read |
-| doc/ | Design review, CPU times, design notes and plots |
+| doc/ | Datasheet, design review, CPU times, corner crossings, design notes and plots |
