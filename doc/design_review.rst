@@ -496,3 +496,16 @@ Icarus, and ngspice decks of the spur bench at tighter tolerances).
        put it. Tables carry fifteen digits.
      - spur bench at three corners and ten mismatch samples
        (doc/notes/spur-bench-start.rst).
+   * - FS-11
+     - high
+     - The bias bench's power-up at ss on the extraction ended 3.8% from the
+       operating point at 400 ns; at ss, -40 C the start-up never released
+       (nb at the rail, nc at 0.28 V), and the replica loop had 34.9 deg in
+       band 0 there. The start-up sensed nc, which the start-up itself held
+       low, and the band cascode lines, fed through single NMOS pass gates,
+       were pumped above vbc as the ring started.
+     - Start-up sensing nb with a shorter Msu1, PMOS halves on the pass gates,
+       and a 400 Ohm zero in the replica loop. Kept on branch rbias-startup,
+       because it came after this tree's clean-clone CI run; not in this tree.
+     - bias bench at tt, ss, ff and the four crossings (by hand on the
+       branch); signoff/pending (bias_starts, corner_crossings).
