@@ -30,3 +30,11 @@ ff      37.23 (was 37.07)   273.9 (was 273.6)
 
 The figures are from signoff sim div on signoff/txpll.toml, the earlier ones
 from the clean-clone CI run.
+
+The change is not in this tree. With it, the clean-clone CI run on commit
+4e75302 read locked = 0 in the whole transistor loop at tt: at the PFD's release
+vctrl fell 50 mV in the first cycle and the phase error was still 28 ps after 85
+periods, while ss and ff locked. The divider's state at the release sets the
+first fb edge, and the new stack order changes it. The change waits on branch
+div23-stack, together with the pfdcp bench's start, until the loop bench's start
+is made independent of the divider's power-up state.
