@@ -414,7 +414,9 @@ Icarus, and ngspice decks of the spur bench at tighter tolerances).
        was high and lifted the floating-low xq by 0.35 V when modout rose; the
        hot evaluate device then leaked yq to 0.55 V within the swallow phase.
      - The pair's gates swapped, p next to xq and modout at the foot (same
-       sizes). Moduli 8 to 15 exact at every crossing.
+       sizes). Moduli 8 to 15 exact at every crossing. Taken out again,
+       because the clean-clone CI run that carried it read locked = 0 in the
+       loop at tt; it waits on branch div23-stack.
      - div bench at tt, ss, ff and at the four crossings
        (doc/notes/div-hot-charge-sharing.rst).
    * - FS-2

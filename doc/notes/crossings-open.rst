@@ -31,3 +31,8 @@ signoff/txpll.toml:
   figures at all four crossings.
 
 The bias case stands in signoff/pending under corner_crossings.
+
+The div23 change and the pfdcp bench's start were taken out again after the
+clean-clone CI run on commit 4e75302 read locked = 0 in the loop at tt
+(doc/notes/div-hot-charge-sharing.rst). They wait on branch div23-stack, so in
+this tree the div and pfdcp cases above are open again.

@@ -35,6 +35,7 @@ The change is not in this tree. With it, the clean-clone CI run on commit
 4e75302 read locked = 0 in the whole transistor loop at tt: at the PFD's release
 vctrl fell 50 mV in the first cycle and the phase error was still 28 ps after 85
 periods, while ss and ff locked. The divider's state at the release sets the
-first fb edge, and the new stack order changes it. The change waits on branch
+first fb edge, and the new stack order may change it; this is the first suspect
+and was not proven in a run. The change waits on branch
 div23-stack, together with the pfdcp bench's start, until the loop bench's start
 is made independent of the divider's power-up state.
