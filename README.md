@@ -117,7 +117,7 @@ Icp R k moves by -5% at ss and +9% at ff against tt at N = 12, inside the plan's
 +-15%. The pump's static offset at the top of the control window at ss (+34 ps)
 is outside the 20 ps lock window; the loop locks near mid-window, where the
 pfdcp_offset row holds it. The corner crossings are in doc/crossings.rst (run on
-the schematic), and CPU times in doc/cpu_time.rst.
+the extraction with a div23 change that this tree does not carry), and CPU times in doc/cpu_time.rst.
 
 ## Set-up and use
 
@@ -152,8 +152,11 @@ commit 6222e00 took 69 minutes of wall time on 8 cores, above the 30 minutes we
 aim at; the whole transistor loop alone takes 22 to 27 CPU minutes a corner. The
 flow bench adds about 5 minutes and the spur bench about 4 CPU minutes a run
 (thirteen runs). A clean-clone run on commit 4e75302, with the flow, the spur
-bench and the drawn c2c, had not finished when this was written: after 78 minutes
-its three whole transistor loops were still running.
+bench and the drawn c2c, failed the spec group after 87 minutes: the whole
+transistor loop at tt read locked = 0 (vctrl fell 50 mV at the PFD's release and
+the phase error was still 28 ps after 85 periods), while ss and ff locked. That
+commit carried a div23 change, which is taken out again (branch div23-stack);
+the tree after it has not been through a whole CI run.
 
 ## Layout
 
