@@ -425,7 +425,7 @@ Icarus, and ngspice decks of the spur bench at tighter tolerances).
        dynamic nodes have no DC level there.
      - The bench holds those six nodes in a state with fb low for the
        operating point only, and times from fb's second edge. Static offset
-       -7.97 ps at ss, -40 C.
+       -7.97 ps at ss, -40 C. Taken out with FS-1; branch div23-stack.
      - pfdcp bench at the four crossings (doc/notes/pfdcp-cold-operating-point.rst).
    * - FS-3
      - medium
