@@ -18,10 +18,11 @@ ORDERS = (1, 2, 3, 4, 5)      # spurs at fout +- n fref
 
 # RUN SETTINGS
 # vctrl's harmonics are tens of microvolts on 0.6 V, so the tolerances are far
-# below ngspice's defaults, and the step stays at 2% of the PFD's reset pulse.
+# below ngspice's defaults, and the step stays under 3% of the PFD's reset pulse.
 STEP = 5e-12
 OPTIONS = "reltol=1e-5 vntol=1e-9 abstol=1e-15 chgtol=1e-17"
 TIGHT_STEP = 1e-12
+# abstol 1e-15 stops the tight run at the PFD's release (timestep too small)
 TIGHT_OPTIONS = "reltol=1e-6 vntol=1e-10 abstol=1e-12 chgtol=1e-18"
 RELEASE = 5e-9                # PFD held in reset until then
 FIRST_EDGE = 10e-9            # first reference edge at the PFD
@@ -80,15 +81,14 @@ def period_waves(time, value, start, count, period=PERIOD, points=POINTS):
 def repeat_changes(waves):
     """Bound on the change of any harmonic from each period to the next, in volts.
 
-    The mean of each difference is taken off, so a steady drift of vctrl counts
-    as repeating; the harmonics are read with the drift removed.
+    A drift of vctrl counts as a change. It means that the pump still leaves a
+    net charge each period, whose jump on C2 and decay into C1 adds to every
+    harmonic far more than the drift's own ramp.
     """
     waves = np.asarray(waves, dtype=float)
     if waves.ndim != 2 or waves.shape[0] < 2:
         raise measure.MeasureError("the repeat test needs two or more periods")
-    steps = np.diff(waves, axis=0)
-    steps -= steps.mean(axis=1, keepdims=True)
-    return 2 * np.mean(np.abs(steps), axis=1)
+    return 2 * np.mean(np.abs(np.diff(waves, axis=0)), axis=1)
 
 
 def wave_harmonics(wave, orders=ORDERS):
@@ -533,8 +533,8 @@ def analysis_start():
     return FIRST_EDGE - PERIOD / 4
 
 
-def probe_error(point, edge, bias, vdd, folder, options, step, lag):
-    """Phase error at the last reference edge of a run of PROBE periods started at lag."""
+def probe_errors(point, edge, bias, vdd, folder, options, step, lag):
+    """Phase errors at the first and the last reference edge of a run of PROBE periods."""
     until = analysis_start() + PROBE * PERIOD
     control = f"""
 .control
@@ -551,25 +551,25 @@ wrdata probe.txt ref fb
     ref = measure.crossings(waves["time"], waves["ref"], half, "rise")
     if ref.size < PROBE:
         raise measure.MeasureError(f"{ref.size} reference edges in the probe run")
-    errors = measure.phase_errors(ref[-2:], measure.crossings(waves["time"], waves["fb"], half, "rise"))
-    return float(errors[-1]), run.cpu_s
+    errors = measure.phase_errors(ref, measure.crossings(waves["time"], waves["fb"], half, "rise"))
+    return float(errors[0]), float(errors[-1]), run.cpu_s
 
 
-def static_offset(lags, errors):
+def static_offset(firsts, lasts):
     """Static phase offset and the share of a start's distance from it that is left.
 
-    Near lock the loop is linear, so a run started with fb lag behind the
-    reference ends PROBE periods later at offset + share * (lag - offset),
-    whatever the lag; two runs give both.
+    Near lock the loop is linear, so a run whose first phase error is first
+    ends PROBE periods later at offset + share * (first - offset); two runs
+    give both.
     """
-    (lag_a, lag_b), (error_a, error_b) = lags, errors
-    measure._finite(lag_a, lag_b, error_a, error_b)
-    if lag_a == lag_b:
-        raise measure.MeasureError("the probe runs need two different lags")
-    share = (error_b - error_a) / (lag_b - lag_a)
+    (first_a, first_b), (last_a, last_b) = firsts, lasts
+    measure._finite(first_a, first_b, last_a, last_b)
+    if first_a == first_b:
+        raise measure.MeasureError("the probe runs need two different starts")
+    share = (last_b - last_a) / (first_b - first_a)
     if not -PROBE_SHARE < share < PROBE_SHARE:
         raise measure.MeasureError(f"the probe runs keep {share:.2f} of their start; the loop has not settled")
-    return (error_a - share * lag_a) / (1 - share), share
+    return (last_a - share * first_a) / (1 - share), share
 
 
 def run_loop(point, edge, bias, vdd, folder, lag, options, step):
@@ -587,7 +587,7 @@ def run_loop(point, edge, bias, vdd, folder, lag, options, step):
                                 f"tran {step:.3e} {cap:.6e} 0 {step:.3e}")
             else:
                 session.command("delete all", f"stop when time > {until:.6e}", "resume")
-            session.command(f"wrdata ripple.txt vctrl")
+            session.command("wrdata ripple.txt vctrl")
             waves = read_table(Path(folder) / "ripple.txt", ["vctrl"])
             if waves["time"][-1] < until - 0.1e-9:
                 raise spice.SimulationError(
@@ -647,13 +647,18 @@ def main():
 
     # LOOP
     options, step = (TIGHT_OPTIONS, TIGHT_STEP) if tight else (OPTIONS, STEP)
+    # The run proper starts with fb's first edge on the static offset, so that
+    # the loop's slow mode (about 20 periods) is hardly excited. The first edge
+    # lands off the asked lag by the mismatch of the bench's inverters.
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(PROBE_LAGS)) as pool:
-        probes = [pool.submit(probe_error, point, edge, bias, vdd, folder / f"probe{index}",
+        probes = [pool.submit(probe_errors, point, edge, bias, vdd, folder / f"probe{index}",
                               options, step, lag)
                   for index, lag in enumerate(PROBE_LAGS)]
         probes = [probe.result() for probe in probes]
-    lag, share = static_offset(PROBE_LAGS, [error for error, _ in probes])
-    cpu["probe"] = sum(seconds for _, seconds in probes)
+    firsts = [first for first, _, _ in probes]
+    static, share = static_offset(firsts, [last for _, last, _ in probes])
+    lag = PROBE_LAGS[0] + static - firsts[0]
+    cpu["probe"] = sum(seconds for _, _, seconds in probes)
     waves, shapes, periods, cpu["loop"] = run_loop(
         point, edge, bias, vdd, folder / "loop", lag, options, step)
     time, vctrl = waves["time"], waves["vctrl"]
@@ -666,7 +671,7 @@ def main():
     fb_rise = float(np.mean(rise_times(time, waves["fb"], 0.2 * vdd, 0.8 * vdd, start)))
     ref = measure.crossings(time, waves["ref"], half, "rise")
     ref = ref[(ref > start) & (ref < start + ANALYSED * PERIOD)]
-    offset = measure.phase_errors(ref, measure.crossings(time, waves["fb"], half, "rise"))
+    errors = measure.phase_errors(ref, measure.crossings(time, waves["fb"], half, "rise"))
     end = start + ANALYSED * PERIOD
     inside = (time >= start) & (time <= end)
     pulses = {name: float(np.mean(pulse_widths(time, waves[name], half, start, end)))
@@ -679,11 +684,11 @@ def main():
     print(f"up_pulse_ps = {pulses['up'] * 1e12:.1f}")
     print(f"dn_pulse_ps = {pulses['dn'] * 1e12:.1f}")
     print(f"step_ps = {step * 1e12:.1f}")
-    print(f"probe_offset_ps = {lag * 1e12:.2f}")
+    print(f"probe_offset_ps = {static * 1e12:.2f}")
     print(f"probe_share = {share:.3f}")
     print(f"periods = {periods}")
     print(f"repeat_uv = {changes.max() * 1e6:.4f}")
-    print(f"phase_offset_ps = {np.mean(offset) * 1e12:.2f}")
+    print(f"phase_offset_ps = {np.mean(errors) * 1e12:.2f}")
     print(f"vctrl_mean_v = {np.mean(vctrl[inside]):.5f}")
     print(f"ripple_pp_uv = {np.ptp(vctrl[inside]) * 1e6:.2f}")
     for n, amplitude in amplitudes.items():

@@ -107,10 +107,20 @@ def test_worst_spur_of_nothing_fails():
 
 # REPEAT TEST
 def test_a_settled_ripple_repeats():
-    time, value = ripple(10, drift=5 * UV)
+    time, value = ripple(10)
     waves = spur.period_waves(time, value, 0.0, 10, points=2000)
     assert np.max(spur.repeat_changes(waves)) < 1e-3 * UV
     assert spur.repeated(waves)
+
+
+def test_a_drifting_ripple_does_not_repeat():
+    # 0.5 uV a period of drift against 1% of the 30 uV fundamental
+    time, value = ripple(10, drift=0.5 * UV)
+    waves = spur.period_waves(time, value, 0.0, 10, points=2000)
+    assert spur.repeat_changes(waves) == pytest.approx(np.full(9, 1.0 * UV), rel=1e-3)
+    assert not spur.repeated(waves)
+    time, value = ripple(10, drift=0.1 * UV)
+    assert spur.repeated(spur.period_waves(time, value, 0.0, 10, points=2000))
 
 
 def test_repeat_changes_bound_a_known_change():
@@ -121,6 +131,8 @@ def test_repeat_changes_bound_a_known_change():
     # 2 x mean |4 uV sin| = 16 / pi uV, the bound on a harmonic's change
     assert changes[0] == pytest.approx(0.0, abs=1e-3 * UV)
     assert changes[1] == pytest.approx(16 / np.pi * UV, rel=1e-3)
+    waves[2] = waves[1] + 1 * UV
+    assert spur.repeat_changes(waves)[1] == pytest.approx(2 * UV, rel=1e-6)
 
 
 def test_a_ripple_that_never_repeats_fails():
@@ -165,26 +177,26 @@ def test_period_waves_refuse_a_window_outside_the_run():
 
 
 # STATIC OFFSET
-def probe_errors(offset, share, lags):
-    return [offset + share * (lag - offset) for lag in lags]
+def probe_lasts(offset, share, firsts):
+    return [offset + share * (first - offset) for first in firsts]
 
 
 @pytest.mark.parametrize("offset, share", [(6 * PS, 0.3), (-4 * PS, -0.2), (22 * PS, 0.45)])
 def test_static_offset_from_two_probe_runs_in_both_orders(offset, share):
-    for lags in ((0.0, 10 * PS), (10 * PS, 0.0)):
-        found, kept = spur.static_offset(lags, probe_errors(offset, share, lags))
+    for firsts in ((-4 * PS, 6 * PS), (6 * PS, -4 * PS)):
+        found, kept = spur.static_offset(firsts, probe_lasts(offset, share, firsts))
         assert found == pytest.approx(offset, abs=1e-6 * PS)
         assert kept == pytest.approx(share, abs=1e-9)
 
 
-@pytest.mark.parametrize("lags, errors", [
-    pytest.param((0.0, 0.0), (1 * PS, 2 * PS), id="one lag"),
+@pytest.mark.parametrize("firsts, lasts", [
+    pytest.param((0.0, 0.0), (1 * PS, 2 * PS), id="one start"),
     pytest.param((0.0, 10 * PS), (1 * PS, 10 * PS), id="no settling"),
     pytest.param((0.0, 10 * PS), (1 * PS, np.nan), id="no error"),
 ])
-def test_static_offset_refuses_runs_it_cannot_read(lags, errors):
+def test_static_offset_refuses_runs_it_cannot_read(firsts, lasts):
     with pytest.raises(MeasureError):
-        spur.static_offset(lags, errors)
+        spur.static_offset(firsts, lasts)
 
 
 # EDGES

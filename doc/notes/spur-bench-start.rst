@@ -1,5 +1,5 @@
-Spur bench: start from lock, and the loop's slow tail
-====================================================
+Spur bench: start in lock, and the loop's slow mode
+===================================================
 
 The spur bench (benches/spur.py) runs the PFD, pump and filter on transistors
 around a ring and divider fitted to the nominal ring, and reads the spur from
@@ -9,18 +9,37 @@ mirrors and dump follower came up while the PFD ran, vctrl moved by 63 mV peak
 to peak in the second period, and after 28 periods (171 CPU s) the phase error
 was still 12 ps and moving. The bench now solves an operating point with vctrl
 and the filter's capacitor held at the lock level and the PFD in reset until
-5 ns, and the first hand run of that form (tt, 20 periods, 113 CPU s) moved
-vctrl's mean by under 1 mV.
+5 ns.
 
-The first signoff run of 10 mismatch samples at tt, with fb placed on the
-reference at the start, then took over 40 periods in samples 3 and 5 to meet
-the repeat test (each harmonic within 1% of the largest from one period to the
-next). The static phase offset of a sample is a few picoseconds away from the
-start, and that step excites the loop's slow mode near the filter zero (R C1 =
-580 ns, 29 periods). In sample 3 the fundamental was still falling by 0.03 uV a
-period after 49 periods. The bench now runs 8 periods first and starts the run
-proper with fb that far from the reference. Sample 3 then repeats after 20
-periods with the fundamental steady to 0.003 uV over the last three 4-period
-windows. Both runs stopped on duplicate time stamps in ngspice's table near a
-reference edge, where a step fell under 1 fs, so the tables now carry fifteen
-digits.
+The harmonics then still took long to settle in some mismatch samples. In the
+first signoff run of 10 samples at tt, with fb's first edge on the reference,
+samples 3 and 5 had not repeated after 40 periods. With the first edge moved to
+the phase error that a short first run reached, samples 6, 7 and 10 took 48, 54
+and 60 periods. A 100-period hand run of sample 10 showed why. The fundamental
+rose to 14.5 uV at period 18 and fell to 12.8 uV only after about 80 periods,
+while the repeat test of the time, which took each period's mean change off,
+stopped at period 22 with 14.5 uV, 1.1 dB high. The loop's slowest closed-loop
+pole has a time constant of about 20 periods (from R, C1, C2, Icp and the ring's
+gain), and it was excited by the first edge's distance from the static phase
+offset. That distance was 4.7 ps in sample 10, because the bench's inverters take
+their own mismatch and move the first edge off the lag asked for. While the
+mode decays the pump leaves a net charge each period, whose jump on C2 and decay
+into C1 adds to every harmonic far more than vctrl's slow drift shows.
+
+The bench now runs two probes of 8 periods with fb started 0 and 10 ps behind
+the reference. Near lock the loop is linear, so their first and last phase
+errors give the static offset, and the run proper starts with fb's first edge
+on it. The repeat test counts vctrl's drift as a change. In the signoff run of
+the 10 samples with this start, sample 10 repeats after 10 periods with a
+fundamental of 12.81 uV, against 12.80 uV at period 92 of the long run, and every
+sample repeats after 10 to 20 periods, the three corners after 14 to 18. The
+probes' offset is within 0.06 ps of the one the run ends at. ngspice's tables
+also stopped two runs on duplicate time stamps near a reference edge, where a
+step fell under 1 fs, so they now carry fifteen digits.
+
+The harmonics are 8 to 17 uV on a 0.55 to 0.60 V node, where the bench's reltol
+of 1e-5 already allows steps of several microvolts in the Newton test. The bench
+spur_tight reruns it with reltol, vntol and chgtol ten times tighter and a 1 ps
+step. At tt it reads the same harmonics to within 0.001 uV (-93.45 dBc both), so
+the figure is well above the simulator's floor. Its abstol stays at ngspice's
+default of 1 pA, because 1e-15 A stopped the run at the PFD's release.
