@@ -9,7 +9,7 @@ LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 DRAWN := build/layout/vco.spice build/layout/c2c.spice
 
-.PHONY: all netlists venv layout layout-netlist layout-png test signoff loop loop-two-runs swap curves crossings plots datasheet flow clean
+.PHONY: all netlists venv layout layout-netlist layout-png test pytest sim signoff loop loop-two-runs swap curves crossings plots datasheet flow clean
 .DELETE_ON_ERROR:
 
 all: netlists $(DRAWN)
@@ -77,13 +77,28 @@ layout-png: build/layout/vco.gds
 	$(PYTHON_EXE) doc/plots/layout.py build/layout/vco.gds doc/plots/vco_layout.png
 
 # TESTS AND SIGN-OFF
-test: netlists venv $(DRAWN)
-	$(PYTHON) -m pytest -q tests
+# signoff counts a command bench as one core, but most of them run two ngspice
+# jobs side by side, so it is given half the machine's cores.
+CORES := $(shell nproc)
+SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) > 3 ? $(CORES) / 2 : 1 )))
+
+test: pytest
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
-	    signoff run $$config || exit 1; \
+	    signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 	@echo "signoff/pending:"; cat signoff/pending
+
+pytest: netlists venv $(DRAWN)
+	$(PYTHON) -m pytest -q tests
+
+# ONE BENCH AT ONE CORNER
+# make sim BENCH=ring CORNER=tt, or CONFIG=signoff/crossings/txpll.toml with a
+# crossing as CORNER.
+BENCH ?= model
+CONFIG ?= signoff/txpll.toml
+sim: netlists venv $(DRAWN)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # LOGIC THROUGH THE STOCK FLOW
 # ORFS from synthesis to the GDS and its DRC, in build/flow.

@@ -13,16 +13,18 @@ POWERUP_BAND = 16
 WORKERS = 2
 
 TOLERANCE = 0.005             # clk_r4 within 0.5% of its final frequency
-STEPS_PER_CYCLE = 50
-T_STEP = 60e-9                # band change, after the ring has run up from the operating point
-T_AFTER = 600e-9              # run after the band change
-FINAL_SPAN = 150e-9           # the final frequency is read from the run's last part
+STEPS_PER_CYCLE = 30          # settling is read against the run's own final frequency
+T_STEP = 40e-9                # band change, after the ring has run up from the operating point
+T_AFTER = 260e-9              # run after the band change; every step settled within 90 ns
+FINAL_SPAN = 100e-9           # the final frequency is read from the run's last part
 BEFORE_PERIODS = 2            # periods just before the step, for its direction and start
 MIN_MOVE = 0.01               # least frequency change a band step must make
 
 T_RAMP = 100e-9               # supplies from 0 V to vdd
-POWERUP_STOP = 3.5e-6         # the preset charges C1 in 0.9 to 1.5 us over corners
-POWERUP_FINAL_SPAN = 600e-9
+POWERUP_FIRST = 1.0e-6        # the preset charges C1 in 0.9 to 1.5 us over corners
+POWERUP_CHUNK = 200e-9        # the run goes on in these until clk_r4 has settled
+POWERUP_FINAL_SPAN = 300e-9   # settled at least this long; must end where the steps from its band start
+POWERUP_STOP = 2.56e-6 + POWERUP_FINAL_SPAN   # BIAS_WAIT and the final span
 
 C2C_LOAD = ring.C2C_LOAD      # stands for a gate or the divider on ck1 to ck3
 START_IMBALANCE = 1e-15       # one stage output loaded more, so the ring leaves its balanced point
@@ -115,8 +117,12 @@ wrdata {table} clk_r4 vctrl
 """
 
 
-def powerup_deck(band, corner, stop, table):
-    """Every supply ramped from 0 V with the preset asserted and the filter at 0 V."""
+def powerup_deck(band, corner):
+    """Every supply ramped from 0 V with the preset asserted and the filter at 0 V.
+
+    The deck has no control section: the run is driven in chunks by run_powerup.
+    Returns the deck and its time step.
+    """
     vdd = corner["vdd"]
     step = 1 / ring.frequency_guess(band, vdd / 2, corner) / STEPS_PER_CYCLE
     ramp = f"pwl(0 0 {T_RAMP:.4e} {vdd})"
@@ -136,15 +142,8 @@ xpre pre_src vc_preset vddd 0 bench_inv
 {core()}
 cstart s1p 0 {START_IMBALANCE}
 .option method=trap
-.control
-set num_threads=1
-{spice.WRDATA_SETUP}
-save clk_r4 vctrl
-tran {step:.4e} {stop:.6e} 0 {step:.4e} uic
-wrdata {table} clk_r4 vctrl
-.endc
-.end
-"""
+.save clk_r4 vctrl
+""", step
 
 
 # MEASUREMENT
@@ -166,7 +165,31 @@ def powerup_figures(table, vdd):
     waves, edges = clock_edges(table, vdd)
     end = waves["time"][-1]
     settle, final = measure.settling_time(edges, 0.0, end - POWERUP_FINAL_SPAN, TOLERANCE)
-    return settle, final
+    return settle, final, end
+
+
+def powerup_done(table, vdd):
+    """Whether the power-up may stop, and the run's end.
+
+    It may once clk_r4 has held within TOLERANCE for the whole final span and
+    the two halves of that span differ by under a fifth of it, so that a slow
+    drift is not taken for the final frequency; or at POWERUP_STOP.
+    """
+    waves, edges = clock_edges(table, vdd)
+    end = waves["time"][-1]
+    if end >= POWERUP_STOP:
+        return True, end
+    try:
+        settle, _ = measure.settling_time(edges, 0.0, end - POWERUP_FINAL_SPAN, TOLERANCE)
+    except measure.MeasureError:
+        return False, end
+    middle = end - POWERUP_FINAL_SPAN / 2
+    first = edges[(edges >= end - POWERUP_FINAL_SPAN) & (edges <= middle)]
+    second = edges[edges >= middle]
+    if first.size < 3 or second.size < 3:
+        return False, end
+    drift = abs(measure.frequency(second) / measure.frequency(first) - 1)
+    return settle <= end - POWERUP_FINAL_SPAN and drift < TOLERANCE / 5, end
 
 
 # BENCH
@@ -178,9 +201,26 @@ def run_step(step, corner, folder):
 
 
 def run_powerup(corner, folder):
-    body = powerup_deck(POWERUP_BAND, corner, POWERUP_STOP, "clk.txt")
-    run = spice.run(body, Path(folder) / "powerup", "powerup")
-    return run, run.folder / "clk.txt"
+    """The power-up from 0 V, run on until it has settled or reached POWERUP_STOP."""
+    body, step = powerup_deck(POWERUP_BAND, corner)
+    folder = Path(folder) / "powerup"
+    session = spice.Session(body, folder, "powerup", init=spice.WRDATA_SETUP.split("\n")[:-1])
+    until = POWERUP_FIRST
+    try:
+        session.command(f"stop when time > {until:.6e}",
+                        f"tran {step:.4e} {POWERUP_STOP:.6e} 0 {step:.4e} uic")
+        while True:
+            session.command("wrdata clk.txt clk_r4 vctrl")
+            done, end = powerup_done(folder / "clk.txt", corner["vdd"])
+            if end < until - step:
+                raise spice.SimulationError(f"the power-up stopped at {end:.4g} s, before {until:.4g} s")
+            if done:
+                break
+            until = min(until + POWERUP_CHUNK, POWERUP_STOP)
+            session.command("delete all", f"stop when time > {until:.6e}", "resume")
+    finally:
+        cpu = session.stop()
+    return spice.Run(None, cpu, folder), folder / "clk.txt"
 
 
 def worst_settle(settles):
@@ -251,7 +291,8 @@ def main():
     run, table = done["powerup"]
     print(f"cpu_powerup_s = {run.cpu_s:.1f}")
     try:
-        settle, final = powerup_figures(table, vdd)
+        settle, final, end = powerup_figures(table, vdd)
+        print(f"powerup_run_ns = {end * 1e9:.1f}")
         print(f"f_powerup_mhz = {final / 1e6:.3f}")
         check_preset(final, preset)
         print(f"powerup_settle_ns = {settle * 1e9:.1f}")

@@ -21,8 +21,8 @@ EDGE = 50e-12                 # source edges ahead of the bench inverters
 
 RESET_CYCLES = 7              # rst_n held low while the ring and bias start from 0 V
 SYNC_CYCLES = 3               # the logic's reset synchroniser releases within these
-LAST_CYCLE = 24               # the reference stops in this cycle
-AFTER_CYCLES = 16             # run length after the last reference edge
+LAST_CYCLE = 16               # the reference stops in this cycle, four after out_en rises
+AFTER_CYCLES = 10             # run length after the last reference edge
 STOP_RING_CYCLES = 4          # the enable synchroniser's two flops and a latch, plus margin
 STILL_SWING = 0.1             # share of vdd that a held output may move
 RUNNING_PULSES = 20           # rising edges at each output before the reference stops

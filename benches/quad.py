@@ -11,6 +11,7 @@ STEPS_PER_CYCLE = 80
 RUN_CYCLES = 50               # about 83 ns at 600 MHz
 QUAD_CYCLES = 20              # the last cycles, over which the phase is averaged
 START_LEVEL = 0.2             # stage 1 differential that counts as started
+TOLERANCE = 0.03              # the quadrature hardly moves with a few percent of frequency
 
 
 def balanced_start(vdd):
@@ -67,7 +68,7 @@ def main():
     folder = Path(corner["dir"])
     vdd = corner["vdd"]
     try:
-        band, vctrl, _, cpu = supply.operating_point(corner, folder / "point")
+        band, vctrl, _, cpu = supply.operating_point(corner, folder / "point", tolerance=TOLERANCE)
         run = spice.run(quad_deck(band, vctrl, corner, "quad.txt"), folder, "quad")
         cpu += run.cpu_s
         waves = spice.load_table(folder / "quad.txt")

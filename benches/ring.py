@@ -12,6 +12,7 @@ from benches import measure, spice
 
 BANDS = range(32)
 FULL_BANDS = (0, 16, 31)
+START_BANDS = (0, 31)
 TRACE_BAND = 11
 B0 = 13
 CENTRE_HZ = 550e6
@@ -21,7 +22,7 @@ KICK = 0.01                   # stage 1 starts 10 mV apart, every other stage ba
 STEPS_PER_CYCLE = 50
 START_CYCLES = 4
 START_TIME = 10e-9            # the replica and cascode bias recover from the start in about 10 ns
-MEASURE_CYCLES = 10
+MEASURE_CYCLES = 6            # a noiseless run repeats its period to 0.01%
 SWING_MIN = 0.4               # differential peak to peak for a full swing
 C2C_LOAD = 20e-15
 
@@ -272,14 +273,28 @@ def trace_figures(waves, vdd):
 
 
 # BENCH
-def main():
+def sweep_jobs(vdd, mode):
+    """(band, vctrls, trace) runs for the whole sweep, the window's ends alone, or the start check.
+
+    The ends give each band's span, which is all that coverage and overlap
+    read; the start check runs the lowest and highest bands at both ends.
+    """
+    five = window(vdd, 5)
+    ends = [five[0], five[4]]
+    if mode == "start":
+        return [(band, ends, False) for band in START_BANDS]
+    if mode == "edges":
+        return [(band, ends, False) for band in BANDS]
+    three = [five[0], five[2], five[4]]
+    jobs = [(band, five if band in FULL_BANDS else three, band == TRACE_BAND) for band in BANDS]
+    return sorted(jobs, key=lambda job: -len(job[1]))    # the five-point bands first, for an even finish
+
+
+def main(mode="sweep"):
     corner = spice.corner()
     vdd = corner["vdd"]
     folder = corner["dir"]
-    five = window(vdd, 5)
-    three = [five[0], five[2], five[4]]
-    jobs = [(band, five if band in FULL_BANDS else three, band == TRACE_BAND) for band in BANDS]
-    jobs.sort(key=lambda job: -len(job[1]))    # the five-point bands first, for an even finish
+    jobs = sweep_jobs(vdd, mode)
 
     # A ring that latches is a measured result: its rows fail on start_ok and on
     # the figures it could not give. Only a run that can't be read fails the bench.
@@ -316,6 +331,11 @@ def main():
     except (OSError, measure.MeasureError) as error:
         failures.append(f"pair to latch: {error}")
 
+    if mode == "start":
+        for failure in findings + failures:
+            print(failure, file=sys.stderr)
+        return 1 if failures else 0
+
     with open(folder / "ring_curves.csv", "w", newline="") as out:
         writer = csv.writer(out)
         writer.writerow(["band", "vctrl", "f_mhz"])
@@ -326,12 +346,14 @@ def main():
 
     for band in BANDS:
         vctrls, freqs = curves[band]
-        named = dict(zip(("lo", "mid", "hi"), (freqs[0], freqs[len(freqs) // 2], freqs[-1])))
+        named = {"lo": freqs[0], "mid": freqs[len(freqs) // 2], "hi": freqs[-1]}
+        if len(freqs) < 3:
+            del named["mid"]
         for name, frequency in named.items():
             if frequency is not None:
                 print(f"f_b{band:02d}_{name}_mhz = {frequency / 1e6:.2f}")
 
-    for band in FULL_BANDS:
+    for band in FULL_BANDS if mode == "sweep" else ():
         vctrls, freqs = curves[band]
         if None in freqs:
             findings.append(f"k of band {band}: a point has no frequency")
@@ -347,6 +369,13 @@ def main():
         print(f"overlap_min_pct = {measure.overlap_min_pct(spans):.2f}")
     else:
         findings.append("coverage and overlap: a band has a point without a frequency")
+
+    if mode != "sweep":
+        for finding in findings:
+            print(f"not measured: {finding}", file=sys.stderr)
+        for failure in failures:
+            print(failure, file=sys.stderr)
+        return 1 if failures else 0
 
     try:
         trace = spice.load_table(done[TRACE_BAND][1][1])
@@ -365,4 +394,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    modes = {"--edges": "edges", "--start": "start"}
+    chosen = [modes[word] for word in sys.argv[1:] if word in modes]
+    sys.exit(main(chosen[0] if chosen else "sweep"))

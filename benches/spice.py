@@ -1,6 +1,7 @@
 """Runs ngspice decks for the command benches, one thread and one folder each."""
 
 import os
+import re
 import subprocess
 from collections import namedtuple
 from pathlib import Path
@@ -148,3 +149,80 @@ def inner_net(path, flat):
     if not rest or not flat:
         return path
     return f"{top}.{rest.replace('.', '_')}"
+
+
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+
+
+class Session:
+    """ngspice in pipe mode, so that one transient can be paused, read and resumed."""
+
+    MARK = "@@mark"
+
+    def __init__(self, body, folder, name, header=None, netlist=None, init=()):
+        here = corner()
+        header = header or here["header"]
+        netlist = netlist or here["netlist"]
+        for path, what in ((header, "model header"), (netlist, "cell netlist")):
+            if not path or not Path(path).is_file():
+                raise SimulationError(f"no {what}: {path!r}")
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(self.folder)
+        self.deck = self.folder / f"{name}.sp"
+        self.deck.write_text(f"* {name}\n.include {Path(header).resolve()}\n"
+                             f".include {Path(netlist).resolve()}\n{body}\n.end\n")
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.count = 0
+        self.cpu = None
+        self.child = subprocess.Popen(
+            ["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True, bufsize=1,
+            env={**os.environ, "OMP_NUM_THREADS": "1"})
+        self.command(f"source {self.deck.name}", *init)
+
+    def command(self, *lines):
+        """Send lines and wait until ngspice has done them; an error raises."""
+        self.count += 1
+        mark = f"{self.MARK}{self.count}"
+        try:
+            for line in (*lines, f"echo {mark}"):
+                self.log.write(f"> {line}\n")
+                self.child.stdin.write(line + "\n")
+            self.child.stdin.flush()
+        except BrokenPipeError:
+            self.stop()
+            raise SimulationError(f"ngspice ended before {lines[0]!r} on {self.deck}") from None
+        said = []
+        while True:
+            line = self.child.stdout.readline()
+            if not line:
+                self.stop()
+                raise SimulationError(f"ngspice ended during {lines[0]!r} on {self.deck}")
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            said.append(line)
+        for line in said:
+            low = PROMPT.sub("", line.lower()).strip()
+            if (low.startswith("error") or "fatal error" in low or "aborted" in low
+                    or "timestep too small" in low):
+                self.stop()
+                raise SimulationError(f"{self.deck}: {line.strip()}")
+        return said
+
+    def stop(self):
+        """Ends ngspice and returns its CPU time in seconds."""
+        if self.cpu is not None:
+            return self.cpu
+        try:
+            self.child.stdin.write("quit\n")
+            self.child.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.log.write(self.child.stdout.read())
+        _, status, usage = os.wait4(self.child.pid, 0)
+        self.child.returncode = os.waitstatus_to_exitcode(status)
+        self.log.close()
+        self.cpu = usage.ru_utime + usage.ru_stime
+        return self.cpu

@@ -1,7 +1,6 @@
 import concurrent.futures
 import os
 import re
-import subprocess
 import sys
 from contextlib import contextmanager
 from pathlib import Path
@@ -18,15 +17,15 @@ ORDERS = (1, 2, 3, 4, 5)      # spurs at fout +- n fref
 
 # RUN SETTINGS
 # vctrl's harmonics are tens of microvolts on 0.6 V, so the tolerances are far
-# below ngspice's defaults, and the step stays under 3% of the PFD's reset pulse.
-STEP = 5e-12
+# below ngspice's defaults, and the step stays under 5% of the PFD's reset pulse.
+STEP = 10e-12
 OPTIONS = "reltol=1e-5 vntol=1e-9 abstol=1e-15 chgtol=1e-17"
 TIGHT_STEP = 1e-12
 # abstol 1e-15 stops the tight run at the PFD's release (timestep too small)
 TIGHT_OPTIONS = "reltol=1e-6 vntol=1e-10 abstol=1e-12 chgtol=1e-18"
 RELEASE = 5e-9                # PFD held in reset until then
 FIRST_EDGE = 10e-9            # first reference edge at the PFD
-PROBE = 8                     # periods of the two runs that find the static phase offset
+PROBE = 5                     # periods of the two runs that find the static phase offset
 PROBE_LAGS = (0.0, 10e-12)    # fb behind the reference at the start of each
 PROBE_SHARE = 0.8             # largest share of its start that a probe run may keep
 FIRST_CHECK = 8               # periods before the first repeat test
@@ -451,83 +450,6 @@ xlf vctrl vc_preset vddc 0 lf
 """
 
 
-PROMPT = re.compile(r"^ngspice \d+ -> ")
-
-
-class Session:
-    """ngspice in pipe mode, so that one transient can be paused, read and resumed."""
-
-    MARK = "@@spur"
-
-    def __init__(self, body, folder, name, header=None, netlist=None):
-        here = spice.corner()
-        header = header or here["header"]
-        netlist = netlist or here["netlist"]
-        for path, what in ((header, "model header"), (netlist, "cell netlist")):
-            if not path or not Path(path).is_file():
-                raise spice.SimulationError(f"no {what}: {path!r}")
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        spice.write_spiceinit(self.folder)
-        self.deck = self.folder / f"{name}.sp"
-        self.deck.write_text(f"* {name}\n.include {Path(header).resolve()}\n"
-                             f".include {Path(netlist).resolve()}\n{body}\n.end\n")
-        self.log = open(self.folder / f"{name}.log", "w")
-        self.count = 0
-        self.cpu = None
-        self.child = subprocess.Popen(
-            ["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT, text=True, bufsize=1,
-            env={**os.environ, "OMP_NUM_THREADS": "1"})
-        self.command(f"source {self.deck.name}", *WRDATA.split("\n")[:-1])
-
-    def command(self, *lines):
-        """Send lines and wait until ngspice has done them; an error raises."""
-        self.count += 1
-        mark = f"{self.MARK}{self.count}"
-        try:
-            for line in (*lines, f"echo {mark}"):
-                self.log.write(f"> {line}\n")
-                self.child.stdin.write(line + "\n")
-            self.child.stdin.flush()
-        except BrokenPipeError:
-            self.stop()
-            raise spice.SimulationError(f"ngspice ended before {lines[0]!r} on {self.deck}") from None
-        said = []
-        while True:
-            line = self.child.stdout.readline()
-            if not line:
-                self.stop()
-                raise spice.SimulationError(f"ngspice ended during {lines[0]!r} on {self.deck}")
-            self.log.write(line)
-            if line.strip() == mark:
-                break
-            said.append(line)
-        for line in said:
-            low = PROMPT.sub("", line.lower()).strip()
-            if (low.startswith("error") or "fatal error" in low or "aborted" in low
-                    or "timestep too small" in low):
-                self.stop()
-                raise spice.SimulationError(f"{self.deck}: {line.strip()}")
-        return said
-
-    def stop(self):
-        """Ends ngspice and returns its CPU time in seconds."""
-        if self.cpu is not None:
-            return self.cpu
-        try:
-            self.child.stdin.write("quit\n")
-            self.child.stdin.close()
-        except BrokenPipeError:
-            pass
-        self.log.write(self.child.stdout.read())
-        _, status, usage = os.wait4(self.child.pid, 0)
-        self.child.returncode = os.waitstatus_to_exitcode(status)
-        self.log.close()
-        self.cpu = usage.ru_utime + usage.ru_stime
-        return self.cpu
-
-
 def analysis_start():
     """Periods are counted from a quarter period before the first reference edge."""
     return FIRST_EDGE - PERIOD / 4
@@ -575,7 +497,8 @@ def static_offset(firsts, lasts):
 def run_loop(point, edge, bias, vdd, folder, lag, options, step):
     """Runs the loop until vctrl's ripple repeats; returns the table and the periods run."""
     start = analysis_start()
-    session = Session(loop_deck(point, edge, bias, vdd, options, lag), folder, "spur")
+    session = spice.Session(loop_deck(point, edge, bias, vdd, options, lag), folder, "spur",
+                            init=WRDATA.split("\n")[:-1])
     periods = 0
     try:
         while True:

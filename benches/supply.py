@@ -181,8 +181,8 @@ def next_control(points, target, gain=GAIN_GUESS):
     return float(v0 + np.log(target / f0) / slope)
 
 
-def operating_point(corner, folder, target=TARGET_HZ):
-    """Band and vctrl at which the ring runs at target: (band, vctrl, f, cpu_s).
+def operating_point(corner, folder, target=TARGET_HZ, tolerance=FREQUENCY_TOLERANCE):
+    """Band and vctrl at which the ring runs within tolerance of target: (band, vctrl, f, cpu_s).
 
     Bands are measured at mid-window, from band 11 to the one that the span
     law points to, at most BAND_RUNS of them; vctrl follows by secant steps.
@@ -196,23 +196,25 @@ def operating_point(corner, folder, target=TARGET_HZ):
     for _ in range(BAND_RUNS):
         run, (mids[band],) = frequency_runs(band, [middle], corner, folder, f"band{band:02d}")
         cpu += run.cpu_s
+        if abs(mids[band] / target - 1) <= tolerance:
+            break
         chosen = next_band(mids, target)
         if chosen in mids:
             break
         band = chosen
     band = min(mids, key=lambda code: abs(np.log(mids[code] / target)))
     points = [(middle, mids[band])]
-    if abs(mids[band] / target - 1) <= FREQUENCY_TOLERANCE:
+    if abs(mids[band] / target - 1) <= tolerance:
         return band, middle, mids[band], cpu
 
     for step in range(VCTRL_RUNS):
         vctrl = float(np.clip(next_control(points, target), low, high))
         run, (frequency,) = frequency_runs(band, [vctrl], corner, folder, f"vctrl{step}")
         cpu += run.cpu_s
-        if abs(frequency / target - 1) <= FREQUENCY_TOLERANCE:
+        if abs(frequency / target - 1) <= tolerance:
             return band, vctrl, frequency, cpu
         points.append((vctrl, frequency))
-    raise measure.MeasureError(f"no vctrl within {100 * FREQUENCY_TOLERANCE:.1f}% of "
+    raise measure.MeasureError(f"no vctrl within {100 * tolerance:.1f}% of "
                                f"{target / 1e6:.0f} MHz in band {band} after {VCTRL_RUNS} steps")
 
 

@@ -112,18 +112,18 @@ def test_step_figures_read_the_table(tmp_path):
 
 
 def test_step_figures_read_a_slow_band_before_the_step(tmp_path):
-    # band 0 at ss: 12.5 ns periods leave two edges in the last 30 ns before the change
+    # band 0 at ss: 12.5 ns periods leave three edges in the 40 ns before the change
     after_run = bandstep.T_STEP + bandstep.T_AFTER
-    periods = [12.5 * NS] * 5 + [6 * NS, 4.6 * NS]
-    periods += [4.5 * NS] * int((after_run - 74 * NS) / (4.5 * NS))
+    periods = [12.5 * NS] * 3 + [6 * NS, 4.6 * NS]
+    periods += [4.5 * NS] * int((after_run - 49 * NS) / (4.5 * NS))
     edges = clock(periods, start=0.5 * NS)
     time, clk = square(edges)
     write_table(tmp_path / "clk.txt", time, clk)
     settle, first, final = bandstep.step_figures(tmp_path / "clk.txt", 1.2)
     assert first == pytest.approx(80e6, rel=1e-6)
     assert final == pytest.approx(1 / (4.5 * NS), rel=1e-6)
-    # 4.6 ns is 2.2% off 4.5 ns and ends at 73.6 ns
-    assert settle == pytest.approx(73.6 * NS - bandstep.T_STEP, abs=2e-12)
+    # 4.6 ns is 2.2% off 4.5 ns and ends at 48.6 ns
+    assert settle == pytest.approx(48.6 * NS - bandstep.T_STEP, abs=2e-12)
 
 
 def test_step_figures_fail_on_a_garbled_table(tmp_path):
@@ -185,3 +185,47 @@ def test_check_preset_fails_when_any_step_starts_elsewhere(preset):
 def test_check_preset_needs_a_step_to_compare_with():
     with pytest.raises(MeasureError):
         bandstep.check_preset(176.0e6, {})
+
+
+# POWER-UP STOP
+def powerup_table(path, periods):
+    time, clk = square(clock(periods, start=0.5 * NS))
+    write_table(path, time, clk)
+
+
+def test_powerup_stops_once_settled_for_the_final_span(tmp_path):
+    # 1% off until 600 ns, then exactly 5 ns to 1.1 us
+    periods = [5.05 * NS] * 119 + [5 * NS] * 100
+    powerup_table(tmp_path / "clk.txt", periods)
+    done, end = bandstep.powerup_done(tmp_path / "clk.txt", 1.2)
+    assert done
+    assert end == pytest.approx(sum(periods) + 1.5 * NS, abs=0.2 * NS)
+
+
+def test_powerup_goes_on_while_settled_too_briefly(tmp_path):
+    # settled only for the last 200 ns of the final span
+    periods = [5.05 * NS] * 160 + [5 * NS] * 40
+    powerup_table(tmp_path / "clk.txt", periods)
+    done, _ = bandstep.powerup_done(tmp_path / "clk.txt", 1.2)
+    assert not done
+
+
+def test_powerup_goes_on_while_it_drifts(tmp_path):
+    # within 0.5% of the final span's mean, but 0.3% apart across it
+    periods = [5.015 * NS] * 160 + list(5 * NS * (1 + 0.003 * np.linspace(1, 0, 60)))
+    powerup_table(tmp_path / "clk.txt", periods)
+    done, _ = bandstep.powerup_done(tmp_path / "clk.txt", 1.2)
+    assert not done
+
+
+def test_powerup_stops_at_its_cap_however_it_runs(tmp_path):
+    periods = [5.05 * NS, 5 * NS] * int(bandstep.POWERUP_STOP / (10.05 * NS) + 1)
+    powerup_table(tmp_path / "clk.txt", periods)
+    done, end = bandstep.powerup_done(tmp_path / "clk.txt", 1.2)
+    assert done and end >= bandstep.POWERUP_STOP
+
+
+def test_powerup_stop_fails_on_a_garbled_table(tmp_path):
+    (tmp_path / "clk.txt").write_text(" time clk_r4 vctrl\n 0 0.1\n 1e-9 0.2 0.6\n")
+    with pytest.raises(SimulationError):
+        bandstep.powerup_done(tmp_path / "clk.txt", 1.2)

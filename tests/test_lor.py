@@ -218,7 +218,7 @@ def test_output_running_after_the_flag_is_not_stopped():
 
 
 def test_flag_while_the_reference_runs_is_a_problem():
-    found, problems = lor.judge(whole_run(flag_after=-2.0), "high", TOP)
+    found, problems = lor.judge(whole_run(flag_after=-1.0), "high", TOP)
     assert "flag_periods" not in found
     assert any("while the reference ran" in problem for problem in problems)
 

@@ -26,7 +26,7 @@ their own mismatch and move the first edge off the lag asked for. While the
 mode decays the pump leaves a net charge each period, whose jump on C2 and decay
 into C1 adds to every harmonic far more than vctrl's slow drift shows.
 
-The bench now runs two probes of 8 periods with fb started 0 and 10 ps behind
+The bench now runs two probes with fb started 0 and 10 ps behind
 the reference. Near lock the loop is linear, so their first and last phase
 errors give the static offset, and the run proper starts with fb's first edge
 on it. The repeat test counts vctrl's drift as a change. In the signoff run of
@@ -43,3 +43,10 @@ spur_tight reruns it with reltol, vntol and chgtol ten times tighter and a 1 ps
 step. At tt it reads the same harmonics to within 0.001 uV (-93.45 dBc both), so
 the figure is well above the simulator's floor. Its abstol stays at ngspice's
 default of 1 pA, because 1e-15 A stopped the run at the PFD's release.
+
+For CI's time the probes were then cut to 5 periods and the step raised from
+5 ps to 10 ps. A hand run at tt (signoff sim spur --corner tt --samples 0) read
+the same fundamental as the 5 ps run, 12.397 uV and -93.42 dBc, with the other
+four harmonics within 0.001 uV. The probes kept 0.48 of their start against 0.16
+with 8 periods, the run repeated after 18 periods, and the bench took 416 CPU s
+against 658 s (probes 110 s against 271 s, the run 189 s against 250 s).
