@@ -34,15 +34,15 @@ C {lab_pin.sym} -20 240 0 0 {name=l17 lab=q}
 C {lab_pin.sym} 20 210 0 0 {name=l18 lab=xq}
 C {lab_pin.sym} 20 270 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 240 0 0 {name=l20 lab=vss}
-T {series pair for modout and p} 460 280 0 0 0.2 0.2 {}
+T {series pair, p next to xq: with p low t3 is cut off from xq, so its charge cannot lift a floating low xq when modout rises. 0.5u like the evaluate pair, so the two-high stack pulls xq down about as fast as M5} 460 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 240 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 240 0 0 {name=l21 lab=modout}
+C {lab_pin.sym} 380 240 0 0 {name=l21 lab=p}
 C {lab_pin.sym} 420 210 0 0 {name=l22 lab=xq}
 C {lab_pin.sym} 420 270 0 0 {name=l23 lab=t3}
 C {lab_pin.sym} 420 240 0 0 {name=l24 lab=vss}
-T {as M6} 860 280 0 0 0.2 0.2 {}
+T {modout at the foot, as M6} 860 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 240 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 240 0 0 {name=l25 lab=p}
+C {lab_pin.sym} 780 240 0 0 {name=l25 lab=modout}
 C {lab_pin.sym} 820 210 0 0 {name=l26 lab=t3}
 C {lab_pin.sym} 820 270 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 820 240 0 0 {name=l28 lab=vss}
