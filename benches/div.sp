@@ -1,17 +1,27 @@
-div: every modulus, top frequency, power and delay of the 8 to 15 divider
+div: every modulus over the loop's input range, power and delay of the 8 to 15 divider
 
 .csparam vsup={vdd}
 
-* SUPPLIES AND MODULUS BITS
+* SUPPLIES
 vdrv vdrv 0 {vdd}
 vdiv vddd 0 {vdd}
 vcell vcell 0 {vdd}
-vp0 p0 0 0
-vp1 p1 0 0
-vp2 p2 0 0
+
+* MODULUS BITS, STEPPED FROM 8 TO 15 IN EVERY RUN
+* Modulus n starts at s(n) input periods: a 24-period lead-in at 8, then 2n + 1
+* periods each, room for the period in progress and one judged period.
+* s(n) = 24 41 60 81 104 129 156 185 for n = 8 to 15; the run ends at 216.
+.param tin=1.6667n
+vp0 p0 0 pwl(0 0 {41*tin} 0 {41*tin+20p} {vdd} {60*tin} {vdd} {60*tin+20p} 0
++ {81*tin} 0 {81*tin+20p} {vdd} {104*tin} {vdd} {104*tin+20p} 0
++ {129*tin} 0 {129*tin+20p} {vdd} {156*tin} {vdd} {156*tin+20p} 0
++ {185*tin} 0 {185*tin+20p} {vdd})
+vp1 p1 0 pwl(0 0 {60*tin} 0 {60*tin+20p} {vdd} {104*tin} {vdd} {104*tin+20p} 0
++ {156*tin} 0 {156*tin+20p} {vdd})
+vp2 p2 0 pwl(0 0 {104*tin} 0 {104*tin+20p} {vdd})
 
 * CLOCK THROUGH A C2C-SIZED INVERTER
-vclk clkin 0 pulse(0 {vdd} 0 20p 20p 694p 1428.6p)
+vclk clkin 0 pulse(0 {vdd} 0 20p 20p {tin/2-20p} {tin})
 xdrvn clk clkin 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xdrvp clk clkin vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1
 
@@ -30,200 +40,138 @@ ccell cellout 0 5f
 .control
 set num_threads=1
 
-* Cases: the eight moduli at 700 MHz, then N = 15 and 8 up the frequency
-* list until one fails, then N = 12 at 600 MHz for power and delay. The
-* cell on its own is read in the first two cases (p0 = 0, then 1).
-compose cn values 8 9 10 11 12 13 14 15 15 8 15 8 15 8 12
-compose cf values 0.7 0.7 0.7 0.7 0.7 0.7 0.7 0.7 1.3 1.3 2.0 2.0 3.0 3.0 0.6
-let ncase = length(cn)
-let skip = 3
+* The loop locks from 500 to 600 MHz in a band whose window reaches 690.5 MHz
+* at most (band 8 at ff, ring curves of tt, ss and ff), so the runs span 450
+* MHz to 1.2 times that. Power and delay are read at N = 12 in the second
+* run, at 600 MHz.
+compose freqs values 450e6 600e6 830e6
+compose starts values 24 41 60 81 104 129 156 185 216
+let half = vsup / 2
 let div_bad = 0
-let fmax = 0
-let fstop = 0
-let case = 0
+let run = 0
+let k = 0
+let n = 0
+let ts = 0
+let te = 0
+let e1 = 0
+let e2 = 0
+let p1 = 0
+let ratio = 0
+let fmhz = 0
+let tin = 0
+let tstep = 0
+let tstop = 0
+let power = 0
+let delay = 0
+let tclock = 0
+let tfrom = 0
+let c1 = 0
+let c2 = 0
+let c3 = 0
+let cell = 0
 
-while case < ncase
-  let n = const.cn[case]
-  let fin = const.cf[case] * 1e9
-  let fmhz = fin / 1e6
-  let sweep = 0
-  if case >= 8
-    if case < ncase - 1
-      let sweep = 1
+while run < length(freqs)
+  let tin = 1 / freqs[run]
+  let fmhz = freqs[run] / 1e6
+  let tstep = tin / 50
+  let tstop = starts[8] * tin
+  alterparam tin = $&tin
+  reset
+  destroy all
+  tran $&tstep $&tstop 0 $&tstep uic
+
+* two fb rising edges after each modulus starts: the period in progress
+* ends at the first, and the next must hold exactly n input periods
+  let wrong = 0
+  let k = 0
+  while k < 8
+    let n = k + 8
+    let ts = starts[k] * tin
+    let te = starts[k + 1] * tin
+    let e1 = -1
+    let e2 = -1
+    meas tran e1 when v(fb)=$&half rise=1 td=$&ts > /dev/null
+    meas tran e2 when v(fb)=$&half rise=2 td=$&ts > /dev/null
+    let p1 = (e2 - e1) / tin
+    let exact = 1
+    if e1 < 0
+      let exact = 0
     end
-  end
-  let run = 1
-  let periods = 3
-  if sweep = 1
-    let periods = 2
-    if fstop = 1
-      let run = 0
+    if e2 < 0
+      let exact = 0
     end
-  end
+    if e2 > te
+      let exact = 0
+    end
+    if abs(p1 - n) >= 0.25
+      let exact = 0
+    end
+    if exact = 0
+      let wrong = wrong + 1
+      echo "modulus $&n at $&fmhz MHz: $&p1 input periods, edges at $&e1 and $&e2 s"
+    end
 
-  if run = 1
-    let tin = 1 / fin
-    let thigh = tin / 2 - 20p
-    let bits = n - 8
-    let b2 = floor(bits / 4)
-    let b1 = floor((bits - 4 * b2) / 2)
-    let b0 = bits - 4 * b2 - 2 * b1
-    let vb0 = b0 * vsup
-    let vb1 = b1 * vsup
-    let vb2 = b2 * vsup
-    let tstep = tin / 50
-    let tstop = (skip + periods + 1) * n * tin
-    alter @vclk[pulse] = [ 0 $&vsup 0 20p 20p $&thigh $&tin ]
-    alter vp0 dc = $&vb0
-    alter vp1 dc = $&vb1
-    alter vp2 dc = $&vb2
-    destroy all
-    tran $&tstep $&tstop 0 $&tstep uic
-
-* fb rising edges: each period after the first few must hold exactly n input periods
-    let half = vsup / 2
-    let vf = v(fb)
-    let tv = time
-    let npts = length(tv)
-    let i = 1
-    let edges = 0
-    let tfirst = 0
-    let tlast = 0
-    let good = 0
-    let wrong = 0
-    while i < npts
-      if vf[i] >= half
-        if vf[i - 1] < half
-          let edge = tv[i - 1] + (half - vf[i - 1]) * (tv[i] - tv[i - 1]) / (vf[i] - vf[i - 1])
-          let edges = edges + 1
-          if edges > skip
-            let count = (edge - tlast) / tin
-            if abs(count - n) < 0.25
-              let good = good + 1
-            else
-              let wrong = wrong + 1
-            end
+* power and delay at N = 12 and 600 MHz over the judged period
+    if run = 1
+      if n = 12
+        if exact = 1
+          meas tran iavg avg i(vdiv) from=$&e1 to=$&e2 > /dev/null
+          let power = -iavg * vsup * 1e6
+          let tclock = -1
+          let tfrom = e2 - tin
+          meas tran tclock when v(clk)=$&half rise=1 td=$&tfrom > /dev/null
+          let delay = (e2 - tclock) * 1e12
+          echo "div_power_uw = $&power"
+          if tclock > 0
+            echo "div_delay_ps = $&delay"
+          else
+            echo "div_delay_ps not measured: no clock edge before fb"
           end
-          if edges = skip
-            let tfirst = edge
-          end
-          let tlast = edge
+        else
+          echo "div_power_uw not measured: N = 12 at 600 MHz did not divide"
         end
       end
-      let i = i + 1
     end
 
-* the cell on its own: every period after the first few holds 2 + p0 input periods
-    if case < 2
-      let vc = v(cellout)
-      let celln = 2 + b0
-      let i = 1
-      let cedges = 0
-      let cwrong = 0
-      let cfirst = 0
-      let clast = 0
-      while i < npts
-        if vc[i] >= half
-          if vc[i - 1] < half
-            let edge = tv[i - 1] + (half - vc[i - 1]) * (tv[i] - tv[i - 1]) / (vc[i] - vc[i - 1])
-            let cedges = cedges + 1
-            if cedges > skip
-              if abs((edge - clast) / tin - celln) >= 0.25
-                let cwrong = cwrong + 1
+* the lone cell at 600 MHz: two periods of 2 + p0 in the segments of 8 and 9
+    if run = 1
+      if n < 10
+        let cell = 2 + k
+        let c1 = -1
+        let c2 = -1
+        let c3 = -1
+        meas tran c1 when v(cellout)=$&half rise=2 td=$&ts > /dev/null
+        meas tran c2 when v(cellout)=$&half rise=3 td=$&ts > /dev/null
+        meas tran c3 when v(cellout)=$&half rise=4 td=$&ts > /dev/null
+        let p1 = (c2 - c1) / tin
+        let p2 = (c3 - c2) / tin
+        if c1 > 0
+          if c3 < te
+            if abs(p1 - cell) < 0.25
+              if abs(p2 - cell) < 0.25
+                let ratio = (c3 - c1) / (2 * tin)
+                echo "div23_ratio_p$&k = $&ratio"
               end
             end
-            if cedges = skip
-              let cfirst = edge
-            end
-            let clast = edge
           end
         end
-        let i = i + 1
-      end
-      if cedges > skip + periods
-        if cwrong = 0
-          let cellratio = (clast - cfirst) / ((cedges - skip) * tin)
-          echo "div23_ratio_p$&b0 = $&cellratio"
-        else
-          echo "div23_ratio_p$&b0 not measured: $&cwrong periods off"
-        end
-      else
-        echo "div23_ratio_p$&b0 not measured: too few output edges"
       end
     end
-
-    let counted = edges - skip
-    let ok = 0
-    if counted >= periods
-      if wrong = 0
-        let ok = 1
-      end
-    end
-
-    if case < 8
-      if counted >= periods
-        let ratio = (tlast - tfirst) / (counted * tin)
-        echo "ratio_$&n = $&ratio"
-      else
-        echo "ratio_$&n not measured: $&counted fb periods after the first $&skip"
-      end
-      if ok = 0
-        let div_bad = 1
-      end
-    end
-
-    if sweep = 1
-      echo "modulus $&n at $&fmhz MHz: $&good exact periods, $&wrong wrong"
-      if ok = 0
-        let fstop = 1
-      end
-      if n = 8
-        if fstop = 0
-          let fmax = fmhz
-        end
-      end
-    end
-
-    if case = ncase - 1
-      let t0 = tstop - 4 * n * tin
-      meas tran iavg avg i(vdiv) from=$&t0 to=$&tstop > /dev/null
-      let power = -iavg * vsup * 1e6
-* delay from the input's rising edge to the last fb edge
-      let vk = v(clk)
-      let i = 1
-      let tclock = 0
-      while tv[i] < tlast
-        if vk[i] >= half
-          if vk[i - 1] < half
-            let tclock = tv[i - 1] + (half - vk[i - 1]) * (tv[i] - tv[i - 1]) / (vk[i] - vk[i - 1])
-          end
-        end
-        let i = i + 1
-      end
-      let delay = (tlast - tclock) * 1e12
-      if ok = 1
-        echo "div_power_uw = $&power"
-        echo "div_delay_ps = $&delay"
-      else
-        echo "div_power_uw not measured: N = 12 at 600 MHz did not divide"
-      end
-    end
+    let k = k + 1
   end
-  let case = case + 1
+
+  if wrong = 0
+    echo "moduli 8 to 15 exact at $&fmhz MHz"
+  else
+    let div_bad = 1
+  end
+  let run = run + 1
 end
 
 if div_bad = 0
   echo "div_ok = 1"
 else
   echo "div_ok = 0"
-end
-if fmax > 0
-  echo "div_fmax_mhz = $&fmax"
-  if fstop = 0
-    echo "div divided at every frequency of the list"
-  end
-else
-  echo "div_fmax_mhz not measured: N = 8 or 15 failed at the lowest frequency of the sweep"
 end
 .endc
 .end
