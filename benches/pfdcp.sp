@@ -45,6 +45,14 @@ xclkn ck2 clk_src 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xclkp ck2 clk_src vbench vbench sg13_lv_pmos w=3u l=0.13u ng=2
 xdiv ck2 p0 p1 p2 fb vddd 0 div
 
+* DIVIDER START
+* With the clock stopped, each flop of the divider holds its state on one
+* floating node (yq, ym), which has no DC level at ss, -40 C, and the operating
+* point failed there. These levels hold it during the operating point only:
+* the first two cells with q low, the last with q high, so that fb starts low.
+.ic v(xdiv.x1.yq)={vdd} v(xdiv.x2.yq)={vdd} v(xdiv.x3.yq)=0
++ v(xdiv.x1.ym)={vdd} v(xdiv.x2.ym)={vdd} v(xdiv.x3.ym)={vdd}
+
 * PFD, PUMP AND FILTER
 * ibias stands for rbias sinking the pump reference. vvc holds vctrl, so its
 * current is the pump output.
@@ -121,18 +129,20 @@ let crossing = vector(3) * 0
 let found = vector(3) * 0
 
 * FB EDGES AND THE REFERENCE INVERTER'S DELAY
-* A first run finds the divider's first two edges, which the reference does
-* not move, and the delay of the reference inverter. Three cycles pass
-* before the first one judged: the dump follower's starved half takes two
-* to settle at the window's ends.
-tran 2p 40n 0 10p
+* A first run finds the divider's second and third edges, which the reference
+* does not move, and the delay of the reference inverter. The first edge after
+* the divider's held start lay 5 ps off the later edges' grid at ss, -40 C, so
+* it sets nothing.
+* Three cycles pass before the first one judged: the dump follower's starved
+* half takes two to settle at the window's ends.
+tran 2p 70n 0 10p
 let m0 = -1
 let m1 = -1
 let m3 = -1
-meas tran m0 when v(fb)=$&half rise=1 td=5n > /dev/null
-meas tran m1 when v(fb)=$&half rise=2 td=5n > /dev/null
+meas tran m0 when v(fb)=$&half rise=2 td=5n > /dev/null
+meas tran m1 when v(fb)=$&half rise=3 td=5n > /dev/null
 meas tran m3 when v(ref_clk)=$&half rise=1 td=9n > /dev/null
-let tfb = m0 + 3 * period
+let tfb = m0 + 2 * period
 let dinv = m3 - 10n
 if m0 < 0
   let ok = 0

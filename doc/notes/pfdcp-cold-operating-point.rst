@@ -40,7 +40,3 @@ ff_wcs      -0.91                -0.95
 The figures are from signoff sim pfdcp on signoff/txpll.toml (tt, ss, ff) and
 signoff/crossings/txpll.toml (the crossings), the earlier ones from the
 clean-clone CI run and from make crossings.
-
-This start was taken out again with the div23 change after the clean-clone CI
-run on commit 4e75302 (doc/notes/div-hot-charge-sharing.rst), and waits on branch
-div23-stack; in this tree pfdcp has no operating point at ss, -40 C.
