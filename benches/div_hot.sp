@@ -34,7 +34,8 @@ cfb fb 0 5f
 set num_threads=1
 
 * 450 MHz is below the loop's lowest lock frequency and gives the longest
-* phases, over which leakage acts on the dynamic nodes.
+* phases, over which leakage acts on the dynamic nodes. The run takes 75 to 80
+* CPU seconds at tt, ss and ff.
 compose starts values 24 49 77 108 142 179 219 262 308
 let tin = 1 / 450e6
 let half = vsup / 2
