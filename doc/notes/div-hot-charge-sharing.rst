@@ -35,7 +35,9 @@ div_hot, runs the divider at 105 C and 1.14 V at every corner (at ff this is
 ff_hot_low) at 450 MHz and judges two whole periods of each modulus. Its row
 div_hot_moduli sets the temperature and supply through its at key, which
 signoff writes into the deck's header (.temp 105, vdd = 1.14), and the run log
-reads TEMP = 105.
+reads TEMP = 105. It takes 75 to 80 CPU seconds a corner. A copy of the deck
+with p0 held low read modulus 9 as 8, 11 as 10, 13 as 12 and 15 as 14, and gave
+div_hot_ok = 0 (signoff sim div_hot at tt).
 
 The divider bench gives exact moduli 8 to 15 at every frequency at tt, ss, ff
 and at the four crossings, and div_hot gives them at tt, ss and ff. Power and
