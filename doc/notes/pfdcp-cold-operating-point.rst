@@ -42,4 +42,4 @@ signoff/crossings/txpll.toml (the crossings), the earlier ones from the
 clean-clone CI run and from make crossings. The bench was run again on the
 divider with p next to xq (note "Divider: a stack node lifted xq at ff, 105 C")
 at tt, ss, ff and ss_cold and gave the same static offsets to 0.01 ps. Those
-runs took 641, 638, 615 and 621 CPU seconds.
+runs took 641, 638, 495 and 621 CPU seconds.
