@@ -45,8 +45,18 @@ the figure is well above the simulator's floor. Its abstol stays at ngspice's
 default of 1 pA, because 1e-15 A stopped the run at the PFD's release.
 
 For CI's time the probes were then cut to 5 periods and the step raised from
-5 ps to 10 ps. A hand run at tt (signoff sim spur --corner tt --samples 0) read
-the same fundamental as the 5 ps run, 12.397 uV and -93.42 dBc, with the other
-four harmonics within 0.001 uV. The probes kept 0.48 of their start against 0.16
-with 8 periods, the run repeated after 18 periods, and the bench took 416 CPU s
-against 658 s (probes 110 s against 271 s, the run 189 s against 250 s).
+5 ps to 20 ps. Hand runs at tt (signoff sim spur --corner tt --samples 0) read
+these figures:
+
+======  ============  ==========  ==============  =======  ======
+Step    Fundamental   Spur        Static offset   Periods  CPU
+======  ============  ==========  ==============  =======  ======
+5 ps    12.397 uV     -93.42 dBc  2.16 ps         16       658 s
+10 ps   12.397 uV     -93.42 dBc  2.01 ps         18       416 s
+20 ps   12.401 uV     -93.41 dBc  1.59 ps         18       294 s
+======  ============  ==========  ==============  =======  ======
+
+The 5 ps run had probes of 8 periods, the others of 5. The second to fifth
+harmonics agree within 0.004 uV in all three. The probes kept 0.48 of their
+start with 5 periods against 0.16 with 8, which the linear estimate of the
+offset allows.
