@@ -32,18 +32,18 @@ C {lab_pin.sym} 1420 70 0 0 {name=l16 lab=vdda}
 C {lab_pin.sym} 1420 130 0 0 {name=l17 lab=nb}
 C {lab_pin.sym} 1420 100 0 0 {name=l18 lab=vdda}
 T {Mr4: half of Mr3, returns 7.5 uA to Mr1} 1340 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=Msu1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=Msu1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 100 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1720 70 0 0 {name=l20 lab=vdda}
 C {lab_pin.sym} 1720 130 0 0 {name=l21 lab=nsu}
 C {lab_pin.sym} 1720 100 0 0 {name=l22 lab=vdda}
-T {Msu1: start-up pull-up, well under 1 uA} 1640 150 0 0 0.2 0.2 {}
+T {Msu1: start-up pull-up, 1 to 5 uA; at 10 um it turned Msu3 on about 10 ns later in the supply ramp} 1640 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 350 0 0 {name=Msu2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 350 0 0 {name=l23 lab=nc}
+C {lab_pin.sym} 180 350 0 0 {name=l23 lab=nb}
 C {lab_pin.sym} 220 320 0 0 {name=l24 lab=nsu}
 C {lab_pin.sym} 220 380 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 220 350 0 0 {name=l26 lab=vss}
-T {Msu2: turns the start-up off once Iref flows} 140 400 0 0 0.2 0.2 {}
+T {Msu2: turns the start-up off once nb rises, which takes the core's own current through Mr2. It sensed nc before, and at ss, -40 C Msu3's pull on na held nc at 0.28 V, below Msu2's threshold, so the core stuck with nb at the rail} 140 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 350 0 0 {name=Msu3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 350 0 0 {name=l27 lab=nsu}
 C {lab_pin.sym} 520 320 0 0 {name=l28 lab=na}
@@ -499,11 +499,11 @@ C {lab_pin.sym} 1720 3380 0 0 {name=l325 lab=vss}
 C {lab_pin.sym} 1720 3350 0 0 {name=l326 lab=vss}
 T {Md4: grounds the cascode line} 1640 3400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 3600 0 0 {name=Mkp l=8u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 3600 0 0 {name=l327 lab=vbp}
+C {lab_pin.sym} 180 3600 0 0 {name=l327 lab=nkp}
 C {lab_pin.sym} 220 3570 0 0 {name=l328 lab=vdda}
 C {lab_pin.sym} 220 3630 0 0 {name=l329 lab=vdda}
 C {lab_pin.sym} 220 3600 0 0 {name=l330 lab=vdda}
-T {Mkp: vbp decap to vdda, about 5 pF, dominant pole of the replica loop; 2.5 pF left 39 deg at ff in band 0} 140 3650 0 0 0.2 0.2 {}
+T {Mkp: vbp decap to vdda through Rkp, about 5 pF, dominant pole of the replica loop; 2.5 pF left 39 deg at ff in band 0} 140 3650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 3600 0 0 {name=Mkn l=10u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 3600 0 0 {name=l331 lab=vbn}
 C {lab_pin.sym} 520 3570 0 0 {name=l332 lab=vss}
@@ -526,6 +526,40 @@ C {sg13g2_pr/cap_cmim.sym} 1400 3600 0 0 {name=Cnb model=cap_cmim w=32u l=32u m=
 C {lab_pin.sym} 1400 3570 0 0 {name=l343 lab=nb}
 C {lab_pin.sym} 1400 3630 0 0 {name=l344 lab=vss}
 T {Cnb: 1.5 pF, makes nb the dominant pole of the reference core, which oscillates at 20 MHz without it; a cmim, so its value does not follow the level of nb} 1340 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2350 0 0 {name=Mt0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 2350 0 0 {name=l400 lab=nbb0}
+C {lab_pin.sym} 2020 2320 0 0 {name=l401 lab=vbc}
+C {lab_pin.sym} 2020 2380 0 0 {name=l402 lab=vbc0}
+C {lab_pin.sym} 2020 2350 0 0 {name=l403 lab=vdda}
+T {Mt0: PMOS half of the pass gate; the NMOS alone turns off once the starting ring pumps vbc0 above vbc} 1940 2400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2600 0 0 {name=Mt1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 2600 0 0 {name=l404 lab=nbb1}
+C {lab_pin.sym} 2020 2570 0 0 {name=l405 lab=vbc}
+C {lab_pin.sym} 2020 2630 0 0 {name=l406 lab=vbc1}
+C {lab_pin.sym} 2020 2600 0 0 {name=l407 lab=vdda}
+T {Mt1: PMOS half of the pass gate; the NMOS alone turns off once the starting ring pumps vbc1 above vbc} 1940 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2850 0 0 {name=Mt2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 2850 0 0 {name=l408 lab=nbb2}
+C {lab_pin.sym} 2020 2820 0 0 {name=l409 lab=vbc}
+C {lab_pin.sym} 2020 2880 0 0 {name=l410 lab=vbc2}
+C {lab_pin.sym} 2020 2850 0 0 {name=l411 lab=vdda}
+T {Mt2: PMOS half of the pass gate; the NMOS alone turns off once the starting ring pumps vbc2 above vbc} 1940 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3100 0 0 {name=Mt3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 3100 0 0 {name=l412 lab=nbb3}
+C {lab_pin.sym} 2020 3070 0 0 {name=l413 lab=vbc}
+C {lab_pin.sym} 2020 3130 0 0 {name=l414 lab=vbc3}
+C {lab_pin.sym} 2020 3100 0 0 {name=l415 lab=vdda}
+T {Mt3: PMOS half of the pass gate; the NMOS alone turns off once the starting ring pumps vbc3 above vbc} 1940 3150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3350 0 0 {name=Mt4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 3350 0 0 {name=l416 lab=nbb4}
+C {lab_pin.sym} 2020 3320 0 0 {name=l417 lab=vbc}
+C {lab_pin.sym} 2020 3380 0 0 {name=l418 lab=vbc4}
+C {lab_pin.sym} 2020 3350 0 0 {name=l419 lab=vdda}
+T {Mt4: PMOS half of the pass gate; the NMOS alone turns off once the starting ring pumps vbc4 above vbc} 1940 3400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 3600 0 0 {name=Rkp w=1u l=1.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 3570 0 0 {name=l420 lab=vbp}
+C {lab_pin.sym} 1700 3630 0 0 {name=l421 lab=nkp}
+T {Rkp: 400 Ohm, with Mkp a zero near 80 MHz; the replica loop had 35 deg at ss, -40 C in band 0 without it} 1640 3650 0 0 0.2 0.2 {}
 C {ipin.sym} 200 3900 0 0 {name=p1 lab=vctrl}
 C {ipin.sym} 350 3900 0 0 {name=p2 lab=b0}
 C {ipin.sym} 500 3900 0 0 {name=p3 lab=b1}

@@ -1109,7 +1109,7 @@ proc draw_rbias {} {
         }
     }
     set mv67 [rbias::put 5 1 $seq]
-    set msu1 [rbias::put 0.15 10 {{nsu b} {vss t} {vdda t}}]
+    set msu1 [rbias::put 0.15 2 {{nsu b} {vss t} {vdda t}}]
     set mr34 [rbias::put 4 2 {{vdda t} {na t} {na b} {na t} {vdda t} {na t} {nb 0} {na t} {vdda t} {na t} {na b} {na t} {vdda t}}]
     set mbc1 [rbias::put 4 2 [rbias::fingers vbc na vdda 8 b t]]
     set mfix [rbias::put 4.04 2 [rbias::fingers vbn na vdda 24 b t]]
@@ -1125,7 +1125,7 @@ proc draw_rbias {} {
     set msw [rbias::put 2 2 [rbias::fingers vsw nc vss 2]]
     set mr1 [rbias::put 2 2 [rbias::fingers nb nc vss 2]]
     set mr2 [rbias::put 5 0.5 [rbias::fingers na nb nc 8 t 0 b]]
-    set msu2 [rbias::put 1 0.5 [rbias::fingers nsu nc vss 1]]
+    set msu2 [rbias::put 1 0.5 [rbias::fingers nsu nb vss 1]]
     set msu3 [rbias::put 0.5 0.5 [rbias::fingers na nsu vss 1]]
     set mbc2 [rbias::put 2 0.26 [rbias::fingers nbc nbc vss 2]]
     set mds [rbias::put 2 0.26 [rbias::stack vbn vbc vbn vss 6 t b t b]]
@@ -1154,6 +1154,9 @@ proc draw_rbias {} {
     # P ROW B: replica loads, amplifier mirrors, vbp decap, band switches
     rbias::start p $ypb 5
     foreach k {0 1 2 3 4} {
+        # PMOS half of each cascode line's pass gate under its NMOS half
+        dict set rbias::row x [dict get $mc($k) start]
+        set mt($k) [rbias::put 1 0.13 [list {vbc b} [list nbb$k t] [list vbc$k b]] {t r}]
         # under the switch of the same band, for a straight link across the channel
         dict set rbias::row x [dict get $mi($k) start]
         set mu($k) [rbias::put 1 0.13 [list [list nbb$k t] [list b$k b] {vdda b} [list b$k b] [list vbp$k t]]]
@@ -1164,7 +1167,11 @@ proc draw_rbias {} {
     foreach k {0 1 2 3 4} {
         set ml($k) [rbias::put 0.25 0.26 [rbias::fingers nrep vbp$k vdda [expr {1 << $k}] t b]]
     }
-    set mkp [rbias::put 5 8 [rbias::fingers vdda vbp vdda 10 b b]]
+    set mkp [rbias::put 5 8 [rbias::fingers vdda nkp vdda 10 b b]]
+
+    # Rkp in N row B, its right head over Mkp's right gate pad
+    set rkp [rbias::rppd [expr {[dict get $mkp end] - 1.23}] [expr {$ynb + 1.26}] 1 1.3 0]
+    lappend rbias::ends [lindex $rkp 2]
 
     # DECAPS: vdda, vbn and vbc to vss
     rbias::start n $yd1 5
@@ -1238,7 +1245,7 @@ proc draw_rbias {} {
             $msw vsw t $msw nc rt \
             $mr1 nb t $mr1 nc rt \
             $mr2 na t $mr2 nc m2 $mr2 nb rb \
-            $msu2 nsu t $msu2 nc lt \
+            $msu2 nsu t $msu2 nb lt \
             $msu3 na t $msu3 nsu lt \
             $mbc2 nbc t \
             $mds vbn t $mds vbc rt $mds vbn rb \
@@ -1289,7 +1296,6 @@ proc draw_rbias {} {
             $mo89 no3 b $mo89 vbp m2 \
             $mrin nrep t $mrin nrt b $mrin vdda rt \
             $mrf nrt b $mrf vbc rb $mrf vbn rt \
-            $mkp vbp rt \
             $mo45 no1 t $mo45 no2 m2 $mo45 no2 rb \
             $mo67 vbp t $mo67 no3 m2 $mo67 no1 lt $mo67 no2 rb \
             $mrlf nrep t $mrlf vbp rt \
@@ -1310,7 +1316,12 @@ proc draw_rbias {} {
         rbias::hook $mu($k) b$k rb
         rbias::hook $mu($k) vbp$k t
         rbias::direct [rbias::term $mi($k) nbb$k b] [rbias::term $mu($k) nbb$k t]
+        rbias::jumper [rbias::term $mt($k) nbb$k rt] [rbias::term $mu($k) nbb$k t]
+        rbias::hook $mt($k) vbc b
+        rbias::hook $mt($k) vbc$k b
     }
+    rbias::reach vbp [rbias::drop [lindex $rkp 0] [dict get $rbias::tracks vbp y]]
+    rbias::direct [lindex $rkp 1] [rbias::term $mkp nkp rt]
 
     # left spine, right spine and ports
     foreach {net x} {nc 0.7 vsw 1.4 vdda 2.3} {
