@@ -1,6 +1,8 @@
-"""Stability of the replica bias's loops with the ring: kicks, broken-loop margins and power-up."""
+"""Stability of the replica bias's loops with the ring: kicks, broken-loop margins and start-up."""
 
+import argparse
 import concurrent.futures
+import re
 import sys
 from pathlib import Path
 
@@ -15,6 +17,9 @@ WORKERS = 2
 KICK_CURRENT = 5e-6
 KICK_WIDTH = 3e-9
 KICK_AT = 10e-9
+# The three loops are kicked in one run, each at its own time, so that no
+# ringing mode of one kick is cancelled by the next.
+KICK_APART = 13e-9
 HOLD = 1e-6
 SETTLED = 500e-9              # the end of each kicked run that is judged
 STEPS_PER_CYCLE = 32          # the bias moves at tens of MHz, far below the ring
@@ -28,6 +33,20 @@ POWER_UP = 400e-9
 START_JUDGED = 50e-9          # the end of the power-up run that must sit at the operating point
 START_TOLERANCE = 0.02
 SWING_MIN = 0.4
+
+# The state in which the first start-up stuck at ss, -40 C: the core's gate
+# line at the rail and its resistor node low. The run starts there with the
+# supplies up and must reach the operating point like the power-up.
+STUCK_NC = 0.28
+STUCK_RUN = 300e-9
+
+# The cold run at every process corner. It sets its own temperature and
+# supply, and its settled levels come from a short run from the operating
+# point, which is within 0.1% of the kicked holds after 100 ns.
+COLD_TEMP = -40
+COLD_VDD = 1.14
+REFERENCE_RUN = 150e-9
+REFERENCE_JUDGED = 50e-9
 
 # Loop filter as vctrl sees it. The source reaches C1 through 1 MOhm, so it
 # sets only the DC level.
@@ -179,52 +198,62 @@ def ring_start(vdd, kick=0.01):
     return f".ic {levels} v(s1p)={balanced + kick / 2:.4f} v(s1n)={balanced - kick / 2:.4f}"
 
 
-def saved_vectors():
-    return "v(s1p) v(s1n) " + " ".join(f"v({node_path(node)})" for node in NODES)
+def saved_vectors(extra=()):
+    nodes = NODES + tuple(extra)
+    return "v(s1p) v(s1n) v(vdda) " + " ".join(f"v({node_path(node)})" for node in nodes)
 
 
-def kick_deck(loop, corner, table):
-    vdd = corner["vdd"]
-    vctrl = vdd / 2
-    step = 1 / ring.frequency_guess(KICK_BAND, vctrl, corner) / STEPS_PER_CYCLE
-    node = node_path(LOOPS[loop]['kick'])
-    pulse = f"pulse(0 {KICK_CURRENT} {KICK_AT:.3e} 100p 100p {KICK_WIDTH:.3e} 1)"
-    return f"""
-{bench_lines(KICK_BAND, vctrl, vdd)}
-* KICK
-ikick 0 {node} {pulse}
-
-{ring_start(vdd)}
-.option method=trap
+def transient(corner, stop, table, extra=(), uic=False):
+    step = 1 / ring.frequency_guess(KICK_BAND, corner["vdd"] / 2, corner) / STEPS_PER_CYCLE
+    return f""".option method=trap
 .control
 set num_threads=1
 {spice.WRDATA_SETUP}
-save {saved_vectors()}
-tran {step:.4e} {KICK_AT + HOLD:.4e} 0 {step:.4e}
-wrdata {table} {saved_vectors()}
+save {saved_vectors(extra)}
+tran {step:.4e} {stop:.4e} 0 {step:.4e}{" uic" if uic else ""}
+wrdata {table} {saved_vectors(extra)}
 .endc
 .end
 """
+
+
+def kick_deck(loops, corner, table, hold=HOLD):
+    """Each loop kicked in turn from the operating point, then held; no loop gives the reference run."""
+    vdd = corner["vdd"]
+    kicks = []
+    for index, loop in enumerate(loops):
+        at = KICK_AT + index * KICK_APART
+        pulse = f"pulse(0 {KICK_CURRENT} {at:.3e} 100p 100p {KICK_WIDTH:.3e} 1)"
+        kicks.append(f"ikick_{loop} 0 {node_path(LOOPS[loop]['kick'])} {pulse}")
+    stop = KICK_AT + (len(loops) - 1) * KICK_APART + hold if loops else hold
+    return f"""
+{bench_lines(KICK_BAND, vdd / 2, vdd)}
+* KICKS
+{chr(10).join(kicks)}
+
+{ring_start(vdd)}
+{transient(corner, stop, table)}"""
 
 
 def power_up_deck(corner, table):
     """Every supply ramps from 0 V with the filter preset; a stage starts 50 mV apart."""
     vdd = corner["vdd"]
     vctrl = vdd / 2
-    step = 1 / ring.frequency_guess(KICK_BAND, vctrl, corner) / STEPS_PER_CYCLE
     return f"""
 {bench_lines(KICK_BAND, vctrl, vdd, ramp=True)}
 .ic v(nf)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(s1p)=0.05
-.option method=trap
-.control
-set num_threads=1
-{spice.WRDATA_SETUP}
-save {saved_vectors()}
-tran {step:.4e} {POWER_UP:.4e} 0 {step:.4e} uic
-wrdata {table} {saved_vectors()}
-.endc
-.end
-"""
+{transient(corner, POWER_UP, table, extra=("nsu",), uic=True)}"""
+
+
+def stuck_deck(corner, table):
+    """Supplies up, the core held at the stuck levels for the operating point, then let go."""
+    vdd = corner["vdd"]
+    held = f"v({node_path('nb')})={vdd:.4f} v({node_path('nc')})={STUCK_NC:.4f}"
+    return f"""
+{bench_lines(KICK_BAND, vdd / 2, vdd)}
+.ic {held}
+{ring_start(vdd)}
+{transient(corner, STUCK_RUN, table)}"""
 
 
 def ac_deck(band, corner, prefix):
@@ -325,6 +354,35 @@ def starts(power_up, settled):
     return int(ok), errors
 
 
+def release_pct(power_up, settled, vdd):
+    """nc, in % of its settled level, when the start-up lets go for the last time.
+
+    The start-up is on while nsu is above half the supply.
+    """
+    time = power_up["time"]
+    nsu = power_up[f"v({node_path('nsu')})"]
+    falls = measure.crossings(time, nsu, vdd / 2, "fall")
+    if falls.size == 0:
+        raise measure.MeasureError("the start-up never let go (nsu never fell through vdd/2)")
+    if nsu[-1] > vdd / 2:
+        raise measure.MeasureError("the start-up is still on at the end of the power-up")
+    nc = np.interp(falls[-1], time, power_up[f"v({node_path('nc')})"])
+    return 100 * float(nc / settled["nc"])
+
+
+def analysis_temperature(log):
+    """The one temperature at which ngspice ran, from its log."""
+    found = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
+    if len(found) != 1:
+        raise measure.MeasureError(f"the log names {len(found)} analysis temperatures")
+    return found.pop()
+
+
+def supply_level(waves):
+    """vdda at the end of a run."""
+    return float(waves["v(vdda)"][-1])
+
+
 def read_complex(path, name):
     table = spice.load_table(path)
     if "frequency" not in table or f"{name}_re" not in table or f"{name}_im" not in table:
@@ -343,17 +401,25 @@ def margin(prefix, loop):
 
 
 # RUNS
-def run_kick(loop, corner, folder):
-    folder = Path(folder) / f"kick_{loop}"
-    table = "kick.txt"
-    run = spice.run(kick_deck(loop, corner, table), folder, f"bias_kick_{loop}")
+def run_kick(loops, corner, folder, name="kick", hold=HOLD):
+    folder = Path(folder) / name
+    table = f"{name}.txt"
+    run = spice.run(kick_deck(loops, corner, table, hold), folder, f"bias_{name}",
+                    header=corner["header"])
     return run, spice.load_table(folder / table)
 
 
 def run_power_up(corner, folder):
     folder = Path(folder) / "power_up"
     table = "power_up.txt"
-    run = spice.run(power_up_deck(corner, table), folder, "bias_power_up")
+    run = spice.run(power_up_deck(corner, table), folder, "bias_power_up", header=corner["header"])
+    return run, spice.load_table(folder / table)
+
+
+def run_stuck(corner, folder):
+    folder = Path(folder) / "stuck"
+    table = "stuck.txt"
+    run = spice.run(stuck_deck(corner, table), folder, "bias_stuck", header=corner["header"])
     return run, spice.load_table(folder / table)
 
 
@@ -368,51 +434,92 @@ def run_ac(corner, folder):
     for band in AC_BANDS:
         prefix = f"band{band:02d}"
         runs.append(spice.run(ac_deck(band, corner, prefix), folder, f"bias_ac_{prefix}",
-                              netlist=str(netlist)))
+                              header=corner["header"], netlist=str(netlist)))
         for loop in LOOPS:
             margins[(loop, band)] = margin(str(folder / prefix), loop)
     return runs, margins
 
 
+def cold_header(header, folder):
+    """The corner's model header with the cold run's temperature and supply in place of its own."""
+    lines = Path(header).read_text().splitlines()
+    temps = [k for k, line in enumerate(lines) if line.lower().startswith(".temp")]
+    supplies = [k for k, line in enumerate(lines) if re.match(r"\.param\s+vdd\s*=", line, re.I)]
+    if len(temps) != 1 or len(supplies) != 1:
+        raise spice.SimulationError(f"{header}: no single .temp and .param vdd to replace")
+    lines[temps[0]] = f".temp {COLD_TEMP}"
+    lines[supplies[0]] = f".param vdd={COLD_VDD}"
+    path = Path(folder) / "header_cold.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
 # BENCH
-def main():
+def main(argv=None):
     global FLAT
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cold", action="store_true",
+                        help=f"start-up and margins only, at {COLD_TEMP} C and {COLD_VDD} V")
+    args = parser.parse_args(argv)
     corner = spice.corner()
     folder = Path(corner["dir"])
-    FLAT = spice.vco_is_flat(Path(corner["netlist"]).read_text())
+    try:
+        if args.cold:
+            corner = {**corner, "temp": COLD_TEMP, "vdd": COLD_VDD,
+                      "header": cold_header(corner["header"], folder)}
+        FLAT = spice.vco_is_flat(Path(corner["netlist"]).read_text())
+    except (OSError, spice.SimulationError) as error:
+        print(f"simulation failed: {error}", file=sys.stderr)
+        return 1
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        kicks = {loop: pool.submit(run_kick, loop, corner, folder) for loop in LOOPS}
+        if args.cold:
+            held = pool.submit(run_kick, (), corner, folder, "reference", REFERENCE_RUN)
+        else:
+            held = pool.submit(run_kick, tuple(LOOPS), corner, folder)
         power = pool.submit(run_power_up, corner, folder)
+        stuck = pool.submit(run_stuck, corner, folder)
         ac = pool.submit(run_ac, corner, folder)
         try:
-            kicked = {loop: future.result() for loop, future in kicks.items()}
+            held_run, held_waves = held.result()
             power_run, power_waves = power.result()
+            stuck_run, stuck_waves = stuck.result()
             ac_runs, margins = ac.result()
         except (spice.SimulationError, measure.MeasureError) as error:
             print(f"simulation failed: {error}", file=sys.stderr)
             return 1
 
     failures = []
-    cpu = sum(run.cpu_s for run, _ in kicked.values()) + power_run.cpu_s
-    cpu += sum(run.cpu_s for run in ac_runs)
+    runs = [held_run, power_run, stuck_run] + ac_runs
+    cpu = sum(run.cpu_s for run in runs)
+
+    # CONDITIONS
+    # Every run must name the corner's temperature in its log and end at its supply.
+    try:
+        temps = {analysis_temperature(run.log) for run in runs}
+        supplies = [supply_level(waves) for waves in (held_waves, power_waves, stuck_waves)]
+    except measure.MeasureError as error:
+        print(f"simulation failed: {error}", file=sys.stderr)
+        return 1
+    if temps != {float(corner["temp"])}:
+        failures.append(f"runs at {sorted(temps)} C, not {corner['temp']} C")
+    if max(abs(level - corner["vdd"]) for level in supplies) > 1e-3:
+        failures.append(f"supplies end at {supplies}, not {corner['vdd']} V")
+    print(f"temp_c = {min(temps):.1f}")
+    print(f"vdd_v = {min(supplies):.4f}")
 
     # KICKS
-    worst_node = worst_ring = None
-    for loop, (_, waves) in kicked.items():
+    if not args.cold:
         try:
-            figures = kick_figures(waves)
+            figures = kick_figures(held_waves)
+            for name, value in figures.items():
+                unit = "pct" if name == "ring" else "mv"
+                print(f"spread_{name}_{unit} = {value:.4f}")
+            print(f"spread_max_mv = {max(figures[node] for node in NODES):.4f}")
+            print(f"ring_spread_max_pct = {figures['ring']:.4f}")
         except measure.MeasureError as error:
-            failures.append(f"kick {loop}: {error}")
-            continue
-        for name, value in figures.items():
-            unit = "pct" if name == "ring" else "mv"
-            print(f"spread_{loop}_{name}_{unit} = {value:.4f}")
-        node_max = max(figures[node] for node in NODES)
-        worst_node = node_max if worst_node is None else max(worst_node, node_max)
-        worst_ring = figures["ring"] if worst_ring is None else max(worst_ring, figures["ring"])
-    if not failures:
-        print(f"spread_max_mv = {worst_node:.4f}")
-        print(f"ring_spread_max_pct = {worst_ring:.4f}")
+            failures.append(f"kicks: {error}")
 
     # MARGINS
     for (loop, band), (crossover, phase) in sorted(margins.items()):
@@ -420,17 +527,26 @@ def main():
         print(f"fc_{loop}_b{band:02d}_mhz = {crossover / 1e6:.3f}")
     print(f"pm_min_deg = {min(phase for _, phase in margins.values()):.2f}")
 
-    # POWER-UP
+    # START-UP
+    # The power-up from 0 V and the run from the stuck levels must both end
+    # at the held run's levels.
     try:
-        settled = levels(kicked["core"][1], kicked["core"][1]["time"][-1] - SETTLED)
-        started, errors = starts(power_waves, settled)
-        print(f"starts = {started}")
+        judged = REFERENCE_JUDGED if args.cold else SETTLED
+        settled = levels(held_waves, held_waves["time"][-1] - judged)
+        powered, errors = starts(power_waves, settled)
+        left, stuck_errors = starts(stuck_waves, settled)
+        print(f"starts = {int(powered and left)}")
+        print(f"power_up_starts = {powered}")
+        print(f"stuck_leaves = {left}")
         if errors:
             print(f"start_error_max_pct = {100 * max(errors.values()):.3f}")
-        if started:
+        if stuck_errors:
+            print(f"stuck_error_max_pct = {100 * max(stuck_errors.values()):.3f}")
+        if powered:
             print(f"start_ns = {1e9 * start_time(power_waves, settled):.1f}")
+        print(f"release_nc_pct = {release_pct(power_waves, settled, corner['vdd']):.1f}")
     except measure.MeasureError as error:
-        failures.append(f"power-up: {error}")
+        failures.append(f"start-up: {error}")
 
     print(f"cpu_s = {cpu:.1f}")
     for failure in failures:

@@ -629,7 +629,7 @@ proc draw_vco {} {
 # draw_rbias draws the cell rbias (cells/rbias.sch) in the current Magic session
 # and leaves it as the edit cell. The ring row goes on its right.
 #
-# Ring side, right edge at x = 191.14: the outputs and both rails end there as
+# Ring side, right edge at x = 191.64: the outputs and both rails end there as
 # Metal2 stubs with their port labels. From the bottom up (y of the stub centre):
 #   vdda 4.36 (1 um wide), vbp4 13.46, vbp3 13.96, vbp2 14.46, vbp1 14.96,
 #   vbp0 15.46, vbp 15.96, vbn 16.46, vbc 16.96, vbc0 17.46, vbc1 17.96,

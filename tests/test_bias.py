@@ -361,23 +361,124 @@ def test_kick_figures_need_a_running_ring():
         bias.kick_figures(waves)
 
 
+# START-UP RELEASE
+def release_waves(fall_at, end=200 * NS, vdd=1.2):
+    """nsu high from 20 ns until fall_at, nc a ramp from 0 to 0.4 V over 100 ns."""
+    time = np.linspace(0.0, end, 2001)
+    nsu = np.where((time > 20 * NS) & (time < fall_at), vdd, 0.0)
+    nc = np.clip(time / (100 * NS), 0.0, 1.0) * 0.4
+    return {"time": time, f"v({bias.node_path('nsu')})": nsu, f"v({bias.node_path('nc')})": nc}
+
+
+def test_release_reads_nc_when_the_start_up_lets_go():
+    # nsu falls through 0.6 V between the samples at 60.0 and 60.1 ns, where nc is at 0.2402 V
+    found = bias.release_pct(release_waves(60.03 * NS), {"nc": 0.4}, 1.2)
+    assert found == pytest.approx(60.05, abs=0.01)
+    assert bias.release_pct(release_waves(30.03 * NS), {"nc": 0.4}, 1.2) == pytest.approx(30.05, abs=0.01)
+
+
+def test_release_takes_the_last_fall():
+    waves = release_waves(60.03 * NS)
+    nsu = waves[f"v({bias.node_path('nsu')})"]
+    time = waves["time"]
+    nsu[(time > 80.03 * NS) & (time < 90.03 * NS)] = 1.2
+    assert bias.release_pct(waves, {"nc": 0.4}, 1.2) == pytest.approx(90.05, abs=0.01)
+
+
+@pytest.mark.parametrize("fall_at", [pytest.param(1.0, id="never falls"), pytest.param(10 * NS, id="never rises")])
+def test_release_refuses_a_start_up_that_never_lets_go(fall_at):
+    waves = release_waves(fall_at)
+    with pytest.raises(MeasureError):
+        bias.release_pct(waves, {"nc": 0.4}, 1.2)
+
+
+# RUN CONDITIONS
+def test_analysis_temperature_is_read_from_the_log():
+    log = "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\nmore\n" * 2
+    assert bias.analysis_temperature(log) == -40.0
+
+
+@pytest.mark.parametrize("log", [
+    pytest.param("no analysis here\n", id="none"),
+    pytest.param("Doing analysis at TEMP = 27.000000 and TNOM\nDoing analysis at TEMP = -40.000000 and TNOM\n",
+                 id="two"),
+])
+def test_analysis_temperature_refuses_an_unclear_log(log):
+    with pytest.raises(MeasureError):
+        bias.analysis_temperature(log)
+
+
+HEADER = "* tt\n.lib models.lib mos_tt\n.option seed=1\n.temp 27\n.param vdd=1.2\n"
+
+
+def test_cold_header_replaces_temperature_and_supply(tmp_path):
+    source = tmp_path / "header.spice"
+    source.write_text(HEADER)
+    text = open(bias.cold_header(source, tmp_path / "cold")).read()
+    assert text == "* tt\n.lib models.lib mos_tt\n.option seed=1\n.temp -40\n.param vdd=1.14\n"
+
+
+@pytest.mark.parametrize("header", [
+    pytest.param(HEADER.replace(".temp 27\n", ""), id="no temperature"),
+    pytest.param(HEADER.replace(".param vdd=1.2\n", ""), id="no supply"),
+])
+def test_cold_header_refuses_a_header_it_cannot_set(tmp_path, header):
+    source = tmp_path / "header.spice"
+    source.write_text(header)
+    with pytest.raises(SimulationError):
+        bias.cold_header(source, tmp_path)
+
+
 # DECKS
 CORNER = {"name": "tt", "vdd": 1.2}
 
 
-@pytest.mark.parametrize("loop, node", [("core", "nc"), ("vi", "nx"), ("replica", "nrep")])
-def test_kick_deck_kicks_its_own_node_for_3_ns_and_holds_1_us(loop, node):
-    deck = bias.kick_deck(loop, CORNER, "kick.txt")
-    kicks = [line.split() for line in deck.splitlines() if line.startswith("ikick")]
-    assert len(kicks) == 1
-    words = kicks[0]
-    assert words[1:3] == ["0", f"xvco.xbias.{node}"]
-    assert float(words[4]) == pytest.approx(5e-6)
-    assert float(words[5]) == pytest.approx(10e-9)
-    assert float(words[8]) == pytest.approx(3e-9)
-    tran = next(line.split() for line in deck.splitlines() if line.startswith("tran "))
-    assert float(tran[2]) == pytest.approx(1.01e-6)
+def deck_kicks(deck):
+    return [line.split() for line in deck.splitlines() if line.startswith("ikick")]
+
+
+def deck_tran(deck):
+    return next(line.split() for line in deck.splitlines() if line.startswith("tran "))
+
+
+def test_kick_deck_kicks_every_loop_at_its_own_node_and_time_for_3_ns():
+    deck = bias.kick_deck(tuple(bias.LOOPS), CORNER, "kick.txt")
+    kicks = deck_kicks(deck)
+    assert [words[2] for words in kicks] == ["xvco.xbias.nc", "xvco.xbias.nx", "xvco.xbias.nrep"]
+    times = [float(words[5]) for words in kicks]
+    assert times == pytest.approx([10e-9, 23e-9, 36e-9])
+    for words in kicks:
+        assert words[1] == "0"
+        assert float(words[4]) == pytest.approx(5e-6)
+        assert float(words[8]) == pytest.approx(3e-9)
+    tran = deck_tran(deck)
+    # the last kick is held for 1 us as well
+    assert float(tran[2]) == pytest.approx(times[-1] + 1e-6)
     assert float(tran[1]) == pytest.approx(1 / 600e6 / bias.STEPS_PER_CYCLE, rel=0.01)
+    assert "uic" not in tran
+
+
+def test_reference_deck_kicks_nothing():
+    deck = bias.kick_deck((), CORNER, "reference.txt", bias.REFERENCE_RUN)
+    assert deck_kicks(deck) == []
+    assert float(deck_tran(deck)[2]) == pytest.approx(150e-9)
+
+
+def test_stuck_deck_holds_the_core_at_the_stuck_levels_for_its_operating_point():
+    deck = bias.stuck_deck(CORNER, "stuck.txt")
+    held = [line for line in deck.splitlines() if line.startswith(".ic") and "xbias" in line]
+    assert held == [".ic v(xvco.xbias.nb)=1.2000 v(xvco.xbias.nc)=0.2800"]
+    tran = deck_tran(deck)
+    assert "uic" not in tran
+    assert float(tran[2]) == pytest.approx(300e-9)
+    assert "vdda vdda 0 1.2\n" in deck
+
+
+def test_power_up_deck_ramps_from_zero_and_saves_the_start_up_node():
+    deck = bias.power_up_deck(CORNER, "power_up.txt")
+    assert "vdda vdda 0 pwl(0 0 1.000e-07 1.2)" in deck
+    assert deck_tran(deck)[-1] == "uic"
+    assert "v(xvco.xbias.nsu)" in deck
 
 
 def test_ac_deck_probes_the_nets_that_the_netlist_breaks():
