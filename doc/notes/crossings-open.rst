@@ -3,13 +3,14 @@ Crossings: cases not mended yet
 
 make crossings ran each block's shortest bench and the model at the four
 crossings of the ranges (doc/crossings.rst). The ring's rows hold at all four.
-This case fails and is not mended yet:
+The bias case below has since been mended:
 
-- bias at ss, -40 C and at ss with best-case passives does not reach its levels
-  within the bench's 400 ns start-up run, and its worst loop margin at ss, -40 C
-  is 34.9 deg against 45 on the extracted vco (40.3 deg on the schematic). The
-  start-up slowed with the noise change's larger mirrors
-  (doc/notes/rbias-startup-na.rst).
+- bias at ss, -40 C stuck with nb at the rail, at ss with best-case passives it
+  did not reach its levels within the bench's 400 ns start-up run, and its worst
+  loop margin at ss, -40 C was 34.9 deg against 45 on the extracted vco (40.3 deg
+  on the schematic). The start-up held itself on, and the replica loop lacked a
+  zero (doc/notes/rbias-startup-cold.rst). The bias bench now starts and meets
+  its margins at all four crossings.
 
 make crossings was run again on commit 464c90a, with the extracted vco and c2c,
 and every other block's rows hold at all four crossings.
@@ -29,8 +30,6 @@ signoff/txpll.toml:
   from R + C1 beside C2. Both came from the bench's operating point, not from
   the filter (doc/notes/filter-fit-crossings.rst). The model now gives its
   figures at all four crossings.
-
-The bias case stands in signoff/pending under corner_crossings.
 
 The div23 change and the pfdcp bench's start were taken out again after the
 clean-clone CI run on commit 4e75302 read locked = 0 in the loop at tt
