@@ -1,5 +1,6 @@
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 import pytest
@@ -156,9 +157,15 @@ def test_hung_flow_is_stopped_with_its_children(tmp_path, monkeypatch, capsys):
     script.write_text(f"#!/usr/bin/env bash\nsleep 60 &\necho $! > {tmp_path}/child\nwait\n")
     script.chmod(0o755)
     monkeypatch.setattr(flow, "ROOT", tmp_path)
-    monkeypatch.setattr(flow, "FLOW_TIMEOUT_S", 1)
+    # a loaded machine can take over a second to start the script and its child
+    monkeypatch.setattr(flow, "FLOW_TIMEOUT_S", 5)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     assert flow.main() == 1
     assert "timed out" in capsys.readouterr().out
     status = Path("/proc") / (tmp_path / "child").read_text().strip() / "status"
+    # SIGKILL is delivered asynchronously, so the child may take a moment to go
+    for _ in range(100):
+        if not status.exists() or "\nState:\tZ" in status.read_text():
+            break
+        time.sleep(0.02)
     assert not status.exists() or "\nState:\tZ" in status.read_text()
