@@ -1,4 +1,3 @@
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,14 +10,13 @@ TOP = ROOT / "cells" / "txpll.spice"
 FREF = 50e6
 N = 12
 PHASE_STEP = 0.5e-9           # reference leads the feedback at release
-T_STOP = 2.5e-6               # settling run of the two-run form and the swap runs
+T_STOP = 2.5e-6               # swap runs
 T_RELEASE = 400e-9            # PFD held in reset while bias, pump and ring settle from the uic start
 SETTLE = 1.5e-6               # the linear loop takes 1.17 us to bring the 0.5 ns step within 20 ps at tt
 LOCK_CYCLES = 10
 LOCK_PS = 20.0
 BAND_B0 = 13
 STEP = 1 / (50 * N * FREF)    # 50 steps a ring cycle at most
-NUDGE = 100e-12               # extra lead of the reference in the transistor run
 
 
 # BENCH PARTS
@@ -79,8 +77,11 @@ def filter_start(netlist, vctrl0, path="xdut.xlf"):
 
 
 # TRANSISTOR DECK
-def transistor_deck(band, vctrl0, ref_delay, t_stop, vdd, table, release=T_RELEASE):
-    """The whole transistor PLL in its bench, with the filter preset to vctrl0."""
+TRANSISTOR_VECTORS = "ref_clk fb vctrl xdut.s1p xdut.s1n i(vdda) i(vddc) i(vddd)"
+
+
+def transistor_circuit(band, vctrl0, ref_delay, vdd, release=T_RELEASE, modulus=N):
+    """The whole transistor PLL in its bench, with the filter preset to vctrl0, and no analysis."""
     return f"""
 .include {TOP}
 {BENCH_CELLS}
@@ -88,7 +89,7 @@ vdda vdda 0 {vdd}
 vddc vddc 0 {vdd}
 vddd vddd 0 {vdd}
 vbench vbench 0 {vdd}
-{code_sources(band, N, vdd)}
+{code_sources(band, modulus, vdd)}
 {clock_sources(ref_delay, vdd, release)}
 xdut ref_clk b0 b1 b2 b3 b4 p0 p1 p2 cp_en vc_preset rstpfd out_en
 + clk_i clk_q clk_r4 fb vctrl vdda vddc vddd 0 txpll
@@ -104,20 +105,26 @@ cload_q clk_q 0 50f
 .ic v(xdut.s1p)={vdd} v(xdut.s1n)={vdd - 0.4}
 
 .option method=trap
+"""
+
+
+def transistor_deck(band, vctrl0, ref_delay, t_stop, vdd, table, release=T_RELEASE):
+    """The same with its transient to t_stop."""
+    return transistor_circuit(band, vctrl0, ref_delay, vdd, release) + f"""
 .control
 set num_threads=1
 {spice.WRDATA_SETUP}
-save ref_clk fb vctrl xdut.s1p xdut.s1n i(vdda) i(vddc) i(vddd)
+save {TRANSISTOR_VECTORS}
 tran {STEP:.3e} {t_stop:.6e} 0 {STEP:.3e} uic
-wrdata {table} ref_clk fb vctrl xdut.s1p xdut.s1n i(vdda) i(vddc) i(vddd)
+wrdata {table} {TRANSISTOR_VECTORS}
 .endc
 .end
 """
 
 
 # BEHAVIOURAL STAND-INS
-# For the settling run of the two-run form and for swapping in one transistor
-# block at a time; the product loop has none of them.
+# For swapping in one transistor block at a time (make swap); the product
+# loop has none of them.
 OSCILLATOR = """
 * Ring and divider from one excess phase th, in cycles, on a 1 nF node.
 * f = f0 + f1 (v - v0) + f2 (v - v0)^2; both edges are about 25 ps, like the
@@ -279,9 +286,9 @@ def mean_level(time, value, start, end):
     return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def is_locked(errors, count):
+def is_locked(errors, count, modulus=N):
     last = errors[-LOCK_CYCLES:]
-    return int(np.all(np.abs(last) < LOCK_PS * 1e-12) and count == LOCK_CYCLES * N)
+    return int(np.all(np.abs(last) < LOCK_PS * 1e-12) and count == LOCK_CYCLES * modulus)
 
 
 def supply_power(waves, vdd, start, end):
@@ -381,84 +388,3 @@ def print_whole(result):
     print(f"loop_cpu_s = {result['cpu_s']:.1f}")
     print(f"slipped = {result['slipped']}")
     print(f"locked = {result['locked']}")
-
-
-def two_runs(folder):
-    """The specification's two-run form of the lock check.
-
-    Settling run: transistor PFD, pump and filter around a behavioural
-    oscillator and divider fitted to the ring at this corner, for T_STOP from a
-    0.5 ns step. Transistor run: the whole transistor loop started at the
-    settled control voltage, with the reference a further NUDGE ahead of the
-    settled phase, for ten reference cycles.
-    """
-    vdd = spice.corner()["vdd"]
-    band, vctrl0, k, curve = predict(N * FREF, folder / "predict")
-    print(f"band = {band}")
-    print(f"vctrl_start_v = {vctrl0:.4f}")
-    print(f"k_start_per_v = {k:.4f}")
-
-    # SETTLING RUN
-    waves, ring_edges, cpu = run_mixed(
-        {"pfd", "cp", "lf"}, band, vctrl0, curve, folder / "settle", T_STOP, PHASE_STEP)
-    _, errors, count = track(waves, vdd, ring_edges)
-    settle_locked = is_locked(errors, count)
-    for cycle, error in enumerate(errors, 1):
-        print(f"settle_perr_{cycle:03d}_ps = {error * 1e12:.2f}")
-    settled_phase = float(np.mean(errors[-LOCK_CYCLES:]))
-    vctrl_settled = float(np.mean(waves["vctrl"][waves["time"] > waves["time"][-1] - 1 / FREF]))
-    print(f"settle_ring_cycles_last10 = {count}")
-    print(f"settle_vctrl_end_v = {vctrl_settled:.4f}")
-    print(f"settle_cpu_s = {cpu:.1f}")
-    print(f"settle_locked = {settle_locked}")
-
-    # TRANSISTOR RUN
-    t_stop = T_RELEASE + (LOCK_CYCLES + 1.5) / FREF
-    lead = NUDGE - settled_phase
-    waves, ring_edges, cpu = run_transistors(band, vctrl_settled, folder / "transistor",
-                                             t_stop, lead)
-    time = waves["time"]
-    ref = measure.crossings(time, waves["ref_clk"], vdd / 2, "rise")
-    ref = ref[ref > T_RELEASE][:LOCK_CYCLES + 1]
-    if ref.size < LOCK_CYCLES + 1:
-        raise measure.MeasureError(f"{ref.size} reference edges in the transistor run")
-    print(f"power_mw = {supply_power(waves, vdd, ref[0], ref[-1]) * 1e3:.3f}")
-    print(f"tr_cpu_s = {cpu:.1f}")
-    count = count_ring_cycles(ring_edges, ref)
-    print(f"tr_ring_cycles = {count}")
-    fb = measure.crossings(time, waves["fb"], vdd / 2, "rise")
-    try:
-        errors = measure.phase_errors(ref[:-1], fb)
-    except measure.MeasureError as slip:
-        # a feedback edge more than half a period away is a slipped cycle: not in lock
-        print(f"transistor run slipped: {slip}")
-        print("tr_slipped = 1")
-        print("locked = 0")
-        return
-    correction = errors[-1] - errors[0]
-    # ref leads by NUDGE more than in lock, so fb must move earlier: the error falls
-    correction_ok = int(correction < 0)
-    count_ok = int(count == LOCK_CYCLES * N)
-    for cycle, error in enumerate(errors, 1):
-        print(f"tr_perr_{cycle:03d}_ps = {error * 1e12:.2f}")
-    print(f"tr_correction_ps = {correction * 1e12:.2f}")
-    print(f"tr_count_ok = {count_ok}")
-    print(f"tr_correction_ok = {correction_ok}")
-    print(f"locked = {int(settle_locked and count_ok and correction_ok)}")
-
-
-def main():
-    sys.stdout.reconfigure(line_buffering=True)
-    folder = spice.corner()["dir"]
-    if "--two-runs" in sys.argv[1:]:
-        two_runs(folder)
-    else:
-        print_whole(whole_loop(folder))
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)

@@ -216,7 +216,7 @@ def run_div(folder, vdd, n=LOOP_N):
 
 
 # PUMP
-def pump_deck(vdd, band, vctrl, window):
+def pump_deck(vdd, band, vctrl, window, noise=True):
     """Pump fed by the ring's own bias, its output on vctrl.
 
     vvc holds vctrl for both the pump and the V-I converter, so its current
@@ -225,6 +225,17 @@ def pump_deck(vdd, band, vctrl, window):
     """
     low, high = window[0], window[-1]
     step_v = (high - low) / (len(window) - 1)
+    noise_runs = f"""noise v(nsense) vdda dec 10 1k 1g
+setplot previous
+wrdata pump_noise_up.txt onoise_spectrum
+destroy all
+alter vua dc={vdd}
+alter vda dc=0
+noise v(nsense) vdda dec 10 1k 1g
+setplot previous
+wrdata pump_noise_dn.txt onoise_spectrum
+destroy all
+""" if noise else ""
     return f"""
 {BENCH_CELLS}
 vdda vdda 0 {vdd} ac 1
@@ -250,17 +261,7 @@ xc4 s4p s4n o4 vddd 0 c2c
 .control
 set num_threads=1
 {spice.WRDATA_SETUP}
-noise v(nsense) vdda dec 10 1k 1g
-setplot previous
-wrdata pump_noise_up.txt onoise_spectrum
-destroy all
-alter vua dc={vdd}
-alter vda dc=0
-noise v(nsense) vdda dec 10 1k 1g
-setplot previous
-wrdata pump_noise_dn.txt onoise_spectrum
-destroy all
-alter vua dc=0
+{noise_runs}alter vua dc=0
 alter vda dc={vdd}
 dc vvc {low:.4f} {high + step_v / 100:.4f} {step_v:.4f}
 wrdata pump_up.txt i(vvc)
@@ -273,8 +274,8 @@ wrdata pump_dn.txt i(vvc)
 """
 
 
-def run_pump(folder, vdd, band, vctrl, window):
-    run = spice.run(pump_deck(vdd, band, vctrl, window), folder, "pump")
+def run_pump(folder, vdd, band, vctrl, window, noise=True):
+    run = spice.run(pump_deck(vdd, band, vctrl, window, noise), folder, "pump")
     up = spice.load_table(folder / "pump_up.txt")
     dn = spice.load_table(folder / "pump_dn.txt")
     sweep = up["v-sweep"]
@@ -283,7 +284,7 @@ def run_pump(folder, vdd, band, vctrl, window):
     found = {"window": sweep, "up": up["i(vvc)"], "dn": -dn["i(vvc)"]}
     if np.any(found["up"] <= 0) or np.any(found["dn"] <= 0):
         raise measure.MeasureError("a pump current has the wrong sign")
-    for side in ("up", "dn"):
+    for side in ("up", "dn") if noise else ():
         table = spice.load_table(folder / f"pump_noise_{side}.txt")
         found[f"noise_{side}"] = (table["frequency"], table["onoise_spectrum"] ** 2)
     return found, run.cpu_s
@@ -308,12 +309,12 @@ def ring_points(points, folder):
     return [found[point] for point in points], cpu
 
 
-def fit_ring(folder, vdd):
-    """Band ratio from a few bands at the preset, one band's curve over the window."""
+def fit_ring(folder, vdd, n=LOOP_N):
+    """Band ratio from a few bands at the preset, the curve over the window of n's band."""
     preset = vdd / 2
     mids, cpu = ring_points([(band, preset) for band in SCALE_BANDS], folder / "bands")
     scale = fits.band_scale(SCALE_BANDS, mids)
-    band = fits.search_band(scale, LOOP_N * FREF)
+    band = fits.search_band(scale, n * FREF)
     window = ring.window(vdd, WINDOW_POINTS)
     freqs, more = ring_points([(band, vctrl) for vctrl in window], folder / "window")
     return {"scale": scale, "band": band, "curve": fits.Curve(window, freqs),

@@ -235,13 +235,13 @@ def models(header):
             os.environ["SIGNOFF_HEADER"] = before
 
 
-def lock_point(band, vctrl, curve):
-    """Control voltage where the fitted ring reads N times the reference, and its gain there."""
+def lock_point(band, vctrl, curve, target=TARGET_HZ):
+    """Control voltage where the fitted ring reads target, and its gain there."""
     f0, f1, f2 = curve
-    roots = np.roots([f2, f1, f0 - TARGET_HZ]) if f2 else np.array([(TARGET_HZ - f0) / f1])
+    roots = np.roots([f2, f1, f0 - target]) if f2 else np.array([(target - f0) / f1])
     roots = roots[np.isreal(roots)].real
     if roots.size == 0:
-        raise measure.MeasureError(f"band {band}'s curve never reaches {TARGET_HZ / 1e6:.0f} MHz")
+        raise measure.MeasureError(f"band {band}'s curve never reaches {target / 1e6:.0f} MHz")
     offset = float(roots[np.argmin(np.abs(roots))])
     kvco = f1 + 2 * f2 * offset
     if kvco <= 0:
@@ -289,7 +289,7 @@ def vco_input(band, vctrl, vdd, folder, header):
 
 
 # FEEDBACK EDGE
-def phase_clock(name, node, width, duty, delay, vdd):
+def phase_clock(name, node, width, duty, delay, vdd, n=N):
     """A B-source edge on node from the stand-in divider's phase.
 
     node falls when the phase passes a whole division and rises a share duty
@@ -297,15 +297,15 @@ def phase_clock(name, node, width, duty, delay, vdd):
     the whole division. The phase is the ideal clock's from delay, plus the
     phase node where there is one.
     """
-    phase = f"({TARGET_HZ:.6e}*(time-{delay:.6e})+v(phase))/{N}"
+    phase = f"({n * FREF:.6e}*(time-{delay:.6e})+v(phase))/{n}"
     level = f"cos(2*pi*({phase}-{duty / 2:.6f}))-{np.cos(np.pi * duty):.6f}"
     return f"{name} {node} 0 v={vdd / 2:.6f}*(1-tanh(({level})/{width * np.sin(np.pi * duty):.6e}))"
 
 
-def divider_deck(vdd, table):
-    """The transistor divider at N times the reference into fb's wire and the PFD's fb input."""
-    tin = 1 / TARGET_HZ
-    bits = N - 8
+def divider_deck(vdd, table, n=N):
+    """The transistor divider at n times the reference into fb's wire and the PFD's fb input."""
+    tin = 1 / (n * FREF)
+    bits = n - 8
     levels = [vdd * ((bits >> bit) & 1) for bit in range(3)]
     return f"""
 vddd vddd 0 {vdd}
@@ -365,17 +365,17 @@ wrdata {table} {vectors}
 """
 
 
-def fit_edge(vdd, folder, header):
+def fit_edge(vdd, folder, header, n=N):
     """Rise time and duty of the divider's fb; the stand-in width and both delays that match it."""
     folder = Path(folder)
     low, high, half = 0.2 * vdd, 0.8 * vdd, vdd / 2
-    run = spice.run(divider_deck(vdd, "divider.txt"), folder, "divider", header=header)
+    run = spice.run(divider_deck(vdd, "divider.txt", n), folder, "divider", header=header)
     waves = read_table(folder / "divider.txt", ["fb"])
     time = waves["time"]
     fb = measure.crossings(time, waves["fb"], half, "rise")
     if fb.size < 3 or abs(fb[-1] - fb[-2] - PERIOD) > 0.01 * PERIOD:
         raise measure.MeasureError(
-            f"the divider does not give {FREF / 1e6:.0f} MHz from {TARGET_HZ / 1e6:.0f} MHz")
+            f"the divider does not give {FREF / 1e6:.0f} MHz from {n * FREF / 1e6:.0f} MHz")
     found = {
         "div_rise": float(rise_times(time, waves["fb"], low, high, fb[-2] - PERIOD / 4)[-1]),
         "div_duty": measure.duty(time, waves["fb"], half, skip=fb.size - 2),
@@ -399,7 +399,7 @@ def fit_edge(vdd, folder, header):
 
 
 # LOOP
-def loop_deck(point, edge, bias, vdd, options, lag=0.0):
+def loop_deck(point, edge, bias, vdd, options, lag=0.0, n=N):
     """PFD, pump and filter on transistors, closed through the stand-in ring and divider.
 
     fb's first edge reaches the PFD lag after the reference's.
@@ -431,7 +431,7 @@ rpre vc_preset_src vc_preset 1k
 * pump reference that rbias sinks.
 cphase phase 0 1n
 bphase 0 phase i=1n*({kvco:.6e}*(v(vctrl)-{vlock:.6f})+{bend:.6e}*(v(vctrl)-{vlock:.6f})*(v(vctrl)-{vlock:.6f}))
-{phase_clock("bq", "q", edge["width"], edge["div_duty"], align, vdd)}
+{phase_clock("bq", "q", edge["width"], edge["div_duty"], align, vdd, n)}
 xdrv q fb vddd 0 fb_driver
 cvco_in vctrl 0 {bias['cin_f']:.4e}
 ivco_leak vctrl 0 {bias['leak_a']:.4e}

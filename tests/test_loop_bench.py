@@ -22,3 +22,117 @@ def test_mean_level_needs_two_samples():
     time = np.linspace(0.0, 10e-9, 11)
     with pytest.raises(MeasureError):
         loop.mean_level(time, np.ones(11), 20e-9, 30e-9)
+
+
+# TWO-RUN FORM
+from benches import two_runs  # noqa: E402
+
+REF_PERIOD = 20e-9
+
+
+def test_modulus_comes_from_the_option_then_the_environment():
+    assert two_runs.modulus([], {}) == 12
+    assert two_runs.modulus(["--modulus", "10"], {"LOOP_MODULUS": "11"}) == 10
+    assert two_runs.modulus([], {"LOOP_MODULUS": "11"}) == 11
+
+
+@pytest.mark.parametrize("argv, environ", [
+    pytest.param(["--modulus", "13"], {}, id="outside the model's moduli"),
+    pytest.param([], {"LOOP_MODULUS": "ten"}, id="garbled"),
+])
+def test_modulus_rejects_what_the_model_does_not_run(argv, environ):
+    with pytest.raises(MeasureError):
+        two_runs.modulus(argv, environ)
+
+
+def bent_ring(vctrl):
+    return 450e6 + 250e6 * vctrl - 40e6 * vctrl ** 2
+
+
+def test_secant_finds_the_lock_point_of_a_bent_curve():
+    calls = []
+
+    def frequency(vctrl):
+        calls.append(vctrl)
+        return bent_ring(vctrl)
+
+    vctrl, found, points = two_runs.secant_lock(frequency, 0.5, 150e6, 600e6)
+    exact = (250 - np.sqrt(250 ** 2 - 4 * 40 * 150)) / 80
+    assert vctrl == pytest.approx(exact, abs=1e-4)
+    assert found == pytest.approx(600e6, rel=2e-4)
+    assert points == len(calls) <= 4
+
+
+def test_secant_fails_on_a_falling_curve_and_on_too_few_points():
+    with pytest.raises(MeasureError):
+        two_runs.secant_lock(lambda v: 900e6 - 300e6 * v, 0.5, 100e6, 600e6)
+    with pytest.raises(MeasureError):
+        two_runs.secant_lock(bent_ring, 0.3, 150e6, 600e6, tries=1)
+
+
+def free_run(fb_period, modulus=12, inverter=30e-12, stop=398e-9):
+    fb = np.arange(1, 40) * fb_period + 3.1e-9
+    ring_edges = fb[0] - fb_period + np.arange(40 * modulus) * fb_period / modulus
+    ref_clk = np.arange(20) * REF_PERIOD + two_runs.SOURCE_MID + inverter
+    return fb[fb < stop], ref_clk[ref_clk < stop], ring_edges[ring_edges < stop]
+
+
+@pytest.mark.parametrize("share", [-2e-3, 1e-3])
+def test_reference_is_placed_the_step_ahead_of_the_next_fb_edge(share):
+    fb_period = REF_PERIOD * (1 + share)
+    fb, ref_clk, ring_edges = free_run(fb_period)
+    placed = two_runs.place_reference(fb, ref_clk, ring_edges, 398e-9, 400e-9, 0.5e-9, 12)
+    assert placed["inverter"] == pytest.approx(30e-12, abs=1e-15)
+    after = 3.1e-9 + np.arange(1, 60) * fb_period
+    assert placed["target"] == pytest.approx(after[after > 405e-9][0], abs=1e-15)
+    edge = placed["delay"] + two_runs.SOURCE_MID + placed["inverter"]
+    assert edge == pytest.approx(placed["target"] - 0.5e-9, abs=1e-15)
+    assert placed["free_hz"] == pytest.approx(12 / fb_period)
+
+
+def test_placing_needs_the_modulus_and_a_steady_ring():
+    fb, ref_clk, ring_edges = free_run(REF_PERIOD, modulus=11)
+    with pytest.raises(MeasureError):
+        two_runs.place_reference(fb, ref_clk, ring_edges, 398e-9, 400e-9, 0.5e-9, 12)
+    fb, ref_clk, ring_edges = free_run(REF_PERIOD)
+    fb[-1] += 0.2e-9
+    with pytest.raises(MeasureError):
+        two_runs.place_reference(fb, ref_clk, ring_edges, 398e-9, 400e-9, 0.5e-9, 12)
+    with pytest.raises(MeasureError):
+        two_runs.place_reference(fb[:3], ref_clk, ring_edges, 398e-9, 400e-9, 0.5e-9, 12)
+
+
+def test_settled_since_is_the_edge_after_the_last_odd_period():
+    edges = np.cumsum([10e-9, 25e-9, 22e-9, 20e-9, 20e-9, 20.001e-9, 20e-9])
+    assert two_runs.settled_since(edges) == pytest.approx(edges[2])
+
+
+def test_correction_takes_out_the_free_ring_drift():
+    ref = np.arange(11) * REF_PERIOD
+    # a ring 1e-3 fast brings fb 180 ps earlier over nine cycles by itself
+    drifting = np.linspace(500e-12, 320e-12, 10)
+    net, drift = two_runs.correction(drifting, ref, 600.6e6, 600e6)
+    assert drift == pytest.approx(-180e-12, rel=1e-6)
+    assert net == pytest.approx(0.0, abs=1e-15)
+    pulled = np.linspace(500e-12, 200e-12, 10)
+    assert two_runs.correction(pulled, ref, 600.6e6, 600e6)[0] == pytest.approx(-120e-12, rel=1e-6)
+    assert two_runs.correction(pulled, ref, 599.4e6, 600e6)[0] == pytest.approx(-480e-12, rel=1e-6)
+
+
+def test_start_offset_follows_the_free_ring():
+    assert two_runs.start_offset(606e6, 600e6, 0.5) == pytest.approx(0.02)
+    assert two_runs.start_offset(597e6, 600e6, 0.5) == pytest.approx(-0.01)
+    with pytest.raises(MeasureError):
+        two_runs.start_offset(600e6, 600e6, -0.5)
+
+
+def test_stand_in_edges_follow_its_phase():
+    time = np.linspace(0.0, 100e-9, 10001)
+    edges = two_runs.stand_in_edges(time, np.zeros_like(time), 0.5e-9, 12)
+    np.testing.assert_allclose(np.diff(edges), 1 / 600e6, rtol=1e-9)
+    assert edges[0] == pytest.approx(0.5e-9)
+    # a phase ramp of 6e6 cycles a second is a ring 1% fast
+    faster = two_runs.stand_in_edges(time, 6e6 * time, 0.5e-9, 12)
+    np.testing.assert_allclose(np.diff(faster), 1 / 606e6, rtol=1e-6)
+    with pytest.raises(MeasureError):
+        two_runs.stand_in_edges(time, -1e9 * time, 0.5e-9, 12)
