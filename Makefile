@@ -9,7 +9,7 @@ LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 DRAWN := build/layout/vco.spice build/layout/c2c.spice
 
-.PHONY: all netlists venv layout layout-netlist layout-png test signoff loop loop-two-runs swap curves crossings plots datasheet flow clean
+.PHONY: all netlists venv layout layout-netlist layout-png test signoff loop loop-whole swap curves crossings plots datasheet flow clean
 .DELETE_ON_ERROR:
 
 all: netlists $(DRAWN)
@@ -90,14 +90,15 @@ test: netlists venv $(DRAWN)
 flow:
 	flow/run.sh build/flow
 
-# TYPICAL CLOSED LOOP
-loop: netlists venv $(DRAWN)
-	signoff sim signoff/txpll.toml loop --corner tt
-
-# TWO-RUN FORM OF THE LOOP
+# CLOSED LOOP
+# The loop bench in the two-run form, and the whole transistor loop until it
+# has settled, which takes over 30 CPU minutes a corner.
 CORNER ?= tt
-loop-two-runs: netlists venv $(DRAWN)
-	signoff sim signoff/txpll.toml loop_two_runs --corner $(CORNER)
+loop: netlists venv $(DRAWN)
+	signoff sim signoff/txpll.toml loop --corner $(CORNER)
+
+loop-whole: netlists venv $(DRAWN)
+	signoff sim signoff/txpll.toml loop_whole --corner $(CORNER)
 
 # BLOCKS SWAPPED INTO A BEHAVIOURAL LOOP
 swap: netlists venv $(DRAWN)
