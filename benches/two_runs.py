@@ -26,9 +26,9 @@ SECANT_TRIES = 6
 WINDOW_EDGE = 0.2             # V from either rail
 
 # TRANSISTOR LEG
-RELEASE = loop.T_RELEASE
-PLACE_AHEAD = 2e-9            # the run stops this long before release to place the reference
-FIRST_AFTER = 5e-9            # least time from release to the placed fb edge
+RELEASE = loop.T_RELEASE      # earliest release of the PFD; the bias starts from uic
+PLACE_AHEAD = 2e-9            # the run stops this long before it to place the reference
+RELEASE_LEAD = 5e-9           # PFD released this long before the placed reference edge
 PLACE_PERIODS = 3             # fb periods read before the stop
 PERIOD_SPREAD = 1e-3          # largest spread of those periods about their mean
 FREE_OFFSET = 0.01            # largest offset of the free ring from n times the reference
@@ -83,12 +83,13 @@ def secant_lock(frequency, start, slope, target, tolerance=LOCK_TOLERANCE, tries
 
 # PLACING THE REFERENCE
 def place_reference(fb, ref_clk, ring_edges, stop, release, lead, modulus, period=PERIOD):
-    """Delay of the reference source that puts its next edge lead ahead of fb.
+    """Delay of the reference source that puts its next edge lead ahead of fb, and the release.
 
     fb, ref_clk and ring_edges are the rising edges of the free run up to stop,
-    with the reference source's delay at 0. The fb edge aimed at is the first
-    one FIRST_AFTER past release, predicted from the last PLACE_PERIODS fb
-    periods, each of which must hold modulus ring cycles.
+    with the reference source's delay at 0. The fb edge aimed at is predicted
+    from the last PLACE_PERIODS fb periods, each of which must hold modulus ring
+    cycles. The PFD is released RELEASE_LEAD before the placed reference edge
+    and no earlier than release, so that no fb edge reaches it first.
     """
     fb = np.asarray(fb, dtype=float)
     fb = fb[fb < stop]
@@ -108,14 +109,17 @@ def place_reference(fb, ref_clk, ring_edges, stop, release, lead, modulus, perio
         if cycles != modulus:
             raise measure.MeasureError(f"{cycles} ring cycles in an fb period, not {modulus}")
 
-    ahead = max(np.ceil((release + FIRST_AFTER - last[-1]) / fb_period), 1)
+    ahead = max(np.ceil((release + RELEASE_LEAD + lead - last[-1]) / fb_period), 1)
     target = last[-1] + ahead * fb_period
+    if target - fb_period > target - lead - RELEASE_LEAD:
+        raise measure.MeasureError(f"an fb period of {fb_period * 1e9:.2f} ns leaves no room to release")
     ref_clk = np.asarray(ref_clk, dtype=float)
     ref_clk = ref_clk[ref_clk < stop]
     if ref_clk.size == 0:
         raise measure.MeasureError("no reference edge before the stop")
     inverter = float((ref_clk[-1] - SOURCE_MID) % period)
     return {"delay": target - lead - inverter - SOURCE_MID, "target": float(target),
+            "release": float(target - lead - RELEASE_LEAD),
             "fb_period": fb_period, "free_hz": modulus / fb_period, "inverter": inverter}
 
 
@@ -274,9 +278,10 @@ def transistor_leg(point, vlock, n, folder, cpu):
     """The whole transistor loop from vlock, the reference placed in the same run on fb's own edges."""
     vdd = spice.corner()["vdd"]
     vectors = loop.TRANSISTOR_VECTORS
-    body = loop.transistor_circuit(point["band"], vlock, 0.0, vdd, RELEASE, n)
+    # the PFD stays in reset until the placing sets its release
+    body = loop.transistor_circuit(point["band"], vlock, 0.0, vdd, 1.0, n)
     stop = RELEASE - PLACE_AHEAD
-    most = RELEASE + FIRST_AFTER + (LOCK_CYCLES + 2) * PERIOD
+    most = RELEASE + RELEASE_LEAD + (LOCK_CYCLES + 2) * PERIOD
     session = spur.Session(body, folder, "leg")
     try:
         session.command(f"save {vectors}", f"stop when time > {stop:.6e}",
@@ -293,7 +298,9 @@ def transistor_leg(point, vlock, n, folder, cpu):
         placed["settled"] = settled_since(fb)
         end = placed["target"] - PHASE_STEP + LOCK_CYCLES * PERIOD + 2e-9
         pulse = f"[ {vdd} 0 {placed['delay']:.6e} 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e} ]"
-        session.command(f"alter @vref[pulse] = {pulse}", "delete all",
+        session.command(f"alter @vref[pulse] = {pulse}",
+                        f"alter @vrst[pulse] = [ 0 {vdd} {placed['release']:.6e} 50p 50p 1 2 ]",
+                        "delete all",
                         f"stop when time > {end:.6e}", "resume")
         session.command(f"wrdata leg.txt {vectors}")
     finally:
@@ -311,7 +318,7 @@ def read_leg(waves, placed, vdd, n):
     ref = measure.crossings(time, waves["ref_clk"], half, "rise")
     fb = measure.crossings(time, waves["fb"], half, "rise")
     ring_edges = measure.differential_crossings(time, waves["xdut.s1p"], waves["xdut.s1n"])
-    ref = leg_edges(ref, RELEASE)
+    ref = leg_edges(ref, placed["release"])
     try:
         errors = measure.phase_errors(ref[:-1], fb)
     except measure.MeasureError as slip:
@@ -357,6 +364,7 @@ def print_leg(leg, n):
     print(f"tr_free_mhz = {placed['free_hz'] / 1e6:.4f}")
     print(f"tr_free_ppm = {(placed['free_hz'] / (n * FREF) - 1) * 1e6:.0f}")
     print(f"tr_free_settled_ns = {placed['settled'] * 1e9:.1f}")
+    print(f"tr_release_ns = {placed['release'] * 1e9:.2f}")
     print(f"tr_vctrl_release_v = {found['vctrl_release']:.5f}")
     print(f"tr_ring_cycles = {found['count']}")
     print(f"power_mw = {found['power_mw']:.3f}")

@@ -84,9 +84,11 @@ def test_reference_is_placed_the_step_ahead_of_the_next_fb_edge(share):
     placed = two_runs.place_reference(fb, ref_clk, ring_edges, 398e-9, 400e-9, 0.5e-9, 12)
     assert placed["inverter"] == pytest.approx(30e-12, abs=1e-15)
     after = 3.1e-9 + np.arange(1, 60) * fb_period
-    assert placed["target"] == pytest.approx(after[after > 405e-9][0], abs=1e-15)
     edge = placed["delay"] + two_runs.SOURCE_MID + placed["inverter"]
     assert edge == pytest.approx(placed["target"] - 0.5e-9, abs=1e-15)
+    # the PFD is released before the placed edge with no fb edge between
+    assert 400e-9 <= placed["release"] < edge
+    assert placed["target"] == pytest.approx(after[after > placed["release"]][0], abs=1e-15)
     assert placed["free_hz"] == pytest.approx(12 / fb_period)
 
 
