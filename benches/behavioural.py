@@ -20,9 +20,9 @@ def main():
     print(f"band = {band}")
     print(f"k_start_per_v = {k:.4f}")
     for name, transistors in STEPS:
-        waves, ring_edges, cpu = loop.run_mixed(
+        waves, ring_edges, cpu, release = loop.run_mixed(
             transistors, band, vctrl0, curve, folder / name, loop.T_STOP, loop.PHASE_STEP)
-        _, errors, count = loop.track(waves, vdd, ring_edges)
+        _, errors, count = loop.track(waves, vdd, ring_edges, release)
         print(f"{name}_perr_first_ps = {errors[0] * 1e12:.1f}")
         print(f"{name}_perr_last_ps = {errors[-1] * 1e12:.2f}")
         print(f"{name}_ring_cycles_last10 = {count}")

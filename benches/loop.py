@@ -12,6 +12,7 @@ N = 12
 PHASE_STEP = 0.5e-9           # reference leads the feedback at release
 T_STOP = 2.5e-6               # swap runs
 T_RELEASE = 400e-9            # PFD held in reset while bias, pump and ring settle from the uic start
+RELEASE_LEAD = 5e-9           # PFD released this long before the placed reference edge
 SETTLE = 1.5e-6               # the linear loop takes 1.17 us to bring the 0.5 ns step within 20 ps at tt
 LOCK_CYCLES = 10
 LOCK_PS = 20.0
@@ -245,14 +246,18 @@ def predict(target_hz, folder):
 
 # MEASUREMENTS
 def place_reference(waves, vdd, ref_delay, lead):
-    """Reference delay that puts its first edge after release lead ahead of fb."""
+    """Reference delay that puts an edge lead ahead of fb, and the PFD's release before it.
+
+    The release comes RELEASE_LEAD before that edge and no earlier than
+    T_RELEASE, so that no fb edge reaches the PFD first.
+    """
     time = waves["time"]
     fb = measure.crossings(time, waves["fb"], vdd / 2, "rise")
     ref = measure.crossings(time, waves["ref_clk"], vdd / 2, "rise")
-    target = fb[fb > T_RELEASE + 2e-9][0] - lead
+    target = fb[fb > T_RELEASE + RELEASE_LEAD + lead][0] - lead
     first = ref[ref > T_RELEASE - 1 / FREF][0]
     shift = (target - first) % (1 / FREF)
-    return ref_delay + shift
+    return ref_delay + shift, target - RELEASE_LEAD
 
 
 def count_ring_cycles(ring_edges, ref):
@@ -268,12 +273,12 @@ def count_ring_cycles(ring_edges, ref):
     return measure.edges_between(ring_edges, start + shift, end + shift)
 
 
-def track(waves, vdd, ring_edges):
+def track(waves, vdd, ring_edges, release=T_RELEASE):
     """Phase error at each reference edge after release, and the last ten cycles' count."""
     time = waves["time"]
     ref = measure.crossings(time, waves["ref_clk"], vdd / 2, "rise")
     fb = measure.crossings(time, waves["fb"], vdd / 2, "rise")
-    ref = ref[ref > T_RELEASE]
+    ref = ref[ref > release]
     errors = measure.phase_errors(ref[:-1], fb)
     return ref, errors, count_ring_cycles(ring_edges, ref)
 
@@ -303,14 +308,15 @@ def run_transistors(band, vctrl0, folder, t_stop, lead):
     # the PFD stays in reset through the placing run, so its fb edges are the free ring's
     place = transistor_deck(band, vctrl0, 0.0, T_RELEASE + 45e-9, vdd, "loop.txt", release=1.0)
     placed = spice.run(place, folder / "place", "loop")
-    ref_delay = place_reference(spice.load_table(folder / "place" / "loop.txt"), vdd, 0.0, lead)
+    ref_delay, release = place_reference(
+        spice.load_table(folder / "place" / "loop.txt"), vdd, 0.0, lead)
 
-    deck = transistor_deck(band, vctrl0, ref_delay, t_stop, vdd, "loop.txt")
+    deck = transistor_deck(band, vctrl0, ref_delay, t_stop, vdd, "loop.txt", release)
     result = spice.run(deck, folder / "run", "loop")
     waves = spice.load_table(folder / "run" / "loop.txt")
     ring_edges = measure.differential_crossings(
         waves["time"], waves["xdut.s1p"], waves["xdut.s1n"])
-    return waves, ring_edges, placed.cpu_s + result.cpu_s
+    return waves, ring_edges, placed.cpu_s + result.cpu_s, release
 
 
 def run_mixed(transistors, band, vctrl0, curve, folder, t_stop, lead, ibcp=16e-6):
@@ -319,13 +325,15 @@ def run_mixed(transistors, band, vctrl0, curve, folder, t_stop, lead, ibcp=16e-6
     place = mixed_deck(transistors, band, vctrl0, curve, 0.0, T_RELEASE + 45e-9, vdd,
                        "loop.txt", ibcp, release=1.0)
     placed = spice.run(place, folder / "place", "loop")
-    ref_delay = place_reference(spice.load_table(folder / "place" / "loop.txt"), vdd, 0.0, lead)
+    ref_delay, release = place_reference(
+        spice.load_table(folder / "place" / "loop.txt"), vdd, 0.0, lead)
 
-    deck = mixed_deck(transistors, band, vctrl0, curve, ref_delay, t_stop, vdd, "loop.txt", ibcp)
+    deck = mixed_deck(transistors, band, vctrl0, curve, ref_delay, t_stop, vdd, "loop.txt", ibcp,
+                      release)
     result = spice.run(deck, folder / "run", "loop")
     waves = spice.load_table(folder / "run" / "loop.txt")
     ring_edges = measure.crossings(waves["time"], waves["ring"], vdd / 2, "rise")
-    return waves, ring_edges, placed.cpu_s + result.cpu_s
+    return waves, ring_edges, placed.cpu_s + result.cpu_s, release
 
 
 def whole_loop(folder, start=None):
@@ -341,16 +349,16 @@ def whole_loop(folder, start=None):
         band, vctrl0 = start
         k = None
     t_stop = T_RELEASE + SETTLE + (LOCK_CYCLES + 1) / FREF
-    waves, ring_edges, cpu = run_transistors(band, vctrl0, folder, t_stop, PHASE_STEP)
+    waves, ring_edges, cpu, release = run_transistors(band, vctrl0, folder, t_stop, PHASE_STEP)
     try:
-        ref, errors, count = track(waves, vdd, ring_edges)
+        ref, errors, count = track(waves, vdd, ring_edges, release)
         slipped = 0
     except measure.MeasureError:
         # A slipped cycle voids the step response; lock is then judged on the
         # last ten cycles alone, and a slip there raises again.
         time = waves["time"]
         ref = measure.crossings(time, waves["ref_clk"], vdd / 2, "rise")
-        ref = ref[ref > T_RELEASE]
+        ref = ref[ref > release]
         fb = measure.crossings(time, waves["fb"], vdd / 2, "rise")
         errors = measure.phase_errors(ref[-LOCK_CYCLES - 1:-1], fb)
         count = count_ring_cycles(ring_edges, ref)

@@ -138,3 +138,25 @@ def test_stand_in_edges_follow_its_phase():
     np.testing.assert_allclose(np.diff(faster), 1 / 606e6, rtol=1e-6)
     with pytest.raises(MeasureError):
         two_runs.stand_in_edges(time, -1e9 * time, 0.5e-9, 12)
+
+
+def square(time, first_rise, period):
+    """1.2 V for the first half of each period from first_rise, with 10 ps edges."""
+    phase = ((time - first_rise) / period) % 1.0
+    return np.clip(np.minimum(phase, 0.5 - phase) * period / 10e-12 * 1.2 + 0.6, 0.0, 1.2)
+
+
+def test_whole_loop_release_lets_no_fb_edge_reach_the_pfd_first():
+    time = np.arange(0.0, 450e-9, 2e-12)
+    # fb rises at 401 ns, just after the nominal release
+    fb_period = 19.9e-9
+    waves = {"time": time, "fb": square(time, 3.0e-9, fb_period),
+             "ref_clk": square(time, 0.05e-9, REF_PERIOD)}
+    delay, release = loop.place_reference(waves, 1.2, 0.0, 0.5e-9)
+    fb = 3.0e-9 + np.arange(30) * fb_period
+    ref = 0.05e-9 + delay + np.arange(30) * REF_PERIOD
+    placed = ref[ref > release][0]
+    after = fb[fb > release][0]
+    assert release >= loop.T_RELEASE
+    assert after - placed == pytest.approx(0.5e-9, abs=10e-12)
+    assert placed > release
