@@ -81,8 +81,13 @@ def filter_start(netlist, vctrl0, path="xdut.xlf"):
 TRANSISTOR_VECTORS = "ref_clk fb vctrl xdut.s1p xdut.s1n i(vdda) i(vddc) i(vddd)"
 
 
-def transistor_circuit(band, vctrl0, ref_delay, vdd, release=T_RELEASE, modulus=N):
-    """The whole transistor PLL in its bench, with the filter preset to vctrl0, and no analysis."""
+def transistor_circuit(band, vctrl0, ref_delay, vdd, release=T_RELEASE, modulus=N, start=None):
+    """The whole transistor PLL in its bench, with the filter preset to vctrl0, and no analysis.
+
+    start replaces the stage kick with .ic lines of its own.
+    """
+    if start is None:
+        start = f".ic v(xdut.s1p)={vdd} v(xdut.s1n)={vdd - 0.4}"
     return f"""
 .include {TOP}
 {BENCH_CELLS}
@@ -103,7 +108,7 @@ cload_q clk_q 0 50f
 * The filter starts at vctrl0, and one stage starts a full swing apart so that
 * the ring need not grow from a balanced state.
 {filter_start(spice.corner()['netlist'], vctrl0)}
-.ic v(xdut.s1p)={vdd} v(xdut.s1n)={vdd - 0.4}
+{start}
 
 .option method=trap
 """

@@ -26,15 +26,30 @@ SECANT_TRIES = 6
 WINDOW_EDGE = 0.2             # V from either rail
 
 # TRANSISTOR LEG
-RELEASE = loop.T_RELEASE      # earliest release of the PFD; the bias starts from uic
-PLACE_AHEAD = 2e-9            # the run stops this long before it to place the reference
+HOLD_FIRST = 60e-9            # first look at the free ring
+HOLD_STEP = PERIOD            # then once a reference period
+HOLD_MOST = 400e-9            # the bias took 270 to 330 ns from 0 V
 RELEASE_LEAD = 5e-9           # PFD released this long before the placed reference edge
 PLACE_PERIODS = 3             # fb periods read before the stop
-PERIOD_SPREAD = 1e-3          # largest spread of those periods about their mean
+PERIOD_SPREAD = 5e-4          # largest spread of those periods about the last
 FREE_OFFSET = 0.01            # largest offset of the free ring from n times the reference
-START_TOLERANCE = 10e-12      # the leg's first phase error against the step
+START_RANGE = (0.3e-9, 0.7e-9)  # the leg's first phase error; the model starts from it
 SETTLED_SHARE = 1e-3          # fb periods within this of the last count as settled
 SOURCE_MID = 25e-12           # the reference source's 50 ps edge reaches its midpoint
+
+# START LEVELS
+# The ring, its buffers and the pump start from an operating point of their
+# own, with vctrl held and the PFD's outputs at their reset levels. The
+# dividers, gates and PFD have no cheap one and start from 0 V.
+START_CELLS = ("xvco", "xc2c1", "xc2c2", "xc2c3", "xc2c4", "xcp")
+START_NETS = ("ibcp", "s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n",
+              "ck1", "ck2", "ck3", "ck4", "up", "upb", "dn", "dnb")
+STAGE_KICK = 0.4              # V, stage 1 a full swing apart from the top of the swing
+IC_PER_LINE = 8
+
+
+class NotSteady(measure.MeasureError):
+    pass
 
 
 # MODULUS
@@ -86,22 +101,24 @@ def place_reference(fb, ref_clk, ring_edges, stop, release, lead, modulus, perio
     """Delay of the reference source that puts its next edge lead ahead of fb, and the release.
 
     fb, ref_clk and ring_edges are the rising edges of the free run up to stop,
-    with the reference source's delay at 0. The fb edge aimed at is predicted
-    from the last PLACE_PERIODS fb periods, each of which must hold modulus ring
-    cycles. The PFD is released RELEASE_LEAD before the placed reference edge
-    and no earlier than release, so that no fb edge reaches it first.
+    with the reference source's delay at 0. The last PLACE_PERIODS fb periods
+    must agree within PERIOD_SPREAD, or NotSteady is raised, and each must hold
+    modulus ring cycles. The fb edge aimed at is predicted from the last
+    period, because the ring may still be speeding up. The PFD is released
+    RELEASE_LEAD before the placed reference edge and no earlier than release,
+    so that no fb edge reaches it first.
     """
     fb = np.asarray(fb, dtype=float)
     fb = fb[fb < stop]
     if fb.size < PLACE_PERIODS + 1:
-        raise measure.MeasureError(f"{fb.size} fb edges before {stop:.4g} s")
+        raise NotSteady(f"{fb.size} fb edges before {stop:.4g} s")
     last = fb[-(PLACE_PERIODS + 1):]
     periods = np.diff(last)
-    fb_period = float(np.mean(periods))
+    fb_period = float(periods[-1])
     if np.max(np.abs(periods / fb_period - 1)) > PERIOD_SPREAD:
-        raise measure.MeasureError(f"fb periods {periods * 1e9} ns before release are not steady")
+        raise NotSteady(f"fb periods {periods * 1e9} ns before release are not steady")
     if abs(fb_period / period - 1) > FREE_OFFSET:
-        raise measure.MeasureError(f"fb runs at {1e-6 / fb_period:.3f} MHz before release")
+        raise NotSteady(f"fb runs at {1e-6 / fb_period:.3f} MHz before release")
     ring_edges = np.asarray(ring_edges, dtype=float)
     shift = 0.5 * fb_period / modulus
     for start, end in zip(last[:-1], last[1:]):
@@ -132,7 +149,129 @@ def settled_since(edges, share=SETTLED_SHARE):
     return float(edges[off[-1] + 1] if off.size else edges[0])
 
 
+# START LEVELS
+def start_deck(band, vctrl, vdd, n):
+    """Ring, buffers and pump as in txpll, vctrl held, the PFD's outputs at reset, and an op."""
+    return f"""
+vdda vdda 0 {vdd}
+vddc vddc 0 {vdd}
+vddd vddd 0 {vdd}
+{loop.code_sources(band, n, vdd)}
+vvc vctrl 0 {vctrl:.5f}
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+xvco vctrl b0 b1 b2 b3 b4 s1p s1n s2p s2n s3p s3n s4p s4n ibcp vdda 0 vco
+xc2c1 s1p s1n ck1 vddd 0 c2c
+xc2c2 s2p s2n ck2 vddd 0 c2c
+xc2c3 s3p s3n ck3 vddd 0 c2c
+xc2c4 s4p s4n ck4 vddd 0 c2c
+xcp up upb dn dnb cp_en ibcp vctrl vddc 0 cp
+.control
+set num_threads=1
+set filetype=ascii
+op
+write start.raw
+.endc
+.end
+"""
+
+
+def read_raw(path):
+    """Names and values of an ASCII raw file, one row of values a point."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise measure.MeasureError(f"{path} is not an ASCII raw file") from None
+    names = [line.split()[1] for line in lines[first:first + count] if len(line.split()) == 3]
+    numbers = " ".join(lines[values:]).split()
+    if len(names) != count or points < 1 or len(numbers) != points * (count + 1):
+        raise measure.MeasureError(f"{path} does not hold {points} points of {count} variables")
+    try:
+        rows = np.array(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise measure.MeasureError(f"{path} holds a value that is not a number") from None
+    if not np.all(np.isfinite(rows)):
+        raise measure.MeasureError(f"{path} holds NaN or infinity")
+    return names, rows
+
+
+def operating_point(path):
+    """Node voltages of a raw file of one op, by net."""
+    names, rows = read_raw(path)
+    if rows.shape[0] != 1:
+        raise measure.MeasureError(f"{path} holds {rows.shape[0]} points, not one op")
+    return {name[2:-1]: float(level) for name, level in zip(names, rows[0])
+            if name.startswith("v(") and name.endswith(")") and "#" not in name}
+
+
+def circuit_nets(path):
+    """Every net of a raw file, devices' own inner nodes left out."""
+    names, _ = read_raw(path)
+    return [name[2:-1] for name in names
+            if name.startswith("v(") and name.endswith(")") and "#" not in name]
+
+
+def start_levels(levels, nets, vdd, path="xdut"):
+    """.ic lines for every net of the PLL but the filter, which filter_start sets.
+
+    Nets of the ring, its buffers and the pump take the op's levels, with
+    stage 1 kicked a swing apart; every other net starts at 0 V.
+    """
+    found = {}
+    for net, level in levels.items():
+        if net.split(".")[0] in START_CELLS and "." in net or net in START_NETS:
+            found[f"{path}.{net}"] = level
+    missing = [net for net in START_NETS if f"{path}.{net}" not in found]
+    missing += [cell for cell in START_CELLS if not any(net.startswith(f"{path}.{cell}.") for net in found)]
+    if missing:
+        raise measure.MeasureError(f"the operating point has no {', '.join(missing)}")
+    unknown = sorted(set(found) - set(nets))
+    if unknown:
+        raise measure.MeasureError(f"the loop has no net {unknown[0]}")
+    found[f"{path}.s1p"] = vdd
+    found[f"{path}.s1n"] = vdd - STAGE_KICK
+    for net in nets:
+        if net.startswith(f"{path}.") and not net.startswith(f"{path}.xlf.") and net not in found:
+            found[net] = 0.0
+    names = sorted(found)
+    return "\n".join(".ic " + " ".join(f"v({net})={found[net]:.5f}" for net in names[start:start + IC_PER_LINE])
+                     for start in range(0, len(names), IC_PER_LINE))
+
+
+def operating_start(band, vctrl, vdd, n, folder, cpu):
+    """.ic lines for the leg, from the op of the ring and pump and the loop's own nets."""
+    run = spice.run(start_deck(band, vctrl, vdd, n), folder, "start")
+    levels = operating_point(Path(folder) / "start.raw")
+    body = loop.transistor_circuit(band, vctrl, 0.0, vdd, 1.0, n) + """
+.control
+set num_threads=1
+set filetype=ascii
+tran 1p 2p uic
+write nets.raw
+.endc
+.end
+"""
+    listed = spice.run(body, folder, "nets")
+    cpu["leg_start"] = run.cpu_s + listed.cpu_s
+    return start_levels(levels, circuit_nets(Path(folder) / "nets.raw"), vdd)
+
+
 # READING A LEG
+def check_start(first, allowed=START_RANGE):
+    """The leg's first phase error is a measured start for the model, within a sane range."""
+    measure._finite(first)
+    if not allowed[0] <= first <= allowed[1]:
+        raise measure.MeasureError(
+            f"the leg starts {first * 1e12:.1f} ps behind, outside "
+            f"{allowed[0] * 1e12:.0f} to {allowed[1] * 1e12:.0f} ps")
+
+
 def leg_edges(ref, release, cycles=LOCK_CYCLES):
     """The first cycles + 1 reference edges after release."""
     ref = np.asarray(ref, dtype=float)
@@ -275,26 +414,42 @@ def ring_lock(point, n, folder, cpu):
 
 
 def transistor_leg(point, vlock, n, folder, cpu):
-    """The whole transistor loop from vlock, the reference placed in the same run on fb's own edges."""
+    """The whole transistor loop from vlock, released once the free ring is steady.
+
+    The reference is placed in the same run on fb's own edges: the run stops
+    every HOLD_STEP until the last fb periods agree, then the reference
+    source's delay and the PFD's release are altered and the run resumes.
+    """
     vdd = spice.corner()["vdd"]
     vectors = loop.TRANSISTOR_VECTORS
+    start = operating_start(point["band"], vlock, vdd, n, folder / "start", cpu)
     # the PFD stays in reset until the placing sets its release
-    body = loop.transistor_circuit(point["band"], vlock, 0.0, vdd, 1.0, n)
-    stop = RELEASE - PLACE_AHEAD
-    most = RELEASE + RELEASE_LEAD + (LOCK_CYCLES + 2) * PERIOD
+    body = loop.transistor_circuit(point["band"], vlock, 0.0, vdd, 1.0, n, start)
+    most = HOLD_MOST + RELEASE_LEAD + (LOCK_CYCLES + 3) * PERIOD
     session = spur.Session(body, folder, "leg")
+    stop = HOLD_FIRST
     try:
         session.command(f"save {vectors}", f"stop when time > {stop:.6e}",
-                        f"tran {loop.STEP:.3e} {most:.6e} 0 {loop.STEP:.3e} uic")
-        session.command(f"wrdata place.txt {vectors}")
-        waves = spur.read_table(folder / "place.txt", ["ref_clk", "fb", "xdut.s1p", "xdut.s1n"])
-        if waves["time"][-1] < stop:
-            raise spice.SimulationError(f"the leg stopped at {waves['time'][-1]:.4g} s, before {stop:.4g} s")
-        half = vdd / 2
-        fb = measure.crossings(waves["time"], waves["fb"], half, "rise")
-        ring_edges = measure.differential_crossings(waves["time"], waves["xdut.s1p"], waves["xdut.s1n"])
-        placed = place_reference(fb, measure.crossings(waves["time"], waves["ref_clk"], half, "rise"),
-                                 ring_edges, stop, RELEASE, PHASE_STEP, n)
+                        f"tran {loop.STEP:.3e} {most:.6e} 0 {loop.STEP:.3e}")
+        while True:
+            session.command(f"wrdata place.txt {vectors}")
+            waves = spur.read_table(folder / "place.txt", ["ref_clk", "fb", "xdut.s1p", "xdut.s1n"])
+            if waves["time"][-1] < stop:
+                raise spice.SimulationError(
+                    f"the leg stopped at {waves['time'][-1]:.4g} s, before {stop:.4g} s")
+            half = vdd / 2
+            fb = measure.crossings(waves["time"], waves["fb"], half, "rise")
+            ring_edges = measure.differential_crossings(waves["time"], waves["xdut.s1p"], waves["xdut.s1n"])
+            ref_clk = measure.crossings(waves["time"], waves["ref_clk"], half, "rise")
+            try:
+                placed = place_reference(fb, ref_clk, ring_edges, stop, waves["time"][-1], PHASE_STEP, n)
+                break
+            except NotSteady as unsteady:
+                if stop + HOLD_STEP > HOLD_MOST:
+                    raise measure.MeasureError(f"the free ring at {stop * 1e9:.0f} ns: {unsteady}") from None
+            stop += HOLD_STEP
+            session.command("delete all", f"stop when time > {stop:.6e}", "resume")
+        placed["steady"] = stop
         placed["settled"] = settled_since(fb)
         end = placed["target"] - PHASE_STEP + LOCK_CYCLES * PERIOD + 2e-9
         pulse = f"[ {vdd} 0 {placed['delay']:.6e} 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e} ]"
@@ -329,10 +484,7 @@ def read_leg(waves, placed, vdd, n):
     found["power_mw"] = loop.supply_power(waves, vdd, ref[0], ref[-1]) * 1e3
     found["vctrl_release"] = float(np.interp(ref[0], time, waves["vctrl"]))
     if errors is not None:
-        start = errors[0] - PHASE_STEP
-        if abs(start) > START_TOLERANCE:
-            raise measure.MeasureError(
-                f"the leg starts {errors[0] * 1e12:.1f} ps behind, not {PHASE_STEP * 1e12:.0f} ps")
+        check_start(errors[0])
         found["correction"], found["drift"] = correction(errors, ref, placed["free_hz"], n * FREF)
     return found
 
@@ -364,6 +516,7 @@ def print_leg(leg, n):
     print(f"tr_free_mhz = {placed['free_hz'] / 1e6:.4f}")
     print(f"tr_free_ppm = {(placed['free_hz'] / (n * FREF) - 1) * 1e6:.0f}")
     print(f"tr_free_settled_ns = {placed['settled'] * 1e9:.1f}")
+    print(f"tr_steady_ns = {placed['steady'] * 1e9:.0f}")
     print(f"tr_release_ns = {placed['release'] * 1e9:.2f}")
     print(f"tr_vctrl_release_v = {found['vctrl_release']:.5f}")
     print(f"tr_ring_cycles = {found['count']}")

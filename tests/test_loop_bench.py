@@ -104,6 +104,39 @@ def test_placing_needs_the_modulus_and_a_steady_ring():
         two_runs.place_reference(fb[:3], ref_clk, ring_edges, 398e-9, 400e-9, 0.5e-9, 12)
 
 
+def test_placing_aims_with_the_last_period_while_the_ring_speeds_up():
+    # each fb period 4 ps shorter than the one before, within the spread allowed
+    periods = REF_PERIOD - 4e-12 * np.arange(19)
+    fb = 3.1e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    ring_edges = np.concatenate([np.linspace(start, end, 12, endpoint=False)
+                                 for start, end in zip(fb[:-1] - 1e-9, fb[1:] - 1e-9)] + [fb[-1:] - 1e-9])
+    ref_clk = np.arange(20) * REF_PERIOD + two_runs.SOURCE_MID + 30e-12
+    stop = fb[-1] + 1e-9
+    placed = two_runs.place_reference(fb, ref_clk, ring_edges, stop, stop, 0.5e-9, 12)
+    last = periods[-1]
+    ahead = np.ceil((stop + two_runs.RELEASE_LEAD + 0.5e-9 - fb[-1]) / last)
+    assert placed["fb_period"] == pytest.approx(last, abs=1e-18)
+    assert placed["target"] == pytest.approx(fb[-1] + ahead * last, abs=1e-15)
+    assert placed["release"] >= stop
+
+
+def test_placing_raises_not_steady_until_the_periods_agree():
+    fb, ref_clk, ring_edges = free_run(REF_PERIOD)
+    fb[-1] += 20e-12
+    with pytest.raises(two_runs.NotSteady):
+        two_runs.place_reference(fb, ref_clk, ring_edges, 398e-9, 400e-9, 0.5e-9, 12)
+    with pytest.raises(two_runs.NotSteady):
+        two_runs.place_reference(fb[:3], ref_clk, ring_edges, 398e-9, 400e-9, 0.5e-9, 12)
+
+
+def test_start_check_takes_a_start_some_ps_off_and_fails_a_wild_one():
+    two_runs.check_start(477.7e-12)
+    two_runs.check_start(500e-12)
+    for first in (250e-12, 0.8e-9, -0.5e-9, float("nan")):
+        with pytest.raises(MeasureError):
+            two_runs.check_start(first)
+
+
 def test_settled_since_is_the_edge_after_the_last_odd_period():
     edges = np.cumsum([10e-9, 25e-9, 22e-9, 20e-9, 20e-9, 20.001e-9, 20e-9])
     assert two_runs.settled_since(edges) == pytest.approx(edges[2])
@@ -160,3 +193,86 @@ def test_whole_loop_release_lets_no_fb_edge_reach_the_pfd_first():
     assert release >= loop.T_RELEASE
     assert after - placed == pytest.approx(0.5e-9, abs=10e-12)
     assert placed > release
+
+
+# START LEVELS
+RAW = """Title: * start
+Plotname: Operating Point
+Flags: real
+No. Variables: 6
+No. Points: 1
+Variables:
+	0	v(vctrl)	voltage
+	1	v(s1p)	voltage
+	2	v(xvco.vbn)	voltage
+	3	v(n.xvco.x0.nsg13_lv_nmos#gp)	voltage
+	4	v(xcp.vbn)	voltage
+	5	i(vdda)	current
+Values:
+ 0	5.456e-01
+	9.985e-01
+	5.099e-01
+	5.098e-01
+	4.200e-01
+	-1.5e-03
+"""
+
+
+def test_operating_point_reads_node_voltages_by_net(tmp_path):
+    path = tmp_path / "start.raw"
+    path.write_text(RAW)
+    levels = two_runs.operating_point(path)
+    assert levels == pytest.approx({"vctrl": 0.5456, "s1p": 0.9985, "xvco.vbn": 0.5099, "xcp.vbn": 0.42})
+
+
+@pytest.mark.parametrize("text", [
+    pytest.param(RAW.replace("Values:", "Data:"), id="no values"),
+    pytest.param(RAW.replace("5.099e-01", "5.099e-01x"), id="not a number"),
+    pytest.param(RAW.replace("\t-1.5e-03\n", ""), id="short"),
+    pytest.param(RAW.replace("No. Points: 1", "No. Points: 2"), id="points"),
+])
+def test_operating_point_fails_on_a_garbled_file(tmp_path, text):
+    path = tmp_path / "start.raw"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        two_runs.operating_point(path)
+
+
+def op_levels():
+    levels = {net: 1.0 for net in two_runs.START_NETS}
+    levels.update({"vctrl": 0.55, "xvco.vbn": 0.51, "xc2c1.tail": 0.3, "xc2c2.tail": 0.3,
+                   "xc2c3.tail": 0.3, "xc2c4.tail": 0.3, "xcp.vbn": 0.42})
+    return levels
+
+
+def loop_nets():
+    inner = ["xvco.vbn", "xc2c1.tail", "xc2c2.tail", "xc2c3.tail", "xc2c4.tail", "xcp.vbn",
+             "xdiv.q1", "xpfd.na", "ens", "xlf.vz"]
+    return ["vctrl", "fb", "b0"] + [f"xdut.{net}" for net in (*two_runs.START_NETS, *inner)]
+
+
+def test_start_levels_take_the_op_for_the_ring_and_0_v_for_the_logic():
+    text = two_runs.start_levels(op_levels(), loop_nets(), 1.2)
+    assert all(line.startswith(".ic ") for line in text.splitlines())
+    levels = dict(item[2:].split(")=") for item in text.replace(".ic ", "").split())
+    levels = {net: float(level) for net, level in levels.items()}
+    assert levels["xdut.xvco.vbn"] == pytest.approx(0.51)
+    assert levels["xdut.xcp.vbn"] == pytest.approx(0.42)
+    assert levels["xdut.s2p"] == pytest.approx(1.0)
+    assert levels["xdut.s1p"] - levels["xdut.s1n"] == pytest.approx(two_runs.STAGE_KICK)
+    assert levels["xdut.xdiv.q1"] == levels["xdut.xpfd.na"] == levels["xdut.ens"] == 0.0
+    # the filter is preset apart, and nets outside the PLL are the bench's
+    assert not {"xdut.xlf.vz", "vctrl", "fb", "b0", "xdut.vctrl"} & set(levels)
+
+
+def test_start_levels_fail_without_a_cell_of_the_op_or_on_a_foreign_net():
+    levels = op_levels()
+    del levels["xcp.vbn"]
+    with pytest.raises(MeasureError):
+        two_runs.start_levels(levels, loop_nets(), 1.2)
+    levels = op_levels()
+    del levels["ibcp"]
+    with pytest.raises(MeasureError):
+        two_runs.start_levels(levels, loop_nets(), 1.2)
+    with pytest.raises(MeasureError):
+        two_runs.start_levels(op_levels(), [net for net in loop_nets() if "xvco" not in net], 1.2)
