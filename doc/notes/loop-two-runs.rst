@@ -36,34 +36,97 @@ ring cycles, counted from the stand-in's phase.
 Transistor leg
 --------------
 
-The whole transistor deck starts with uic and the filter preset to the vctrl at
+The leg is the whole transistor deck with the filter preset to the vctrl at
 which the free transistor ring of the loop band reads N times the reference.
 That vctrl is found by secant steps on the ring bench's deck to within 0.02%.
-The PFD is held in reset while the bias starts, and the run stops at 398 ns to
-place the reference on fb's own edges:
 
-- the last three fb periods must each hold N ring cycles, agree within 0.1% and
-  lie within 1% of the reference period,
-- they predict the fb edge that is aimed at, and the reference source's delay
-  is altered so that its edge reaches the PFD 0.5 ns ahead of that fb edge (the
-  bench inverter's delay is read from the reference edges already run),
-- the PFD's release is set 5 ns before that reference edge, no earlier than
-  400 ns, so that no fb edge reaches the PFD first,
+The ring, its c2c buffers and the pump start from an operating point of their
+own. A small deck holds the same cells as the top level, with vctrl held at the
+lock point and the PFD's outputs at their reset levels, and solves its op in
+about 4 CPU seconds. Its levels are put on the same nets of the loop as .ic,
+stage 1 is kicked a swing apart, and every other net of the PLL (dividers,
+gates, PFD) is set to 0 V. A run of 2 ps (about 5 CPU seconds) lists the
+loop's nets for this. The transient then starts from an operating point with
+every one of those nets held, which solves at once, instead of with uic.
+
+The PFD is held in reset while the free ring runs. The run stops at 60 ns and
+then once a reference period until fb is steady:
+
+- the last three fb periods must agree within 0.05% and lie within 1% of the
+  reference period, and each must hold N ring cycles,
+- the fb edge aimed at is predicted from the last of those periods, and the
+  reference source's delay is altered so that its edge reaches the PFD 0.5 ns
+  ahead of it (the bench inverter's delay is read from the reference edges
+  already run),
+- the PFD's release is set 5 ns before that reference edge, and after the
+  stop, so that no fb edge reaches the PFD first,
 - the run resumes for ten reference cycles.
 
-The leg fails when its first phase error is more than 10 ps off 0.5 ns.
-``tr_count_ok`` needs 10 N ring cycles in the ten cycles. The free ring does not
-run at exactly N times the reference, so ``tr_correction_ps`` is the change of
-the phase error over the ten cycles less the drift that the free ring's own
-offset gives (``tr_drift_ps``), with the offset read from the three fb periods
-before release. ``tr_correction_ok`` needs it negative, because the reference
-leads and fb must come earlier. ``locked`` is 1 only when ``settle_locked``,
-``tr_count_ok`` and ``tr_correction_ok`` all are.
+The leg's first phase error (``tr_start_ps``) is a measured input. The leg
+fails only when it lies outside 0.3 to 0.7 ns. ``tr_count_ok`` needs 10 N ring
+cycles in the ten cycles. The free ring does not run at exactly N times the
+reference, so ``tr_correction_ps`` is the change of the phase error over the
+ten cycles less the drift that the free ring's own offset gives
+(``tr_drift_ps``), with the offset read from the last fb period before release.
+``tr_correction_ok`` needs it negative, because the reference leads and fb must
+come earlier. ``locked`` is 1 only when ``settle_locked``, ``tr_count_ok`` and
+``tr_correction_ok`` all are.
 
-The step model is started from the leg's first phase error, with vctrl off its
-lock point by the free ring's offset over the ring's gain, and
+The step model starts from exactly the leg's first phase error, with vctrl off
+its lock point by the free ring's offset over the ring's gain, and
 ``step_err_pct`` is its largest gap to the leg over the ten cycles, in % of
 0.5 ns. ``power_mw`` is read over the same ten cycles.
+
+Start from the operating point
+------------------------------
+
+The leg first started from uic, with only the filter and one ring stage set,
+and held the PFD for 400 ns while the bias started. At tt the free ring's first
+fb edge came at 167 ns, fb's period was within 0.1% of its final value from
+268 ns and within 0.02% from about 330 ns. The pump's start pushed vctrl to
+0.642 V at 100 ns, and it was back within 0.2 mV of its final level by 250 ns.
+That hold was most of the leg's 663 CPU seconds.
+
+Setting the op's levels as .ic under uic does not work. The kit's PSP devices
+start from their charges at 0 V, so at the first time step the nets leave their
+.ic levels. In a hand run of the leg's deck at ss, vbp went from 0.229 V to
+1.035 V and vbn from 0.510 V to 0.249 V within 0.3 ps, the stage nodes went to
+1.47 V on a 1.14 V supply, vctrl fell from 0.546 V to 0.343 V in 10 ns, and the
+ring made four slow cycles in 80 ns. With every net held for the transient's
+own op, the charges match the levels. In a 40 ns hand run at ss, vbn, vbp and
+vbc stayed within 1 mV of the op, vctrl within 0.1 mV of its preset, and the
+ring ran at its final period from the first cycles.
+
+From the op, the ring and its bias are settled at once and what remains is the
+divider's start from 0 V. The first fb edge came at 10.5 ns at ss. Its first
+period was 24 ps short at ss, and the next three agreed within 0.01%.
+
+======================  ======  ======  ======
+Figure                  tt      ss      ff
+======================  ======  ======  ======
+tr_free_settled_ns      8.6     30.5    FFSET
+tr_steady_ns            80      100     FFSTEADY
+tr_release_ns           83.00   105.09  FFREL
+tr_vctrl_release_v      0.58210 0.54560 FFVC
+tr_ring_lock_v          0.58213 0.54561 FFLOCK
+======================  ======  ======  ======
+
+``tr_free_settled_ns`` is the first fb edge from which every period lies within
+0.1% of the last, and ``tr_steady_ns`` is the stop at which the placing found
+three periods within 0.05%.
+
+Start check at ss
+-----------------
+
+The leg's first version stopped at 398 ns and placed the reference from the
+mean of the last three fb periods, and it failed when the first phase error was
+more than 10 ps off 0.5 ns. At ss the free ring was still speeding up at 398 ns
+(fb periods 20.049, 20.043 and 20.032 ns before the stop, 20.024 ns after), so
+the fb edge came 25 ps before the predicted one and the leg started at 477.7 ps
+(signoff sim signoff/txpll.toml loop --corner ss). The start is now measured
+and the model starts from it, the prediction uses the last period, and from the
+op the ring is steady before the release. The ss run below started at
+498.87 ps.
 
 Placing within the run
 ----------------------
@@ -72,7 +135,7 @@ The whole loop placed its reference from a separate 445 ns run with the PFD
 held, which cost about as much as the leg itself. Within one run the placing
 costs nothing, and it reads the divider's edges of the run that is judged.
 
-Its first version released the PFD at 400 ns and aimed at the first fb edge
+An earlier version released the PFD at 400 ns and aimed at the first fb edge
 5 ns after it. At ss an fb edge came at 403.0 ns, between the release and the
 placed reference edge, so the PFD saw fb first and the pump discharged vctrl for
 19.5 ns. vctrl fell from 0.547 V to 0.299 V and the leg started 416.9 ps behind
@@ -80,52 +143,51 @@ instead of 500 ps (signoff sim signoff/txpll.toml loop, ss). The release now
 follows the placed edge as listed above. The whole loop's placing had the same
 fault for an fb edge within 2 ns of its release, and takes the same rule.
 
-Start of the leg
-----------------
-
-The release stays at 400 ns or later. At tt the free ring's first fb edge came
-at 167 ns, fb's period was within 0.1% of its final value from 268 ns and
-within 0.02% from about 330 ns. The pump's start pushed vctrl to 0.642 V at
-100 ns, and it was back within 0.2 mV of its final level by 250 ns.
-
-At tt the free ring ran 1,380 ppm fast at release, so fb would have come 248 ps
-earlier over nine cycles by itself. About 600 ppm of it is vctrl's rise from
-its 0.5821 V preset to 0.5842 V during the hold (the pump's start), and the rest
-is the difference between the ring bench's loads and the top level.
-
 Results
 -------
 
-========================  ==============  ====================
-Figure                    tt              ss
-========================  ==============  ====================
-settle_locked             1               1
-tr_release_ns             400             417.5
-tr_free_ppm               +1,380          -1,957
-tr_start_ps               500.29          476.4 (fails)
-tr_ring_cycles            120             120
-tr_drift_ps               -248.33         +352.2
-tr_correction_ps          -350.69         -699.9
-locked                    1               not printed
-step_err_pct              10.66           not printed
-power_mw                  4.017           3.400
-========================  ==============  ====================
+Each column is one run of the bench, ``signoff sim signoff/txpll.toml loop
+--corner CORNER``, run one corner at a time with other benches of the machine
+running beside it.
 
-The tt column is the bench's run at tt (signoff sim signoff/txpll.toml loop
---corner tt), made before the release rule above. It released at 400 ns, 7.6 ns
-before the placed fb edge. The ss column is the run with the release rule. It
-stopped on the start check, because at ss the free ring was still speeding up at
-398 ns (fb periods 20.049, 20.043 and 20.032 ns before the stop, 20.024 ns
-after), so the fb edge came 25 ps before the one predicted from the mean of the
-last three periods. Its other figures were read afterwards from the same run's
-tables by the bench's own functions, with the start check set aside. The ff
-corner was not run.
+========================  ==========  ==========  ==========
+Figure                    tt          ss          ff
+========================  ==========  ==========  ==========
+band                      9           12          FFBAND
+settle_locked             1           1           FFSL
+tr_free_ppm               +669        -1,145      FFPPM
+tr_start_ps               498.12      498.87      FFSTART
+tr_ring_cycles            120         120         FFCYC
+tr_drift_ps               -120.37     +206.09     FFDRIFT
+tr_correction_ps          -414.47     -522.69     FFCORR
+locked                    1           1           FFLOCKED
+step_err_pct              9.94        14.83       FFSTEP
+power_mw                  4.015       3.588       FFPOWER
+========================  ==========  ==========  ==========
 
-The leg's start at ss is open. The PFD could be released only once three fb
-periods agree within 0.02%, which is later at ss than 400 ns.
+At tt the free ring ran 669 ppm fast, which is the difference between the ring
+bench's loads and the top level, since vctrl held its preset within 0.03 mV.
+The model's largest gap comes in the first cycles, where the transistor loop
+corrects later than the model (at ss the leg's error grew from 498.9 ps to
+527.1 ps in the first cycle, the model's fell to 478.7 ps).
 
-CPU seconds of the tt run, by part: ring curves 185.8, filter 0.7, pump 9.0,
-ring lock point 18.9, PFD 59.1, divider 17.0, stand-in fits 50.9, settling run
-166.3, transistor leg 663.2. That is 1,171 s in all and 1,052 s of wall time,
-with other benches of the machine running beside it, against 12 CPU minutes
-aimed at.
+CPU seconds by part:
+
+========================  ======  ======  ======
+Part                      tt      ss      ff
+========================  ======  ======  ======
+ring curves               182.4   124.3   FFRING
+filter and pump           9.0     7.0     FFFP
+ring lock point           18.8    14.6    FFRL
+PFD                       59.8    46.2    FFPFD
+divider                   17.3    12.5    FFDIV
+stand-in fits             53.3    44.6    FFSF
+settling run              109.8   139.0   FFSR
+leg start (op and nets)   9.5     8.7     FFLS
+transistor leg            279.1   283.8   FFLEG
+total                     739.0   680.6   FFTOT
+wall time, bench          497.4   409.3   FFWALL
+========================  ======  ======  ======
+
+Before the start from the op, the leg took 663.2 CPU seconds and the bench
+1,171 s at tt.
