@@ -103,10 +103,10 @@ cload_i clk_i 0 50f
 cload_q clk_q 0 50f
 
 * START
-* The run starts from these levels with every other node at 0 V (uic): the
-* operating point of the dynamic dividers and gates took over 14 CPU minutes.
-* The filter starts at vctrl0, and one stage starts a full swing apart so that
-* the ring need not grow from a balanced state.
+* The filter starts at vctrl0. A run with uic starts with every other node at
+* 0 V, because the operating point of the dynamic dividers and gates took over
+* 14 CPU minutes, and one stage a full swing apart so that the ring need not
+* grow from a balanced state.
 {filter_start(spice.corner()['netlist'], vctrl0)}
 {start}
 
