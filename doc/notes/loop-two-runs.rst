@@ -98,18 +98,19 @@ vbc stayed within 1 mV of the op, vctrl within 0.1 mV of its preset, and the
 ring ran at its final period from the first cycles.
 
 From the op, the ring and its bias are settled at once and what remains is the
-divider's start from 0 V. The first fb edge came at 10.5 ns at ss. Its first
-period was 24 ps short at ss, and the next three agreed within 0.01%.
+divider's start from 0 V. In the hand run at ss the first fb edge came at
+10.5 ns, its first period was 24 ps short, and the next three agreed within
+0.01%. The bench's runs:
 
-======================  ======  ======  ======
-Figure                  tt      ss      ff
-======================  ======  ======  ======
-tr_free_settled_ns      8.6     30.5    FFSET
-tr_steady_ns            80      100     FFSTEADY
-tr_release_ns           83.00   105.09  FFREL
-tr_vctrl_release_v      0.58210 0.54560 FFVC
-tr_ring_lock_v          0.58213 0.54561 FFLOCK
-======================  ======  ======  ======
+======================  =======  =======  =======
+Figure                  tt       ss       ff
+======================  =======  =======  =======
+tr_free_settled_ns      8.6      30.5     8.4
+tr_steady_ns            80       100      80
+tr_release_ns           83.00    105.09   82.81
+tr_vctrl_release_v      0.58210  0.54560  0.59910
+tr_ring_lock_v          0.58213  0.54561  0.59911
+======================  =======  =======  =======
 
 ``tr_free_settled_ns`` is the first fb edge from which every period lies within
 0.1% of the last, and ``tr_steady_ns`` is the stop at which the placing found
@@ -153,16 +154,16 @@ running beside it.
 ========================  ==========  ==========  ==========
 Figure                    tt          ss          ff
 ========================  ==========  ==========  ==========
-band                      9           12          FFBAND
-settle_locked             1           1           FFSL
-tr_free_ppm               +669        -1,145      FFPPM
-tr_start_ps               498.12      498.87      FFSTART
-tr_ring_cycles            120         120         FFCYC
-tr_drift_ps               -120.37     +206.09     FFDRIFT
-tr_correction_ps          -414.47     -522.69     FFCORR
-locked                    1           1           FFLOCKED
-step_err_pct              9.94        14.83       FFSTEP
-power_mw                  4.015       3.588       FFPOWER
+band                      9           12          7
+settle_locked             1           1           1
+tr_free_ppm               +669        -1,145      +1,121
+tr_start_ps               498.12      498.87      499.13
+tr_ring_cycles            120         120         120
+tr_drift_ps               -120.37     +206.09     -201.86
+tr_correction_ps          -414.47     -522.69     -382.02
+locked                    1           1           1
+step_err_pct              9.94        14.83       7.80
+power_mw                  4.015       3.588       4.579
 ========================  ==========  ==========  ==========
 
 At tt the free ring ran 669 ppm fast, which is the difference between the ring
@@ -176,18 +177,19 @@ CPU seconds by part:
 ========================  ======  ======  ======
 Part                      tt      ss      ff
 ========================  ======  ======  ======
-ring curves               182.4   124.3   FFRING
-filter and pump           9.0     7.0     FFFP
-ring lock point           18.8    14.6    FFRL
-PFD                       59.8    46.2    FFPFD
-divider                   17.3    12.5    FFDIV
-stand-in fits             53.3    44.6    FFSF
-settling run              109.8   139.0   FFSR
-leg start (op and nets)   9.5     8.7     FFLS
-transistor leg            279.1   283.8   FFLEG
-total                     739.0   680.6   FFTOT
-wall time, bench          497.4   409.3   FFWALL
+ring curves               182.4   124.3   153.9
+filter and pump           9.0     7.0     5.9
+ring lock point           18.8    14.6    17.1
+PFD                       59.8    46.2    36.6
+divider                   17.3    12.5    14.7
+stand-in fits             53.3    44.6    43.5
+settling run              109.8   139.0   133.7
+leg start (op and nets)   9.5     8.7     8.4
+transistor leg            279.1   283.8   296.3
+total                     739.0   680.6   710.1
+wall time, bench          497.4   409.3   447.8
 ========================  ======  ======  ======
 
-Before the start from the op, the leg took 663.2 CPU seconds and the bench
-1,171 s at tt.
+The signoff sim command took 8.5, 7.0 and 7.6 minutes of wall time at tt, ss
+and ff. Before the start from the op, the leg took 663.2 CPU seconds and the
+bench 1,171 s at tt.
