@@ -28,7 +28,7 @@ WINDOW_EDGE = 0.2             # V from either rail
 # TRANSISTOR LEG
 HOLD_FIRST = 60e-9            # first look at the free ring
 HOLD_STEP = PERIOD            # then once a reference period
-HOLD_MOST = 400e-9            # the bias took 270 to 330 ns from 0 V
+HOLD_MOST = 400e-9            # longest hold; the bias took 270 to 330 ns from 0 V
 RELEASE_LEAD = 5e-9           # PFD released this long before the placed reference edge
 PLACE_PERIODS = 3             # fb periods read before the stop
 PERIOD_SPREAD = 5e-4          # largest spread of those periods about the last
@@ -428,6 +428,8 @@ def transistor_leg(point, vlock, n, folder, cpu):
     most = HOLD_MOST + RELEASE_LEAD + (LOCK_CYCLES + 3) * PERIOD
     session = spur.Session(body, folder, "leg")
     stop = HOLD_FIRST
+    # No uic: under it the PSP devices start from their charges at 0 V and the
+    # nets leave their .ic levels in the first step. Held at them, the op is quick.
     try:
         session.command(f"save {vectors}", f"stop when time > {stop:.6e}",
                         f"tran {loop.STEP:.3e} {most:.6e} 0 {loop.STEP:.3e}")
