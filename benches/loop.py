@@ -1,4 +1,3 @@
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,14 +10,14 @@ TOP = ROOT / "cells" / "txpll.spice"
 FREF = 50e6
 N = 12
 PHASE_STEP = 0.5e-9           # reference leads the feedback at release
-T_STOP = 2.5e-6               # settling run of the two-run form and the swap runs
+T_STOP = 2.5e-6               # swap runs
 T_RELEASE = 400e-9            # PFD held in reset while bias, pump and ring settle from the uic start
+RELEASE_LEAD = 5e-9           # PFD released this long before the placed reference edge
 SETTLE = 1.5e-6               # the linear loop takes 1.17 us to bring the 0.5 ns step within 20 ps at tt
 LOCK_CYCLES = 10
 LOCK_PS = 20.0
 BAND_B0 = 13
 STEP = 1 / (50 * N * FREF)    # 50 steps a ring cycle at most
-NUDGE = 100e-12               # extra lead of the reference in the transistor run
 
 
 # BENCH PARTS
@@ -79,8 +78,16 @@ def filter_start(netlist, vctrl0, path="xdut.xlf"):
 
 
 # TRANSISTOR DECK
-def transistor_deck(band, vctrl0, ref_delay, t_stop, vdd, table, release=T_RELEASE):
-    """The whole transistor PLL in its bench, with the filter preset to vctrl0."""
+TRANSISTOR_VECTORS = "ref_clk fb vctrl xdut.s1p xdut.s1n i(vdda) i(vddc) i(vddd)"
+
+
+def transistor_circuit(band, vctrl0, ref_delay, vdd, release=T_RELEASE, modulus=N, start=None):
+    """The whole transistor PLL in its bench, with the filter preset to vctrl0, and no analysis.
+
+    start replaces the stage kick with .ic lines of its own.
+    """
+    if start is None:
+        start = f".ic v(xdut.s1p)={vdd} v(xdut.s1n)={vdd - 0.4}"
     return f"""
 .include {TOP}
 {BENCH_CELLS}
@@ -88,7 +95,7 @@ vdda vdda 0 {vdd}
 vddc vddc 0 {vdd}
 vddd vddd 0 {vdd}
 vbench vbench 0 {vdd}
-{code_sources(band, N, vdd)}
+{code_sources(band, modulus, vdd)}
 {clock_sources(ref_delay, vdd, release)}
 xdut ref_clk b0 b1 b2 b3 b4 p0 p1 p2 cp_en vc_preset rstpfd out_en
 + clk_i clk_q clk_r4 fb vctrl vdda vddc vddd 0 txpll
@@ -96,28 +103,34 @@ cload_i clk_i 0 50f
 cload_q clk_q 0 50f
 
 * START
-* The run starts from these levels with every other node at 0 V (uic): the
-* operating point of the dynamic dividers and gates took over 14 CPU minutes.
-* The filter starts at vctrl0, and one stage starts a full swing apart so that
-* the ring need not grow from a balanced state.
+* The filter starts at vctrl0. A run with uic starts with every other node at
+* 0 V, because the operating point of the dynamic dividers and gates took over
+* 14 CPU minutes, and one stage a full swing apart so that the ring need not
+* grow from a balanced state.
 {filter_start(spice.corner()['netlist'], vctrl0)}
-.ic v(xdut.s1p)={vdd} v(xdut.s1n)={vdd - 0.4}
+{start}
 
 .option method=trap
+"""
+
+
+def transistor_deck(band, vctrl0, ref_delay, t_stop, vdd, table, release=T_RELEASE):
+    """The same with its transient to t_stop."""
+    return transistor_circuit(band, vctrl0, ref_delay, vdd, release) + f"""
 .control
 set num_threads=1
 {spice.WRDATA_SETUP}
-save ref_clk fb vctrl xdut.s1p xdut.s1n i(vdda) i(vddc) i(vddd)
+save {TRANSISTOR_VECTORS}
 tran {STEP:.3e} {t_stop:.6e} 0 {STEP:.3e} uic
-wrdata {table} ref_clk fb vctrl xdut.s1p xdut.s1n i(vdda) i(vddc) i(vddd)
+wrdata {table} {TRANSISTOR_VECTORS}
 .endc
 .end
 """
 
 
 # BEHAVIOURAL STAND-INS
-# For the settling run of the two-run form and for swapping in one transistor
-# block at a time; the product loop has none of them.
+# For swapping in one transistor block at a time (make swap); the product
+# loop has none of them.
 OSCILLATOR = """
 * Ring and divider from one excess phase th, in cycles, on a 1 nF node.
 * f = f0 + f1 (v - v0) + f2 (v - v0)^2; both edges are about 25 ps, like the
@@ -238,14 +251,18 @@ def predict(target_hz, folder):
 
 # MEASUREMENTS
 def place_reference(waves, vdd, ref_delay, lead):
-    """Reference delay that puts its first edge after release lead ahead of fb."""
+    """Reference delay that puts an edge lead ahead of fb, and the PFD's release before it.
+
+    The release comes RELEASE_LEAD before that edge and no earlier than
+    T_RELEASE, so that no fb edge reaches the PFD first.
+    """
     time = waves["time"]
     fb = measure.crossings(time, waves["fb"], vdd / 2, "rise")
     ref = measure.crossings(time, waves["ref_clk"], vdd / 2, "rise")
-    target = fb[fb > T_RELEASE + 2e-9][0] - lead
+    target = fb[fb > T_RELEASE + RELEASE_LEAD + lead][0] - lead
     first = ref[ref > T_RELEASE - 1 / FREF][0]
     shift = (target - first) % (1 / FREF)
-    return ref_delay + shift
+    return ref_delay + shift, target - RELEASE_LEAD
 
 
 def count_ring_cycles(ring_edges, ref):
@@ -261,12 +278,12 @@ def count_ring_cycles(ring_edges, ref):
     return measure.edges_between(ring_edges, start + shift, end + shift)
 
 
-def track(waves, vdd, ring_edges):
+def track(waves, vdd, ring_edges, release=T_RELEASE):
     """Phase error at each reference edge after release, and the last ten cycles' count."""
     time = waves["time"]
     ref = measure.crossings(time, waves["ref_clk"], vdd / 2, "rise")
     fb = measure.crossings(time, waves["fb"], vdd / 2, "rise")
-    ref = ref[ref > T_RELEASE]
+    ref = ref[ref > release]
     errors = measure.phase_errors(ref[:-1], fb)
     return ref, errors, count_ring_cycles(ring_edges, ref)
 
@@ -279,9 +296,9 @@ def mean_level(time, value, start, end):
     return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def is_locked(errors, count):
+def is_locked(errors, count, modulus=N):
     last = errors[-LOCK_CYCLES:]
-    return int(np.all(np.abs(last) < LOCK_PS * 1e-12) and count == LOCK_CYCLES * N)
+    return int(np.all(np.abs(last) < LOCK_PS * 1e-12) and count == LOCK_CYCLES * modulus)
 
 
 def supply_power(waves, vdd, start, end):
@@ -296,14 +313,15 @@ def run_transistors(band, vctrl0, folder, t_stop, lead):
     # the PFD stays in reset through the placing run, so its fb edges are the free ring's
     place = transistor_deck(band, vctrl0, 0.0, T_RELEASE + 45e-9, vdd, "loop.txt", release=1.0)
     placed = spice.run(place, folder / "place", "loop")
-    ref_delay = place_reference(spice.load_table(folder / "place" / "loop.txt"), vdd, 0.0, lead)
+    ref_delay, release = place_reference(
+        spice.load_table(folder / "place" / "loop.txt"), vdd, 0.0, lead)
 
-    deck = transistor_deck(band, vctrl0, ref_delay, t_stop, vdd, "loop.txt")
+    deck = transistor_deck(band, vctrl0, ref_delay, t_stop, vdd, "loop.txt", release)
     result = spice.run(deck, folder / "run", "loop")
     waves = spice.load_table(folder / "run" / "loop.txt")
     ring_edges = measure.differential_crossings(
         waves["time"], waves["xdut.s1p"], waves["xdut.s1n"])
-    return waves, ring_edges, placed.cpu_s + result.cpu_s
+    return waves, ring_edges, placed.cpu_s + result.cpu_s, release
 
 
 def run_mixed(transistors, band, vctrl0, curve, folder, t_stop, lead, ibcp=16e-6):
@@ -312,13 +330,15 @@ def run_mixed(transistors, band, vctrl0, curve, folder, t_stop, lead, ibcp=16e-6
     place = mixed_deck(transistors, band, vctrl0, curve, 0.0, T_RELEASE + 45e-9, vdd,
                        "loop.txt", ibcp, release=1.0)
     placed = spice.run(place, folder / "place", "loop")
-    ref_delay = place_reference(spice.load_table(folder / "place" / "loop.txt"), vdd, 0.0, lead)
+    ref_delay, release = place_reference(
+        spice.load_table(folder / "place" / "loop.txt"), vdd, 0.0, lead)
 
-    deck = mixed_deck(transistors, band, vctrl0, curve, ref_delay, t_stop, vdd, "loop.txt", ibcp)
+    deck = mixed_deck(transistors, band, vctrl0, curve, ref_delay, t_stop, vdd, "loop.txt", ibcp,
+                      release)
     result = spice.run(deck, folder / "run", "loop")
     waves = spice.load_table(folder / "run" / "loop.txt")
     ring_edges = measure.crossings(waves["time"], waves["ring"], vdd / 2, "rise")
-    return waves, ring_edges, placed.cpu_s + result.cpu_s
+    return waves, ring_edges, placed.cpu_s + result.cpu_s, release
 
 
 def whole_loop(folder, start=None):
@@ -334,16 +354,16 @@ def whole_loop(folder, start=None):
         band, vctrl0 = start
         k = None
     t_stop = T_RELEASE + SETTLE + (LOCK_CYCLES + 1) / FREF
-    waves, ring_edges, cpu = run_transistors(band, vctrl0, folder, t_stop, PHASE_STEP)
+    waves, ring_edges, cpu, release = run_transistors(band, vctrl0, folder, t_stop, PHASE_STEP)
     try:
-        ref, errors, count = track(waves, vdd, ring_edges)
+        ref, errors, count = track(waves, vdd, ring_edges, release)
         slipped = 0
     except measure.MeasureError:
         # A slipped cycle voids the step response; lock is then judged on the
         # last ten cycles alone, and a slip there raises again.
         time = waves["time"]
         ref = measure.crossings(time, waves["ref_clk"], vdd / 2, "rise")
-        ref = ref[ref > T_RELEASE]
+        ref = ref[ref > release]
         fb = measure.crossings(time, waves["fb"], vdd / 2, "rise")
         errors = measure.phase_errors(ref[-LOCK_CYCLES - 1:-1], fb)
         count = count_ring_cycles(ring_edges, ref)
@@ -381,84 +401,3 @@ def print_whole(result):
     print(f"loop_cpu_s = {result['cpu_s']:.1f}")
     print(f"slipped = {result['slipped']}")
     print(f"locked = {result['locked']}")
-
-
-def two_runs(folder):
-    """The specification's two-run form of the lock check.
-
-    Settling run: transistor PFD, pump and filter around a behavioural
-    oscillator and divider fitted to the ring at this corner, for T_STOP from a
-    0.5 ns step. Transistor run: the whole transistor loop started at the
-    settled control voltage, with the reference a further NUDGE ahead of the
-    settled phase, for ten reference cycles.
-    """
-    vdd = spice.corner()["vdd"]
-    band, vctrl0, k, curve = predict(N * FREF, folder / "predict")
-    print(f"band = {band}")
-    print(f"vctrl_start_v = {vctrl0:.4f}")
-    print(f"k_start_per_v = {k:.4f}")
-
-    # SETTLING RUN
-    waves, ring_edges, cpu = run_mixed(
-        {"pfd", "cp", "lf"}, band, vctrl0, curve, folder / "settle", T_STOP, PHASE_STEP)
-    _, errors, count = track(waves, vdd, ring_edges)
-    settle_locked = is_locked(errors, count)
-    for cycle, error in enumerate(errors, 1):
-        print(f"settle_perr_{cycle:03d}_ps = {error * 1e12:.2f}")
-    settled_phase = float(np.mean(errors[-LOCK_CYCLES:]))
-    vctrl_settled = float(np.mean(waves["vctrl"][waves["time"] > waves["time"][-1] - 1 / FREF]))
-    print(f"settle_ring_cycles_last10 = {count}")
-    print(f"settle_vctrl_end_v = {vctrl_settled:.4f}")
-    print(f"settle_cpu_s = {cpu:.1f}")
-    print(f"settle_locked = {settle_locked}")
-
-    # TRANSISTOR RUN
-    t_stop = T_RELEASE + (LOCK_CYCLES + 1.5) / FREF
-    lead = NUDGE - settled_phase
-    waves, ring_edges, cpu = run_transistors(band, vctrl_settled, folder / "transistor",
-                                             t_stop, lead)
-    time = waves["time"]
-    ref = measure.crossings(time, waves["ref_clk"], vdd / 2, "rise")
-    ref = ref[ref > T_RELEASE][:LOCK_CYCLES + 1]
-    if ref.size < LOCK_CYCLES + 1:
-        raise measure.MeasureError(f"{ref.size} reference edges in the transistor run")
-    print(f"power_mw = {supply_power(waves, vdd, ref[0], ref[-1]) * 1e3:.3f}")
-    print(f"tr_cpu_s = {cpu:.1f}")
-    count = count_ring_cycles(ring_edges, ref)
-    print(f"tr_ring_cycles = {count}")
-    fb = measure.crossings(time, waves["fb"], vdd / 2, "rise")
-    try:
-        errors = measure.phase_errors(ref[:-1], fb)
-    except measure.MeasureError as slip:
-        # a feedback edge more than half a period away is a slipped cycle: not in lock
-        print(f"transistor run slipped: {slip}")
-        print("tr_slipped = 1")
-        print("locked = 0")
-        return
-    correction = errors[-1] - errors[0]
-    # ref leads by NUDGE more than in lock, so fb must move earlier: the error falls
-    correction_ok = int(correction < 0)
-    count_ok = int(count == LOCK_CYCLES * N)
-    for cycle, error in enumerate(errors, 1):
-        print(f"tr_perr_{cycle:03d}_ps = {error * 1e12:.2f}")
-    print(f"tr_correction_ps = {correction * 1e12:.2f}")
-    print(f"tr_count_ok = {count_ok}")
-    print(f"tr_correction_ok = {correction_ok}")
-    print(f"locked = {int(settle_locked and count_ok and correction_ok)}")
-
-
-def main():
-    sys.stdout.reconfigure(line_buffering=True)
-    folder = spice.corner()["dir"]
-    if "--two-runs" in sys.argv[1:]:
-        two_runs(folder)
-    else:
-        print_whole(whole_loop(folder))
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
