@@ -426,7 +426,7 @@ def transistor_leg(point, vlock, n, folder, cpu):
     # the PFD stays in reset until the placing sets its release
     body = loop.transistor_circuit(point["band"], vlock, 0.0, vdd, 1.0, n, start)
     most = HOLD_MOST + RELEASE_LEAD + (LOCK_CYCLES + 3) * PERIOD
-    session = spur.Session(body, folder, "leg")
+    session = spice.Session(body, folder, "leg", init=spur.WRDATA.split("\n")[:-1])
     stop = HOLD_FIRST
     # No uic: under it the PSP devices start from their charges at 0 V and the
     # nets leave their .ic levels in the first step. Held at them, the op is quick.
