@@ -193,3 +193,25 @@ wall time, bench          497.4   409.3   447.8
 The signoff sim command took 8.5, 7.0 and 7.6 minutes of wall time at tt, ss
 and ff. Before the start from the op, the leg took 663.2 CPU seconds and the
 bench 1,171 s at tt.
+
+The columns above were run before rbias's start-up released by nb and the
+divider's reordered series pair. With both, the bench at tt read locked = 1,
+step_err_pct = 9.86 and power_mw = 4.017, with tr_start_ps = 499.46,
+tr_free_ppm = +377, tr_correction_ps = -430.45, tr_steady_ns = 100 and
+tr_release_ns = 116.36. It took 794.5 CPU seconds (ring curves 148.3, PFD
+56.7, stand-in fits 28.6, settling run 158.9, transistor leg 349.6) and 8.8
+minutes of wall time. The release came one fb period after the steady check,
+because the check fell less than 5.5 ns before the next fb edge.
+
+Modulus 10 at ff, 1.14 V, 105 C
+-------------------------------
+
+The bench at N = 10 at that crossing (signoff sim
+signoff/crossings/txpll.toml loop_n10 --corner ff_hot_low) was run once, with
+the divider's series pair in its earlier order. It stopped in the model's
+divider fit, whose fb periods were 4.1, 12.1, 4.0, 6.1 and 12.1 input periods.
+The leg's divider, from its 0 V start, gave fb periods of 12 and 4 ring cycles
+in turn (24.0 and 7.95 ns) up to 380 ns, so the leg never found three equal
+periods and placed no reference. That is the stack-node fault of the divider at
+105 C that its reordered series pair removes. The run was not repeated with the
+reordered pair.
