@@ -199,7 +199,7 @@ divider's reordered series pair. With both, the bench at tt read locked = 1,
 step_err_pct = 9.86 and power_mw = 4.017, with tr_start_ps = 499.46,
 tr_free_ppm = +377, tr_correction_ps = -430.45, tr_steady_ns = 100 and
 tr_release_ns = 116.36. It took 794.5 CPU seconds (ring curves 148.3, PFD
-56.7, stand-in fits 28.6, settling run 158.9, transistor leg 349.6) and 8.8
+56.7, stand-in fits 28.6, settling run 158.9, transistor leg 349.6) and 9.0
 minutes of wall time. The release came one fb period after the steady check,
 because the check fell less than 5.5 ns before the next fb edge.
 
