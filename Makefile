@@ -77,15 +77,18 @@ layout-png: build/layout/vco.gds
 	$(PYTHON_EXE) doc/plots/layout.py build/layout/vco.gds doc/plots/vco_layout.png
 
 # TESTS AND SIGN-OFF
-# signoff counts a command bench as one core, but most of them run two ngspice
-# jobs side by side, so it is given half the machine's cores.
+# signoff counts a command bench as one core, so each bench runs one ngspice
+# job at a time (BENCH_WORKERS) and signoff gets every core. The vco
+# configuration has three bench runs in all, so there each takes two cores.
 CORES := $(shell nproc)
-SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) > 3 ? $(CORES) / 2 : 1 )))
+HALF_CORES := $(shell echo $$(( $(CORES) > 3 ? $(CORES) / 2 : 1 )))
 
 test: pytest
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
-	    signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
+	    workers=1; jobs=$(CORES); \
+	    case $$config in signoff/vco.toml) workers=2; jobs=$(HALF_CORES);; esac; \
+	    BENCH_WORKERS=$$workers signoff run -j $$jobs $$config || exit 1; \
 	done
 	@echo "signoff/pending:"; cat signoff/pending
 

@@ -10,7 +10,6 @@ from benches import measure, ring, spice
 
 STEPS = ((15, 16), (16, 8), (16, 24), (0, 31), (31, 0))
 POWERUP_BAND = 16
-WORKERS = 2
 
 TOLERANCE = 0.005             # clk_r4 within 0.5% of its final frequency
 STEPS_PER_CYCLE = 30          # settling is read against the run's own final frequency
@@ -250,7 +249,7 @@ def main():
     folder = corner["dir"]
 
     # the power-up first, because it is the long run
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers()) as pool:
         futures = {"powerup": pool.submit(run_powerup, corner, folder)}
         for step in STEPS:
             futures[step_name(step)] = pool.submit(run_step, step, corner, folder)

@@ -12,7 +12,6 @@ from benches import measure, ring, spice
 
 KICK_BAND = 11
 AC_BANDS = (0, 31)
-WORKERS = 2
 
 KICK_CURRENT = 5e-6
 KICK_WIDTH = 3e-9
@@ -473,7 +472,7 @@ def main(argv=None):
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers()) as pool:
         if args.cold:
             held = pool.submit(run_kick, (), corner, folder, "reference", REFERENCE_RUN)
         else:

@@ -338,7 +338,7 @@ def main():
     vvp = build_logic(folder / "logic", rtl)
 
     stops = ("high", "low")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers()) as pool:
         jobs = {stop: pool.submit(run, stop, vvp, folder / stop) for stop in stops}
         runs = {stop: job.result() for stop, job in jobs.items()}
 

@@ -20,7 +20,6 @@ FREF = 50e6
 MODULI = (10, 11, 12)
 LOOP_N = 12                   # the loop bench's modulus
 BW_LIMITS = (1.5e6, 3e6)
-WORKERS = 2
 SCALE_BANDS = (0, 8, 16, 24, 31)
 WINDOW_POINTS = 5
 ICP_NOMINAL = 16e-6
@@ -764,7 +763,7 @@ def first_blocks(folder, vdd):
     cpu = {}
     fitted_ring, cpu["ring"] = fit_ring(folder / "ring", vdd)
     lock = lock_points(fitted_ring)[LOOP_N]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers()) as pool:
         jobs = {
             "filter": pool.submit(run_filter, folder / "filter", vdd),
             "pump": pool.submit(run_pump, folder / "pump", vdd, lock["band"], lock["vctrl"],
@@ -780,7 +779,7 @@ def first_blocks(folder, vdd):
 
 def lock_blocks(folder, vdd, point, found, cpu):
     """PFD, divider, and the ring's bias and noise at the loop bench's lock point."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers()) as pool:
         bias = pool.submit(run_bias, folder / "bias", vdd, point)
         pfd = pool.submit(run_pfd, folder / "pfd", vdd, point["vctrl"])
         found["bias"], cpu["bias"] = bias.result()

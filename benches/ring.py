@@ -16,7 +16,6 @@ START_BANDS = (0, 31)
 TRACE_BAND = 11
 B0 = 13
 CENTRE_HZ = 550e6
-WORKERS = 2
 
 KICK = 0.01                   # stage 1 starts 10 mV apart, every other stage balanced
 STEPS_PER_CYCLE = 50
@@ -145,7 +144,7 @@ def run_band(band, vctrls, corner, folder, trace=False):
 
 def run_all(jobs, corner, folder):
     """Runs (band, vctrls, trace) jobs two at a time; returns {band: (run, tables)}."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers()) as pool:
         futures = {band: pool.submit(run_band, band, vctrls, corner, folder, trace)
                    for band, vctrls, trace in jobs}
         return {band: future.result() for band, future in futures.items()}

@@ -16,6 +16,18 @@ class SimulationError(RuntimeError):
 Run = namedtuple("Run", "log cpu_s folder")
 
 
+def workers():
+    """ngspice runs that a command bench may have going at once.
+
+    signoff counts a command bench as one core, so CI sets BENCH_WORKERS to 1
+    and gives signoff every core; a hand run takes two.
+    """
+    text = os.environ.get("BENCH_WORKERS", "2")
+    if not text.isdigit() or int(text) < 1:
+        raise SimulationError(f"BENCH_WORKERS must be a whole number of 1 or more, not {text!r}")
+    return int(text)
+
+
 def corner():
     """The corner that signoff set, or typical for a hand run."""
     return {

@@ -574,7 +574,7 @@ def main():
     # The run proper starts with fb's first edge on the static offset, so that
     # the loop's slow mode (about 20 periods) is hardly excited. The first edge
     # lands off the asked lag by the mismatch of the bench's inverters.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(PROBE_LAGS)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(spice.workers(), len(PROBE_LAGS))) as pool:
         probes = [pool.submit(probe_errors, point, edge, bias, vdd, folder / f"probe{index}",
                               options, step, lag)
                   for index, lag in enumerate(PROBE_LAGS)]

@@ -315,7 +315,7 @@ def fit_blocks(folder, vdd, n, cpu):
     fitted, cpu["ring"] = model.fit_ring(folder / "ring", vdd, n)
     nearest = model.lock_points(fitted)
     window = ring.window(vdd, model.WINDOW_POINTS)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers()) as pool:
         fitted_filter = pool.submit(model.run_filter, folder / "filter", vdd)
         pump = pool.submit(model.run_pump, folder / "pump", vdd, nearest[n]["band"],
                            nearest[n]["vctrl"], window, False)
@@ -569,7 +569,7 @@ def main(argv):
     print(f"band = {point['band']}")
     print(f"vctrl_model_v = {point['vctrl']:.4f}")
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers()) as pool:
         leg = pool.submit(leg_chain, point, n, folder / "transistor", cpu)
         blocks = pool.submit(block_chain, found, point, vdd, n, folder, cpu)
         stand_in, settled = blocks.result()

@@ -5,10 +5,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 worked concrete cases through it and kept nine findings (DR-1 to DR-9). A second
 reading of the plan and the specification added three cases (R2-1 to R2-3). The
 first landing was then read and run (RV-1 to RV-4), and the plan for the logic and
-the model was read again (LR-1 to LR-7). The last two tables hold what our own
-runs found while building the logic, the model and the corners (OF-1 onwards) and
-while drawing the ring and its bias (DF-1 onwards). Each
-row gives the failing case, its severity, the fix that the design carries, and the
+the model was read again (LR-1 to LR-7). Three tables hold what our own
+runs found while building the logic, the model and the corners (OF-1 onwards),
+while drawing the ring and its bias (DF-1 onwards) and while finishing the
+specification (FS-1 onwards). The landed project was then read and run again
+(RV-5 to RV-11), and the plan for the quiet ring was reviewed (QR-1 to QR-4).
+Each row gives the failing case, its severity, the fix that the design carries, and the
 test or run that covers it. Where the covering part is not built yet, the row names
 the work that will cover it, and the part stands in signoff/pending.
 
@@ -218,8 +220,10 @@ Review of the plan for the logic and the model
      - high
      - In the two-run form the model would be compared on a leg whose start hides
        the divider's offset.
-     - The whole transistor loop runs at every corner that fits, from the band and
-       vctrl that the model predicts, with the 0.5 ns step.
+     - The whole transistor loop ran at every corner while it fitted. Since the
+       loop bench moved to the two-run form (RV-11), its transistor leg starts
+       from the vctrl at which the free transistor ring reads N times the
+       reference, and the model starts from the step that leg really got.
      - The loop bench's step_err_pct at three corners.
    * - LR-5
      - high
@@ -387,8 +391,10 @@ Found while drawing the ring and its bias
        specification's 30 minutes a corner; 27.2 minutes in the clean-clone CI
        run), and model_agreement reads 18.6% at ss against 20%,
        where the bias at ss is still settling when the PFD is released at 400 ns.
-     - None yet. The two-run form stays ready (make loop-two-runs).
-     - doc/cpu_time.rst; the loop bench at three corners.
+     - The loop bench is the two-run form (RV-11). The whole loop stays as make
+       loop-whole, outside CI.
+     - doc/cpu_time.rst; the loop bench at three corners
+       (doc/notes/loop-two-runs.rst).
 
 Found while finishing the specification
 ---------------------------------------
@@ -414,18 +420,17 @@ Icarus, and ngspice decks of the spur bench at tighter tolerances).
        was high and lifted the floating-low xq by 0.35 V when modout rose; the
        hot evaluate device then leaked yq to 0.55 V within the swallow phase.
      - The pair's gates swapped, p next to xq and modout at the foot (same
-       sizes). Moduli 8 to 15 exact at every crossing. Taken out again,
-       because the clean-clone CI run that carried it read locked = 0 in the
-       loop at tt; it waits on branch div23-stack.
-     - div bench at tt, ss, ff and at the four crossings
-       (doc/notes/div-hot-charge-sharing.rst).
+       sizes). Moduli 8 to 15 exact at every crossing from 450 to 830 MHz.
+     - div bench at tt, ss, ff and at the four crossings, block row
+       div_hot_moduli at every corner (RV-7,
+       doc/notes/div-hot-charge-sharing.rst).
    * - FS-2
      - medium
      - pfdcp had no operating point at ss, -40 C: the stopped divider's
        dynamic nodes have no DC level there.
      - The bench holds those six nodes in a state with fb low for the
        operating point only, and times from fb's second edge. Static offset
-       -7.97 ps at ss, -40 C. Taken out with FS-1; branch div23-stack.
+       -7.97 ps at ss, -40 C.
      - pfdcp bench at the four crossings (doc/notes/pfdcp-cold-operating-point.rst).
    * - FS-3
      - medium
@@ -494,8 +499,8 @@ Icarus, and ngspice decks of the spur bench at tighter tolerances).
        repeat, because the step to each sample's static offset excites the
        loop's slow mode near the filter zero (R C1 = 580 ns).
      - The bench solves an operating point at the lock level with the PFD in
-       reset, runs 8 periods, and starts the judged run with fb where the loop
-       put it. Tables carry fifteen digits.
+       reset, finds the static offset from two probe runs of 5 periods, and
+       starts the judged run with fb on it. Tables carry fifteen digits.
      - spur bench at three corners and ten mismatch samples
        (doc/notes/spur-bench-start.rst).
    * - FS-11
@@ -506,8 +511,123 @@ Icarus, and ngspice decks of the spur bench at tighter tolerances).
        band 0 there. The start-up sensed nc, which the start-up itself held
        low, and the band cascode lines, fed through single NMOS pass gates,
        were pumped above vbc as the ring started.
-     - Start-up sensing nb with a shorter Msu1, PMOS halves on the pass gates,
-       and a 400 Ohm zero in the replica loop. Kept on branch rbias-startup,
-       because it came after this tree's clean-clone CI run; not in this tree.
-     - bias bench at tt, ss, ff and the four crossings (by hand on the
-       branch); signoff/pending (bias_starts, corner_crossings).
+     - Start-up sensing nb with a 2 um Msu1, PMOS halves on the pass gates,
+       and a 400 Ohm zero in the replica loop, drawn in the vco (RV-8).
+     - bias bench at tt, ss, ff and the four crossings, bias_cold at every
+       corner (doc/notes/rbias-startup-cold.rst).
+
+Review of the finished specification
+------------------------------------
+
+A clean clone of the landed project was run through CI, and the bias, ring,
+supply, divider and model benches were run by hand at the corners and crossings
+that the project listed as open. RV-7 to RV-11 are mended in this tree. RV-5,
+RV-6 and QR-1 to QR-4 belong to the next steps (every noise path counted, the
+supply stimulus as specified, and the quiet ring), and the rows they touch stand
+in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV-5
+     - critical
+     - The random jitter estimate counts vbn alone. With vbp and vbc weighted by
+       the held ring's sensitivities (-11.4, -7.45 and about -2.4 /V at tt) it
+       is about 62 ps, not 20.4 ps. The replica half cell's small fingers give
+       54.7 ps, mostly flicker.
+     - Not mended yet. The model is to count every line from one .noise of
+       their weighted sum, with a transient cross-check on one line; the quiet
+       ring then quiets the replica, the tail line and the cells.
+     - signoff/pending (random_jitter), with the review's figure.
+   * - RV-6
+     - high
+     - The supply bench applies 281 mV pk-pk at tt to reach 20 mV of 20 MHz
+       component, 14 times the specified ripple.
+     - Not mended yet. The injector's edges are to be slowed and its current
+       filtered so that the total is at most 1.25 times the 20 MHz component.
+     - signoff/pending (supply_jitter), with the review's figure.
+   * - RV-7
+     - critical
+     - div divided by 6.85 at N = 10 and 500 MHz at ff, 1.14 V, 105 C.
+     - FS-1's stack order is back in div23. The div bench reads moduli 8 to 15
+       at 450, 600 and 830 MHz, 1.2 times the top of the fastest band the loop
+       may lock in (band 8 at ff, 690.5 MHz).
+     - div bench at tt, ss, ff and the four crossings; block row div_hot_moduli
+       (450 MHz, 105 C, 1.14 V) at every corner in CI; the loop at N = 10 at
+       that crossing (bench loop_n10) in signoff/pending until it is recorded.
+   * - RV-8
+     - critical
+     - rbias stuck at ss, -40 C with nb at the rail and nc at 0.28 V; the
+       replica loop had 34.9 deg there in band 0.
+     - FS-11's start-up, drawn. The bias bench starts it from 0 V and from the
+       stuck levels, and prints how far nc has risen when the start-up lets go
+       (bias_release, at least 20%). Least margin 48.8 deg (V-I loop, ss,
+       -40 C); replica loop 68.9 deg there.
+     - bias bench at tt, ss, ff and the four crossings; bench bias_cold
+       (-40 C, 1.14 V) with rows bias_cold_starts and bias_cold_margin at every
+       corner in CI (doc/notes/rbias-startup-cold.rst).
+   * - RV-9
+     - medium
+     - The README, signoff/pending and this review said that fixes waited on
+       branches that the repository does not hold.
+     - Both fixes are in main, and the documents describe only what the
+       repository holds.
+     - The notes and this table as they stand; the divider and bias runs
+       above.
+   * - RV-10
+     - medium
+     - The README had no short default job and no test-only command, signoff
+       sim failed without the Python environment on PATH, and the results came
+       from several commits.
+     - The README starts with the main job, make pytest, and make sim for one
+       bench at one corner, each with the environment in place. Its results and
+       the datasheet's tables come from one clean-clone CI run, which they name.
+     - .ci/run on a clean clone; doc/datasheet.py.
+   * - RV-11
+     - critical
+     - CI on 8 cores took 169 minutes and 843 CPU minutes, and 16 items gave no
+       value because the loop, spur and lor benches passed their wall times.
+     - signoff runs on half the cores, because most command benches run two
+       ngspice jobs. The loop rows moved to the specification's two-run form
+       (about 12 CPU minutes a corner). The latch-width fault reruns a
+       four-point start check instead of the 32-band sweep, the vco row reads
+       the bands' window ends only, the band-step power-up stops once settled,
+       and the lor, spur and quad runs are shorter. Every row and limit is kept.
+     - doc/cpu_time.rst, from the clean-clone run.
+   * - QR-1
+     - high
+     - vctrl reaches the ring through vbn at once and through the replica loop
+       later, with opposite signs: a right-half-plane zero that costs phase at
+       the crossover, which the flat-k model does not see.
+     - Not built yet: a vctrl-response bench and a model that uses its fitted
+       response. Belongs to the quiet ring's work.
+     - signoff/pending (random_jitter stands; bandwidth and phase margin are
+       still read with a flat k).
+   * - QR-2
+     - high
+     - A low-pass filter on Mfix's gate would hold the bias 2.3 us after
+       power-up and add as much noise as it removes.
+     - The quiet ring cascodes the PMOS sources and decouples their gates to
+       vdda, with no filter. Belongs to the quiet ring.
+     - bias bench (bias_starts), band-step and model benches once it is built.
+   * - QR-3
+     - high
+     - The V-I mirror alone gives 7.9 ps, more than the plan's share for every
+       bias line.
+     - The budget is split by named source (ring 5, lines 7.5, pump and filter
+       2.5, divider 1 ps). Belongs to the quiet ring.
+     - model bench (random_jitter by source) once RV-5 is built.
+   * - QR-4
+     - medium
+     - The swing reference vsw reaches the replica amplifier unfiltered; Rsw
+       alone gives about 11 ps.
+     - vsw filtered with a start-up bypass and counted. Belongs to the quiet
+       ring.
+     - model and bias benches once it is built.
+

@@ -65,3 +65,21 @@ def test_load_table_rejects_a_missing_file(cases, tmp_path):
         spice.load_table(cases / "no_such_table.txt")
     with pytest.raises(SimulationError):
         spice.load_table(tmp_path)
+
+
+# WORKERS
+def test_workers_default_to_two(monkeypatch):
+    monkeypatch.delenv("BENCH_WORKERS", raising=False)
+    assert spice.workers() == 2
+
+
+def test_workers_follow_the_environment(monkeypatch):
+    monkeypatch.setenv("BENCH_WORKERS", "1")
+    assert spice.workers() == 1
+
+
+@pytest.mark.parametrize("text", ["0", "-1", "two", "1.5", ""])
+def test_workers_refuse_a_bad_count(monkeypatch, text):
+    monkeypatch.setenv("BENCH_WORKERS", text)
+    with pytest.raises(spice.SimulationError):
+        spice.workers()

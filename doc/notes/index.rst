@@ -1,0 +1,94 @@
+Design notes
+============
+
+Each note records a design failure or a bench problem, its cause, the fix,
+and the runs that show it. The notes are grouped by block.
+
+Ring and replica bias
+---------------------
+
+- model-kicked-ring-bias.rst: Model: kicked ring run with rbias in place
+- rbias-bias-swing.rst: rbias: ring frequency swings in the loop deck
+- rbias-diode-length.rst: rbias: a longer vbn diode changes k
+- rbias-layout-lvs.rst: rbias layout: first LVS runs
+- rbias-layout-mim-vias.rst: rbias layout: vias under the MIM bottom plates
+- rbias-layout-rppd.rst: rbias layout: bent rppd resistors
+- rbias-layout-vi-margin.rst: rbias layout: V-I loop margin after extraction
+- rbias-mirrors.rst: rbias: mirrors out of saturation
+- rbias-reference-spread.rst: rbias: reference spread set the ring's floor
+- rbias-replica-margin.rst: rbias: vbp loop margin in band 0 at ff
+- rbias-startup-cold.rst: rbias: start-up stuck at ss, -40 C
+- rbias-startup-extracted-ss.rst: Replica bias: start-up at ss on the extraction
+- rbias-startup-na.rst: rbias: long reference mirror slowed the start-up at ss
+- rbias-vbn-noise.rst: rbias: noise on vbn sets the random jitter
+- rbias-vbp-loop-ff.rst: rbias: vbp loop oscillated at ff
+- rbias-vi-mirror-length.rst: rbias: a longer V-I mirror costs margin and k
+- rbias-vi-window.rst: rbias: V-I converter and the control window
+- ring-band-span.rst: Ring: bands spanned 2.1 to 1 with one load
+- ring-stage-gain.rst: Ring: no oscillation with a 10/4 um cell
+- vco-layout-abutment.rst: vco layout: vias too close across the dcell boundary
+- vco-layout-dummies.rst: vco layout: pair dummies with their gates on vss
+- vco-layout-output-load.rst: vco layout: outputs loaded by their own complements
+- vco-layout-speed.rst: vco layout: the drawn ring runs faster than the schematic
+- vco-layout-straps.rst: vco layout: shorts in the straps from rbias
+- vco-supply-attempts.rst: Ring: three attempts on supply-induced jitter
+- vco-supply-jitter.rst: Ring: supply-induced jitter misses 30 ps
+
+Divider, PFD and pump
+---------------------
+
+- div-cold-start.rst: Divider: periods after a cold start
+- div-hot-charge-sharing.rst: Divider: a stack node lifted xq at ff, 105 C
+- div23-charge-sharing.rst: div23: charge sharing divided by 5 at N = 8
+- loop-static-offset.rst: Loop: static phase offset of the PFD and pump
+- pfd-reset-width.rst: PFD: reset pulse too wide, then gain above 1
+- pfdcp-cold-operating-point.rst: PFD and pump bench: no operating point at ss, -40 C
+- pump-sink-output-conductance.rst: Pump sink: output conductance
+
+Loop filter
+-----------
+
+- filter-c2-junctions.rst: Filter C2: junctions on vctrl
+- filter-fit-crossings.rst: Filter fit: the sweep's operating point at the crossings
+- filter-preset-c1.rst: Filter preset: C1 charged through R
+- filter-preset-time.rst: Filter preset: divider in series with R
+- filter-rppd-value.rst: Filter resistor: rppd width offset
+
+Closed loop
+-----------
+
+- bandstep-settling.rst: Band step: settling of the ring and its bias
+- loop-release-time.rst: Loop: PFD released before the bias had started
+- loop-start-up.rst: Loop bench: operating point and start-up
+- loop-two-runs.rst: Loop bench: the specification's two-run form
+
+Buffers and output gate
+-----------------------
+
+- c2c-duty-with-load.rst: c2c: duty moved with load
+- c2c-layout-centroid.rst: c2c layout: input pair not common-centroid
+- c2c-layout-drc.rst: c2c layout: design rule hits on the way
+- c2c-layout-lvs.rst: c2c layout: nbias shorted to vss, and ports on contacts
+- c2c-layout-speed.rst: c2c layout: wiring on the second stage
+- c2c-quadrature-mismatch.rst: c2c: mismatch sets the quadrature error
+- c2c-slow-load-node.rst: c2c: slow load node and off-centre duty
+- cgate-clock-load.rst: cgate: the synchroniser's clock load skewed I against Q
+- cgate-latch-coupling.rst: cgate: NAND edge coupled into the held latch
+- cgate-sync-bootstrap.rst: cgate: x2 lifted by y2 slowed the synchroniser
+- cgate-sync-race-glitch.rst: cgate: synchroniser race glitch reached the Q latch
+- lor-iq-stop-cycle.rst: lor: clk_i and clk_q stop in different ring cycles
+
+Logic
+-----
+
+- logic-flow-clock-root.rst: Logic flow: the clk_r4 root over the fanout limit
+- logic-flow-density.rst: Logic flow: density rules of the KLayout deck
+- logic-lor-alias.rst: Logic: lordet aliasing near a 50 MHz clk_r4
+- logic-lorsync-reset.rst: Logic: the loss-of-reference pair on ref_clk
+
+Benches and crossings
+---------------------
+
+- bench-meas-figures.rst: Benches: meas lines become figures
+- crossings-open.rst: Crossings: cases found and mended
+- spur-bench-start.rst: Spur bench: start in lock, and the loop's slow mode
