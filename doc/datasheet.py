@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import loop, measure, spice  # noqa: E402
+from benches import measure, spice, two_runs  # noqa: E402
 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"^(\w+)(?: sample (\d+)|, (\w+) of (\d+) samples)?$")
@@ -473,27 +473,29 @@ def noise_table(run, corner):
     return lines
 
 
-def domain_power(table, vdd):
-    """Power of each supply in mW over the last ten reference cycles of a loop run."""
+def domain_power(table, vdd, release):
+    """Power of each supply in mW over the ten reference cycles of the loop bench's transistor leg."""
     waves = spice.load_table(table)
     time = waves["time"]
     for name, _ in SUPPLIES:
         if f"i({name})" not in waves:
             raise DatasheetError(f"{table}: no current of {name}")
     ref = measure.crossings(time, waves["ref_clk"], vdd / 2, "rise")
-    ref = ref[ref > loop.T_RELEASE]
-    if ref.size < loop.LOCK_CYCLES + 1:
-        raise DatasheetError(f"{table}: {ref.size} reference edges after release")
-    start, end = ref[-loop.LOCK_CYCLES - 1], ref[-1]
-    return {name: measure.average_power(time, [-waves[f"i({name})"]], [vdd], start, end) * 1e3
+    try:
+        ref = two_runs.leg_edges(ref, release)
+    except measure.MeasureError as error:
+        raise DatasheetError(f"{table}: {error}") from None
+    return {name: measure.average_power(time, [-waves[f"i({name})"]], [vdd], ref[0], ref[-1]) * 1e3
             for name, _ in SUPPLIES}
 
 
 def power_table(run, corner, vdd):
     folder = run / "txpll" / "spec" / "loop" / corner
     log = folder / "command.log"
-    total = need(read_figures(log), "power_mw", log)
-    powers = domain_power(folder / "loop" / "run" / "loop.txt", vdd)
+    figures = read_figures(log)
+    total = need(figures, "power_mw", log)
+    release = need(figures, "tr_release_ns", log) * 1e-9
+    powers = domain_power(folder / "transistor" / "leg" / "leg.txt", vdd, release)
     if abs(sum(powers.values()) - total) > POWER_TOLERANCE_MW:
         raise DatasheetError(f"the supplies add up to {sum(powers.values()):.3f} mW, "
                              f"the loop bench printed {total:.3f} mW")

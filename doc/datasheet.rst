@@ -166,9 +166,9 @@ Every figure is given at three corners.
 Power
 -----
 
-The loop bench measures the current of each supply over the last ten reference
-cycles of the whole transistor loop in lock (tt, N = 12), so power is given by
-supply domain. The logic is RTL and is not part of that run, so its power is
+The loop bench measures the current of each supply over the ten reference
+cycles of the whole transistor loop that it runs in lock (tt, N = 12), so power
+is given by supply domain. The logic is RTL and is not part of that run, so its power is
 not included.
 
 .. include:: datasheet_results.rst
@@ -211,11 +211,15 @@ below are the model's at each corner.
 
 .. figure:: plots/lock_transient.png
 
-   The whole transistor loop at tt, started from the band and vctrl that the
-   model predicts. The PFD is held in reset until 400 ns and released with the
-   reference 0.5 ns ahead. The model's response to the same step is drawn over
-   the transistors' phase error, and the largest gap between them is the
-   model_agreement row.
+   The loop bench at tt, in the specification's two-run form. Left: the
+   settling run, with the transistor PFD, pump and filter around a stand-in
+   ring and divider fitted to the transistor ring, from a 0.5 ns step. Middle
+   and right: ten reference cycles of the whole transistor loop, started with
+   the filter at the vctrl where the free transistor ring reads N times the
+   reference and the PFD released with the reference 0.5 ns ahead. The model's
+   response from the same start is drawn over the transistors' phase error,
+   and the largest gap between them is the model_agreement row. The whole
+   loop from the step until it holds lock runs outside CI (make loop-whole).
 
 Phase noise and jitter
 ----------------------
@@ -226,7 +230,9 @@ comes from .noise runs at the lock point (pump, tail bias) and at the ring's
 bias points over one cycle, weighted by the ring's impulse sensitivity, which
 charge kicks in a noiseless transient give. Random jitter is integrated from
 10 kHz to 25 MHz at N = 12 and tt. The estimate misses its limit, mostly
-through the tail bias line vbn.
+through the tail bias line vbn, and it counts vbn alone of the bias lines: with
+vbp and vbc counted through the ring's sensitivity to each, the design review
+(RV-5) puts it near 62 ps.
 
 .. include:: datasheet_results.rst
    :start-after: .. part: noise

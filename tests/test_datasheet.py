@@ -272,13 +272,19 @@ def test_a_garbled_report_and_pending_list_fail(tmp_path):
 
 
 # POWER
-def test_power_by_supply_over_the_last_ten_cycles(run):
-    table = run / "txpll" / "spec" / "loop" / "tt" / "loop" / "run" / "loop.txt"
-    powers = datasheet.domain_power(table, 1.2)
-    # vddd draws 3 mA until 420 ns; the last ten cycles run from 430 to 630 ns
+def test_power_by_supply_over_the_ten_cycles_after_release(run):
+    table = run / "txpll" / "spec" / "loop" / "tt" / "transistor" / "leg" / "leg.txt"
+    powers = datasheet.domain_power(table, 1.2, 420e-9)
+    # vddd draws 3 mA until 420 ns; the ten cycles after the release at 420 ns
+    # run from 430 to 630 ns
     assert powers["vdda"] == pytest.approx(2.4, abs=1e-6)
     assert powers["vddc"] == pytest.approx(0.12, abs=1e-6)
     assert powers["vddd"] == pytest.approx(1.2, abs=1e-6)
+    # released at 400 ns, the cycles run from 410 to 610 ns, 10 ns of them at 3 mA (3.6 mW)
+    early = datasheet.domain_power(table, 1.2, 400e-9)
+    assert early["vddd"] == pytest.approx(1.2 + 2.4 * 10 / 200, abs=1e-6)
+    with pytest.raises(DatasheetError):
+        datasheet.domain_power(table, 1.2, 500e-9)
 
 
 def test_power_that_does_not_add_up_fails(run, tmp_path):
@@ -356,6 +362,11 @@ def test_model_errors_need_an_unbroken_series():
     assert plots.model_errors(figures) == pytest.approx([500e-12, 420e-12])
     with pytest.raises(plots.PlotError):
         plots.model_errors({"model_perr_001_ps": 500.0, "model_perr_003_ps": 420.0})
+    leg = {"tr_perr_001_ps": 499.5, "tr_perr_002_ps": 487.0, "tr_perr_010_ps": 1.0}
+    with pytest.raises(plots.PlotError):
+        plots.series(leg, "tr_perr_")
+    assert plots.series({"settle_perr_001_ps": 501.0, "settle_perr_002_ps": -3.0},
+                        "settle_perr_") == pytest.approx([501e-12, -3e-12])
     with pytest.raises(plots.PlotError):
         plots.model_errors({})
 

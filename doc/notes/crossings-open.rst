@@ -31,3 +31,13 @@ signoff/txpll.toml:
   from R + C1 beside C2. Both came from the bench's operating point, not from
   the filter (doc/notes/filter-fit-crossings.rst). The model now gives its
   figures at all four crossings.
+
+With the reordered divider the loop bench locks at N = 10 at ff, 1.14 V, 105 C
+(signoff sim signoff/crossings/txpll.toml loop_n10 --corner ff_hot_low, on
+commit 47e0525): the settling run locks, and the ten transistor cycles hold 100
+ring cycles and correct the 499.6 ps step by -448.3 ps. The model's step response
+differs from the transistors' by 23.8% of the step there, above the 20% that
+model_agreement holds at the three corners. Before the divider was reordered the
+same run failed: the divider alternated 12 and 4 ring cycles, so no reference
+edge could be placed.
+

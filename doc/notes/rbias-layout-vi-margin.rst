@@ -4,7 +4,7 @@ rbias layout: V-I loop margin after extraction
 The first drawn rbias placed the V-I mirrors (Mv4 to Mv7) at the far end of the
 PMOS row from the V-I pair, so nge and nga ran about 95 um and 140 um along the
 channel. In the bias bench at tt on the extracted vco (``signoff sim`` on a
-scratch configuration with the ring layout helper's vco) the V-I loop read
+scratch configuration with the first drawn vco) the V-I loop read
 49.8 deg of phase margin at 11.6 MHz, against 59.3 deg on the schematic. The
 mirror node nge carried 41.5 fF of wiring, nga 51.8 fF and nx 49.8 fF. The other
 loops moved little (core 87.5 deg, replica 62.3 deg in band 0).

@@ -83,13 +83,19 @@ def read_phase_noise(path):
     return table
 
 
-def model_errors(figures):
-    """The model's phase error at each reference edge (s), from model_perr_NNN_ps lines."""
-    numbered = sorted((int(name[11:14]), value) for name, value in figures.items()
-                      if name.startswith("model_perr_") and name.endswith("_ps"))
+def series(figures, prefix):
+    """Phase errors (s) printed as PREFIXNNN_ps from 001 without a gap."""
+    width = len(prefix)
+    numbered = sorted((int(name[width:width + 3]), value) for name, value in figures.items()
+                      if name.startswith(prefix) and name.endswith("_ps") and name[width:width + 3].isdigit())
     if not numbered or [index for index, _ in numbered] != list(range(1, len(numbered) + 1)):
-        raise PlotError("the loop bench printed no unbroken model_perr series")
+        raise PlotError(f"the loop bench printed no unbroken {prefix} series")
     return np.array([value for _, value in numbered]) * 1e-12
+
+
+def model_errors(figures):
+    """The model's phase error at each reference edge of the transistor leg (s)."""
+    return series(figures, "model_perr_")
 
 
 def note(figure, text):
@@ -125,38 +131,42 @@ def tuning_curves(run, label, out):
 
 
 def lock_transient(run, label, out):
+    """The loop bench at tt: the settling run, and the transistor leg against the model."""
     folder = corner_folder(run, "loop", "tt")
-    figures = datasheet.read_figures(folder / "command.log")
-    waves = spice.load_table(folder / "loop" / "run" / "loop.txt")
-    time = waves["time"]
-    vdd = float(np.max(waves["ref_clk"]))
-    if not 1.0 < vdd < 1.4:
-        raise PlotError(f"the reference swings to {vdd:.3f} V, not near 1.2 V")
-    ref = measure.crossings(time, waves["ref_clk"], vdd / 2, "rise")
-    fb = measure.crossings(time, waves["fb"], vdd / 2, "rise")
-    ref = ref[ref > loop.T_RELEASE][:-1]
-    errors = measure.phase_errors(ref, fb)
+    log = folder / "command.log"
+    figures = datasheet.read_figures(log)
+    settling = series(figures, "settle_perr_")
+    leg = series(figures, "tr_perr_")
     predicted = model_errors(figures)
-    if predicted.size != errors.size:
-        raise PlotError(f"{predicted.size} model errors for {errors.size} reference edges")
+    if predicted.size != leg.size:
+        raise PlotError(f"{predicted.size} model errors for {leg.size} transistor cycles")
+    waves = spice.load_table(folder / "transistor" / "leg" / "leg.txt")
+    release = datasheet.need(figures, "tr_release_ns", log) * 1e-9
+    modulus = int(datasheet.need(figures, "n", log))
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 5), sharex=True)
-    top.plot(time * 1e6, waves["vctrl"], lw=0.6)
-    top.axvline(loop.T_RELEASE * 1e6, color="0.5", lw=0.6, ls="--")
-    top.set_ylabel("vctrl (V)")
-    top.set_title(f"Closed loop on transistors, tt, N = {loop.N}, band "
-                  f"{int(datasheet.need(figures, 'band', folder))}, "
-                  f"{loop.PHASE_STEP * 1e9:g} ns step when the PFD is released", fontsize=9)
-    bottom.axhspan(-loop.LOCK_PS, loop.LOCK_PS, color="0.88", zorder=0)
-    bottom.plot(ref * 1e6, errors * 1e12, ".", ms=3, label="transistors")
-    bottom.plot(ref * 1e6, predicted * 1e12, lw=0.8, label="model")
-    bottom.set_ylabel("phase error at the PFD (ps)")
-    bottom.set_xlabel("time (us)")
-    bottom.legend(fontsize=8)
-    for axis in (top, bottom):
+    figure, (left, middle, right) = plt.subplots(1, 3, figsize=(11, 3.6))
+    left.axhspan(-loop.LOCK_PS, loop.LOCK_PS, color="0.88", zorder=0)
+    left.plot(np.arange(1, settling.size + 1), settling * 1e12, ".", ms=3)
+    left.set_title("Settling run: transistor PFD, pump, filter\naround the fitted stand-in ring", fontsize=8)
+    left.set_xlabel("reference cycle")
+    left.set_ylabel("phase error at the PFD (ps)")
+    middle.plot((waves["time"] - release) * 1e9, waves["vctrl"] * 1e3, lw=0.6)
+    middle.set_title("Transistor leg: vctrl", fontsize=8)
+    middle.set_xlabel("time after the PFD's release (ns)")
+    middle.set_ylabel("vctrl (mV)")
+    right.axhspan(-loop.LOCK_PS, loop.LOCK_PS, color="0.88", zorder=0)
+    cycles = np.arange(1, leg.size + 1)
+    right.plot(cycles, leg * 1e12, ".", ms=4, label="transistors")
+    right.plot(cycles, predicted * 1e12, lw=0.8, label="model")
+    right.set_title(f"Transistor leg: whole loop, band {int(datasheet.need(figures, 'band', log))}", fontsize=8)
+    right.set_xlabel("reference cycle after release")
+    right.legend(fontsize=7)
+    for axis in (left, middle, right):
         axis.grid(True, lw=0.3)
+    figure.suptitle(f"Loop bench at tt, N = {modulus}, {loop.PHASE_STEP * 1e9:g} ns step at the PFD's release",
+                    fontsize=9)
     note(figure, f"{label}; loop bench at tt, {source(run, 'loop', ('tt',))}; grey: lock window")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
 

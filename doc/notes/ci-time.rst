@@ -1,0 +1,54 @@
+CI: the clean-clone run past its time
+=====================================
+
+A clean clone of commit 724deeb took 169 minutes of wall time through .ci/run
+on this 8-core machine and 843 CPU minutes for the txpll configuration alone,
+and 16 items of the spec group gave no value. The loop bench passed its 60
+minutes of wall time at every corner, and the spur and lor benches passed their
+20 minutes. Run alone, the whole transistor loop at tt passed 45 CPU minutes at
+1.84 of its 2.12 us.
+
+There were three causes:
+
+- signoff counts a command bench as one core, but most of our command benches
+  ran two ngspice jobs, so signoff's 8 jobs became 12 to 14 processes on 8
+  cores and every bench's wall time stretched.
+- The whole transistor loop takes more than the 30 CPU minutes a corner that
+  the specification allows it on this machine.
+- Long fixed runs and repeated sweeps: the band-step power-up ran 3.5 us, the
+  lor runs 0.81 us each, the spur bench at a 5 ps step with probes of 8 periods,
+  and both the latch-width fault and the vco configuration reran the 32-band
+  ring sweep at three corners.
+
+What we changed:
+
+- Every command bench takes its ngspice worker count from BENCH_WORKERS. make
+  test sets it to 1 and gives signoff every core, so no more ngspice jobs run
+  than there are cores. The vco configuration has only three bench runs, so
+  there each takes two workers on half the cores. Hand runs take two.
+- The lock rows moved to the specification's two-run form
+  (doc/notes/loop-two-runs.rst): 739, 681 and 710 CPU s at tt, ss and ff in
+  hand runs, against over 2,700 s for the whole loop at tt. The whole loop
+  stays as make loop-whole.
+- The latch-width fault now moves a block row of a four-point start check
+  (bench start: bands 0 and 31 at both ends of the window, and the
+  pair-to-latch ratio), 74 CPU s at tt. The vco configuration's row reads the
+  bands' window ends only (ring --edges), which is all that the gap-free range
+  uses.
+- The ring bench measures 6 cycles a point instead of 10: 1,527 CPU s at tt,
+  with range_high 1,137.5 MHz against 1,138.2 MHz.
+- The band-step bench runs 30 steps a cycle, steps the band 40 ns after the
+  start and runs 260 ns after it, and drives the power-up in 200 ns chunks
+  until clk_r4 has held within 0.5% for 300 ns with under 0.1% of drift: at tt
+  the power-up stopped at 1.6 us with a settling time of 1,012.9 ns (1,018.2 ns
+  from a fixed 2.0 us run), and the bench took 1,533 CPU s against 1,979 s.
+- The lor runs stop the reference in cycle 16, four cycles after out_en rises,
+  and run 10 cycles after it: 1,105 CPU s at tt for both runs, flag after 3.29
+  periods.
+- The spur bench runs at a 20 ps step with probes of 5 periods, 294 CPU s at
+  tt against 658 s, with the same spur (doc/notes/spur-bench-start.rst).
+- The quad bench's operating point stops within 3% of 600 MHz instead of 0.3%,
+  which saves two to four ring runs a sample.
+
+All figures above are from signoff sim at tt on this machine with other runs
+beside it. The clean-clone run of the result is in doc/cpu_time.rst.

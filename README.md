@@ -18,6 +18,26 @@ is a ratio of like resistors.
                    band[4:0], p[2:0], cp_en, vc_preset, out_en, lor (async) --> analog
 ```
 
+## Start here
+
+The sign-off command `signoff` and the tools below must be on PATH, and the kit
+under `$PDK_ROOT` (default /opt/pdk). Every make target builds what it needs
+first: the xschem netlists, the drawn vco and c2c with their extractions, and a
+Python environment in build/venv, which goes first on PATH for what make starts.
+
+| Job | Command |
+|---|---|
+| The closed loop at tt (two-run form: settling run, then ten reference cycles of the whole transistor loop) | `make loop` (`CORNER=ss` or `ff` for another corner) |
+| The whole transistor loop from a 0.5 ns step until it holds lock, outside CI | `make loop-whole` |
+| The test command, which CI runs (pytest, then `signoff run` on every configuration) | `make test` |
+| pytest alone | `make pytest` |
+| One bench at one corner | `make sim BENCH=ring CORNER=ss` |
+| One bench at a crossing of the ranges | `make sim CONFIG=signoff/crossings/txpll.toml BENCH=bias CORNER=ss_cold` |
+
+`signoff run` ends in one line, and only `SIGNOFF PASS` on that line is signed
+off. `SIGNOFF OPEN` means that what fails is on the pending list
+(signoff/pending), which the test command prints.
+
 ## Results
 
 The ring and its replica bias are drawn as one cell, vco, in Magic
@@ -135,11 +155,13 @@ is on the pending list (signoff/pending), which the test command prints.
 | Command | What it does |
 |---|---|
 | `make test` | Builds the netlists and the drawn vco, runs the pytest tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make pytest` | The pytest tests alone |
+| `make sim BENCH=... CORNER=...` | One bench at one corner or crossing (`CONFIG=signoff/crossings/txpll.toml`) through `signoff sim` |
 | `make layout` | Draws dcell, rbias and the top cell vco (layout/vco.tcl) and c2c (layout/c2c.tcl) in Magic into build/layout |
 | `make layout-netlist` | Extracts the drawn vco and c2c (`signoff extract`) and merges their identical fingers into build/layout/vco.spice and c2c.spice, the netlists every bench reads |
 | `make layout-png` | Writes doc/plots/vco_layout.png from the GDS |
-| `make loop` | Runs the model bench and the whole transistor loop at the typical corner, printing their figures (about 25 CPU minutes) |
-| `make loop-two-runs` | The specification's two-run form of the loop at CORNER (default tt) |
+| `make loop` | The loop bench at CORNER (default tt): the model's block fits, the settling run around a stand-in ring fitted to the transistor ring, and ten reference cycles of the whole transistor loop started in lock with a 0.5 ns step (about 12 CPU minutes) |
+| `make loop-whole` | The whole transistor loop at CORNER from the model's band and vctrl with a 0.5 ns step, until it has settled and held ten cycles (30 to 45 CPU minutes) |
 | `make swap` | The behavioural loop with one transistor block swapped in at a time |
 | `make curves` | Runs the ring bench at three corners and writes the ring curves that the logic bench reads (tests/cases/ring_curves_*.csv) |
 | `make crossings` | Each block's shortest bench and the model at the crossings of the ranges, recorded in doc/crossings.rst |
