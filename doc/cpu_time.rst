@@ -1,150 +1,177 @@
 CPU time of the benches
 =======================
 
-Every ngspice run is single-threaded. The figures are ngspice's own CPU time,
-read by the bench scripts from the child process (benches/spice.py), or, for the
-deck benches, signoff's own timing of a hand run of that bench. They were taken
-on this machine (8 cores) with other runs beside it, and they move by 10 to 20%
-with the load. Wall time is about half the CPU time where a bench runs two
-ngspice jobs side by side.
+Every ngspice run is single-threaded. The figures below are from the
+clean-clone run of .ci/run on commit 47e0525 with an empty HOME on this 8-core
+machine (make test: pytest, then signoff run on signoff/txpll.toml and
+signoff/vco.toml). make test runs each command bench with one ngspice job at a
+time (BENCH_WORKERS=1) and gives signoff every core, so no more ngspice jobs ran
+than there are cores. From minute 56 of the run, make crossings ran beside it on
+the same machine (up to eight more ngspice jobs), so the band-step, bias,
+bias_cold, pfdcp and lor figures and everything in the faults and vco groups
+were taken on an oversubscribed machine and are high.
 
-Block benches
--------------
+Wall time is from the start of a bench run's command to the end of its log, and
+CPU is the bench's own ngspice CPU time (cpu_s, read from the child processes).
+The deck benches print no CPU time; a deck is one ngspice run, so its CPU time
+is close to its wall time.
 
-The benches that simulate vco read its merged extraction since the ring was
-drawn (commit 6222e00 and its hand runs); the others are unchanged.
+Whole run
+---------
+
+.ci/run took 1 hour 41 minutes of wall time and 482 CPU minutes (28,763 s of
+user and 173 s of system time for the whole process tree, from /usr/bin/time).
+The txpll configuration's spec group took 4,480 s and its faults group 1,010 s;
+the vco configuration's spec group took 510 s. This is above the 60 minutes and
+400 CPU minutes that we hold CI to. The ring sweep, the spur bench, the
+band-step bench, the lor bench and the loop bench take 266 of the 482 CPU
+minutes.
+
+Benches of the txpll configuration
+----------------------------------
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - tt
-     - ss
-     - ff
-     - Run
-   * - ring (32 bands, 108 points, c2c loads), extracted
-     - 996 s
-     - 845 s
-     - 1,024 s
-     - signoff sim signoff/vco.toml ring (cpu_s)
-   * - ring, schematic
-     - 691 s
-     - 697 s
-     - 728 s
-     - signoff sim ring after the bias noise change (cpu_s)
-   * - ring, extracted one finger a device (before the merge)
-     - 4,203 s
-     -
-     -
-     - the ring layout's scratch run at tt (cpu_s)
-   * - bias (three kicked holds of 1 us, broken-loop AC, power-up), extracted
-     - 581 s
-     - 549 s
-     - 769 s
-     - clean-clone CI run at tt, signoff sim bias at ss and ff (cpu_s); 3,117 s at tt on the unmerged extraction
-   * - bias, schematic
-     - 491 s
-     - 430 s
-     - 595 s
-     - signoff sim bias after the bias noise change (cpu_s)
-   * - bandstep (five band steps, a 3.5 us power-up), extracted
-     - 2,312 s
-     - 2,019 s
-     - 2,707 s
-     - signoff sim bandstep (cpu_s)
-   * - lor (two runs of 0.81 us, logic in d_cosim), extracted
-     - 1,069 s
-     - 657 s
-     - 1,091 s
-     - signoff sim lor, both runs added
-   * - supply (operating point search, injector scaling, one 350 ns run), extracted
-     - 169 s
-     - 184 s
-     - 232 s
-     - signoff sim supply (cpu_s)
-   * - quad (one sample), extracted
-     - 40 to 90 s
-     -
-     -
-     - signoff sim quad with 20 samples at tt
-   * - model (block fits, noise, search), extracted
-     - 212 s
-     - 203 s
-     - 224 s
-     - the model part of the loop bench (cpu_s)
-   * - pfdcp
-     - 271 s
-     - 373 s
-     - 267 s
-     - signoff sim pfdcp
-   * - div (moduli 8 to 15, frequency sweep, a lone div23)
-     - about 240 s
-     - about 250 s
-     - about 250 s
-     - signoff sim div
-   * - cgate (both gates and the enable synchroniser)
-     - 31 s
-     - 35 s
-     - 34 s
-     - hand runs of benches/cgate.sp
-   * - logic (cocotb cases and the reset test on Icarus)
-     - 18 s
-     -
-     -
-     - signoff sim logic (no corners)
-   * - pump, filter, pfd, div4, c2c
-     - 5, 1, 30, 12 and 8 s
-     -
-     -
-     - signoff sim at tt (first landing)
+     - Runs
+     - Minutes
+     - Longest wall (min)
+     - Wall, all runs (min)
+     - CPU, all runs (min)
+   * - ring (32 bands, 102 points)
+     - tt, ss, ff
+     - 60
+     - 26.5
+     - 75.7
+     - 65.5
+   * - spur
+     - tt, ss, ff, 10 samples
+     - 20
+     - 6.8
+     - 80.0
+     - 65.9
+   * - bandstep (five band steps, power-up until settled)
+     - tt, ss, ff
+     - 80
+     - 28.3
+     - 77.1
+     - 63.2
+   * - lor (two runs of 0.53 us)
+     - tt, ss, ff
+     - 60
+     - 18.6
+     - 44.8
+     - 42.2
+   * - loop (two-run form)
+     - tt, ss, ff
+     - 40
+     - 11.8
+     - 32.0
+     - 29.8
+   * - quad
+     - 20 samples at tt
+     - 10
+     - 1.6
+     - 29.2
+     - 26.2
+   * - bias
+     - tt, ss, ff
+     - 40
+     - 10.4
+     - 26.8
+     - 26.1
+   * - pfdcp (deck)
+     - tt, ss, ff
+     - 40
+     - 8.3
+     - 23.0
+     - about the wall time
+   * - model
+     - tt, ss, ff
+     - 20
+     - 6.2
+     - 16.9
+     - 16.7
+   * - supply
+     - tt, ss, ff
+     - 15
+     - 5.1
+     - 15.1
+     - 14.2
+   * - bias_cold
+     - tt, ss, ff
+     - 30
+     - 4.7
+     - 12.8
+     - 12.2
+   * - flow (OpenROAD, two threads)
+     - no corners
+     - 30
+     - 7.9
+     - 7.9
+     - 12.4 (the flow's own)
+   * - div (deck)
+     - tt, ss, ff
+     - 30
+     - 2.7
+     - 7.5
+     - about the wall time
+   * - div_hot (deck)
+     - tt, ss, ff at 105 C, 1.14 V
+     - 30
+     - 0.9
+     - 2.4
+     - about the wall time
+   * - start
+     - tt, ss, ff
+     - 10
+     - 0.9
+     - 2.3
+     - 2.2
+   * - pfd, cgate, div4, c2c, pump, filter (decks)
+     - tt, ss, ff each
+     - 30
+     - 0.8
+     - 5.5
+     - about the wall time
+   * - logic (cocotb on Icarus)
+     - no corners
+     - 15
+     - 0.6
+     - 0.6
+     - 0.6
 
-Closed loop
------------
+Every bench's longest run took under half of its minutes.
 
-The loop bench runs the model bench and then the whole transistor loop (about
-500 MOSFETs) from the band and vctrl that the model predicts. The loop starts
-with uic, because the operating point of the dynamic TSPC nodes had not converged
-after 14 CPU minutes (doc/notes/loop-start-up.rst). The PFD is held until 400 ns,
-because the replica bias, now with its nb capacitor, needs 200 to 330 ns to start
-from 0 V. The run then lasts 1.5 us and ten reference cycles.
+Faults and the vco configuration
+--------------------------------
+
+The faults group reruns the start bench under the latch-width fault and the
+model bench under the filter fault at tt, ss and ff, and the logic bench under
+the lordet fault, one after the other: 1,010 s in all. The vco configuration's
+ring bench (every band at both ends of the window, two workers a run) took 8.0,
+7.3 and 8.4 minutes of wall time and 13.3, 11.7 and 14.4 CPU minutes at tt, ss
+and ff, against 40 minutes; its DRC took 28 s and LVS 5 s.
+
+Hand runs
+---------
+
+These were taken with signoff sim at one corner, with other runs beside them
+(doc/notes/ci-time.rst, doc/notes/loop-two-runs.rst).
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - tt
-     - ss
-     - ff
-   * - Whole transistor loop with the extracted vco, 2.12 us with its placing run (loop_cpu_s, loop bench, hand runs)
-     - 1,694 s
-     - 1,452 s
-     - 1,811 s
-   * - The same in the clean-clone CI run
-     - 1,371 s
-     - 1,299 s
-     - 1,631 s
-   * - The same on the schematic
-     - 1,440 s
-     - 1,307 s
-     - 1,615 s
-   * - The model's block fits before it (cpu_s, loop bench)
-     - 236 s
-     - 236 s
-     - 214 s
-   * - The same before the repairs, 2.5 us, PFD held 60 ns (first landing)
-     - 1,748 s
-     - 1,630 s
-     - 2,112 s
-
-On the schematic the whole transistor loop fitted in the 30 CPU minutes that
-the specification allows a corner (27 minutes at ff), so the loop bench is the
-whole loop everywhere. With the extracted vco the hand runs took 28.2, 24.2 and
-30.2 CPU minutes, with up to nine other ngspice runs beside them on the 8 cores,
-and the clean-clone CI run 22.9, 21.6 and 27.2 minutes. ff is near the line, and
-the two-run form stays available as make loop-two-runs.
-
-The clean-clone run of .ci/run (make test: the drawn vco and its extraction,
-pytest, then signoff run on signoff/txpll.toml and signoff/vco.toml) took
-69 minutes 18 seconds of wall time on 8 cores on commit 6222e00, with the txpll
-spec check 2,984 s, its faults check 754 s and the vco configuration's ring
-bench 382 s. Before the ring was drawn it took 57 minutes 21 seconds.
+     - CPU
+   * - Whole transistor loop at tt (make loop-whole), the review's run alone on this machine
+     - over 2,700 s at 1.84 of its 2.12 us
+   * - Loop bench in the two-run form at tt, ss and ff
+     - 739, 681 and 710 s
+   * - Loop bench at N = 10 at ff, 1.14 V, 105 C (loop_n10), one worker
+     - 722 s
+   * - Spur bench at tt at a 5, 10 and 20 ps step
+     - 658, 416 and 294 s
+   * - Band-step bench at tt, power-up to a fixed 2.0 us and until settled
+     - 1,979 and 1,533 s

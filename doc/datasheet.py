@@ -16,7 +16,8 @@ if str(ROOT) not in sys.path:
 from benches import measure, spice, two_runs  # noqa: E402
 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
-WHERE = re.compile(r"^(\w+)(?: sample (\d+)|, (\w+) of (\d+) samples)?$")
+# A row with an at key has its conditions after the corner (tt temp=105 vdd=1.14).
+WHERE = re.compile(r"^(\w+)(?: \w+=[-+0-9.e]+)*(?: sample (\d+)|, (\w+) of (\d+) samples)?$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 CELLS_TITLE = re.compile(r"^\* The cells of bench (\w+)$")
 CELL_HEADER = re.compile(r"^\* (\w+)(, extracted by .+)?$")
@@ -246,7 +247,8 @@ def run_source(folder, bench, corners, measured=()):
     texts = {}
     for corner in corners:
         runs = [path for path in sorted((folder / "spec" / bench).glob(f"{corner}*"))
-                if path.is_dir() and re.fullmatch(rf"{re.escape(corner)}(_sample_\d+)?", path.name)]
+                if path.is_dir() and re.fullmatch(rf"{re.escape(corner)}(_sample_\d+|(_[a-z]+_[-+0-9.e]+)+)?",
+                                                  path.name)]
         if not runs and corner in measured:
             raise DatasheetError(f"{folder / 'spec' / bench}: figures at {corner} but no run folder")
         for run in runs:

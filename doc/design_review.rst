@@ -599,6 +599,9 @@ in signoff/pending.
        four-point start check instead of the 32-band sweep, the vco row reads
        the bands' window ends only, the band-step power-up stops once settled,
        and the lor, spur and quad runs are shorter. Every row and limit is kept.
+       The clean-clone run of commit 47e0525 passed in 101 minutes and 482 CPU
+       minutes, every bench under half its minutes: still above the 60 minutes
+       and 400 CPU minutes that CI is held to, so this case stays open.
      - doc/cpu_time.rst, from the clean-clone run.
    * - QR-1
      - high

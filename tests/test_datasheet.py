@@ -375,3 +375,15 @@ def test_tuning_curves_plot(run, tmp_path):
     out = tmp_path / "tuning.png"
     plots.tuning_curves(run, "small test run", out)
     assert 0 < out.stat().st_size < 150_000
+
+
+def test_values_of_a_row_with_conditions(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "div_hot_moduli,tt temp=105 vdd=1.14,1.0,,schematic\n"
+                    "div_hot_moduli,ff temp=105 vdd=1.14,0.0,,schematic\n")
+    figures = datasheet.read_values(path)
+    assert [(figure.corner, figure.value) for figure in figures["div_hot_moduli"]] == [("tt", 1.0), ("ff", 0.0)]
+    path.write_text("row,where,value,unit,netlist\ndiv_hot_moduli,tt temp=,1.0,,schematic\n")
+    with pytest.raises(DatasheetError):
+        datasheet.read_values(path)

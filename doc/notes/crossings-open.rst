@@ -12,8 +12,12 @@ The bias case below has since been mended:
   zero (doc/notes/rbias-startup-cold.rst). The bias bench now starts and meets
   its margins at all four crossings.
 
-make crossings was run again on commit 464c90a, with the extracted vco and c2c,
-and every other block's rows hold at all four crossings.
+make crossings was run again on the code of commit 47e0525, with the start-up
+change and the reordered divider (doc/crossings.rst, with eight more ngspice
+jobs of a CI run beside it). Every block's rows hold at all four crossings, the
+ring's with at least 40.0% band overlap (ss, -40 C) and a range from 288.4 to
+1,022.7 MHz at its narrowest. Only random_jitter misses there, as at the
+corners (18.5 to 24.2 ps against 12 ps), and it stands in signoff/pending.
 
 These were mended, and the benches were rerun at all four crossings with
 signoff sim signoff/crossings/txpll.toml and at tt, ss and ff with

@@ -41,103 +41,92 @@ off. `SIGNOFF OPEN` means that what fails is on the pending list
 ## Results
 
 The ring and its replica bias are drawn as one cell, vco, in Magic
-(layout/vco.tcl), with zero DRC errors in the kit's deck and an LVS match in
-netgen (201 devices, 17 ports; 26,345 um2, 2,648 fF of wiring). The c2c buffer
-is drawn alone (layout/c2c.tcl; 13 devices, 5 ports, 739.6 um2, input pair
-common-centroid). Every bench that simulates vco or c2c reads their extractions,
-capacitance only, with identical fingers merged into one instance each
-(build/layout/vco.spice and c2c.spice, made by `make layout-netlist`). The other
-blocks are schematics (xschem leaf cells and SPICE levels), and some rows come
-from the model fitted to them. Each figure names its run: unless a row says
-otherwise, "extracted" figures are hand runs of `signoff sim` on the inputs of
-commit 6222e00 (schematic c2c), which the clean-clone CI run on that commit
-repeated at the three corners with the same figures; with the drawn c2c the
-ring's figures moved by 0.2% or less (ring bench by hand at three corners).
-"Schematic" figures are from earlier runs on cells that have not changed since.
-The datasheet (doc/datasheet.rst) has every row with its margin, generated from
-a whole run.
+(layout/vco.tcl; 207 devices and 17 ports, 26,384 um2, 2,671 fF of wiring), and
+the c2c buffer alone (layout/c2c.tcl; 13 devices and 5 ports, 739.6 um2), each
+with zero DRC errors in the kit's deck and an LVS match in netgen. Every bench that simulates
+vco or c2c reads their extractions, capacitance only, with identical fingers
+merged into one instance each (build/layout/vco.spice and c2c.spice, made by
+`make layout-netlist`). The other blocks are schematics (xschem leaf cells and
+SPICE levels), and some rows come from the model fitted to them.
+
+Unless a row says otherwise, every figure below is from one clean-clone run of
+.ci/run on commit 47e0525 with an empty HOME on 8 cores (`make test`: pytest,
+then `signoff run` on signoff/txpll.toml and signoff/vco.toml). The datasheet
+(doc/datasheet.rst) has every row with its margin, generated from the same run.
 
 ![The drawn vco: rbias on the left, four dcells on the right](doc/plots/vco_layout.png)
 
-| Row (specification) | Limit | tt | ss | ff | Source, run |
+| Row (specification) | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| range_low (MHz) | <= 500 | 349.9 | 324.3 | 370.9 | extracted, ring bench (`signoff sim signoff/vco.toml ring`) |
-| range_high (MHz) | >= 600 | 1138.2 | 997.0 | 1277.5 | extracted, same run |
-| drawn_range_high (MHz, vco configuration) | >= 600 | 1136.7 | 995.4 | 1276.2 | extracted vco and c2c, ring bench by hand after c2c was drawn |
-| band_overlap (%) | >= 20 | 54.7 | 47.1 | 62.6 | extracted, same run |
-| ring_starts | 1 | 1 | 1 | 1 | extracted, same run |
-| pair_to_latch | >= 2 | 3.0 | 3.0 | 3.0 | extracted netlist, same run |
+| range_low (MHz) | <= 500 | 349.3 | 323.7 | 370.3 | extracted, ring bench |
+| range_high (MHz) | >= 600 | 1136.7 | 994.8 | 1277.4 | extracted, ring bench |
+| drawn_range_high (MHz, vco configuration) | >= 600 | 1136.7 | 994.8 | 1277.4 | extracted, ring bench on the bands' window ends |
+| band_overlap (%) | >= 20 | 54.7 | 47.2 | 62.6 | extracted, ring bench |
+| ring_starts | 1 | 1 | 1 | 1 | extracted, ring bench |
+| pair_to_latch | >= 2 | 3.0 | 3.0 | 3.0 | extracted netlist, ring bench |
 | ring_starts_mismatch (20 samples) | 1 | 1 in 20 of 20 | | | extracted, quad bench at tt |
-| quadrature_error (stretch, deg) | +-4 at 3 sigma | 17.1, not met | | | extracted, quad bench at tt (mean +0.2, sigma 5.7; c2c mismatch) |
-| lock_typical, lock | 1 | 1 | 1 | 1 | extracted vco, loop bench (whole transistor loop) |
-| power (mW) | <= 14 | 3.99 | 3.57 | 4.56 | extracted vco, loop bench, last ten cycles in lock |
-| model_agreement (%) | <= 20 | 10.6 | 18.6 | 6.9 | model against the whole transistor loop, loop bench |
-| bandwidth (MHz) | 1.5 to 3 | 1.95 | 1.81 | 2.14 | model fitted to the extracted ring, worst of N = 10, 11, 12, loop bench |
+| quadrature_error (stretch, deg) | +-4 at 3 sigma | -21.9 to +16.1, not met | | | extracted, quad bench at tt (mean -2.9, sigma 6.3; c2c mismatch) |
+| lock_typical, lock | 1 | 1 | 1 | 1 | loop bench, two-run form: settling run with a stand-in ring, then ten cycles of the whole transistor loop with the extracted vco |
+| power (mW) | <= 14 | 4.02 | 3.59 | 4.58 | the loop bench's ten transistor cycles in lock |
+| model_agreement (%) | <= 20 | 9.9 | 14.1 | 9.9 | model against the loop bench's ten transistor cycles |
+| bandwidth (MHz) | 1.5 to 3 | 1.96 | 1.80 | 2.15 | model fitted to the extracted ring, worst of N = 10, 11, 12 |
 | phase_margin (deg) | >= 55 | 64.5 | 65.1 | 63.5 | same |
-| lock_time (us) | <= 20 | 11.03 | 11.67 | 11.67 | model (search model with the RTL's numbers), loop bench |
-| random_jitter (ps) | <= 12 | 20.4, not met | | | model estimate on the extracted ring, loop bench at tt (signoff/pending) |
-| supply_jitter (ps) | <= 30 | 95.2, not met | 112.5, not met | 112.6, not met | extracted, supply bench (signoff/pending) |
-| supply_ripple (mV, 20 MHz component) | >= 20 | 20.44 | 20.40 | 20.41 | extracted, supply bench (raw 281, 233, 319 mV pk-pk) |
-| lor_flag (periods) | <= 8 | 3.19 | 3.45 | 3.01 | RTL in d_cosim with the extracted vco and gates on transistors, lor bench |
-| lor_stopped | 1 | 1 | 1 | 1 | same runs |
-| lor_min_pulse (%) | >= 45 | 48.95 | 48.57 | 49.52 | same runs |
-| logic_bench (failures) | 0 | 0 | | | cocotb on Icarus on the extracted ring's curves, logic bench (no corners) |
+| lock_time (us) | <= 20 | 11.67 | 11.67 | 11.67 | model (search model with the RTL's numbers) |
+| random_jitter (ps) | <= 12 | 20.4, not met | | | model estimate, vbn the only bias line counted (signoff/pending) |
+| supply_jitter (ps) | <= 30 | 76.4, not met | 90.1, not met | 92.9, not met | extracted, supply bench (signoff/pending) |
+| supply_ripple (mV, 20 MHz component) | >= 20 | 20.44 | 20.40 | 20.41 | extracted, supply bench |
+| lor_flag (periods) | <= 8 | 3.25 | 3.55 | 2.91 | RTL in d_cosim with the extracted vco and gates on transistors, lor bench |
+| lor_stopped | 1 | 1 | 1 | 1 | lor bench |
+| lor_min_pulse (%) | >= 45 | 48.90 | 48.49 | 49.44 | lor bench |
+| logic_bench (failures) | 0 | 0 | | | cocotb on Icarus, logic bench (no corners) |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus, logic bench |
-| reference_spur (dBc) | <= -32 | -93.1 | -91.4 | -93.1 | PFD, pump and filter on transistors (schematic) around a ring fitted to the extracted vco, spur bench by hand, in the form committed as 42ff982 |
-| reference_spur_mismatch (dBc, 10 samples) | <= -32 | -95.3 to -91.0 | | | same bench, 10 mismatch samples at tt |
-| flow_violations | 0 | 0 | | | the logic through the stock OpenROAD flow, flow bench by hand (no corners) |
-| flow_setup (ns, slow and fast, 5% derate) | >= 0 | 0.148 | | | same run; worst at the slow corner |
-| flow_hold (ns, slow and fast, 5% derate) | >= 0 | 0.055 | | | same run; worst at the fast corner |
+| reference_spur (dBc) | <= -32 | -93.4 | -91.6 | -93.2 | PFD, pump and filter on transistors around a ring fitted to the extracted vco, spur bench |
+| reference_spur_mismatch (dBc, 10 samples) | <= -32 | -95.6 to -91.0 | | | spur bench, 10 mismatch samples at tt |
+| flow_violations | 0 | 0 | | | the logic through the stock OpenROAD flow, flow bench (no corners) |
+| flow_setup (ns, slow and fast, 5% derate) | >= 0 | 0.148 | | | flow bench, worst at the slow corner |
+| flow_hold (ns, slow and fast, 5% derate) | >= 0 | 0.055 | | | flow bench, worst at the fast corner |
 
 The random jitter is a model estimate from .noise at the lock point and the
-ring's impulse sensitivity. At tt the ring's own cells give 11.3 ps, the tail bias
-line vbn 16.9 ps, the pump 1.2 ps and the filter resistor 1.3 ps. Three recorded
-attempts on the replica bias took the estimate from 29.5 ps to 20.2 ps on the
-schematic (doc/notes/rbias-vbn-noise.rst); the row stays in signoff/pending,
-because a quieter delay cell is needed as well.
+ring's impulse sensitivity. It counts the tail line vbn alone of the bias lines;
+with vbp and vbc weighted by the ring's sensitivity to each, the design review
+(RV-5) puts it near 62 ps at tt. The supply bench scales a 20 MHz inverter
+injector to 20 mV of 20 MHz component at the cell supply, but the total ripple
+it makes is about 14 times that (RV-6), so its figure is not yet on the
+specified stimulus. Both rows stand in signoff/pending; the quiet ring
+(revision B of the plan) is the design that is to meet them.
 
-The supply bench drives vdda through 0.1 nH and 50 mOhm with the IP's own decap,
-and scales a 20 MHz inverter injector (RC 5 ns) to 20 mV pk-pk of 20 MHz
-component, which takes peaks near 1 A. The ring's gain from vdda at 20 MHz is
-112, 295 and 169 MHz/V against the 50 MHz/V budget, mostly through the bias
-lines' tracking of vdda near 20 to 44 MHz. Three recorded attempts on the bias
-decaps reached 53.4 ps at tt at best (doc/notes/vco-supply-attempts.rst).
-
-| Block row (signoff/txpll.toml) | Limit | tt | ss | ff | Source, run |
+| Block row (signoff/txpll.toml) | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| bias_settled: bias node spread after a kick (mV) | <= 2 | 0.0003 | 0.0002 | 0.0004 | extracted, bias bench (clean-clone CI run) |
-| bias_ring_steady: ring frequency spread (%) | <= 0.2 | 0.028 | 0.007 | 0.062 | same runs |
-| bias_margin: worst loop phase margin (deg) | >= 45 | 57.1 | 61.6 | 51.9 | same runs, Tian's method, bands 0 and 31 |
-| bias_starts: start-up from 0 V within 400 ns | 1 | 1 | 0, not met | 1 | same runs (ss ends 3.8% from the operating point; signoff/pending) |
-| pfdcp_offset: static phase offset (ps) | -10 to 10 | +0.26 | +2.86 | -0.67 | schematic, pfdcp bench |
-| bandstep_band_settle (ns) | <= 320 | 64.8 | 82.7 | 55.3 | extracted vco, band-step bench |
-| bandstep_powerup_settle (ns) | <= 2560 | 1003 | 1209 | 827 | same run |
-| gate_min_pulse (%) | >= 45 | 48.6 | 47.7 | 48.8 | schematic, cgate bench with the shared enable |
-| gate_iq_cycle, gate_iq_stop and start | same cycle | 1, 0 | 1, 0 | 1, 0 | cgate bench (schematic) and lor bench (extracted vco) |
+| start_ring_starts, start_pair_to_latch | 1, >= 2 | 1, 3.0 | 1, 3.0 | 1, 3.0 | extracted, start bench (bands 0 and 31 at the window's ends) |
+| bias_settled: bias node spread after a kick (mV) | <= 2 | 0.0010 | 0.0001 | 0.0016 | extracted, bias bench |
+| bias_ring_steady: ring frequency spread (%) | <= 0.2 | 0.016 | 0.010 | 0.065 | bias bench |
+| bias_margin: worst loop phase margin (deg) | >= 45 | 57.1 | 61.6 | 51.9 | bias bench, Tian's method, bands 0 and 31 |
+| bias_starts: from 0 V and from the stuck levels within 400 ns | 1 | 1 | 1 | 1 | bias bench |
+| bias_release: nc when the start-up lets go (% of its level) | >= 20 | 43.8 | 42.1 | 41.9 | bias bench |
+| bias_cold_starts, bias_cold_margin (-40 C, 1.14 V) | 1, >= 45 deg | 1, 50.5 | 1, 48.8 | 1, 51.9 | bias_cold bench (at ss this is the crossing ss, -40 C) |
+| divider_moduli (8 to 15 at 450, 600, 830 MHz) | 1 | 1 | 1 | 1 | schematic, div bench |
+| div_hot_moduli (450 MHz, 105 C, 1.14 V) | 1 | 1 | 1 | 1 | div_hot bench (at ff this is the crossing ff, 1.14 V, 105 C) |
+| pfdcp_offset: static phase offset (ps) | -10 to 10 | +0.25 | +2.77 | -0.63 | schematic, pfdcp bench |
+| bandstep_band_settle (ns) | <= 320 | 67.3 | 87.7 | 58.2 | extracted vco, band-step bench |
+| bandstep_powerup_settle (ns) | <= 2560 | 996.3 | 1113.4 | 800.6 | same run |
+| pump_current spread (%) | <= 10 | 2.05 | 4.08 | 1.42 | schematic, pump bench |
+| gate_min_pulse (%) | >= 45 | 48.6 | 47.7 | 48.8 | schematic, cgate bench |
+| c2c_duty at 325, 600 and 1100 MHz (%) | 47 to 53 | 49.3, 49.3, 49.0 | 49.0, 48.8, 48.1 | 49.7, 49.8, 49.8 | extracted c2c, c2c bench |
 
-| Design figure | tt | ss | ff | Source, run |
+| Design figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Ring at band 11, mid-window, extracted (MHz) | 650.6 | 584.9 | 712.6 | extracted, ring bench |
-| Ring at band 11, mid-window, schematic with 88 fF wire loads (MHz) | 604.4 | 547.2 | 657.3 | schematic, ring bench after the bias noise change |
-| k at band 16, mid-window (1/V) | 0.282 | 0.264 | 0.305 | extracted, ring bench |
+| Ring at band 11, mid-window (MHz) | 650.0 | 583.8 | 712.1 | extracted, ring bench |
+| k at band 16, mid-window (1/V) | 0.280 | 0.265 | 0.305 | extracted, ring bench |
 | Ring and bias power (mW) | 2.96 | 2.52 | 3.44 | extracted, ring bench |
-| Lock band at N = 12 | 9 | 12 | 7 | model search on the extracted ring, loop bench |
-| Icp R k at N = 12 | 0.163 | 0.155 | 0.178 | model on the extracted ring, loop bench |
+| Lock band at N = 12 | 9 | 12 | 7 | model search on the extracted ring, model bench |
+| Icp R k at N = 12 | 0.164 | 0.153 | 0.178 | model bench |
 | Filter preset time to 10 mV (us) | 1.14 | 1.44 | 0.90 | schematic, filter bench |
-| Static offset at the window's ends, 0.35 V / vdd - 0.35 V (ps) | -0.5 / +4.6 | -7.7 / +34.2 | +2.9 / -5.0 | schematic, pfdcp bench |
-| Enable synchroniser delay, ck1 fall to ens (ps) | 143 | 203 | 103 | schematic, cgate bench |
-| Lock time, RTL and search model, 27 cold starts (us) | 11.67 at most | | | logic bench on the extracted ring's curves |
+| PFD reset pulse (ps) | 235 | 328 | 174 | schematic, pfd bench |
 
-The extracted ring runs 7 to 8% faster than the schematic with its estimated
-88 fF wire loads: the drawn wiring is 66 to 68 fF on each stage output, while the
-extracted devices, one instance per finger group, carry more capacitance than the
-schematic's ng form (doc/notes/vco-layout-speed.rst). The gain k is unchanged
-within 1%, so the loop keeps its design; the search picks a band or two lower.
-Icp R k moves by -5% at ss and +9% at ff against tt at N = 12, inside the plan's
-+-15%. The pump's static offset at the top of the control window at ss (+34 ps)
-is outside the 20 ps lock window; the loop locks near mid-window, where the
-pfdcp_offset row holds it. The corner crossings are in doc/crossings.rst (run on
-the extraction with a div23 change that this tree does not carry), and CPU times in doc/cpu_time.rst.
+Icp R k moves by -7% at ss and +9% at ff against tt at N = 12, inside the plan's
++-15%. The corner crossings of the ranges are in doc/crossings.rst, the CPU and
+wall time of every bench in doc/cpu_time.rst, and the design notes are indexed
+in doc/notes/index.rst.
 
 ## Set-up and use
 
@@ -169,16 +158,13 @@ is on the pending list (signoff/pending), which the test command prints.
 | `make plots`, `make datasheet` | The datasheet's plots and result tables (doc/plots/*.png, doc/datasheet_results.rst) from a whole signoff run in RUN_DIR, named by RUN_LABEL |
 
 CI runs `bash .ci/run`, which checks the tools, installs make and git where they
-are missing, and calls `make test`. The clean-clone run with an empty HOME on
-commit 6222e00 took 69 minutes of wall time on 8 cores, above the 30 minutes we
-aim at; the whole transistor loop alone takes 22 to 27 CPU minutes a corner. The
-flow bench adds about 5 minutes and the spur bench about 4 CPU minutes a run
-(thirteen runs). A clean-clone run on commit 4e75302, with the flow, the spur
-bench and the drawn c2c, failed the spec group after 87 minutes: the whole
-transistor loop at tt read locked = 0 (vctrl fell 50 mV at the PFD's release and
-the phase error was still 28 ps after 85 periods), while ss and ff locked. That
-commit carried a div23 change, which is taken out again (branch div23-stack);
-the tree after it has not been through a whole CI run.
+are missing, and calls `make test`. make test runs each command bench with one
+ngspice job at a time and gives signoff every core. The clean-clone run of
+commit 47e0525 took 101 minutes of wall time and 482 CPU minutes on 8 cores
+(doc/cpu_time.rst), which is above the 60 minutes and 400 CPU minutes that we
+hold CI to, and well above the 30 minutes that we aim at. The ring sweep, the
+spur bench's thirteen runs, the band-step bench, the lor bench and the loop
+bench take most of it.
 
 ## Layout
 
