@@ -143,7 +143,7 @@ def run_band(band, vctrls, corner, folder, trace=False):
 
 
 def run_all(jobs, corner, folder):
-    """Runs (band, vctrls, trace) jobs two at a time; returns {band: (run, tables)}."""
+    """Runs (band, vctrls, trace) jobs, spice.workers() at a time; returns {band: (run, tables)}."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers()) as pool:
         futures = {band: pool.submit(run_band, band, vctrls, corner, folder, trace)
                    for band, vctrls, trace in jobs}
