@@ -139,7 +139,7 @@ xcp up upb dn dnb cp_en ibcp vctrl vddc 0 cp
 .control
 set num_threads=1
 {spice.WRDATA_SETUP}
-tran 2p {2 * period + 5e-9:.4e} 0 2p
+tran 2p {2 * period + 5e-9:.4e} 0 5p
 wrdata pfd.txt v(ref) v(up) v(dn) i(vvc)
 .endc
 .end

@@ -21,7 +21,7 @@ KICK = 0.01                   # stage 1 starts 10 mV apart, every other stage ba
 STEPS_PER_CYCLE = 50
 START_CYCLES = 4
 START_TIME = 10e-9            # the replica and cascode bias recover from the start in about 10 ns
-MEASURE_CYCLES = 6            # a noiseless run repeats its period to 0.01%
+MEASURE_CYCLES = 3            # a noiseless run repeats its period to 0.01%; 3 read 0.05% above 6
 SWING_MIN = 0.4               # differential peak to peak for a full swing
 C2C_LOAD = 20e-15
 
@@ -276,7 +276,9 @@ def sweep_jobs(vdd, mode):
     """(band, vctrls, trace) runs for the whole sweep, the window's ends alone, or the start check.
 
     The ends give each band's span, which is all that coverage and overlap
-    read; the start check runs the lowest and highest bands at both ends.
+    read. The sweep adds the middle of the window in the bands whose gain it
+    prints and in the traced band; the start check runs the lowest and
+    highest bands at both ends.
     """
     five = window(vdd, 5)
     ends = [five[0], five[4]]
@@ -285,7 +287,14 @@ def sweep_jobs(vdd, mode):
     if mode == "edges":
         return [(band, ends, False) for band in BANDS]
     three = [five[0], five[2], five[4]]
-    jobs = [(band, five if band in FULL_BANDS else three, band == TRACE_BAND) for band in BANDS]
+    jobs = []
+    for band in BANDS:
+        if band in FULL_BANDS:
+            jobs.append((band, five, False))
+        elif band == TRACE_BAND:
+            jobs.append((band, three, True))
+        else:
+            jobs.append((band, ends, False))
     return sorted(jobs, key=lambda job: -len(job[1]))    # the five-point bands first, for an even finish
 
 

@@ -393,7 +393,7 @@ def heading(text, mark="-"):
 
 # SECTIONS
 def band_table(run, corners):
-    """Ring frequency at the window's ends and middle for every band and corner.
+    """Ring frequency at the window's ends, and middle where it was run, for every band and corner.
 
     A sentence ahead of the table names the netlists that the ring bench read.
     """
@@ -416,9 +416,12 @@ def band_table(run, corners):
         cells = [band]
         for corner in corners:
             for point in ("lo", "mid", "hi"):
-                if (band, point) not in tables[corner]:
+                if (band, point) in tables[corner]:
+                    cells.append(f"{tables[corner][(band, point)]:.1f}")
+                elif point == "mid":
+                    cells.append("-")
+                else:
                     raise DatasheetError(f"the ring bench at {corner} has no {point} point of band {band}")
-                cells.append(f"{tables[corner][(band, point)]:.1f}")
         rows.append(cells)
     header = ["Band"] + [f"{corner} {point}" for corner in corners for point in ("low", "mid", "high")]
     return [f"Netlists of the ring bench in this run: {netlists}.", ""] + simple_table(header, rows)

@@ -179,10 +179,11 @@ Bands
 -----
 
 The ring's tail is 13 + band unit fingers, and vctrl sets the unit current.
-The ring bench measures every band at both ends and in the middle of the
-control window, which runs from 0.35 V to vdd - 0.35 V, on the extracted vco
-with the extracted c2c on every stage. The table gives the ring frequency in
-MHz, and the line above it names the netlists that the run read. The search
+The ring bench measures every band at both ends of the control window, which
+runs from 0.35 V to vdd - 0.35 V, and bands 0, 11, 16 and 31 in its middle too,
+on the extracted vco with the extracted c2c on every stage. The table gives the
+ring frequency in MHz (a dash where the middle was not run), and the line above
+it names the netlists that the run read. The search
 picks the band whose count at the preset (vdd/2) is nearest 8N.
 
 .. include:: datasheet_results.rst
