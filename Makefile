@@ -9,7 +9,7 @@ LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 DRAWN := build/layout/vco.spice build/layout/c2c.spice
 
-.PHONY: all netlists venv layout layout-netlist layout-png test pytest sim signoff loop loop-whole swap curves crossings plots datasheet flow clean
+.PHONY: all netlists venv layout layout-netlist layout-png test pytest sim signoff loop loop-whole swap curves crossings plots datasheet cpu-time flow clean
 .DELETE_ON_ERROR:
 
 all: netlists $(DRAWN)
@@ -159,3 +159,9 @@ plots: venv
 
 datasheet: plots
 	$(PYTHON) doc/datasheet.py $(RUN_DIR) --label "$(RUN_LABEL)"
+
+# The bench CPU and wall times of the same run (doc/cpu_time.rst); TIME_LOG is
+# /usr/bin/time -v output of the whole .ci/run, where it was taken.
+TIME_LOG ?=
+cpu-time: venv
+	$(PYTHON) doc/cpu_time.py $(RUN_DIR) --label "$(RUN_LABEL)" $(if $(TIME_LOG),--time-log $(TIME_LOG))
