@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import measure, ring, spice
+from benches import held, measure, ring, spice
 from model import fits, noise, step
 from model.loop import Loop
 
@@ -23,8 +23,7 @@ BW_LIMITS = (1.5e6, 3e6)
 SCALE_BANDS = (0, 8, 16, 24, 31)
 WINDOW_POINTS = 5
 ICP_NOMINAL = 16e-6
-BIAS_NODES = ("vbn", "vbc", "vbc0", "vbc1", "vbc2", "vbc3", "vbc4",
-              "vbp", "vbp0", "vbp1", "vbp2", "vbp3", "vbp4")
+BIAS_NODES = held.BIAS_NODES
 
 BENCH_CELLS = """
 .subckt bench_inv a y vdd vss
@@ -485,85 +484,6 @@ def kick_source(times):
     return "ikick 0 s1p pwl(" + " ".join(points) + ")"
 
 
-def held_vco(netlist, levels):
-    """The vco subcircuit with rbias taken out and its outputs held at levels.
-
-    The kicks upset rbias's own loops, which are repaired apart; the bias
-    lines are decoupled at the ring's frequency, and the bias's noise enters
-    as a control voltage noise of its own.
-    """
-    text = Path(netlist).read_text()
-    lines = text.splitlines()
-    start = next((i for i, line in enumerate(lines)
-                  if line.lower().split()[:2] == [".subckt", "vco"]), None)
-    if start is None:
-        raise spice.SimulationError(f"no vco subcircuit in {netlist}")
-    if spice.vco_is_flat(text):
-        body = flat_ring(spice.subcircuit(text, "vco"))
-        held = [f"vhold_{node} {node} vss {levels[node]:.6f}" for node in BIAS_NODES]
-        return "\n".join([".subckt vco_held s1p s1n s2p s2n s3p s3n s4p s4n vdda vss",
-                          *held, *body, ".ends vco_held"])
-    body = []
-    skipping = found = False
-    for line in lines[start + 1:]:
-        words = line.lower().split()
-        if words and words[0].startswith(".ends"):
-            break
-        if words and words[0] == "xbias":
-            skipping = found = True
-            continue
-        if skipping and words and words[0] == "+":
-            continue
-        skipping = False
-        body.append(line)
-    else:
-        raise spice.SimulationError("the vco subcircuit has no .ends")
-    if not found:
-        raise spice.SimulationError("the vco subcircuit has no xbias to take out")
-    held = [f"vhold_{node} {node} vss {levels[node]:.6f}" for node in BIAS_NODES]
-    return "\n".join([".subckt vco_held s1p s1n s2p s2n s3p s3n s4p s4n vdda vss",
-                      *held, *body, ".ends vco_held"])
-
-
-# Nets that only rbias reaches, besides its own (xbias_*) nets.
-BIAS_ONLY = ("vctrl", "b0", "b1", "b2", "b3", "b4", "ibcp")
-
-
-def flat_ring(body):
-    """The extracted vco's lines without rbias.
-
-    An element goes with rbias when it touches one of rbias's own nets or
-    inputs, or lies wholly on the bias lines and rails (the decaps). A wiring
-    capacitor from a ring net to an rbias net stays, tied to vss instead.
-    """
-    held = set(BIAS_NODES) | {"vdda", "vss"}
-    kept = []
-    found = False
-    for line in body:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        kind = words[0][0].lower()
-        if kind == "c":
-            nets = words[1:3]
-        elif kind == "x":
-            nets = [word for word in words[1:] if "=" not in word][:-1]
-        elif kind == "r":
-            nets = words[1:3]
-        else:
-            raise spice.SimulationError(f"unexpected line in the extracted vco: {line}")
-        bias = [net.startswith("xbias_") or net in BIAS_ONLY for net in nets]
-        found = found or any(bias)
-        if kind == "c" and any(bias) and not all(bias):
-            ring_net = nets[bias.index(False)]
-            kept.append(f"{words[0]} {ring_net} vss {words[3]}")
-        elif not any(bias) and not all(net in held for net in nets):
-            kept.append(line)
-    if not found:
-        raise spice.SimulationError("the extracted vco has no rbias nets to take out")
-    return kept
-
-
 def isf_deck(vdd, levels, frequency, times):
     balanced = vdd - 0.15
     stages = [f"s{k}{side}" for k in range(2, 5) for side in "pn"]
@@ -572,7 +492,7 @@ def isf_deck(vdd, levels, frequency, times):
     step_s = 1 / frequency / STEPS_PER_CYCLE
     stop = times[-1] + (KICK_CYCLES + 1) / frequency
     return f"""
-{held_vco(spice.corner()["netlist"], levels)}
+{held.held_vco(spice.corner()["netlist"], levels)}
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 xring s1p s1n s2p s2n s3p s3n s4p s4n vdda 0 vco_held
@@ -615,7 +535,7 @@ def cell_noise_deck(vdd, levels, cycle, phases):
     The noise is read as half the difference and half the sum of the
     currents into its held outputs.
     """
-    held = "\n".join(f"vh_{node} {node} 0 {levels[node]:.6f}" for node in BIAS_NODES)
+    holds = "\n".join(f"vh_{node} {node} 0 {levels[node]:.6f}" for node in BIAS_NODES)
     runs = []
     for index in range(len(phases)):
         runs.append(f"""alter vinp dc = {cycle['s4n'][index]:.6f}
@@ -632,7 +552,7 @@ wrdata cell_common_{index:02d}.txt onoise_spectrum
 destroy all""")
     return f"""
 vdda vdda 0 {vdd} ac 1
-{held}
+{holds}
 vinp inp 0 {cycle['s4n'][0]:.6f}
 vinn inn 0 {cycle['s4p'][0]:.6f}
 voutp outp 0 {cycle['s1p'][0]:.6f}

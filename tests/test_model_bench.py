@@ -3,7 +3,6 @@ import pytest
 
 from benches import measure, model, spice
 
-LEVELS = {node: 0.1 * index for index, node in enumerate(model.BIAS_NODES)}
 
 
 # WORST CASES
@@ -25,28 +24,6 @@ def test_worst_margin_is_the_lowest():
     assert model.worst_margin({12: 61.0, 11: 58.0, 10: 64.5}) == (11, 58.0)
     with pytest.raises(ValueError):
         model.worst_margin({})
-
-
-# HELD-BIAS RING
-def test_held_vco_takes_out_rbias_and_holds_every_bias_line(cases):
-    text = model.held_vco(cases / "model_vco.spice", LEVELS)
-    lines = text.splitlines()
-    assert lines[0].split()[:2] == [".subckt", "vco_held"]
-    assert lines[-1].startswith(".ends")
-    assert not any(line.lower().startswith(("xbias", "+")) for line in lines)
-    assert any(line.startswith("x1 ") for line in lines)
-    assert any(line.startswith("cw1p ") for line in lines)
-    for node, level in LEVELS.items():
-        assert f"vhold_{node} {node} vss {level:.6f}" in lines
-
-
-def test_held_vco_fails_without_a_vco_or_its_bias(cases, tmp_path):
-    with pytest.raises(spice.SimulationError):
-        model.held_vco(cases / "model_vco_nobias.spice", LEVELS)
-    empty = tmp_path / "empty.spice"
-    empty.write_text("* nothing\n")
-    with pytest.raises(spice.SimulationError):
-        model.held_vco(empty, LEVELS)
 
 
 # KICKS
@@ -167,17 +144,3 @@ def test_a_slipped_transistor_loop_prints_no_gap(monkeypatch, capsys, tmp_path):
     captured = capsys.readouterr()
     assert "step_err_pct" not in figures(captured.out)
     assert "slipped" in captured.err
-
-
-def test_held_vco_takes_rbias_out_of_the_extracted_vco():
-    text = model.held_vco("tests/cases/vco_flat.spice", LEVELS)
-    lines = text.splitlines()
-    assert lines[0].split()[:2] == [".subckt", "vco_held"]
-    assert not any("xbias_" in line for line in lines)
-    assert not any(line.startswith(("X90 ", "X91 ", "X92 ")) for line in lines)
-    assert "Cw2 s1p vss 0.4e-15" in lines
-    assert "Cw4 s2n vbn 0.6e-15" in lines
-    assert not any(line.startswith("Cw3 ") for line in lines)
-    assert sum(line.startswith("X") for line in lines) == 4 * 8
-    for node, level in LEVELS.items():
-        assert f"vhold_{node} {node} vss {level:.6f}" in lines
