@@ -110,8 +110,8 @@ def schedule(lines, frequency, step=STEP_V):
             for index, (line, offset) in enumerate(plan)]
 
 
-def step_wave(level, line, segments):
-    """A pwl that holds level and adds each of line's offsets during its segment."""
+def step_points(level, line, segments):
+    """(time, value) corners of a wave that holds level and adds line's offsets in its segments."""
     points = [(0.0, level)]
     value = level
     for start, _, name, offset in segments:
@@ -122,17 +122,19 @@ def step_wave(level, line, segments):
     if value != level:
         end = segments[-1][1]
         points += [(end, value), (end + EDGE_TIME, level)]
+    return points
+
+
+def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6f}" for time, value in points) + ")"
 
 
-def sensitivity_deck(netlist, vdd, levels, lines, frequency, step=STEP_V, follow=()):
-    segments = schedule(lines, frequency, step)
-    waves = {line: step_wave(levels[line], line, segments) for line in lines if line != SUPPLY}
-    for line in follow:
-        if line in waves:
-            raise SensitivityError(f"{line} can't both follow vdda and be stepped")
-        waves[line] = step_wave(levels[line], SUPPLY, segments)
-    supply = step_wave(vdd, SUPPLY, segments) if SUPPLY in lines else f"{vdd}"
+def step_wave(level, line, segments):
+    return pwl(step_points(level, line, segments))
+
+
+def ring_deck(netlist, vdd, levels, waves, supply, frequency, stop, table):
+    """The held ring from a balanced start with its c2c loads, run to stop."""
     balanced = vdd - 0.15
     stages = [f"s{k}{side}" for k in range(2, 5) for side in "pn"]
     ic = " ".join(f"v({node})={balanced:.4f}" for node in stages)
@@ -149,11 +151,30 @@ xring s1p s1n s2p s2n s3p s3n s4p s4n vdda 0 vco_held
 .control
 set num_threads=1
 {spice.WRDATA_SETUP}
-tran {time_step:.4e} {segments[-1][1]:.4e} 0 {time_step:.4e}
-wrdata steps.txt {' '.join(f'v(s{k}{side})' for k in range(1, 5) for side in 'pn')}
+tran {time_step:.4e} {stop:.4e} 0 {time_step:.4e}
+wrdata {table} {' '.join(f'v(s{k}{side})' for k in range(1, 5) for side in 'pn')} i(vdda)
 .endc
 .end
-""", segments
+"""
+
+
+def stage_edges(waves):
+    """Rising and falling differential crossings of every stage, eight series."""
+    time = waves["time"]
+    return [measure.differential_crossings(time, waves[f"v(s{k}p)"], waves[f"v(s{k}n)"], edge)
+            for k in range(1, 5) for edge in ("rise", "fall")]
+
+
+def sensitivity_deck(netlist, vdd, levels, lines, frequency, step=STEP_V, follow=()):
+    segments = schedule(lines, frequency, step)
+    waves = {line: step_wave(levels[line], line, segments) for line in lines if line != SUPPLY}
+    for line in follow:
+        if line in waves:
+            raise SensitivityError(f"{line} can't both follow vdda and be stepped")
+        waves[line] = step_wave(levels[line], SUPPLY, segments)
+    supply = step_wave(vdd, SUPPLY, segments) if SUPPLY in lines else f"{vdd}"
+    deck = ring_deck(netlist, vdd, levels, waves, supply, frequency, segments[-1][1], "steps.txt")
+    return deck, segments
 
 
 def segment_frequency(series, start, end):
@@ -202,9 +223,22 @@ def sensitivities(series, segments, frequency):
     return slopes, float(nominal)
 
 
-def run_sensitivities(folder, vdd, levels, frequency, lines=BIAS_NODES + (SUPPLY,),
-                      step=STEP_V, follow=(), netlist=None):
-    """The held ring's d ln f / dV to each line, its frequency, and the CPU time.
+def ring_power(time, current, vdd, edges):
+    """Mean power drawn from vdda over the whole periods between the first and last edge."""
+    if edges.size < 2:
+        raise SensitivityError("under two edges for the ring's power")
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    if np.count_nonzero(inside) < 10:
+        raise SensitivityError("too few time points for the ring's power")
+    power = -vdd * np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    if power <= 0:
+        raise SensitivityError("the ring draws no power from vdda")
+    return float(power)
+
+
+def run_held(folder, vdd, levels, frequency, lines=BIAS_NODES + (SUPPLY,),
+             step=STEP_V, follow=(), netlist=None):
+    """The held ring's d ln f / dV to each line, its frequency and power, and the CPU time.
 
     levels holds every bias line's level at the operating point; each line in
     lines (any bias line, and vdda for the ring's own supply gain) is stepped
@@ -212,6 +246,7 @@ def run_sensitivities(folder, vdd, levels, frequency, lines=BIAS_NODES + (SUPPLY
     transient. Lines in follow move with vdda's steps instead, so that the
     supply's slope is then the ring's own with those lines held to vdda.
     frequency is a guess of the ring's own, which sets the run's segments.
+    The power is the cells' own from vdda in the unstepped segment.
     """
     lines = tuple(lines)
     unknown = [line for line in lines + tuple(follow)
@@ -225,7 +260,16 @@ def run_sensitivities(folder, vdd, levels, frequency, lines=BIAS_NODES + (SUPPLY
     run = spice.run(deck, folder, "held_steps")
     waves = spice.load_table(Path(folder) / "steps.txt")
     time = waves["time"]
-    series = [measure.differential_crossings(time, waves[f"v(s{k}p)"], waves[f"v(s{k}n)"], edge)
-              for k in range(1, 5) for edge in ("rise", "fall")]
+    series = stage_edges(waves)
     slopes, nominal = sensitivities(series, segments, frequency)
-    return slopes, nominal, run.cpu_s
+    start, end = segments[0][:2]
+    rises = series[0][(series[0] > start + SETTLE_CYCLES / frequency) & (series[0] < end)]
+    power = ring_power(time, waves["i(vdda)"], vdd, rises)
+    return {"slopes": slopes, "frequency": nominal, "power": power, "cpu_s": run.cpu_s}
+
+
+def run_sensitivities(folder, vdd, levels, frequency, lines=BIAS_NODES + (SUPPLY,),
+                      step=STEP_V, follow=(), netlist=None):
+    """run_held's slopes, frequency and CPU time."""
+    found = run_held(folder, vdd, levels, frequency, lines, step, follow, netlist)
+    return found["slopes"], found["frequency"], found["cpu_s"]

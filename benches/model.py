@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import held, measure, ring, spice
+from benches import held, lines, measure, ring, spice
 from model import fits, noise, step
 from model.loop import Loop
 
@@ -415,7 +415,7 @@ def lock_times(curves_path, fitted_filter, pump, points, vdd):
 
 # RING BIAS
 def bias_deck(vdd, band, vctrl):
-    """The ring's bias lines at the lock point, and rbias's noise referred to vctrl."""
+    """The ring's bias lines at the lock point."""
     echo = "\n".join(f"let level = v(xvco.{node})\necho bias_{node} = $&level"
                      for node in BIAS_NODES)
     return f"""
@@ -423,7 +423,7 @@ vdda vdda 0 {vdd}
 vddc vddc 0 {vdd}
 vddd vddd 0 {vdd}
 {band_sources(band, vdd)}
-vvc vctrl 0 dc {vctrl:.4f} ac 1
+vvc vctrl 0 dc {vctrl:.4f}
 xvco vctrl b0 b1 b2 b3 b4 s1p s1n s2p s2n s3p s3n s4p s4n ibcp vdda 0 vco
 xmcp ibcp ibcp vddc vddc sg13_lv_pmos w=16u l=4u ng=4
 xc1 s1p s1n o1 vddd 0 c2c
@@ -432,34 +432,34 @@ xc3 s3p s3n o3 vddd 0 c2c
 xc4 s4p s4n o4 vddd 0 c2c
 .control
 set num_threads=1
-{spice.WRDATA_SETUP}
 op
 {echo}
-destroy all
-noise v(xvco.vbn) vvc dec 10 1k 1g
-setplot previous
-wrdata bias_noise.txt inoise_spectrum
 .endc
 .end
 """
 
 
 def run_bias(folder, vdd, point):
-    """Bias line levels, and the tail bias's noise as a control voltage noise (V^2/Hz).
+    """Bias line levels at the lock point, the held ring's sensitivity to each, and their noise.
 
-    Only the noise that reaches vbn is counted; vbp sets the swing and is
-    held by the replica loop.
+    Every line that reaches the ring counts, through the held ring's d ln f / dV
+    to it, in one .noise of their weighted sum; rbias's replica, swing
+    reference and V-I converter act through the lines they set.
     """
+    folder = Path(folder)
     run = spice.run(bias_deck(vdd, point["band"], point["vctrl"]), folder, "bias")
     levels = {node: _echoed(run.log, f"bias_{node}") for node in BIAS_NODES}
-    table = spice.load_table(folder / "bias_noise.txt")
-    return {"levels": levels, "noise": (table["frequency"], table["inoise_spectrum"] ** 2)}, run.cpu_s
+    ring_held = held.run_held(folder / "held", vdd, levels, LOOP_N * FREF)
+    spectra, seconds = lines.run_lines_noise(folder / "noise", vdd, point, ring_held["slopes"],
+                                             band_sources(point["band"], vdd))
+    return ({"levels": levels, "held": ring_held, "noise": spectra},
+            run.cpu_s + ring_held["cpu_s"] + seconds)
 
 
 # RING NOISE
 # The ring's kicked run and the lone-cell .noise runs are the raw material of
 # its phase noise; the rest is model.noise.
-KICKS = 32
+KICKS = 16
 KICK_CYCLES = 4               # ring cycles from one kick to the next
 KICK_CHARGE = 1e-15           # C, about 2% of a stage's swing charge
 KICK_WIDTH = 20e-12           # s, flat top; 5 ps edges
@@ -627,13 +627,13 @@ def noise_sources(found, loop, temp_c, freqs):
         raise measure.MeasureError("the pump's noise sweeps differ")
     duty = (found["pfd"]["up"] + found["pfd"]["dn"]) / 2 * FREF
     on_pump = fits.pulse_weighted(up_f, up_s + dn_s, duty, FREF)
-    bias_f, bias_s = found["bias"]["noise"]
+    bias = found["bias"]["noise"]
     pfd_sigma = np.hypot(edge_sigma(PUMP_SWITCH_C, found["pfd"]["up_rate"], temp_c),
                          edge_sigma(PUMP_SWITCH_C, found["pfd"]["dn_rate"], temp_c))
     div_sigma = edge_sigma(FB_NODE_C, found["div"]["rate"], temp_c)
 
     ring_free = noise.ring_time_noise(found["ring_noise"]["modes"], STAGES, freqs)
-    bias_free = noise.control_time_noise(loop, freqs, log_interp(freqs, bias_f, bias_s))
+    bias_free = noise.frequency_time_noise(freqs, log_interp(freqs, bias["freqs"], bias["sum"]))
     return {
         "ring": noise.ring_side(loop, freqs, ring_free),
         "ring_bias": noise.ring_side(loop, freqs, bias_free),
@@ -656,6 +656,26 @@ def write_phase_noise(path, freqs, sources, carrier):
             writer.writerow([f"{frequency:.6g}", *(f"{level:.3f}" for level in levels)])
 
 
+def bias_parts(found, loop, freqs):
+    """The bias's jitter through each line alone and from each part of the vco."""
+    bias = found["bias"]["noise"]
+
+    def jitter(fractional):
+        free = noise.frequency_time_noise(freqs, log_interp(freqs, bias["freqs"], fractional))
+        return np.sqrt(noise.integrate(freqs, noise.ring_side(loop, freqs, free)))
+
+    return ({line: jitter(spectrum) for line, spectrum in bias["lines"].items()},
+            {group: jitter(spectrum) for group, spectrum in bias["groups"].items()})
+
+
+def report_held(found):
+    ring_held = found["bias"]["held"]
+    print(f"held_ring_mhz = {ring_held['frequency'] / 1e6:.3f}")
+    print(f"held_ring_power_mw = {ring_held['power'] * 1e3:.4f}")
+    for line, slope in ring_held["slopes"].items():
+        print(f"held_dlnf_{line}_per_v = {slope:.4f}")
+
+
 def report_noise(found, loop, temp_c, folder):
     freqs = noise.grid()
     sources, ring_free = noise_sources(found, loop, temp_c, freqs)
@@ -667,12 +687,27 @@ def report_noise(found, loop, temp_c, folder):
     write_phase_noise(folder / "phase_noise.csv", wide,
                       noise_sources(found, loop, temp_c, wide)[0], loop.n * FREF)
 
+    carrier = loop.n * FREF
     one_mhz = noise.ring_time_noise(found["ring_noise"]["modes"], STAGES, np.array([1e6]))
+    cells = noise.phase_noise_dbc(one_mhz, carrier)[0]
+    bound = noise.phase_noise_dbc(
+        noise.ring_bound(found["bias"]["held"]["power"], temp_c, carrier, np.array([1e6])),
+        carrier)[0]
     print(f"ring_period_ps = {found['ring_noise']['period'] * 1e12:.2f}")
-    print(f"ring_pn_1mhz_dbc = {noise.phase_noise_dbc(one_mhz, loop.n * FREF)[0]:.2f}")
+    print(f"ring_pn_1mhz_dbc = {cells:.2f}")
+    print(f"ring_pn_bound_1mhz_dbc = {bound:.2f}")
+    print(f"ring_pn_above_bound_db = {cells - bound:.2f}")
     for name, share in shares.items():
         print(f"rj_{name}_ps = {share * 1e12:.3f}")
         print(f"rj_{name}_pct = {100 * (share / total) ** 2:.1f}")
+
+    # The parts add in power to rj_ring_bias; the lines alone leave out their correlation.
+    by_line, by_part = bias_parts(found, loop, freqs)
+    for line, share in by_line.items():
+        print(f"rj_line_{line}_ps = {share * 1e12:.3f}")
+    for group, share in by_part.items():
+        print(f"rj_part_{group}_ps = {share * 1e12:.3f}")
+        print(f"rj_part_{group}_pct = {100 * (share / shares['ring_bias']) ** 2:.1f}")
     print(f"rj_n = {loop.n}")
     print(f"rj_ps = {total * 1e12:.3f}")
 
@@ -818,6 +853,7 @@ def main():
     built = report_loop(found, points)
     lock_blocks(folder, vdd, points[LOOP_N], found, cpu)
     report_lock_blocks(found)
+    report_held(found)
     report_noise(found, built[LOOP_N], here["temp"], folder)
 
     for name, seconds in cpu.items():

@@ -147,8 +147,27 @@ def resistor_time_noise(loop, freqs, temp_c):
 
 def control_time_noise(loop, freqs, voltage_noise):
     """A noise voltage that acts like one on vctrl, on the free ring."""
+    return frequency_time_noise(freqs, voltage_noise * loop.k**2)
+
+
+def frequency_time_noise(freqs, fractional):
+    """Time noise of the free ring from a noise of d ln f (1/Hz): its integral over time."""
     freqs = np.asarray(freqs, dtype=float)
-    return voltage_noise * (loop.k / (2 * np.pi * freqs)) ** 2
+    return np.asarray(fractional, dtype=float) / (2 * np.pi * freqs) ** 2
+
+
+def ring_bound(power, temp_c, carrier, freqs):
+    """Abidi's least phase noise of a ring at this power, as time noise (s^2/Hz).
+
+    A. A. Abidi, "Phase Noise and Jitter in CMOS Ring Oscillators", IEEE
+    Journal of Solid-State Circuits, 2006: no ring of any stage count can do
+    better than 7.33 kT/P (f0/df)^2, which a CMOS inverter ring nearly reaches.
+    """
+    if power <= 0:
+        raise NoiseError("the ring's power must be positive")
+    freqs = np.asarray(freqs, dtype=float)
+    level = 7.33 * BOLTZMANN * (temp_c + 273.15) / power * (carrier / freqs) ** 2
+    return 2 * level / (2 * np.pi * carrier) ** 2
 
 
 def edge_time_noise(sigma, fref):

@@ -119,3 +119,14 @@ def test_held_vco_takes_rbias_out_of_the_extracted_vco():
     assert sum(line.startswith("X") for line in lines) == 4 * 8
     for node, level in LEVELS.items():
         assert f"vhold_{node} {node} vss {level:.6f}" in lines
+
+
+def test_ring_power_is_the_mean_over_whole_periods():
+    time = np.linspace(0, 10e-9, 2001)
+    current = -1e-3 * (1 + np.sin(2 * np.pi * 600e6 * time))
+    edges = np.arange(1, 6) / 600e6
+    assert held.ring_power(time, current, 1.2, edges) == pytest.approx(1.2e-3, rel=1e-3)
+    with pytest.raises(held.SensitivityError):
+        held.ring_power(time, -current, 1.2, edges)
+    with pytest.raises(held.SensitivityError):
+        held.ring_power(time, current, 1.2, edges[:1])
