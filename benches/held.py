@@ -15,8 +15,8 @@ BIAS_ONLY = ("vctrl", "b0", "b1", "b2", "b3", "b4", "ibcp")
 
 STEP_V = 0.003                # vbn's slope differs by 25% between +5 mV and -5 mV
 START = 12e-9                 # from a balanced start, the swing has grown by then
-SETTLE_CYCLES = 1.5           # the period settles within the cycle of the step
-MEASURE_CYCLES = 3
+SETTLE_CYCLES = 1.25          # the period settles within the cycle of the step
+MEASURE_CYCLES = 2.5
 STEPS_PER_CYCLE = 50
 EDGE_TIME = 20e-12
 

@@ -155,3 +155,20 @@ def test_phase_noise_of_a_time_spectrum():
     # S_phi = (2 pi f0)^2 S_t; L = S_phi / 2
     time_noise = 1e-10 / (2 * np.pi * 600e6) ** 2
     assert noise.phase_noise_dbc(time_noise, 600e6) == pytest.approx(-103.0103, abs=1e-3)
+
+
+def test_a_frequency_noise_integrates_to_time_noise():
+    freqs = np.array([1e5, 1e6])
+    found = noise.frequency_time_noise(freqs, np.array([4e-14, 4e-14]))
+    np.testing.assert_allclose(found, 4e-14 / (2 * np.pi * freqs) ** 2)
+    assert found[0] / found[1] == pytest.approx(100)
+
+
+def test_abidis_bound_for_a_ring_of_2_mw():
+    # 7.33 kT/P (f0/df)^2 at 300 K, 2 mW, 600 MHz, 1 MHz: -112.6 dBc/Hz
+    bound = noise.ring_bound(2e-3, 26.85, 600e6, np.array([1e6]))
+    assert noise.phase_noise_dbc(bound, 600e6)[0] == pytest.approx(-112.624, abs=0.01)
+    twice = noise.ring_bound(4e-3, 26.85, 600e6, np.array([1e6]))
+    assert noise.phase_noise_dbc(twice, 600e6)[0] == pytest.approx(-115.634, abs=0.01)
+    with pytest.raises(noise.NoiseError):
+        noise.ring_bound(0, 26.85, 600e6, np.array([1e6]))
