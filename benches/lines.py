@@ -7,6 +7,9 @@ import numpy as np
 from benches import held, spice
 
 NOISE_SWEEP = "dec 5 1k 100meg"
+# A band line switched off sits at a rail, and its slope is at the steps' floor
+# (about 0.002 /V); it counts in the sum but is not run alone.
+ALONE_MIN = 0.01              # 1/V
 
 # Inner element of each kit device, as .noise names its generators.
 NOISE_ELEMENTS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos",
@@ -121,22 +124,27 @@ def vco_devices(text):
 
 
 # DECK
+def alone(weights):
+    """Lines whose slope is large enough to be run alone."""
+    return [line for line, weight in weights.items() if abs(weight) >= ALONE_MIN]
+
+
 def noise_deck(vdd, band, vctrl, weights, devices, band_sources):
     """The whole vco at the lock point; its lines' sum weighted by weights is the .noise output.
 
     The sum is built of one controlled source a line, so the lines' noise
-    adds with its correlation kept. Each line alone follows, for the names
-    of the shares.
+    adds with its correlation kept. Each line of alone(weights) follows by
+    itself, for the names of the shares.
     """
     lines = list(weights)
     scaled = "\n".join(f"ew_{line} w_{line} 0 xvco.{line} 0 {weights[line]:.6e}" for line in lines)
     chain = "\n".join(f"es_{index} sum{index + 1} sum{index} w_{line} 0 1"
                       for index, line in enumerate(lines))
     names = " ".join(f"onoise_{name}" for name, _ in devices)
-    alone = "\n".join(f"""noise v(w_{line}) vvc {NOISE_SWEEP}
+    singles = "\n".join(f"""noise v(w_{line}) vvc {NOISE_SWEEP}
 setplot previous
 wrdata line_{line}.txt onoise_spectrum
-destroy all""" for line in lines)
+destroy all""" for line in alone(weights))
     return f"""
 vdda vdda 0 {vdd}
 vddc vddc 0 {vdd}
@@ -160,7 +168,7 @@ setplot previous
 wrdata lines_sum.txt onoise_spectrum
 wrdata lines_devices.txt {names}
 destroy all
-{alone}
+{singles}
 .endc
 .end
 """
@@ -203,4 +211,4 @@ def run_lines_noise(folder, vdd, point, weights, band_sources, netlist=None):
     weights = {line: weights[line] for line in held.BIAS_NODES}
     deck = noise_deck(vdd, point["band"], point["vctrl"], weights, devices, band_sources)
     run = spice.run(deck, folder, "lines_noise", netlist=netlist)
-    return read_noise(folder, weights, devices), run.cpu_s
+    return read_noise(folder, alone(weights), devices), run.cpu_s

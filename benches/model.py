@@ -705,6 +705,10 @@ def report_noise(found, loop, temp_c, folder):
     by_line, by_part = bias_parts(found, loop, freqs)
     for line, share in by_line.items():
         print(f"rj_line_{line}_ps = {share * 1e12:.3f}")
+    quiet = [line for line in BIAS_NODES if line not in by_line]
+    if quiet:
+        print(f"not run alone: {', '.join(quiet)}, slopes under {lines.ALONE_MIN} /V "
+              "(switched-off band lines, counted in the sum)", file=sys.stderr)
     for group, share in by_part.items():
         print(f"rj_part_{group}_ps = {share * 1e12:.3f}")
         print(f"rj_part_{group}_pct = {100 * (share / shares['ring_bias']) ** 2:.1f}")

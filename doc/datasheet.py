@@ -26,7 +26,7 @@ NAMED_SCHEMATICS = 3          # more schematic cells than this are "schematic bl
 SUPPLIES = (("vdda", "ring and replica bias"),
             ("vddc", "pump and filter"),
             ("vddd", "PFD, dividers, c2c buffers, output gates"))
-NOISE_NAMES = {"ring": "ring cells", "ring_bias": "tail bias line (vbn)", "pump": "charge pump",
+NOISE_NAMES = {"ring": "ring cells", "ring_bias": "bias lines (vbn, vbc, vbp, band lines)", "pump": "charge pump",
                "pfd": "PFD", "filter_r": "filter resistor", "divider": "divider"}
 
 # SOURCES

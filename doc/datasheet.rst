@@ -226,13 +226,15 @@ Phase noise and jitter
 
 ngspice has no periodic noise analysis, and its devices are silent in
 transient, so phase noise and random jitter are model estimates. Device noise
-comes from .noise runs at the lock point (pump, tail bias) and at the ring's
+comes from .noise runs at the lock point (pump, bias lines) and at the ring's
 bias points over one cycle, weighted by the ring's impulse sensitivity, which
-charge kicks in a noiseless transient give. Random jitter is integrated from
-10 kHz to 25 MHz at N = 12 and tt. The estimate misses its limit, mostly
-through the tail bias line vbn, and it counts vbn alone of the bias lines: with
-vbp and vbc counted through the ring's sensitivity to each, the design review
-(RV-5) puts it near 62 ps.
+charge kicks in a noiseless transient give. Every bias line that reaches the
+ring (vbn, vbc, vbp and the band lines) is weighted by the held ring's
+measured sensitivity to it in one .noise of the whole vco, so the lines'
+correlation is kept. Random jitter is integrated from 10 kHz to 25 MHz at
+N = 12 and tt. The estimate misses its limit by about five times, through the
+bias lines: the replica half cell's small fingers set vbp, and the replica
+loop copies their flicker noise onto the loads of all four stages.
 
 .. include:: datasheet_results.rst
    :start-after: .. part: noise

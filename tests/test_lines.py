@@ -115,3 +115,13 @@ def test_every_line_needs_a_weight(tmp_path):
     weights = {line: -1.0 for line in held.BIAS_NODES if line != "vbc2"}
     with pytest.raises(lines.LinesError):
         lines.run_lines_noise(tmp_path, 1.2, {"band": 9, "vctrl": 0.6}, weights, "")
+
+
+def test_only_lines_with_a_slope_run_alone():
+    weights = {"vbn": -11.4, "vbc1": -0.0004, "vbp": -4.4, "vbp2": 0.0015, "vbp3": -0.02}
+    assert lines.alone(weights) == ["vbn", "vbp", "vbp3"]
+    deck = lines.noise_deck(1.2, 9, 0.6, weights, [("a", "replica")], "")
+    runs = [line.split()[1] for line in deck.splitlines() if line.startswith("noise ")]
+    assert runs == ["v(sum5)", "v(w_vbn)", "v(w_vbp)", "v(w_vbp3)"]
+    assert "ew_vbc1 w_vbc1 0 xvco.vbc1 0 -4.000000e-04" in deck
+    assert "es_1 sum2 sum1 w_vbc1 0 1" in deck

@@ -144,3 +144,23 @@ def test_a_slipped_transistor_loop_prints_no_gap(monkeypatch, capsys, tmp_path):
     captured = capsys.readouterr()
     assert "step_err_pct" not in figures(captured.out)
     assert "slipped" in captured.err
+
+
+# BIAS BY PART
+def test_bias_parts_add_in_power_to_the_bias_share():
+    from model import noise
+    from model.loop import Loop
+
+    loop = Loop(icp=16e-6, r=36e3, c1=16.1e-12, c2=0.55e-12, k=0.30, fref=50e6, n=12)
+    freqs = np.geomspace(1e3, 1e8, 26)
+    replica, swing = 4e-12 / freqs, np.full(26, 1e-16)
+    found = {"bias": {"noise": {"freqs": freqs, "sum": replica + swing,
+                                "lines": {"vbn": replica, "vbp": 4 * swing},
+                                "groups": {"replica": replica, "swing": swing}}}}
+    grid = noise.grid()
+    by_line, by_part = model.bias_parts(found, loop, grid)
+    whole = noise.ring_side(loop, grid, noise.frequency_time_noise(grid, 4e-12 / grid + 1e-16))
+    assert np.hypot(by_part["replica"], by_part["swing"]) == pytest.approx(
+        np.sqrt(noise.integrate(grid, whole)), rel=1e-3)
+    assert by_line["vbp"] == pytest.approx(2 * by_part["swing"], rel=1e-6)
+    assert by_line["vbn"] == pytest.approx(by_part["replica"], rel=1e-6)

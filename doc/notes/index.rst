@@ -7,6 +7,7 @@ and the runs that show it. The notes are grouped by block.
 Ring and replica bias
 ---------------------
 
+- model-every-bias-line.rst: Model: random jitter counted only the tail line
 - model-kicked-ring-bias.rst: Model: kicked ring run with rbias in place
 - rbias-bias-swing.rst: rbias: ring frequency swings in the loop deck
 - rbias-diode-length.rst: rbias: a longer vbn diode changes k

@@ -72,7 +72,7 @@ then `signoff run` on signoff/txpll.toml and signoff/vco.toml). The datasheet
 | bandwidth (MHz) | 1.5 to 3 | 1.96 | 1.80 | 2.15 | model fitted to the extracted ring, worst of N = 10, 11, 12 |
 | phase_margin (deg) | >= 55 | 64.5 | 65.1 | 63.5 | same |
 | lock_time (us) | <= 20 | 11.67 | 11.67 | 11.67 | model (search model with the RTL's numbers) |
-| random_jitter (ps) | <= 12 | 20.4, not met | | | model estimate, vbn the only bias line counted (signoff/pending) |
+| random_jitter (ps) | <= 12 | 61.3, not met | 57.5, not met | 62.8, not met | model estimate with every bias line counted, signoff sim model at each corner (signoff/pending) |
 | supply_jitter (ps) | <= 30 | 76.4, not met | 90.1, not met | 92.9, not met | extracted, supply bench (signoff/pending) |
 | supply_ripple (mV, 20 MHz component) | >= 20 | 20.44 | 20.40 | 20.41 | extracted, supply bench |
 | lor_flag (periods) | <= 8 | 3.25 | 3.55 | 2.91 | RTL in d_cosim with the extracted vco and gates on transistors, lor bench |
@@ -87,9 +87,10 @@ then `signoff run` on signoff/txpll.toml and signoff/vco.toml). The datasheet
 | flow_hold (ns, slow and fast, 5% derate) | >= 0 | 0.055 | | | flow bench, worst at the fast corner |
 
 The random jitter is a model estimate from .noise at the lock point and the
-ring's impulse sensitivity. It counts the tail line vbn alone of the bias lines;
-with vbp and vbc weighted by the ring's sensitivity to each, the design review
-(RV-5) puts it near 62 ps at tt. The supply bench scales a 20 MHz inverter
+ring's impulse sensitivity. Every bias line (vbn, vbc, vbp and the band lines)
+is weighted by the held ring's measured sensitivity to it in one .noise, so
+their correlation is kept; the replica half cell gives 54.4 of the 61.3 ps at
+tt (doc/notes/model-every-bias-line.rst). The supply bench scales a 20 MHz inverter
 injector to 20 mV of 20 MHz component at the cell supply, but the total ripple
 it makes is about 14 times that (RV-6), so its figure is not yet on the
 specified stimulus. Both rows stand in signoff/pending; the quiet ring
@@ -98,6 +99,7 @@ specified stimulus. Both rows stand in signoff/pending; the quiet ring
 | Block row (signoff/txpll.toml) | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | start_ring_starts, start_pair_to_latch | 1, >= 2 | 1, 3.0 | 1, 3.0 | 1, 3.0 | extracted, start bench (bands 0 and 31 at the window's ends) |
+| line_fm: FM of the held ring by a sine on vbn against its step sensitivity (%) | -20 to 20 | -0.9 | -1.3 | -0.6 | extracted, fm bench |
 | bias_settled: bias node spread after a kick (mV) | <= 2 | 0.0010 | 0.0001 | 0.0016 | extracted, bias bench |
 | bias_ring_steady: ring frequency spread (%) | <= 0.2 | 0.016 | 0.010 | 0.065 | bias bench |
 | bias_margin: worst loop phase margin (deg) | >= 45 | 57.1 | 61.6 | 51.9 | bias bench, Tian's method, bands 0 and 31 |
