@@ -7,7 +7,10 @@ was vbn, referred to vctrl, on the assumption that the replica loop holds vbp.
 It does not: the replica loop sets vbp from the replica half cell's own
 devices and copies their noise onto the loads of all four stages, and vbc and
 the band lines reach the ring too. With every line counted the estimate at tt
-is 61.3 ps, and the bias lines carry 96.6% of its variance.
+is 61.3 ps (signoff sim model at tt on commit f6a1685), and the bias lines
+carry 96.6% of its variance. The tables below are from that run; the ss and ff
+figures are from signoff sim model and fm on commit 9e9a349, which differs only
+in running the switched-off band lines alone too.
 
 How each line is counted
 ------------------------
@@ -184,6 +187,14 @@ tt, band 9):
 The ring's share moves by 0.7% with 16 kicks, while 100 steps a cycle moves it
 by 8 to 12%, so the steps stay at 200. The line noise runs at five points a
 decade from 1 kHz to 100 MHz; the free ring's bias jitter from the sum at ten
-points a decade differed by 0.003%. signoff sim model at tt took 297 CPU s before the change
-and 313 CPU s after (ring fit 114, kicked run and cell noise 72, bias 73, pfd
-34, div 10, pump 10), both on a shared machine.
+points a decade differed by 0.003%.
+
+The bench's CPU time follows the machine's load, which other jobs set during
+these runs. signoff sim model at tt took 297 CPU s before the change (ring fit
+116, kicked run and cell noise 129, bias 4, pfd 30, div 10, pump 9) and
+313 CPU s with it at a similar load (ring fit 114, kicked run and cell noise
+72, bias 73, pfd 34, div 10, pump 10). That run still stepped each line for 4.5
+cycles and ran every line alone; the held steps now take 37 CPU s instead of
+41, and the six band lines that are switched off no longer run alone. The
+last run at tt, on a busier machine, took 384 CPU s (ring fit 119, kicked run
+109, bias 82, pfd 44).

@@ -72,7 +72,7 @@ then `signoff run` on signoff/txpll.toml and signoff/vco.toml). The datasheet
 | bandwidth (MHz) | 1.5 to 3 | 1.96 | 1.80 | 2.15 | model fitted to the extracted ring, worst of N = 10, 11, 12 |
 | phase_margin (deg) | >= 55 | 64.5 | 65.1 | 63.5 | same |
 | lock_time (us) | <= 20 | 11.67 | 11.67 | 11.67 | model (search model with the RTL's numbers) |
-| random_jitter (ps) | <= 12 | 61.3, not met | 57.5, not met | 62.8, not met | model estimate with every bias line counted, signoff sim model at each corner (signoff/pending) |
+| random_jitter (ps) | <= 12 | 61.3, not met | 57.5, not met | 62.8, not met | model estimate with every bias line counted, signoff sim model (commits f6a1685 at tt, 9e9a349 at ss and ff; signoff/pending) |
 | supply_jitter (ps) | <= 30 | 76.4, not met | 90.1, not met | 92.9, not met | extracted, supply bench (signoff/pending) |
 | supply_ripple (mV, 20 MHz component) | >= 20 | 20.44 | 20.40 | 20.41 | extracted, supply bench |
 | lor_flag (periods) | <= 8 | 3.25 | 3.55 | 2.91 | RTL in d_cosim with the extracted vco and gates on transistors, lor bench |
