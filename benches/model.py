@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import measure, ring, spice
+from benches import held, lines, measure, ring, spice
 from model import fits, noise, step
 from model.loop import Loop
 
@@ -23,8 +23,7 @@ BW_LIMITS = (1.5e6, 3e6)
 SCALE_BANDS = (0, 8, 16, 24, 31)
 WINDOW_POINTS = 5
 ICP_NOMINAL = 16e-6
-BIAS_NODES = ("vbn", "vbc", "vbc0", "vbc1", "vbc2", "vbc3", "vbc4",
-              "vbp", "vbp0", "vbp1", "vbp2", "vbp3", "vbp4")
+BIAS_NODES = held.BIAS_NODES
 
 BENCH_CELLS = """
 .subckt bench_inv a y vdd vss
@@ -416,7 +415,7 @@ def lock_times(curves_path, fitted_filter, pump, points, vdd):
 
 # RING BIAS
 def bias_deck(vdd, band, vctrl):
-    """The ring's bias lines at the lock point, and rbias's noise referred to vctrl."""
+    """The ring's bias lines at the lock point."""
     echo = "\n".join(f"let level = v(xvco.{node})\necho bias_{node} = $&level"
                      for node in BIAS_NODES)
     return f"""
@@ -424,7 +423,7 @@ vdda vdda 0 {vdd}
 vddc vddc 0 {vdd}
 vddd vddd 0 {vdd}
 {band_sources(band, vdd)}
-vvc vctrl 0 dc {vctrl:.4f} ac 1
+vvc vctrl 0 dc {vctrl:.4f}
 xvco vctrl b0 b1 b2 b3 b4 s1p s1n s2p s2n s3p s3n s4p s4n ibcp vdda 0 vco
 xmcp ibcp ibcp vddc vddc sg13_lv_pmos w=16u l=4u ng=4
 xc1 s1p s1n o1 vddd 0 c2c
@@ -433,34 +432,34 @@ xc3 s3p s3n o3 vddd 0 c2c
 xc4 s4p s4n o4 vddd 0 c2c
 .control
 set num_threads=1
-{spice.WRDATA_SETUP}
 op
 {echo}
-destroy all
-noise v(xvco.vbn) vvc dec 10 1k 1g
-setplot previous
-wrdata bias_noise.txt inoise_spectrum
 .endc
 .end
 """
 
 
 def run_bias(folder, vdd, point):
-    """Bias line levels, and the tail bias's noise as a control voltage noise (V^2/Hz).
+    """Bias line levels at the lock point, the held ring's sensitivity to each, and their noise.
 
-    Only the noise that reaches vbn is counted; vbp sets the swing and is
-    held by the replica loop.
+    Every line that reaches the ring counts, through the held ring's d ln f / dV
+    to it, in one .noise of their weighted sum; rbias's replica, swing
+    reference and V-I converter act through the lines they set.
     """
+    folder = Path(folder)
     run = spice.run(bias_deck(vdd, point["band"], point["vctrl"]), folder, "bias")
     levels = {node: _echoed(run.log, f"bias_{node}") for node in BIAS_NODES}
-    table = spice.load_table(folder / "bias_noise.txt")
-    return {"levels": levels, "noise": (table["frequency"], table["inoise_spectrum"] ** 2)}, run.cpu_s
+    ring_held = held.run_held(folder / "held", vdd, levels, LOOP_N * FREF)
+    spectra, seconds = lines.run_lines_noise(folder / "noise", vdd, point, ring_held["slopes"],
+                                             band_sources(point["band"], vdd))
+    return ({"levels": levels, "held": ring_held, "noise": spectra},
+            run.cpu_s + ring_held["cpu_s"] + seconds)
 
 
 # RING NOISE
 # The ring's kicked run and the lone-cell .noise runs are the raw material of
 # its phase noise; the rest is model.noise.
-KICKS = 32
+KICKS = 16
 KICK_CYCLES = 4               # ring cycles from one kick to the next
 KICK_CHARGE = 1e-15           # C, about 2% of a stage's swing charge
 KICK_WIDTH = 20e-12           # s, flat top; 5 ps edges
@@ -485,85 +484,6 @@ def kick_source(times):
     return "ikick 0 s1p pwl(" + " ".join(points) + ")"
 
 
-def held_vco(netlist, levels):
-    """The vco subcircuit with rbias taken out and its outputs held at levels.
-
-    The kicks upset rbias's own loops, which are repaired apart; the bias
-    lines are decoupled at the ring's frequency, and the bias's noise enters
-    as a control voltage noise of its own.
-    """
-    text = Path(netlist).read_text()
-    lines = text.splitlines()
-    start = next((i for i, line in enumerate(lines)
-                  if line.lower().split()[:2] == [".subckt", "vco"]), None)
-    if start is None:
-        raise spice.SimulationError(f"no vco subcircuit in {netlist}")
-    if spice.vco_is_flat(text):
-        body = flat_ring(spice.subcircuit(text, "vco"))
-        held = [f"vhold_{node} {node} vss {levels[node]:.6f}" for node in BIAS_NODES]
-        return "\n".join([".subckt vco_held s1p s1n s2p s2n s3p s3n s4p s4n vdda vss",
-                          *held, *body, ".ends vco_held"])
-    body = []
-    skipping = found = False
-    for line in lines[start + 1:]:
-        words = line.lower().split()
-        if words and words[0].startswith(".ends"):
-            break
-        if words and words[0] == "xbias":
-            skipping = found = True
-            continue
-        if skipping and words and words[0] == "+":
-            continue
-        skipping = False
-        body.append(line)
-    else:
-        raise spice.SimulationError("the vco subcircuit has no .ends")
-    if not found:
-        raise spice.SimulationError("the vco subcircuit has no xbias to take out")
-    held = [f"vhold_{node} {node} vss {levels[node]:.6f}" for node in BIAS_NODES]
-    return "\n".join([".subckt vco_held s1p s1n s2p s2n s3p s3n s4p s4n vdda vss",
-                      *held, *body, ".ends vco_held"])
-
-
-# Nets that only rbias reaches, besides its own (xbias_*) nets.
-BIAS_ONLY = ("vctrl", "b0", "b1", "b2", "b3", "b4", "ibcp")
-
-
-def flat_ring(body):
-    """The extracted vco's lines without rbias.
-
-    An element goes with rbias when it touches one of rbias's own nets or
-    inputs, or lies wholly on the bias lines and rails (the decaps). A wiring
-    capacitor from a ring net to an rbias net stays, tied to vss instead.
-    """
-    held = set(BIAS_NODES) | {"vdda", "vss"}
-    kept = []
-    found = False
-    for line in body:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        kind = words[0][0].lower()
-        if kind == "c":
-            nets = words[1:3]
-        elif kind == "x":
-            nets = [word for word in words[1:] if "=" not in word][:-1]
-        elif kind == "r":
-            nets = words[1:3]
-        else:
-            raise spice.SimulationError(f"unexpected line in the extracted vco: {line}")
-        bias = [net.startswith("xbias_") or net in BIAS_ONLY for net in nets]
-        found = found or any(bias)
-        if kind == "c" and any(bias) and not all(bias):
-            ring_net = nets[bias.index(False)]
-            kept.append(f"{words[0]} {ring_net} vss {words[3]}")
-        elif not any(bias) and not all(net in held for net in nets):
-            kept.append(line)
-    if not found:
-        raise spice.SimulationError("the extracted vco has no rbias nets to take out")
-    return kept
-
-
 def isf_deck(vdd, levels, frequency, times):
     balanced = vdd - 0.15
     stages = [f"s{k}{side}" for k in range(2, 5) for side in "pn"]
@@ -572,7 +492,7 @@ def isf_deck(vdd, levels, frequency, times):
     step_s = 1 / frequency / STEPS_PER_CYCLE
     stop = times[-1] + (KICK_CYCLES + 1) / frequency
     return f"""
-{held_vco(spice.corner()["netlist"], levels)}
+{held.held_vco(spice.corner()["netlist"], levels)}
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 xring s1p s1n s2p s2n s3p s3n s4p s4n vdda 0 vco_held
@@ -615,7 +535,7 @@ def cell_noise_deck(vdd, levels, cycle, phases):
     The noise is read as half the difference and half the sum of the
     currents into its held outputs.
     """
-    held = "\n".join(f"vh_{node} {node} 0 {levels[node]:.6f}" for node in BIAS_NODES)
+    holds = "\n".join(f"vh_{node} {node} 0 {levels[node]:.6f}" for node in BIAS_NODES)
     runs = []
     for index in range(len(phases)):
         runs.append(f"""alter vinp dc = {cycle['s4n'][index]:.6f}
@@ -632,7 +552,7 @@ wrdata cell_common_{index:02d}.txt onoise_spectrum
 destroy all""")
     return f"""
 vdda vdda 0 {vdd} ac 1
-{held}
+{holds}
 vinp inp 0 {cycle['s4n'][0]:.6f}
 vinn inn 0 {cycle['s4p'][0]:.6f}
 voutp outp 0 {cycle['s1p'][0]:.6f}
@@ -707,13 +627,13 @@ def noise_sources(found, loop, temp_c, freqs):
         raise measure.MeasureError("the pump's noise sweeps differ")
     duty = (found["pfd"]["up"] + found["pfd"]["dn"]) / 2 * FREF
     on_pump = fits.pulse_weighted(up_f, up_s + dn_s, duty, FREF)
-    bias_f, bias_s = found["bias"]["noise"]
+    bias = found["bias"]["noise"]
     pfd_sigma = np.hypot(edge_sigma(PUMP_SWITCH_C, found["pfd"]["up_rate"], temp_c),
                          edge_sigma(PUMP_SWITCH_C, found["pfd"]["dn_rate"], temp_c))
     div_sigma = edge_sigma(FB_NODE_C, found["div"]["rate"], temp_c)
 
     ring_free = noise.ring_time_noise(found["ring_noise"]["modes"], STAGES, freqs)
-    bias_free = noise.control_time_noise(loop, freqs, log_interp(freqs, bias_f, bias_s))
+    bias_free = noise.frequency_time_noise(freqs, log_interp(freqs, bias["freqs"], bias["sum"]))
     return {
         "ring": noise.ring_side(loop, freqs, ring_free),
         "ring_bias": noise.ring_side(loop, freqs, bias_free),
@@ -736,6 +656,26 @@ def write_phase_noise(path, freqs, sources, carrier):
             writer.writerow([f"{frequency:.6g}", *(f"{level:.3f}" for level in levels)])
 
 
+def bias_parts(found, loop, freqs):
+    """The bias's jitter through each line alone and from each part of the vco."""
+    bias = found["bias"]["noise"]
+
+    def jitter(fractional):
+        free = noise.frequency_time_noise(freqs, log_interp(freqs, bias["freqs"], fractional))
+        return np.sqrt(noise.integrate(freqs, noise.ring_side(loop, freqs, free)))
+
+    return ({line: jitter(spectrum) for line, spectrum in bias["lines"].items()},
+            {group: jitter(spectrum) for group, spectrum in bias["groups"].items()})
+
+
+def report_held(found):
+    ring_held = found["bias"]["held"]
+    print(f"held_ring_mhz = {ring_held['frequency'] / 1e6:.3f}")
+    print(f"held_ring_power_mw = {ring_held['power'] * 1e3:.4f}")
+    for line, slope in ring_held["slopes"].items():
+        print(f"held_dlnf_{line}_per_v = {slope:.4f}")
+
+
 def report_noise(found, loop, temp_c, folder):
     freqs = noise.grid()
     sources, ring_free = noise_sources(found, loop, temp_c, freqs)
@@ -747,12 +687,31 @@ def report_noise(found, loop, temp_c, folder):
     write_phase_noise(folder / "phase_noise.csv", wide,
                       noise_sources(found, loop, temp_c, wide)[0], loop.n * FREF)
 
+    carrier = loop.n * FREF
     one_mhz = noise.ring_time_noise(found["ring_noise"]["modes"], STAGES, np.array([1e6]))
+    cells = noise.phase_noise_dbc(one_mhz, carrier)[0]
+    bound = noise.phase_noise_dbc(
+        noise.ring_bound(found["bias"]["held"]["power"], temp_c, carrier, np.array([1e6])),
+        carrier)[0]
     print(f"ring_period_ps = {found['ring_noise']['period'] * 1e12:.2f}")
-    print(f"ring_pn_1mhz_dbc = {noise.phase_noise_dbc(one_mhz, loop.n * FREF)[0]:.2f}")
+    print(f"ring_pn_1mhz_dbc = {cells:.2f}")
+    print(f"ring_pn_bound_1mhz_dbc = {bound:.2f}")
+    print(f"ring_pn_above_bound_db = {cells - bound:.2f}")
     for name, share in shares.items():
         print(f"rj_{name}_ps = {share * 1e12:.3f}")
         print(f"rj_{name}_pct = {100 * (share / total) ** 2:.1f}")
+
+    # The parts add in power to rj_ring_bias; the lines alone leave out their correlation.
+    by_line, by_part = bias_parts(found, loop, freqs)
+    for line, share in by_line.items():
+        print(f"rj_line_{line}_ps = {share * 1e12:.3f}")
+    quiet = [line for line in BIAS_NODES if line not in by_line]
+    if quiet:
+        print(f"not run alone: {', '.join(quiet)}, slopes under {lines.ALONE_MIN} /V "
+              "(switched-off band lines, counted in the sum)", file=sys.stderr)
+    for group, share in by_part.items():
+        print(f"rj_part_{group}_ps = {share * 1e12:.3f}")
+        print(f"rj_part_{group}_pct = {100 * (share / shares['ring_bias']) ** 2:.1f}")
     print(f"rj_n = {loop.n}")
     print(f"rj_ps = {total * 1e12:.3f}")
 
@@ -898,6 +857,7 @@ def main():
     built = report_loop(found, points)
     lock_blocks(folder, vdd, points[LOOP_N], found, cpu)
     report_lock_blocks(found)
+    report_held(found)
     report_noise(found, built[LOOP_N], here["temp"], folder)
 
     for name, seconds in cpu.items():
