@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import measure, ring, spice
+from benches import held, measure, ring, spice
 
 TARGET_HZ = 600e6
 FREQUENCY_TOLERANCE = 0.003
@@ -18,13 +18,27 @@ RIPPLE_PP = 20.4e-3           # aimed just above the row's 20 mV
 RIPPLE_TOLERANCE = 0.015
 INJECTOR_RUNS = 4             # short runs that scale the injector, at most
 FINAL_RUNS = 2
-INJECTOR_SCALE = 5.2          # first guess, about 20 mV at tt
+INJECTOR_SCALE = {"tt": 18.3, "ss": 40.0, "ff": 10.0}   # first guesses, about 20 mV
+HARMONICS = range(2, 11)
 
 WIRE_L = 0.1e-9
 WIRE_R = 50e-3
-INJECTOR_RC = 5e-9
 INJECTOR_DELAY = 5e-9
-CLOCK_EDGE = 0.5e-9
+CLOCK_EDGE = 5e-9
+# The injector's capacitor starts near its running mean, so that one ripple
+# period settles the 20 MHz component to about 1% for the search runs.
+START_LEVEL = 0.4             # of vdd
+
+# Ks by line: the load's VSG (vbp and its band copies against vdda), the tail
+# line, the cascode lines, and the held ring's own gain.
+LINE_GROUPS = {
+    "vsg": ("vbp", "vbp0", "vbp1", "vbp2", "vbp3", "vbp4"),
+    "vbn": ("vbn",),
+    "vbc": ("vbc", "vbc0", "vbc1", "vbc2", "vbc3", "vbc4"),
+}
+KS_HZ = (20e6, 40e6)
+AC_GRID_HZ = 10e6             # ngspice's "ac lin 2" gives one point, so KS_HZ is read off a grid
+OFF_LINE_TOLERANCE = 0.02     # V from its rail, for a switched-off band line
 
 # The jitter here is deterministic and follows the ripple, so 80 steps a ring
 # cycle resolve it; random jitter would need 200 and the noise analysis.
@@ -39,7 +53,7 @@ STAGES = [f"s{k}{side}" for k in range(1, 5) for side in "pn"]
 
 
 # FIXTURE
-def fixture(band, vctrl, vdd, injector=None):
+def fixture(band, vctrl, vdd, injector=None, ac=False):
     """vco with a c2c on every stage; with an injector scale, vdda comes through the bond wire.
 
     vctrl is a source to vss. In the loop C1 and C2 hold vctrl to vss, and the
@@ -50,7 +64,7 @@ def fixture(band, vctrl, vdd, injector=None):
         f"vb{k} b{k}_src 0 {vdd * ((band >> k) & 1)}\nrb{k} b{k}_src b{k} 1k" for k in range(5))
     buffers = ring.buffers()
     if injector is None:
-        supply = f"vdda vdda 0 {vdd}"
+        supply = f"vdda vdda 0 {vdd}" + (" ac 1" if ac else "")
     else:
         supply = f"""vsup vsup 0 {vdd}
 rwire vsup nwire {WIRE_R}
@@ -75,16 +89,15 @@ xmcp ibcp ibcp vddc vddc sg13_lv_pmos w=16u l=4u ng=4
 
 
 def injector_lines(scale, vdd):
-    """A large inverter on vdda charging its capacitor through a resistor, RC = 5 ns.
+    """A large inverter on vdda charging a capacitor through a resistor, all scaled together.
 
-    The injector stands for other circuits on the same supply, not for the IP,
-    so its capacitor and resistor are ideal. The clock's source resistance
-    scales with the inverter, so the current keeps its shape.
+    Its clock has 5 ns edges and its RC is half a ripple period, so the
+    current comes in broad pulses; a fixed filter (0.5 Ohm into 16 nF) takes it
+    from vdda with its pole at the ripple frequency. With 0.5 ns edges and an
+    RC of 5 ns the ripple was 14 times its 20 MHz component peak to peak.
     """
     if not scale > 0:
         raise measure.MeasureError(f"injector scale {scale!r} is not positive")
-    capacitance = 1e-9 * scale
-    resistance = INJECTOR_RC / capacitance
     period = 1 / RIPPLE_HZ
     high = period / 2 - CLOCK_EDGE
     pmos = 2000e-6 * scale
@@ -92,10 +105,13 @@ def injector_lines(scale, vdd):
     return f"""* INJECTOR
 vclk clk_src 0 pulse(0 {vdd} {INJECTOR_DELAY:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {high:.4e} {period:.4e})
 rclk clk_src clk {50 / scale:.4g}
-xmip inj clk vdda vdda sg13_lv_pmos w={pmos:.4e} l=0.13u ng={max(1, round(pmos / 10e-6))}
+xrf vdda vinj 0 rsil w=100u l=6u
+xcf vinj 0 cap_cmim w=3250u l=3250u
+xmip inj clk vinj vinj sg13_lv_pmos w={pmos:.4e} l=0.13u ng={max(1, round(pmos / 10e-6))}
 xmin inj clk 0 0 sg13_lv_nmos w={nmos:.4e} l=0.13u ng={max(1, round(nmos / 10e-6))}
-rinj inj injc {resistance:.4g}
-cinj injc 0 {capacitance:.4e}"""
+xrinj inj injc 0 rsil w={9e-6 * scale:.4e} l=20u
+xcinj injc 0 cap_cmim w={1000e-6 * scale:.4e} l=1000u
+.ic v(injc)={START_LEVEL * vdd:.4f}"""
 
 
 def kicked_start(vdd, kick=ring.KICK):
@@ -307,14 +323,20 @@ def supply_figures(waves, vdd, settle, judged):
     edges = measure.crossings(time, waves["v(o1)"], vdd / 2, "rise")
     deviation = frequency_component(edges, RIPPLE_HZ, start, judged)
     judged_edges = edges[(edges >= start) & (edges <= end)]
-    return {
+    ripple_pp = float(np.ptp(vdda[inside]))
+    figures = {
         "ripple_mv": 2e3 * abs(ripple),
-        "ripple_pp_mv": 1e3 * float(np.ptp(vdda[inside])),
+        "ripple_pp_mv": 1e3 * ripple_pp,
+        "ripple_ratio": ripple_pp / (2 * abs(ripple)),
         "vdda_mean_v": float(np.mean(vdda[inside])),
         "f_mhz": measure.frequency(judged_edges) / 1e6,
         "ks_mhz_per_v": abs(deviation) / abs(ripple) / 1e6,
         "sij_pp_ps": 1e12 * tie_pp(edges, start, end),
     }
+    for order in HARMONICS:
+        harmonic = fourier(time, vdda, order * RIPPLE_HZ, start, order * judged)
+        figures[f"ripple_h{order}_mv"] = 2e3 * abs(harmonic)
+    return figures
 
 
 def supply_run(band, vctrl, scale, corner, folder, name, settle, judged, steps):
@@ -329,21 +351,156 @@ def within(ripple_mv):
     return abs(ripple_mv / (1e3 * RIPPLE_PP) - 1) <= RIPPLE_TOLERANCE
 
 
-def scale_injector(band, vctrl, corner, folder):
-    """Injector scale for RIPPLE_PP of 20 MHz ripple, from short coarse runs: (scale, cpu_s).
+def next_scale(points, target):
+    """Injector scale for target ripple from (scale, ripple) points.
 
-    The ripple's 20 MHz component is close to proportional to the scale.
+    The ripple grows more slowly than the scale, because the injector's
+    filter resistor drops more of its supply, so two points give a secant on
+    log ripple against log scale; one point gives a proportional step.
     """
-    scale = INJECTOR_SCALE * 1.2 / corner["vdd"]
+    if not points:
+        raise measure.MeasureError("no point to start from")
+    scales = np.array([scale for scale, _ in points], dtype=float)
+    ripples = np.array([ripple for _, ripple in points], dtype=float)
+    if np.any(scales <= 0) or np.any(ripples <= 0) or not target > 0:
+        raise measure.MeasureError("scales and ripples must be positive")
+    order = np.argsort(np.abs(np.log(ripples / target)), kind="stable")
+    s0, r0 = scales[order[0]], ripples[order[0]]
+    if len(points) == 1:
+        return float(s0 * target / r0)
+    s1, r1 = scales[order[1]], ripples[order[1]]
+    if s1 == s0 or r1 == r0:
+        raise measure.MeasureError("two points alike give no slope")
+    exponent = np.log(r1 / r0) / np.log(s1 / s0)
+    if exponent <= 0:
+        raise measure.MeasureError("the ripple does not grow with the injector")
+    return float(s0 * (target / r0) ** (1 / exponent))
+
+
+def scale_injector(band, vctrl, corner, folder):
+    """Injector scale for RIPPLE_PP of 20 MHz ripple, from short coarse runs: (scale, cpu_s)."""
+    scale = INJECTOR_SCALE.get(corner["name"][:2], INJECTOR_SCALE["tt"])
+    points = []
     cpu = 0.0
     for step in range(INJECTOR_RUNS):
         run, figures = supply_run(band, vctrl, scale, corner, folder, f"scale{step}",
                                   SEARCH_SETTLE_PERIODS, SEARCH_JUDGED_PERIODS, SEARCH_STEPS_PER_CYCLE)
         cpu += run.cpu_s
+        points.append((scale, figures["ripple_mv"]))
         if within(figures["ripple_mv"]):
             return scale, cpu
-        scale *= 1e3 * RIPPLE_PP / figures["ripple_mv"]
+        scale = next_scale(points, 1e3 * RIPPLE_PP)
     raise measure.MeasureError(f"ripple {figures['ripple_mv']:.2f} mV after {INJECTOR_RUNS} runs")
+
+
+# KS BY LINE
+def band_lines(band):
+    """Bias lines that reach the ring in band: vbp, vbn, vbc and the band copies switched in."""
+    on = [k for k in range(5) if (band >> k) & 1]
+    return ("vbp", *(f"vbp{k}" for k in on), "vbn", "vbc", *(f"vbc{k}" for k in on))
+
+
+def transfer_deck(band, vctrl, vdd, table):
+    """The vco at the lock point with 1 V of AC on vdda: line levels, and each line at KS_HZ."""
+    echo = "\n".join(f"let level = v(xvco.{node})\necho line_{node} = $&level"
+                     for node in held.BIAS_NODES)
+    parts = "\n".join(f"let re_{node} = real(v(xvco.{node}))\nlet im_{node} = imag(v(xvco.{node}))"
+                      for node in held.BIAS_NODES)
+    vectors = " ".join(f"re_{node} im_{node}" for node in held.BIAS_NODES)
+    balanced = vdd - 0.15
+    levels = " ".join(f"v({node})={balanced:.4f}" for node in STAGES)
+    return fixture(band, vctrl, vdd, ac=True) + f""".nodeset {levels}
+.control
+set num_threads=1
+{spice.WRDATA_SETUP}
+op
+{echo}
+ac lin {round((KS_HZ[-1] - KS_HZ[0]) / AC_GRID_HZ) + 1} {KS_HZ[0]:.4e} {KS_HZ[-1]:.4e}
+{parts}
+wrdata {table} {vectors}
+.endc
+.end
+"""
+
+
+def echoed(log, name):
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            return float(words[2])
+    raise measure.MeasureError(f"the log has no {name}")
+
+
+def read_transfers(waves, frequencies=KS_HZ):
+    """Each line's complex transfer from vdda at each of frequencies, from an AC table."""
+    require(waves, ["frequency"] + [f"{part}_{node}" for node in held.BIAS_NODES for part in ("re", "im")])
+    measured = waves["frequency"]
+    rows = []
+    for frequency in frequencies:
+        found = np.flatnonzero(np.abs(measured - frequency) <= 1e-6 * frequency)
+        if found.size != 1:
+            raise measure.MeasureError(f"the AC run has no single point at {frequency / 1e6:.1f} MHz")
+        rows.append(found[0])
+    return {node: waves[f"re_{node}"][rows] + 1j * waves[f"im_{node}"][rows] for node in held.BIAS_NODES}
+
+
+def check_off_lines(band, levels, vdd):
+    """Every switched-off band line must sit on its rail: vbp copies at vdda, vbc copies at vss.
+
+    Their loads and cascodes are then off, so the held ring is stepped on the
+    lines switched in only (27 rather than 56 CPU s at tt, where the off lines
+    read under 1.5 MHz/V each).
+    """
+    for k in range(5):
+        if (band >> k) & 1:
+            continue
+        load, cascode = levels[f"vbp{k}"], levels[f"vbc{k}"]
+        if abs(load - vdd) > OFF_LINE_TOLERANCE or abs(cascode) > OFF_LINE_TOLERANCE:
+            raise measure.MeasureError(f"band line {k} is off but sits at {load:.3f} V (vbp{k}) "
+                                       f"and {cascode:.3f} V (vbc{k})")
+
+
+def ks_by_line(slopes, transfers, frequency, lines):
+    """Ks parts in Hz/V at each AC frequency: {vsg, vbn, vbc, ring, total}, complex.
+
+    slopes holds the held ring's d ln f / dV for each of lines and for vdda
+    with every line held to vss; transfers each line's ripple per volt of
+    vdda. The load lines' part counts them against vdda, so the ring's own
+    part is its gain with vbp and its copies following vdda.
+    """
+    missing = [line for line in (*lines, held.SUPPLY) if line not in slopes]
+    missing += [line for line in lines if line not in transfers]
+    if missing:
+        raise measure.MeasureError(f"no slope or transfer for {', '.join(missing)}")
+    if not frequency > 0:
+        raise measure.MeasureError("the ring's frequency must be positive")
+    loads = [line for line in lines if line in LINE_GROUPS["vsg"]]
+    own = slopes[held.SUPPLY] + sum(slopes[line] for line in loads)
+    size = np.asarray(transfers[lines[0]]).shape
+    parts = {"vsg": sum(slopes[line] * (np.asarray(transfers[line]) - 1) for line in loads)}
+    for group in ("vbn", "vbc"):
+        parts[group] = sum((slopes[line] * np.asarray(transfers[line])
+                            for line in lines if line in LINE_GROUPS[group]), np.zeros(size, complex))
+    parts["ring"] = np.full(size, own, dtype=complex)
+    parts["total"] = parts["vsg"] + parts["vbn"] + parts["vbc"] + parts["ring"]
+    return {name: frequency * np.asarray(value, dtype=complex) for name, value in parts.items()}
+
+
+def line_gains(band, vctrl, corner, folder):
+    """Ks parts at KS_HZ at the lock point: (parts, cpu_s)."""
+    vdd = corner["vdd"]
+    table = "transfers.txt"
+    run = spice.run(transfer_deck(band, vctrl, vdd, table), folder, "transfers")
+    levels = {node: echoed(run.log, f"line_{node}") for node in held.BIAS_NODES}
+    transfers = read_transfers(spice.load_table(Path(folder) / table))
+    check_off_lines(band, levels, vdd)
+    lines = band_lines(band)
+    try:
+        slopes, frequency, cpu = held.run_sensitivities(folder, vdd, levels, TARGET_HZ,
+                                                        lines=lines + (held.SUPPLY,))
+    except held.SensitivityError as error:
+        raise measure.MeasureError(str(error)) from None
+    return ks_by_line(slopes, transfers, frequency, lines), run.cpu_s + cpu
 
 
 # BENCH
@@ -362,6 +519,8 @@ def main():
             cpu += run.cpu_s
             if within(figures["ripple_mv"]):
                 break
+        parts, more = line_gains(band, vctrl, corner, folder / "lines")
+        cpu += more
     except spice.SimulationError as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1
@@ -375,6 +534,9 @@ def main():
     print(f"injector_scale = {scale:.4f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    for name, values in parts.items():
+        for frequency, value in zip(KS_HZ, values):
+            print(f"ks_{name}_{frequency / 1e6:.0f}_mhz_per_v = {abs(value) / 1e6:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 

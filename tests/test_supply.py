@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from benches import supply
+from benches import held, supply
 from benches.measure import MeasureError
 
 NS = 1e-9
@@ -175,6 +175,25 @@ def test_supply_figures_scale_with_the_ripple():
     assert figures["sij_pp_ps"] == pytest.approx(26.53 / 2, rel=0.02)
 
 
+def test_supply_figures_read_ratio_and_harmonics():
+    # cos x + 0.5 cos 2x swings from -0.75 to 1.5, so 22.5 mV pk-pk for 20 mV at 20 MHz.
+    waves = synthetic_run()
+    time = waves["time"]
+    waves["v(vdda)"] = waves["v(vdda)"] + 0.005 * np.cos(4 * np.pi * FM * time)
+    figures = supply.supply_figures(waves, 1.2, 3, 4)
+    assert figures["ripple_mv"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["ripple_pp_mv"] == pytest.approx(22.5, rel=1e-3)
+    assert figures["ripple_ratio"] == pytest.approx(1.125, rel=1e-3)
+    assert figures["ripple_h2_mv"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["ripple_h3_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["ripple_h10_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_supply_figures_ratio_of_a_sine_is_one():
+    figures = supply.supply_figures(synthetic_run(), 1.2, 3, 4)
+    assert figures["ripple_ratio"] == pytest.approx(1.0, rel=1e-3)
+
+
 @pytest.mark.parametrize("name", ["v(vdda)", "v(o1)", "time"])
 def test_supply_figures_refuse_a_run_without_a_vector(name):
     waves = synthetic_run()
@@ -226,6 +245,30 @@ def test_next_control_refuses_points_without_a_rising_slope(points):
         supply.next_control(points, 600e6)
 
 
+# INJECTOR SCALE
+def test_next_scale_from_one_point_is_proportional():
+    assert supply.next_scale([(10.0, 10.2)], 20.4) == pytest.approx(20.0)
+    assert supply.next_scale([(10.0, 40.8)], 20.4) == pytest.approx(5.0)
+
+
+def test_next_scale_lands_on_a_power_law():
+    # ripple = 3 * scale ** 0.7 reaches 20.4 mV at (20.4 / 3) ** (1 / 0.7) = 15.45.
+    def ripple(scale):
+        return 3 * scale ** 0.7
+
+    points = [(8.0, ripple(8.0)), (30.0, ripple(30.0)), (1.0, ripple(1.0))]
+    expected = (20.4 / 3) ** (1 / 0.7)
+    assert supply.next_scale(points, 20.4) == pytest.approx(expected, rel=1e-9)
+    assert supply.next_scale(points[::-1], 20.4) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("points", [[], [(10.0, 20.0), (20.0, 15.0)], [(10.0, 15.0), (10.0, 18.0)],
+                                    [(10.0, 0.0)], [(-1.0, 5.0)]])
+def test_next_scale_refuses_points_without_a_rising_slope(points):
+    with pytest.raises(MeasureError):
+        supply.next_scale(points, 20.4)
+
+
 def test_next_band_from_the_span_law():
     # (13 + 11) * (600 / 500) ** (1 / 0.85) - 13 = 16.9, and 7.0 from 700 MHz
     assert supply.next_band({11: 500e6}, 600e6) == 17
@@ -263,14 +306,36 @@ def test_fixture_states_the_bond_wire_and_injector():
     assert component(deck, "lwire") == pytest.approx(0.1e-9)
     assert component(deck, "rwire") == pytest.approx(50e-3)
     assert re.search(r"^rwire vsup nwire", deck, re.M) and re.search(r"^lwire nwire vdda", deck, re.M)
-    assert re.search(r"^xmip inj clk vdda vdda sg13_lv_pmos", deck, re.M)
+    assert re.search(r"^xrf vdda vinj 0 rsil ", deck, re.M)
+    assert re.search(r"^xcf vinj 0 cap_cmim ", deck, re.M)
+    assert re.search(r"^xmip inj clk vinj vinj sg13_lv_pmos", deck, re.M)
 
 
-@pytest.mark.parametrize("scale", [0.5, 5.0, 11.0])
-def test_injector_rc_is_5_ns_at_every_scale(scale):
+def geometry(deck, name):
+    line = next(line for line in deck.splitlines() if line.split()[:1] == [name])
+    sizes = dict(word.split("=") for word in line.split() if "=" in word)
+    return {key: float(value.rstrip("u")) * (1e-6 if value.endswith("u") else 1) for key, value in sizes.items()}
+
+
+@pytest.mark.parametrize("scale", [0.5, 5.0, 18.0])
+def test_injector_load_scales_and_its_filter_does_not(scale):
     deck = supply.injector_lines(scale, 1.2)
-    assert component(deck, "rinj") * component(deck, "cinj") == pytest.approx(5e-9, rel=1e-3)
-    assert component(deck, "cinj") == pytest.approx(scale * 1e-9, rel=1e-3)
+    assert geometry(deck, "xrinj")["w"] == pytest.approx(9e-6 * scale, rel=1e-3)
+    assert geometry(deck, "xcinj")["w"] == pytest.approx(1000e-6 * scale, rel=1e-3)
+    assert geometry(deck, "xrinj")["l"] == geometry(supply.injector_lines(1.0, 1.2), "xrinj")["l"]
+    assert geometry(deck, "xrf") == geometry(supply.injector_lines(1.0, 1.2), "xrf")
+    assert geometry(deck, "xcf") == geometry(supply.injector_lines(1.0, 1.2), "xcf")
+    assert geometry(deck, "xmip")["w"] == pytest.approx(2000e-6 * scale, rel=1e-3)
+
+
+def test_injector_clock_has_slow_edges_and_half_duty():
+    deck = supply.injector_lines(5.0, 1.2)
+    pulse = re.search(r"pulse\(([^)]*)\)", deck).group(1).split()
+    low, high, delay, rise, fall, width, period = (float(word) for word in pulse)
+    assert (low, high) == (0.0, 1.2)
+    assert rise == fall == pytest.approx(5e-9)
+    assert period == pytest.approx(50e-9)
+    assert width + (rise + fall) / 2 == pytest.approx(period / 2)
 
 
 @pytest.mark.parametrize("scale", [0.0, -1.0, float("nan")])
@@ -283,6 +348,113 @@ def test_fixture_without_injector_feeds_vdda_directly():
     deck = supply.fixture(11, 0.6, 1.2)
     assert re.search(r"^vdda vdda 0 1.2$", deck, re.M)
     assert "lwire" not in deck and "xmip" not in deck
+
+
+# KS BY LINE
+BAND9 = ("vbp", "vbp0", "vbp3", "vbn", "vbc", "vbc0", "vbc3")
+
+
+def test_band_lines_take_the_switched_in_copies():
+    assert supply.band_lines(9) == BAND9
+    assert supply.band_lines(0) == ("vbp", "vbn", "vbc")
+    assert len(supply.band_lines(31)) == 13
+
+
+def test_ks_parts_of_known_slopes_and_transfers():
+    # 600 MHz; vbp follows vdda by 0.9, so VSG moves by -0.1 of vdda.
+    slopes = {"vbp": -0.01, "vbn": -0.02, "vbc": 0.004, "vdda": -0.0003}
+    transfers = {"vbp": np.array([0.9, 0.8]), "vbn": np.array([0.05j, 0.1j]), "vbc": np.array([0.1, 0.2])}
+    parts = supply.ks_by_line(slopes, transfers, 600e6, ("vbp", "vbn", "vbc"))
+    assert parts["vsg"] == pytest.approx(600e6 * -0.01 * np.array([-0.1, -0.2]))
+    assert parts["vbn"] == pytest.approx(600e6 * -0.02 * np.array([0.05j, 0.1j]))
+    assert parts["vbc"] == pytest.approx(600e6 * 0.004 * np.array([0.1, 0.2]))
+    assert parts["ring"] == pytest.approx(600e6 * np.array([-0.0103, -0.0103]))
+    assert abs(parts["vsg"][0]) / 1e6 == pytest.approx(0.6)
+
+
+def test_ks_total_is_the_sum_of_every_line_as_it_moves():
+    rng = np.random.default_rng(3)
+    slopes = {line: float(rng.normal(0, 0.01)) for line in BAND9 + ("vdda",)}
+    transfers = {line: rng.normal(0, 1, 2) + 1j * rng.normal(0, 1, 2) for line in BAND9}
+    parts = supply.ks_by_line(slopes, transfers, 600e6, BAND9)
+    direct = 600e6 * (slopes["vdda"] + sum(slopes[line] * transfers[line] for line in BAND9))
+    assert parts["total"] == pytest.approx(direct)
+
+
+def test_ks_with_the_loads_following_vdda_is_the_ring_and_the_lower_lines():
+    slopes = {"vbp": 0.02, "vbn": -0.01, "vbc": 0.0, "vdda": 0.001}
+    transfers = {"vbp": np.ones(2), "vbn": np.zeros(2), "vbc": np.zeros(2)}
+    parts = supply.ks_by_line(slopes, transfers, 500e6, ("vbp", "vbn", "vbc"))
+    assert np.all(parts["vsg"] == 0)
+    assert parts["total"] == pytest.approx(parts["ring"])
+    assert parts["ring"][0].real == pytest.approx(500e6 * 0.021)
+
+
+def test_ks_refuses_a_missing_slope_or_transfer():
+    slopes = {"vbp": 0.02, "vbn": -0.01, "vbc": 0.0, "vdda": 0.001}
+    transfers = {"vbp": np.ones(2), "vbn": np.zeros(2), "vbc": np.zeros(2)}
+    with pytest.raises(MeasureError):
+        supply.ks_by_line({k: v for k, v in slopes.items() if k != "vdda"}, transfers, 6e8, ("vbp", "vbn", "vbc"))
+    with pytest.raises(MeasureError):
+        supply.ks_by_line(slopes, {"vbp": np.ones(2)}, 6e8, ("vbp", "vbn", "vbc"))
+    with pytest.raises(MeasureError):
+        supply.ks_by_line(slopes, transfers, 0.0, ("vbp", "vbn", "vbc"))
+
+
+def band_levels(band, vdd=1.2):
+    levels = {node: 0.5 for node in held.BIAS_NODES}
+    for k in range(5):
+        if not (band >> k) & 1:
+            levels[f"vbp{k}"] = vdd
+            levels[f"vbc{k}"] = 0.0
+    return levels
+
+
+def test_off_band_lines_must_sit_on_their_rails():
+    supply.check_off_lines(9, band_levels(9), 1.2)
+    for line, level in (("vbp1", 1.1), ("vbc4", 0.05), ("vbp2", 0.325)):
+        levels = band_levels(9)
+        levels[line] = level
+        with pytest.raises(MeasureError):
+            supply.check_off_lines(9, levels, 1.2)
+
+
+def ac_table(frequencies=supply.KS_HZ):
+    waves = {"frequency": np.array(frequencies, dtype=float)}
+    for index, node in enumerate(held.BIAS_NODES):
+        waves[f"re_{node}"] = np.full(len(frequencies), 0.1 * index)
+        waves[f"im_{node}"] = np.full(len(frequencies), -0.01 * index)
+    return waves
+
+
+def test_read_transfers_pairs_real_and_imaginary_parts():
+    transfers = supply.read_transfers(ac_table())
+    index = held.BIAS_NODES.index("vbn")
+    assert transfers["vbn"] == pytest.approx(np.full(2, 0.1 * index - 0.01j * index))
+
+
+def test_read_transfers_picks_the_ks_frequencies_off_a_grid():
+    waves = ac_table((20e6, 30e6, 40e6))
+    waves["re_vbn"] = np.array([1.0, 2.0, 3.0])
+    assert supply.read_transfers(waves)["vbn"].real == pytest.approx([1.0, 3.0])
+
+
+def test_read_transfers_refuses_a_missing_line_or_the_wrong_frequencies():
+    waves = ac_table()
+    del waves["im_vbc"]
+    with pytest.raises(MeasureError):
+        supply.read_transfers(waves)
+    with pytest.raises(MeasureError):
+        supply.read_transfers(ac_table((20e6, 30e6)))
+
+
+def test_transfer_deck_puts_ac_on_vdda_and_reads_every_line():
+    deck = supply.transfer_deck(9, 0.58, 1.2, "transfers.txt")
+    assert re.search(r"^vdda vdda 0 1.2 ac 1$", deck, re.M)
+    assert re.search(r"^ac lin 3 2.0000e\+07 4.0000e\+07$", deck, re.M)
+    assert "lwire" not in deck and "xmip" not in deck
+    for node in held.BIAS_NODES:
+        assert f"echo line_{node} = " in deck and f"re_{node} im_{node}" in deck
 
 
 # BENCH
