@@ -12,13 +12,14 @@ FREQUENCY_TOLERANCE = 0.003
 BAND_RUNS = 3                 # bands measured at mid-window, at most
 VCTRL_RUNS = 3                # secant steps on vctrl, at most
 GAIN_GUESS = 0.28             # d ln f / d vctrl at mid-window, per volt, for the first step
+START_BAND = {"tt": 9, "ss": 12, "ff": 7}   # where the search settles on the extracted vco
 
 RIPPLE_HZ = 20e6
 RIPPLE_PP = 20.4e-3           # aimed just above the row's 20 mV
 RIPPLE_TOLERANCE = 0.015
 INJECTOR_RUNS = 4             # short runs that scale the injector, at most
 FINAL_RUNS = 2
-INJECTOR_SCALE = {"tt": 18.3, "ss": 40.0, "ff": 10.0}   # first guesses, about 20 mV
+INJECTOR_SCALE = {"tt": 18.3, "ss": 40.6, "ff": 9.85}   # first guesses, about 20.4 mV
 HARMONICS = range(2, 11)
 
 WIRE_L = 0.1e-9
@@ -31,11 +32,7 @@ START_LEVEL = 0.4             # of vdd
 
 # Ks by line: the load's VSG (vbp and its band copies against vdda), the tail
 # line, the cascode lines, and the held ring's own gain.
-LINE_GROUPS = {
-    "vsg": ("vbp", "vbp0", "vbp1", "vbp2", "vbp3", "vbp4"),
-    "vbn": ("vbn",),
-    "vbc": ("vbc", "vbc0", "vbc1", "vbc2", "vbc3", "vbc4"),
-}
+GROUP_LINES = {"vsg": "vbp", "vbn": "vbn", "vbc": "vbc"}
 KS_HZ = (20e6, 40e6)
 AC_GRID_HZ = 10e6             # ngspice's "ac lin 2" gives one point, so KS_HZ is read off a grid
 OFF_LINE_TOLERANCE = 0.02     # V from its rail, for a switched-off band line
@@ -200,14 +197,15 @@ def next_control(points, target, gain=GAIN_GUESS):
 def operating_point(corner, folder, target=TARGET_HZ, tolerance=FREQUENCY_TOLERANCE):
     """Band and vctrl at which the ring runs within tolerance of target: (band, vctrl, f, cpu_s).
 
-    Bands are measured at mid-window, from band 11 to the one that the span
-    law points to, at most BAND_RUNS of them; vctrl follows by secant steps.
+    Bands are measured at mid-window, from the corner's START_BAND (or band
+    11) to the one that the span law points to, at most BAND_RUNS of them;
+    vctrl follows by secant steps.
     """
     vdd = corner["vdd"]
     low, high = 0.35, vdd - 0.35
     middle = vdd / 2
     cpu = 0.0
-    band = ring.TRACE_BAND
+    band = START_BAND.get(corner["name"][:2], ring.TRACE_BAND)
     mids = {}
     for _ in range(BAND_RUNS):
         run, (mids[band],) = frequency_runs(band, [middle], corner, folder, f"band{band:02d}")
@@ -394,10 +392,18 @@ def scale_injector(band, vctrl, corner, folder):
 
 
 # KS BY LINE
-def band_lines(band):
-    """Bias lines that reach the ring in band: vbp, vbn, vbc and the band copies switched in."""
+def band_weights(band):
+    """Each line's share of its group's fingers in band: {group: {line: share}}.
+
+    vbp and vbc drive B0 unit fingers, and each switched-in copy k drives 2**k
+    more of the same cell, so a group's slope splits by fingers.
+    """
     on = [k for k in range(5) if (band >> k) & 1]
-    return ("vbp", *(f"vbp{k}" for k in on), "vbn", "vbc", *(f"vbc{k}" for k in on))
+    total = ring.B0 + sum(2 ** k for k in on)
+    weights = {"vbn": {"vbn": 1.0}}
+    for group, main in (("vsg", "vbp"), ("vbc", "vbc")):
+        weights[group] = {main: ring.B0 / total, **{f"{main}{k}": 2 ** k / total for k in on}}
+    return weights
 
 
 def transfer_deck(band, vctrl, vdd, table):
@@ -445,12 +451,7 @@ def read_transfers(waves, frequencies=KS_HZ):
 
 
 def check_off_lines(band, levels, vdd):
-    """Every switched-off band line must sit on its rail: vbp copies at vdda, vbc copies at vss.
-
-    Their loads and cascodes are then off, so the held ring is stepped on the
-    lines switched in only (27 rather than 56 CPU s at tt, where the off lines
-    read under 1.5 MHz/V each).
-    """
+    """Every switched-off band line must sit on its rail: vbp copies at vdda, vbc copies at vss."""
     for k in range(5):
         if (band >> k) & 1:
             continue
@@ -460,30 +461,62 @@ def check_off_lines(band, levels, vdd):
                                        f"and {cascode:.3f} V (vbc{k})")
 
 
-def ks_by_line(slopes, transfers, frequency, lines):
+def ks_by_line(slopes, transfers, frequency, band):
     """Ks parts in Hz/V at each AC frequency: {vsg, vbn, vbc, ring, total}, complex.
 
-    slopes holds the held ring's d ln f / dV for each of lines and for vdda
-    with every line held to vss; transfers each line's ripple per volt of
-    vdda. The load lines' part counts them against vdda, so the ring's own
-    part is its gain with vbp and its copies following vdda.
+    slopes holds the held ring's d ln f / dV for vbp, vbn and vbc, each moved
+    with its switched-in copies, and for vdda with every line held to vss;
+    transfers holds each line's ripple per volt of vdda. The load lines'
+    part counts them against vdda, so the ring's own part is its gain with vbp
+    and its copies following vdda.
     """
-    missing = [line for line in (*lines, held.SUPPLY) if line not in slopes]
-    missing += [line for line in lines if line not in transfers]
+    missing = [line for line in (*GROUP_LINES.values(), held.SUPPLY) if line not in slopes]
+    weights = band_weights(band)
+    missing += [line for shares in weights.values() for line in shares if line not in transfers]
     if missing:
         raise measure.MeasureError(f"no slope or transfer for {', '.join(missing)}")
     if not frequency > 0:
         raise measure.MeasureError("the ring's frequency must be positive")
-    loads = [line for line in lines if line in LINE_GROUPS["vsg"]]
-    own = slopes[held.SUPPLY] + sum(slopes[line] for line in loads)
-    size = np.asarray(transfers[lines[0]]).shape
-    parts = {"vsg": sum(slopes[line] * (np.asarray(transfers[line]) - 1) for line in loads)}
-    for group in ("vbn", "vbc"):
-        parts[group] = sum((slopes[line] * np.asarray(transfers[line])
-                            for line in lines if line in LINE_GROUPS[group]), np.zeros(size, complex))
-    parts["ring"] = np.full(size, own, dtype=complex)
+    parts = {}
+    for group, shares in weights.items():
+        ripple = sum(share * np.asarray(transfers[line], dtype=complex) for line, share in shares.items())
+        if group == "vsg":
+            ripple = ripple - 1
+        parts[group] = slopes[GROUP_LINES[group]] * ripple
+    parts["ring"] = np.full(parts["vbn"].shape, slopes[held.SUPPLY] + slopes["vbp"], dtype=complex)
     parts["total"] = parts["vsg"] + parts["vbn"] + parts["vbc"] + parts["ring"]
-    return {name: frequency * np.asarray(value, dtype=complex) for name, value in parts.items()}
+    return {name: frequency * value for name, value in parts.items()}
+
+
+def grouped_deck(netlist, vdd, levels, band, frequency):
+    """The held ring stepped on vbp, vbn, vbc and vdda in turn, each line with its switched-in copies."""
+    weights = band_weights(band)
+    lines = (*GROUP_LINES.values(), held.SUPPLY)
+    segments = held.schedule(lines, frequency)
+    waves = {line: held.step_wave(levels[line], GROUP_LINES[group], segments)
+             for group, shares in weights.items() for line in shares}
+    supply = held.step_wave(vdd, held.SUPPLY, segments)
+    balanced = vdd - 0.15
+    ic = " ".join(f"v({node})={balanced:.4f}" for node in STAGES[2:])
+    ic += f" v(s1p)={balanced + 0.005:.4f} v(s1n)={balanced - 0.005:.4f}"
+    time_step = 1 / frequency / held.STEPS_PER_CYCLE
+    deck = f"""
+{held.held_vco(netlist, levels, waves)}
+vdda vdda 0 {supply}
+vddd vddd 0 {vdd}
+xring s1p s1n s2p s2n s3p s3n s4p s4n vdda 0 vco_held
+{ring.buffers()}
+.ic {ic}
+.option method=trap
+.control
+set num_threads=1
+{spice.WRDATA_SETUP}
+tran {time_step:.4e} {segments[-1][1]:.4e} 0 {time_step:.4e}
+wrdata steps.txt {" ".join(f"v({node})" for node in STAGES)}
+.endc
+.end
+"""
+    return deck, segments
 
 
 def line_gains(band, vctrl, corner, folder):
@@ -494,13 +527,16 @@ def line_gains(band, vctrl, corner, folder):
     levels = {node: echoed(run.log, f"line_{node}") for node in held.BIAS_NODES}
     transfers = read_transfers(spice.load_table(Path(folder) / table))
     check_off_lines(band, levels, vdd)
-    lines = band_lines(band)
+    deck, segments = grouped_deck(corner["netlist"], vdd, levels, band, TARGET_HZ)
+    steps = spice.run(deck, folder, "held_steps")
+    waves = spice.load_table(Path(folder) / "steps.txt")
+    series = [measure.differential_crossings(waves["time"], waves[f"v(s{k}p)"], waves[f"v(s{k}n)"], edge)
+              for k in range(1, 5) for edge in ("rise", "fall")]
     try:
-        slopes, frequency, cpu = held.run_sensitivities(folder, vdd, levels, TARGET_HZ,
-                                                        lines=lines + (held.SUPPLY,))
+        slopes, frequency = held.sensitivities(series, segments, TARGET_HZ)
     except held.SensitivityError as error:
         raise measure.MeasureError(str(error)) from None
-    return ks_by_line(slopes, transfers, frequency, lines), run.cpu_s + cpu
+    return ks_by_line(slopes, transfers, frequency, band), run.cpu_s + steps.cpu_s
 
 
 # BENCH

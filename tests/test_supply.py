@@ -351,20 +351,32 @@ def test_fixture_without_injector_feeds_vdda_directly():
 
 
 # KS BY LINE
-BAND9 = ("vbp", "vbp0", "vbp3", "vbn", "vbc", "vbc0", "vbc3")
+def test_band_weights_split_each_group_by_fingers():
+    # Band 9 switches in copies 0 and 3: 13 + 1 + 8 fingers.
+    weights = supply.band_weights(9)
+    assert weights["vsg"] == pytest.approx({"vbp": 13 / 22, "vbp0": 1 / 22, "vbp3": 8 / 22})
+    assert weights["vbc"] == pytest.approx({"vbc": 13 / 22, "vbc0": 1 / 22, "vbc3": 8 / 22})
+    assert weights["vbn"] == {"vbn": 1.0}
+    assert supply.band_weights(0)["vsg"] == {"vbp": 1.0}
+    assert sum(supply.band_weights(31)["vbc"].values()) == pytest.approx(1.0)
 
 
-def test_band_lines_take_the_switched_in_copies():
-    assert supply.band_lines(9) == BAND9
-    assert supply.band_lines(0) == ("vbp", "vbn", "vbc")
-    assert len(supply.band_lines(31)) == 13
+def band_transfers(value, vbp=0.9):
+    transfers = {node: np.full(2, value, dtype=complex) for node in held.BIAS_NODES}
+    for node in held.BIAS_NODES:
+        if node.startswith("vbp"):
+            transfers[node] = np.full(2, vbp, dtype=complex)
+    return transfers
 
 
 def test_ks_parts_of_known_slopes_and_transfers():
-    # 600 MHz; vbp follows vdda by 0.9, so VSG moves by -0.1 of vdda.
+    # Band 0, 600 MHz; vbp follows vdda by 0.9, so VSG moves by -0.1 of vdda.
     slopes = {"vbp": -0.01, "vbn": -0.02, "vbc": 0.004, "vdda": -0.0003}
-    transfers = {"vbp": np.array([0.9, 0.8]), "vbn": np.array([0.05j, 0.1j]), "vbc": np.array([0.1, 0.2])}
-    parts = supply.ks_by_line(slopes, transfers, 600e6, ("vbp", "vbn", "vbc"))
+    transfers = band_transfers(0.0)
+    transfers["vbp"] = np.array([0.9, 0.8])
+    transfers["vbn"] = np.array([0.05j, 0.1j])
+    transfers["vbc"] = np.array([0.1, 0.2])
+    parts = supply.ks_by_line(slopes, transfers, 600e6, 0)
     assert parts["vsg"] == pytest.approx(600e6 * -0.01 * np.array([-0.1, -0.2]))
     assert parts["vbn"] == pytest.approx(600e6 * -0.02 * np.array([0.05j, 0.1j]))
     assert parts["vbc"] == pytest.approx(600e6 * 0.004 * np.array([0.1, 0.2]))
@@ -372,19 +384,30 @@ def test_ks_parts_of_known_slopes_and_transfers():
     assert abs(parts["vsg"][0]) / 1e6 == pytest.approx(0.6)
 
 
+def test_ks_weights_the_copies_by_their_fingers():
+    # Band 8: vbp on 13 fingers at 0.9, vbp3 on 8 at 0.8; VSG moves by (13 * 0.1 + 8 * 0.2) / 21.
+    slopes = {"vbp": -0.01, "vbn": 0.0, "vbc": 0.0, "vdda": 0.0}
+    transfers = band_transfers(0.0)
+    transfers["vbp3"] = np.full(2, 0.8, dtype=complex)
+    parts = supply.ks_by_line(slopes, transfers, 1e9, 8)
+    assert parts["vsg"] == pytest.approx(np.full(2, 1e9 * -0.01 * -(13 * 0.1 + 8 * 0.2) / 21))
+
+
 def test_ks_total_is_the_sum_of_every_line_as_it_moves():
     rng = np.random.default_rng(3)
-    slopes = {line: float(rng.normal(0, 0.01)) for line in BAND9 + ("vdda",)}
-    transfers = {line: rng.normal(0, 1, 2) + 1j * rng.normal(0, 1, 2) for line in BAND9}
-    parts = supply.ks_by_line(slopes, transfers, 600e6, BAND9)
-    direct = 600e6 * (slopes["vdda"] + sum(slopes[line] * transfers[line] for line in BAND9))
+    slopes = {line: float(rng.normal(0, 0.01)) for line in ("vbp", "vbn", "vbc", "vdda")}
+    transfers = {node: rng.normal(0, 1, 2) + 1j * rng.normal(0, 1, 2) for node in held.BIAS_NODES}
+    parts = supply.ks_by_line(slopes, transfers, 600e6, 9)
+    shares = supply.band_weights(9)
+    moved = {group: sum(share * transfers[line] for line, share in shares[group].items()) for group in shares}
+    direct = 600e6 * (slopes["vdda"] + slopes["vbp"] * moved["vsg"] + slopes["vbn"] * moved["vbn"]
+                      + slopes["vbc"] * moved["vbc"])
     assert parts["total"] == pytest.approx(direct)
 
 
 def test_ks_with_the_loads_following_vdda_is_the_ring_and_the_lower_lines():
     slopes = {"vbp": 0.02, "vbn": -0.01, "vbc": 0.0, "vdda": 0.001}
-    transfers = {"vbp": np.ones(2), "vbn": np.zeros(2), "vbc": np.zeros(2)}
-    parts = supply.ks_by_line(slopes, transfers, 500e6, ("vbp", "vbn", "vbc"))
+    parts = supply.ks_by_line(slopes, band_transfers(0.0, vbp=1.0), 500e6, 9)
     assert np.all(parts["vsg"] == 0)
     assert parts["total"] == pytest.approx(parts["ring"])
     assert parts["ring"][0].real == pytest.approx(500e6 * 0.021)
@@ -392,13 +415,34 @@ def test_ks_with_the_loads_following_vdda_is_the_ring_and_the_lower_lines():
 
 def test_ks_refuses_a_missing_slope_or_transfer():
     slopes = {"vbp": 0.02, "vbn": -0.01, "vbc": 0.0, "vdda": 0.001}
-    transfers = {"vbp": np.ones(2), "vbn": np.zeros(2), "vbc": np.zeros(2)}
+    transfers = band_transfers(0.1)
     with pytest.raises(MeasureError):
-        supply.ks_by_line({k: v for k, v in slopes.items() if k != "vdda"}, transfers, 6e8, ("vbp", "vbn", "vbc"))
+        supply.ks_by_line({k: v for k, v in slopes.items() if k != "vdda"}, transfers, 6e8, 9)
+    del transfers["vbc3"]
     with pytest.raises(MeasureError):
-        supply.ks_by_line(slopes, {"vbp": np.ones(2)}, 6e8, ("vbp", "vbn", "vbc"))
+        supply.ks_by_line(slopes, transfers, 6e8, 9)
     with pytest.raises(MeasureError):
-        supply.ks_by_line(slopes, transfers, 0.0, ("vbp", "vbn", "vbc"))
+        supply.ks_by_line(slopes, band_transfers(0.1), 0.0, 9)
+
+
+def test_grouped_deck_steps_each_copy_with_its_line(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    body = ["X1 s1n vbp3 vdda vdda sg13_lv_pmos w=0.5u l=0.26u",
+            "X2 s1n vbc0 x1_tail vss sg13_lv_nmos w=2u l=0.26u",
+            "X3 vbn xbias_na vdda vdda sg13_lv_pmos w=4u l=2u"]
+    netlist.write_text("\n".join([".subckt vco vctrl b0 b1 b2 b3 b4 s1p s1n s2p s2n s3p s3n s4p s4n ibcp vdda vss",
+                                  *body, ".ends vco"]) + "\n")
+    levels = {node: 0.5 for node in held.BIAS_NODES}
+    deck, segments = supply.grouped_deck(str(netlist), 1.2, levels, 9, 600e6)
+    assert [segment[2] for segment in segments] == [None, "vbp", "vbp", "vbn", "vbn", "vbc", "vbc", "vdda", "vdda"]
+    sources = {line.split()[1]: line for line in deck.splitlines() if line.startswith("vhold_")}
+    first_step = f"{segments[1][0]:.6e}"
+    for line in ("vbp", "vbp0", "vbp3"):
+        assert first_step in sources[line]
+    for line in ("vbp1", "vbn", "vbc", "vbc3"):
+        assert first_step not in sources[line]
+    assert f"{segments[5][0]:.6e}" in sources["vbc3"]
+    assert re.search(r"^vdda vdda 0 pwl\(", deck, re.M)
 
 
 def band_levels(band, vdd=1.2):
