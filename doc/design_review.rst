@@ -549,9 +549,13 @@ in signoff/pending.
      - high
      - The supply bench applies 281 mV pk-pk at tt to reach 20 mV of 20 MHz
        component, 14 times the specified ripple.
-     - Not mended yet. The injector's edges are to be slowed and its current
-       filtered so that the total is at most 1.25 times the 20 MHz component.
-     - signoff/pending (supply_jitter), with the review's figure.
+     - The injector's clock edges are 5 ns, its RC is half a ripple period and
+       it draws its current through its own 20 MHz filter, all kit devices. The
+       total is 0.96 to 1.00 times the 20 MHz component at tt, ss and ff, and
+       supply_jitter reads 43.1, 73.9 and 54.6 ps on it. The bench prints Ks
+       of each bias line at 20 and 40 MHz.
+     - supply bench at three corners (supply_ripple, supply_ripple_ratio,
+       supply_jitter in signoff/pending).
    * - RV-7
      - critical
      - div divided by 6.85 at N = 10 and 500 MHz at ff, 1.14 V, 105 C.

@@ -89,11 +89,15 @@ then `signoff run` on signoff/txpll.toml and signoff/vco.toml). The datasheet
 The random jitter is a model estimate from .noise at the lock point and the
 ring's impulse sensitivity. It counts the tail line vbn alone of the bias lines;
 with vbp and vbc weighted by the ring's sensitivity to each, the design review
-(RV-5) puts it near 62 ps at tt. The supply bench scales a 20 MHz inverter
-injector to 20 mV of 20 MHz component at the cell supply, but the total ripple
-it makes is about 14 times that (RV-6), so its figure is not yet on the
-specified stimulus. Both rows stand in signoff/pending; the quiet ring
-(revision B of the plan) is the design that is to meet them.
+(RV-5) puts it near 62 ps at tt. The supply bench's injector now has slow
+edges and its own 20 MHz filter, so that the total ripple at the cell supply is
+0.96 to 1.00 times its 20 MHz component (the block row supply_ripple_ratio,
+at most 1.25), against about 14 times before (RV-6). On that stimulus
+supply_jitter reads 43.1, 73.9 and 54.6 ps at tt, ss and ff (signoff sim of
+the supply bench at each corner, not yet a CI run), and the bench prints the
+ring's small-signal gain from vdda by bias line. Both rows stand in
+signoff/pending; the quiet ring (revision B of the plan) is the design that is
+to meet them.
 
 | Block row (signoff/txpll.toml) | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
