@@ -102,10 +102,12 @@ def injector_lines(scale, vdd):
     return f"""* INJECTOR
 vclk clk_src 0 pulse(0 {vdd} {INJECTOR_DELAY:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {high:.4e} {period:.4e})
 rclk clk_src clk {50 / scale:.4g}
+* 0.5 Ohm, ten times the wire at 20 MHz, into 15.8 nF: its pole sits at 20 MHz
 xrf vdda vinj 0 rsil w=100u l=6u
 xcf vinj 0 cap_cmim w=3250u l=3250u
 xmip inj clk vinj vinj sg13_lv_pmos w={pmos:.4e} l=0.13u ng={max(1, round(pmos / 10e-6))}
 xmin inj clk 0 0 sg13_lv_nmos w={nmos:.4e} l=0.13u ng={max(1, round(nmos / 10e-6))}
+* 16.6 Ohm into 1.5 nF a unit of scale, RC = 25 ns
 xrinj inj injc 0 rsil w={9e-6 * scale:.4e} l=20u
 xcinj injc 0 cap_cmim w={1000e-6 * scale:.4e} l=1000u
 .ic v(injc)={START_LEVEL * vdd:.4f}"""
