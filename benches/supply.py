@@ -493,31 +493,11 @@ def ks_by_line(slopes, transfers, frequency, band):
 def grouped_deck(netlist, vdd, levels, band, frequency):
     """The held ring stepped on vbp, vbn, vbc and vdda in turn, each line with its switched-in copies."""
     weights = band_weights(band)
-    lines = (*GROUP_LINES.values(), held.SUPPLY)
-    segments = held.schedule(lines, frequency)
+    segments = held.schedule((*GROUP_LINES.values(), held.SUPPLY), frequency)
     waves = {line: held.step_wave(levels[line], GROUP_LINES[group], segments)
              for group, shares in weights.items() for line in shares}
     supply = held.step_wave(vdd, held.SUPPLY, segments)
-    balanced = vdd - 0.15
-    ic = " ".join(f"v({node})={balanced:.4f}" for node in STAGES[2:])
-    ic += f" v(s1p)={balanced + 0.005:.4f} v(s1n)={balanced - 0.005:.4f}"
-    time_step = 1 / frequency / held.STEPS_PER_CYCLE
-    deck = f"""
-{held.held_vco(netlist, levels, waves)}
-vdda vdda 0 {supply}
-vddd vddd 0 {vdd}
-xring s1p s1n s2p s2n s3p s3n s4p s4n vdda 0 vco_held
-{ring.buffers()}
-.ic {ic}
-.option method=trap
-.control
-set num_threads=1
-{spice.WRDATA_SETUP}
-tran {time_step:.4e} {segments[-1][1]:.4e} 0 {time_step:.4e}
-wrdata steps.txt {" ".join(f"v({node})" for node in STAGES)}
-.endc
-.end
-"""
+    deck = held.ring_deck(netlist, vdd, levels, waves, supply, frequency, segments[-1][1], "steps.txt")
     return deck, segments
 
 
@@ -531,9 +511,7 @@ def line_gains(band, vctrl, corner, folder):
     check_off_lines(band, levels, vdd)
     deck, segments = grouped_deck(corner["netlist"], vdd, levels, band, TARGET_HZ)
     steps = spice.run(deck, folder, "held_steps")
-    waves = spice.load_table(Path(folder) / "steps.txt")
-    series = [measure.differential_crossings(waves["time"], waves[f"v(s{k}p)"], waves[f"v(s{k}n)"], edge)
-              for k in range(1, 5) for edge in ("rise", "fall")]
+    series = held.stage_edges(spice.load_table(Path(folder) / "steps.txt"))
     try:
         slopes, frequency = held.sensitivities(series, segments, TARGET_HZ)
     except held.SensitivityError as error:
