@@ -44,7 +44,8 @@ and it draws its current through its own filter, 0.5 Ohm into 15.8 nF, with its
 pole at 20 MHz. The filter resistor is about ten times the wire's impedance at
 20 MHz, so the injector does not act as a decap on vdda. Every part is a kit
 device (rsil, cap_cmim, sg13_lv_pmos and sg13_lv_nmos). The current then
-reaches vdda as a smooth wave with a small second harmonic.
+reaches vdda as a smooth wave whose harmonics are each a quarter of the
+fundamental or less.
 
 The bench now prints the ratio of the total pk-pk ripple to the pk-pk of the
 20 MHz component (supply.ripple_ratio) and the harmonics 2 to 10, and the block
@@ -52,7 +53,7 @@ row supply_ripple_ratio holds the ratio to 1.25. The injector draws 0.2 to
 0.3 A on average, which lowers vdda's mean by 10 to 15 mV.
 
 Runs with the new injector, each ``BENCH_WORKERS=1 signoff sim
-signoff/txpll.toml supply --corner C`` on commit bad72fd:
+signoff/txpll.toml supply --corner C`` on commit 131701a:
 
 .. list-table::
    :header-rows: 1
@@ -132,56 +133,58 @@ held. The parts are complex and are printed as magnitudes, in MHz/V:
      - 482
      - 231
      - 620
-     - 871
+     - 872
    * - vbn
-     - 452
-     - 440
+     - 451
+     - 439
      - 301
      - 228
      - 508
      - 767
    * - vbc
      - 152
-     - 115
+     - 116
      - 130
      - 109
-     - 182
+     - 181
      - 141
    * - Ring, every line held
+     - 54
+     - 54
      - 59
      - 59
-     - 63
-     - 63
-     - 56
-     - 56
+     - 52
+     - 52
    * - Sum
-     - 136
-     - 403
-     - 245
-     - 324
-     - 191
+     - 140
+     - 399
+     - 246
+     - 321
+     - 190
      - 404
 
 An earlier form of the bench stepped every switched-in copy apart. Its runs at
-tt and ff gave the same parts within 1 MHz/V at tt and within 5 MHz/V at ff,
-and at tt they show the phases. At 20 MHz the VSG part leads vdda by 44 deg and
-the vbn part lags it by 102 deg, so they partly cancel, and the ring's own part
-is negative. At 40 MHz the cancelling is gone and the sum is near 400 MHz/V at
-tt and ff. The sum agrees with the transient gain within 13% at tt and ss, and
-reads 30% above it at ff. Every part is far above the
-15 MHz/V that the plan allows each line, and the sum is above 75 MHz/V at
-20 MHz and 100 MHz/V at 40 MHz at every corner.
+tt and ff gave the VSG, vbn and vbc parts within 1 MHz/V and the ring's own
+part within 5 MHz/V, and at tt they show the phases. At 20 MHz the VSG part
+leads vdda by 44 deg and the vbn part lags it by 102 deg, so they partly
+cancel, and the ring's own part is negative. At 40 MHz the cancelling is gone
+and the sum is near 400 MHz/V at tt and ff. The sum reads 16% above the
+transient gain at tt, 1% below it at ss and 28% above it at ff. Every part is
+far above the 15 MHz/V that the plan allows each line, and the sum is above 75
+MHz/V at 20 MHz and 100 MHz/V at 40 MHz at every corner.
 
 CPU time
 --------
 
-The bench's cpu_s was 297, 278 and 270 s at tt, ss and ff in the runs above,
-with other benches sharing the machine. The old bench read 215 s at tt in the
-same conditions. The AC run takes 5 to 7 s and the grouped steps 23 s at tt.
-Stepping each switched-in copy apart took 27 s at tt and 48 s at ff, so the
-copies move with their line. Each corner's band search starts from its own
-band, which saves one ring run, and the injector's first scale is the one found
-at that corner, so a single short run confirms it.
+The bench's cpu_s was 305, 293 and 279 s at tt, ss and ff in the runs above,
+with other benches sharing the machine, and the old bench read 215 s at tt in
+the same conditions. Run again one after another at tt, the new bench's decks
+took 172 s (the final run), 31 s (the scale search), 14 s (the grouped steps),
+6 s (the AC run) and 24 s (two ring runs of the band search), 247 s in all; the
+old final run took 180 s. Stepping each switched-in copy apart took 27 s at tt
+and 48 s at ff, so the copies move with their line. Each corner's band search
+starts from its own band, which saves one ring run, and the injector's first
+scale is the one found at that corner, so a single short run confirms it.
 
 What is open
 ------------
