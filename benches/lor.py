@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import measure, spice
+from benches import measure, ring, spice
 from benches.loop import BENCH_CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,11 +19,13 @@ VCTRL = 0.35                  # window bottom: the slowest ring of the band flag
 STEP = 30e-12                 # 50 steps a cycle at 670 MHz
 EDGE = 50e-12                 # source edges ahead of the bench inverters
 
-RESET_CYCLES = 7              # rst_n held low while the ring and bias start from 0 V
-SYNC_CYCLES = 3               # the logic's reset synchroniser releases within these
-LAST_CYCLE = 16               # the reference stops in this cycle, four after out_en rises
-AFTER_CYCLES = 10             # run length after the last reference edge
+RESET_CYCLES = 1              # the ring runs up from its operating point in 10 ns
+SYNC_CYCLES = 2               # the registers leave reset on the second reference rise
+LAST_CYCLE = 8                # the reference stops in this cycle, three after out_en rises
+AFTER_CYCLES = 10             # the run fails if the flag has not risen and been held by then
+FIRST_CYCLES = 2              # first look for the flag this long after the last reference edge
 STOP_RING_CYCLES = 4          # the enable synchroniser's two flops and a latch, plus margin
+HOLD = PERIOD / 2             # outputs held still this long after they should have stopped, six ring cycles
 STILL_SWING = 0.1             # share of vdd that a held output may move
 RUNNING_PULSES = 20           # rising edges at each output before the reference stops
 
@@ -55,6 +57,9 @@ endmodule
 INPUTS = (["ref_clk", "clk_r4", "rst_n"] + [f"reg_addr{i}" for i in (2, 1, 0)]
           + [f"reg_wdata{i}" for i in range(7, -1, -1)] + ["reg_we"])
 OUTPUTS = ["out_en", "lor", "cp_en", "rstpfd"] + [f"band{i}" for i in range(4, -1, -1)]
+VECTORS = " ".join(f"v({name})" for name in (
+    "s1p", "s1n", "ck1", "ck3", "ref_clk", "clk_r4", "clk_i", "clk_q", "out_en", "lor",
+    "cp_en", "rstpfd", "vctrl", "band0", "band1", "band2", "band3", "band4"))
 
 
 # LOGIC BUILD
@@ -136,7 +141,8 @@ def port_steps():
 
 
 # DECK
-def deck(stop, vvp, vdd, table):
+def deck(stop, vvp, vdd):
+    """The bench without a control section: run_chunks drives the transient."""
     bits = "\n".join(f"vb{k} b{k}_src 0 {vdd * ((BAND >> k) & 1)}\nrb{k} b{k}_src b{k} 1k"
                      for k in range(5))
     ports = "\n".join(f"v{name} {name}_src 0 {pwl(steps, vdd)}"
@@ -146,9 +152,10 @@ def deck(stop, vvp, vdd, table):
     digital_out = " ".join(f"{name}_d" for name in OUTPUTS)
     monitors = ["out_en_logic"] + OUTPUTS[1:]
     loads = "\n".join(f"rmon_{name} {name} 0 100k" for name in monitors[1:])
-    vectors = " ".join(f"v({name})" for name in (
-        "s1p", "s1n", "ck1", "ck3", "ref_clk", "clk_r4", "clk_i", "clk_q", "out_en", "lor",
-        "cp_en", "rstpfd", "vctrl", "band0", "band1", "band2", "band3", "band4"))
+    # Balanced near the running mean level, as in the ring bench, with stage 1 kicked.
+    balanced = vdd - 0.15
+    ic = " ".join(f"v(s{k}{side})={balanced:.4f}" for k in range(2, 5) for side in "pn")
+    ic += f" v(s1p)={balanced + ring.KICK / 2:.4f} v(s1n)={balanced - ring.KICK / 2:.4f}"
     return f"""
 {BENCH_CELLS}
 vdda vdda 0 {vdd}
@@ -218,18 +225,12 @@ xeninv2 out_en_n out_en vbench 0 bench_inv
 {loads}
 
 * START
-* Every node but stage 1 and the filter starts at 0 V (uic). Stage 1 starts a
-* full swing apart, so the ring need not grow from a balanced state.
-.ic v(s1p)={vdd} v(s1n)={vdd - 0.4} v(vctrl)={VCTRL} v(vz)={VCTRL}
+* From the operating point with the ring held near balance and stage 1 kicked.
+* The power-up from 0 V is the band-step bench's.
+.ic {ic}
 
 .option method=trap
-.control
-set num_threads=1
-{spice.WRDATA_SETUP}
-tran {STEP:.3e} {last_reference_edge(stop) + AFTER_CYCLES * PERIOD:.6e} 0 {STEP:.3e} uic
-wrdata {table} {vectors}
-.endc
-.end
+.save {VECTORS}
 """
 
 
@@ -238,7 +239,7 @@ def judge(waves, stop, vdd):
     """Figures of one run, and what could not be measured.
 
     The run is judged from the logic's first out_en rise: an output edge before
-    it comes from the uic start of the gates' dynamic nodes.
+    it comes from the start of the gates' dynamic nodes.
     """
     time = waves["time"]
     half = vdd / 2
@@ -320,12 +321,54 @@ def check_logic_loaded(log, folder):
             raise spice.SimulationError(f"{folder}: {line.strip()}")
 
 
+def run_end(waves, vdd, cap):
+    """Time to which the run must go before it can be judged, at most cap.
+
+    With the flag up, that is HOLD after the outputs must have stopped, STOP_RING_CYCLES
+    ring cycles after the flag. Without it the run goes on one reference period.
+    """
+    time = waves["time"]
+    flags = measure.crossings(time, waves["v(lor)"], vdd / 2, "rise")
+    if flags.size == 0:
+        return min(time[-1] + PERIOD, cap)
+    ring = measure.differential_crossings(time, waves["v(s1p)"], waves["v(s1n)"])
+    if ring.size < 2:
+        raise measure.MeasureError("the ring is not running at the flag")
+    cycle = ring[-1] - ring[-2]
+    return min(flags[0] + STOP_RING_CYCLES * cycle + HOLD, cap)
+
+
+def run_chunks(stop, vvp, folder, vdd):
+    """The transient in chunks until run_end is reached; returns the CPU time."""
+    session = spice.Session(deck(stop, vvp, vdd), folder, f"lor_{stop}",
+                            init=spice.WRDATA_SETUP.split("\n")[:-1])
+    cap = last_reference_edge(stop) + AFTER_CYCLES * PERIOD
+    until = last_reference_edge(stop) + FIRST_CYCLES * PERIOD
+    try:
+        session.command(f"stop when time > {until:.6e}",
+                        f"tran {STEP:.3e} {cap:.6e} 0 {STEP:.3e}")
+        while True:
+            session.command(f"wrdata lor.txt {VECTORS}")
+            waves = spice.load_table(folder / "lor.txt")
+            end = waves["time"][-1]
+            if end < until - STEP:
+                raise spice.SimulationError(f"the run stopped at {end:.4g} s, before {until:.4g} s")
+            until = run_end(waves, vdd, cap)
+            if until <= end + STEP:
+                break
+            session.command("delete all", f"stop when time > {until:.6e}", "resume")
+    finally:
+        cpu = session.stop()
+    return cpu
+
+
 def run(stop, vvp, folder):
     vdd = spice.corner()["vdd"]
-    result = spice.run(deck(stop, vvp, vdd, "lor.txt"), folder, f"lor_{stop}")
-    check_logic_loaded(result.log, folder)
+    folder = Path(folder)
+    cpu = run_chunks(stop, vvp, folder, vdd)
+    check_logic_loaded((folder / f"lor_{stop}.log").read_text(errors="replace"), folder)
     found, problems = judge(spice.load_table(folder / "lor.txt"), stop, vdd)
-    found["cpu_s"] = result.cpu_s
+    found["cpu_s"] = cpu
     return found, problems
 
 

@@ -132,7 +132,7 @@ def test_register_writes_are_band_then_manual():
 
 # WHOLE RUN
 RING_HZ = 500e6
-ENABLE = 250.3 * NS
+ENABLE = 110.3 * NS
 
 
 def square(rises, falls, grid, edge=20e-12):
@@ -182,7 +182,7 @@ def whole_run(stop="high", flag_after=3.25, i_extra=0, runt=False, lor_rises=Tru
                           period / 4, grid),
     }
     if runt:
-        waves["v(clk_i)"] = np.maximum(waves["v(clk_i)"], square([301.2 * NS], [301.45 * NS], grid))
+        waves["v(clk_i)"] = np.maximum(waves["v(clk_i)"], square([151.2 * NS], [151.45 * NS], grid))
     for bit in range(5):
         waves[f"v(band{bit})"] = np.full(grid.size, TOP * ((lor.BAND >> bit) & 1))
     return waves
@@ -218,7 +218,7 @@ def test_output_running_after_the_flag_is_not_stopped():
 
 
 def test_flag_while_the_reference_runs_is_a_problem():
-    found, problems = lor.judge(whole_run(flag_after=-1.0), "high", TOP)
+    found, problems = lor.judge(whole_run(flag_after=-0.5), "high", TOP)
     assert "flag_periods" not in found
     assert any("while the reference ran" in problem for problem in problems)
 
@@ -240,6 +240,53 @@ def test_missing_wave_fails():
     del waves["v(clk_q)"]
     with pytest.raises(KeyError):
         lor.judge(waves, "high", TOP)
+
+
+# RUN LENGTH
+def test_run_goes_on_a_reference_period_until_the_flag():
+    waves = whole_run(lor_rises=False)
+    end = waves["time"][-1]
+    assert lor.run_end(waves, TOP, end + 5 * lor.PERIOD) == pytest.approx(end + lor.PERIOD)
+    assert lor.run_end(waves, TOP, end + 0.5 * lor.PERIOD) == pytest.approx(end + 0.5 * lor.PERIOD)
+
+
+def test_run_ends_a_hold_after_the_outputs_stop():
+    waves = whole_run(flag_after=3.25)
+    flag = lor.last_reference_edge("high") + 3.25 * lor.PERIOD
+    quiet = flag + lor.STOP_RING_CYCLES / RING_HZ
+    assert lor.run_end(waves, TOP, 1.0) == pytest.approx(quiet + lor.HOLD, abs=0.05 * NS)
+    assert lor.run_end(waves, TOP, flag) == pytest.approx(flag)
+
+
+def test_run_end_of_a_later_flag_is_later():
+    early = lor.run_end(whole_run(flag_after=3.25), TOP, 1.0)
+    late = lor.run_end(whole_run(flag_after=6.5), TOP, 1.0)
+    assert late - early == pytest.approx(3.25 * lor.PERIOD, abs=0.05 * NS)
+
+
+def test_run_end_with_a_stopped_ring_fails():
+    waves = whole_run()
+    waves["v(s1p)"] = np.full(waves["time"].size, TOP)
+    with pytest.raises(MeasureError):
+        lor.run_end(waves, TOP, 1.0)
+
+
+def test_run_end_without_the_flag_wave_fails():
+    waves = whole_run()
+    del waves["v(lor)"]
+    with pytest.raises(KeyError):
+        lor.run_end(waves, TOP, 1.0)
+
+
+def test_judged_run_is_as_long_as_run_end_asks():
+    waves = whole_run("low")
+    end = lor.run_end(waves, TOP, 1.0)
+    keep = waves["time"] <= end
+    found, problems = lor.judge({name: wave[keep] for name, wave in waves.items()}, "low", TOP)
+    assert problems == []
+    assert found["stopped"] == 1
+    assert found["iq_stop_cycles"] == 0
+    assert found["flag_periods"] == pytest.approx(3.25, abs=0.01)
 
 
 # LOGIC LOAD
