@@ -8,20 +8,23 @@ import numpy as np
 
 from benches import measure, ring, spice
 
-STEPS = ((15, 16), (16, 8), (16, 24), (0, 31), (31, 0))
+# 16 to 24 and 31 to 0 never set the longest settling (doc/notes/bandstep-steps.rst)
+STEPS = ((15, 16), (16, 8), (0, 31))
 POWERUP_BAND = 16
 
 TOLERANCE = 0.005             # clk_r4 within 0.5% of its final frequency
-STEPS_PER_CYCLE = 30          # settling is read against the run's own final frequency
+STEPS_PER_CYCLE = 24          # settling is read against the run's own final frequency
 T_STEP = 40e-9                # band change, after the ring has run up from the operating point
-T_AFTER = 260e-9              # run after the band change; every step settled within 90 ns
+T_AFTER = 260e-9              # the step's run stops at this long after the change at the latest
 FINAL_SPAN = 100e-9           # the final frequency is read from the run's last part
+STEP_FIRST = 130e-9           # a step is first judged this long after the change
+STEP_CHUNK = 10e-9            # and then after each further chunk
 BEFORE_PERIODS = 2            # periods just before the step, for its direction and start
 MIN_MOVE = 0.01               # least frequency change a band step must make
 
 T_RAMP = 100e-9               # supplies from 0 V to vdd
 POWERUP_FIRST = 1.0e-6        # the preset charges C1 in 0.9 to 1.5 us over corners
-POWERUP_CHUNK = 200e-9        # the run goes on in these until clk_r4 has settled
+POWERUP_CHUNK = 50e-9         # the run goes on in these until clk_r4 has settled
 POWERUP_FINAL_SPAN = 300e-9   # settled at least this long; must end where the steps from its band start
 POWERUP_STOP = 2.56e-6 + POWERUP_FINAL_SPAN   # BIAS_WAIT and the final span
 
@@ -84,12 +87,15 @@ def code_drivers(first, second, when, vdd):
     return "\n".join(lines)
 
 
-def step_deck(first, second, corner, table):
-    """A band step from the operating point at the first band, with the preset on."""
+def step_deck(first, second, corner):
+    """A band step from the operating point at the first band, with the preset on.
+
+    The deck has no control section: the run is driven in chunks by run_step.
+    Returns the deck and its time step.
+    """
     vdd = corner["vdd"]
     fastest = max(ring.frequency_guess(band, vdd / 2, corner) for band in (first, second))
     step = 1 / fastest / STEPS_PER_CYCLE
-    stop = T_STEP + T_AFTER
     # Balanced near the running mean level, as in the ring bench, with stage 1 kicked.
     balanced = vdd - 0.15
     ic = " ".join(f"v(s{k}{side})={balanced:.4f}" for k in range(2, 5) for side in "pn")
@@ -105,15 +111,8 @@ xpre pre_src vc_preset vddd 0 bench_inv
 {core()}
 .ic {ic}
 .option method=trap
-.control
-set num_threads=1
-{spice.WRDATA_SETUP}
-save clk_r4 vctrl
-tran {step:.4e} {stop:.6e} 0 {step:.4e}
-wrdata {table} clk_r4 vctrl
-.endc
-.end
-"""
+.save clk_r4 vctrl
+""", step
 
 
 def powerup_deck(band, corner):
@@ -167,56 +166,78 @@ def powerup_figures(table, vdd):
     return settle, final, end
 
 
-def powerup_done(table, vdd):
-    """Whether the power-up may stop, and the run's end.
+def settled(table, vdd, start, span, stop):
+    """Whether a run may stop, and the run's end.
 
-    It may once clk_r4 has held within TOLERANCE for the whole final span and
-    the two halves of that span differ by under a fifth of it, so that a slow
-    drift is not taken for the final frequency; or at POWERUP_STOP.
+    It may once clk_r4 has held within TOLERANCE since start + settling for
+    the whole final span and the two halves of that span differ by under a
+    fifth of it, so that a slow drift is not taken for the final frequency; or
+    at stop.
     """
     waves, edges = clock_edges(table, vdd)
     end = waves["time"][-1]
-    if end >= POWERUP_STOP:
+    if end >= stop:
         return True, end
     try:
-        settle, _ = measure.settling_time(edges, 0.0, end - POWERUP_FINAL_SPAN, TOLERANCE)
+        settle, _ = measure.settling_time(edges, start, end - span, TOLERANCE)
     except measure.MeasureError:
         return False, end
-    middle = end - POWERUP_FINAL_SPAN / 2
-    first = edges[(edges >= end - POWERUP_FINAL_SPAN) & (edges <= middle)]
+    middle = end - span / 2
+    first = edges[(edges >= end - span) & (edges <= middle)]
     second = edges[edges >= middle]
     if first.size < 3 or second.size < 3:
         return False, end
     drift = abs(measure.frequency(second) / measure.frequency(first) - 1)
-    return settle <= end - POWERUP_FINAL_SPAN and drift < TOLERANCE / 5, end
+    return start + settle <= end - span and drift < TOLERANCE / 5, end
+
+
+def step_done(table, vdd):
+    return settled(table, vdd, T_STEP, FINAL_SPAN, T_STEP + T_AFTER)
+
+
+def powerup_done(table, vdd):
+    return settled(table, vdd, 0.0, POWERUP_FINAL_SPAN, POWERUP_STOP)
 
 
 # BENCH
+def run_chunks(session, folder, done, first, chunk, stop, step, uic=False):
+    """Resume the paused transient in chunks until done says the run may stop."""
+    until = first
+    session.command(f"stop when time > {until:.6e}",
+                    f"tran {step:.4e} {stop:.6e} 0 {step:.4e}" + (" uic" if uic else ""))
+    while True:
+        session.command("wrdata clk.txt clk_r4 vctrl")
+        finished, end = done(folder / "clk.txt")
+        if end < until - step:
+            raise spice.SimulationError(f"{folder.name} stopped at {end:.4g} s, before {until:.4g} s")
+        if finished or end >= stop - step:
+            return
+        until = min(until + chunk, stop)
+        session.command("delete all", f"stop when time > {until:.6e}", "resume")
+
+
 def run_step(step, corner, folder):
+    """One band step, run on until clk_r4 has settled or T_AFTER has passed."""
     name = f"step_{step_name(step)}"
-    body = step_deck(step[0], step[1], corner, "clk.txt")
-    run = spice.run(body, Path(folder) / name, name)
-    return run, run.folder / "clk.txt"
+    body, time_step = step_deck(step[0], step[1], corner)
+    folder = Path(folder) / name
+    session = spice.Session(body, folder, name, init=spice.WRDATA_SETUP.split("\n")[:-1])
+    try:
+        run_chunks(session, folder, lambda table: step_done(table, corner["vdd"]),
+                   T_STEP + STEP_FIRST, STEP_CHUNK, T_STEP + T_AFTER, time_step)
+    finally:
+        cpu = session.stop()
+    return spice.Run(None, cpu, folder), folder / "clk.txt"
 
 
 def run_powerup(corner, folder):
     """The power-up from 0 V, run on until it has settled or reached POWERUP_STOP."""
-    body, step = powerup_deck(POWERUP_BAND, corner)
+    body, time_step = powerup_deck(POWERUP_BAND, corner)
     folder = Path(folder) / "powerup"
     session = spice.Session(body, folder, "powerup", init=spice.WRDATA_SETUP.split("\n")[:-1])
-    until = POWERUP_FIRST
     try:
-        session.command(f"stop when time > {until:.6e}",
-                        f"tran {step:.4e} {POWERUP_STOP:.6e} 0 {step:.4e} uic")
-        while True:
-            session.command("wrdata clk.txt clk_r4 vctrl")
-            done, end = powerup_done(folder / "clk.txt", corner["vdd"])
-            if end < until - step:
-                raise spice.SimulationError(f"the power-up stopped at {end:.4g} s, before {until:.4g} s")
-            if done:
-                break
-            until = min(until + POWERUP_CHUNK, POWERUP_STOP)
-            session.command("delete all", f"stop when time > {until:.6e}", "resume")
+        run_chunks(session, folder, lambda table: powerup_done(table, corner["vdd"]),
+                   POWERUP_FIRST, POWERUP_CHUNK, POWERUP_STOP, time_step, uic=True)
     finally:
         cpu = session.stop()
     return spice.Run(None, cpu, folder), folder / "clk.txt"
@@ -268,11 +289,13 @@ def main():
         print(f"cpu_{name}_s = {run.cpu_s:.1f}")
         try:
             settle, first, final = step_figures(table, vdd)
+            end = spice.load_table(table)["time"][-1]
         except (spice.SimulationError, measure.MeasureError) as error:
             failures.append(f"step {name}: {error}")
             continue
         if step[0] == POWERUP_BAND:
             preset[name] = first
+        print(f"run_{name}_ns = {end * 1e9:.1f}")
         print(f"f_{name}_before_mhz = {first / 1e6:.3f}")
         print(f"f_{name}_after_mhz = {final / 1e6:.3f}")
         move = final / first - 1

@@ -145,16 +145,16 @@ def settles(values):
 
 
 @pytest.mark.parametrize("values, worst", [
-    ([10 * NS, 40 * NS, 20 * NS, 90 * NS, 30 * NS], 90 * NS),
-    ([90 * NS, 40 * NS, 20 * NS, 10 * NS, 30 * NS], 90 * NS),
-    ([0.0, 0.0, 0.0, 0.0, 5 * NS], 5 * NS),
+    ([10 * NS, 40 * NS, 90 * NS], 90 * NS),
+    ([90 * NS, 40 * NS, 20 * NS], 90 * NS),
+    ([0.0, 0.0, 5 * NS], 5 * NS),
 ])
 def test_worst_settle_is_the_longest_step(values, worst):
     assert bandstep.worst_settle(settles(values)) == worst
 
 
 def test_worst_settle_needs_every_step():
-    partial = settles([10 * NS] * 5)
+    partial = settles([10 * NS] * 3)
     partial.pop("16_8")
     with pytest.raises(MeasureError, match="16_8"):
         bandstep.worst_settle(partial)
@@ -162,9 +162,9 @@ def test_worst_settle_needs_every_step():
 
 def test_worst_settle_rejects_a_bad_value():
     with pytest.raises(MeasureError):
-        bandstep.worst_settle(settles([10 * NS, np.nan, 0.0, 0.0, 0.0]))
+        bandstep.worst_settle(settles([10 * NS, np.nan, 0.0]))
     with pytest.raises(MeasureError):
-        bandstep.worst_settle(settles([10 * NS, -1 * NS, 0.0, 0.0, 0.0]))
+        bandstep.worst_settle(settles([10 * NS, -1 * NS, 0.0]))
 
 
 # POWER-UP AGAINST THE OPERATING POINT
@@ -229,3 +229,47 @@ def test_powerup_stop_fails_on_a_garbled_table(tmp_path):
     (tmp_path / "clk.txt").write_text(" time clk_r4 vctrl\n 0 0.1\n 1e-9 0.2 0.6\n")
     with pytest.raises(SimulationError):
         bandstep.powerup_done(tmp_path / "clk.txt", 1.2)
+
+
+# STEP STOP
+def step_table(path, periods):
+    time, clk = square(clock(periods, start=0.5 * NS))
+    write_table(path, time, clk)
+
+
+def test_step_stops_once_settled_for_the_final_span(tmp_path):
+    # 10 ns before the change, 2% off until 100 ns, then exactly 8 ns to 210 ns
+    periods = [10 * NS] * 4 + [8.16 * NS] * 8 + [8 * NS] * 14
+    step_table(tmp_path / "clk.txt", periods)
+    done, end = bandstep.step_done(tmp_path / "clk.txt", 1.2)
+    assert done
+    assert end == pytest.approx(sum(periods) + 1.5 * NS, abs=0.2 * NS)
+
+
+def test_step_goes_on_while_settled_too_briefly(tmp_path):
+    # settled for the last 80 ns of the 100 ns final span only
+    periods = [10 * NS] * 4 + [8.16 * NS] * 13 + [8 * NS] * 10
+    step_table(tmp_path / "clk.txt", periods)
+    done, _ = bandstep.step_done(tmp_path / "clk.txt", 1.2)
+    assert not done
+
+
+def test_step_goes_on_while_it_drifts(tmp_path):
+    # within 0.5% of the final span's mean, but 0.4% apart across it
+    periods = [10 * NS] * 4 + [8.1 * NS] * 6 + list(8 * NS * (1 + 0.004 * np.linspace(1, 0, 16)))
+    step_table(tmp_path / "clk.txt", periods)
+    done, _ = bandstep.step_done(tmp_path / "clk.txt", 1.2)
+    assert not done
+
+
+def test_step_stops_at_its_cap_however_it_runs(tmp_path):
+    periods = [8.16 * NS, 8 * NS] * int((bandstep.T_STEP + bandstep.T_AFTER) / (16.16 * NS) + 1)
+    step_table(tmp_path / "clk.txt", periods)
+    done, end = bandstep.step_done(tmp_path / "clk.txt", 1.2)
+    assert done and end >= bandstep.T_STEP + bandstep.T_AFTER
+
+
+def test_step_stop_fails_on_a_garbled_table(tmp_path):
+    (tmp_path / "clk.txt").write_text(" time clk_r4 vctrl\n 0 0.1\n 1e-9 0.2 0.6\n")
+    with pytest.raises(SimulationError):
+        bandstep.step_done(tmp_path / "clk.txt", 1.2)
