@@ -19,9 +19,12 @@ VCTRL = 0.35                  # window bottom: the slowest ring of the band flag
 STEP = 30e-12                 # 50 steps a cycle at 670 MHz
 EDGE = 50e-12                 # source edges ahead of the bench inverters
 
-RESET_CYCLES = 1              # the ring runs up from its operating point in 10 ns
+RESET_CYCLES = 1              # the ring runs up from its operating point in 5 ns
 SYNC_CYCLES = 2               # the registers leave reset on the second reference rise
-LAST_CYCLE = 8                # the reference stops in this cycle, three after out_en rises
+WRITES = ((2, BAND), (0, 1))  # band override, then manual mode
+SETUP_CYCLES = RESET_CYCLES + SYNC_CYCLES + len(WRITES)
+SETUP_PERIOD = PERIOD / 2     # reset and writes at twice the rate; out_en rises in the next cycle
+LAST_CYCLE = SETUP_CYCLES + 3  # the reference stops in this cycle, three after out_en rises
 AFTER_CYCLES = 10             # the run fails if the flag has not risen and been held by then
 FIRST_CYCLES = 2              # first look for the flag this long after the last reference edge
 STOP_RING_CYCLES = 4          # the enable synchroniser's two flops and a latch, plus margin
@@ -100,22 +103,28 @@ def pwl(points, vdd):
     return "pwl(" + " ".join(text) + ")"
 
 
+def cycle_start(cycle):
+    """Start of a reference cycle: the setup cycles are SETUP_PERIOD long, the rest PERIOD."""
+    fast = min(cycle, SETUP_CYCLES)
+    return fast * SETUP_PERIOD + (cycle - fast) * PERIOD
+
+
 def reference_steps(stop):
     """ref_src levels: ref_clk at the pin is their inverse, rising mid-cycle.
 
-    Cycle k has ref_clk low from k T to (k + 1/2) T. With stop "high" the last
-    edge is the rise in LAST_CYCLE; with "low" it is the fall that ends it.
+    Cycle k has ref_clk low for the first half of the cycle. With stop "high"
+    the last edge is the rise in LAST_CYCLE; with "low" it is the fall that ends it.
     """
     steps = [(0.0, 1)]
     for cycle in range(LAST_CYCLE + 1):
-        steps.append(((cycle + 0.5) * PERIOD, 0))
+        steps.append(((cycle_start(cycle) + cycle_start(cycle + 1)) / 2, 0))
         if cycle < LAST_CYCLE or stop == "low":
-            steps.append(((cycle + 1) * PERIOD, 1))
+            steps.append((cycle_start(cycle + 1), 1))
     return steps
 
 
 def last_reference_edge(stop):
-    return (LAST_CYCLE + (0.5 if stop == "high" else 1.0)) * PERIOD
+    return cycle_start(LAST_CYCLE) + (0.5 if stop == "high" else 1.0) * PERIOD
 
 
 def port_steps():
@@ -125,18 +134,16 @@ def port_steps():
     that sample them. The writes wait for the logic's reset synchroniser,
     which holds the registers in reset for two rises after rst_n.
     """
-    release = RESET_CYCLES * PERIOD
-    writes = [(2, BAND), (0, 1)]
     steps = {name: [(0.0, 0)] for name in INPUTS[2:]}
-    steps["rst_n"].append((release, 1))
-    for slot, (address, data) in enumerate(writes):
-        when = release + (SYNC_CYCLES + slot) * PERIOD
+    steps["rst_n"].append((cycle_start(RESET_CYCLES), 1))
+    for slot, (address, data) in enumerate(WRITES):
+        when = cycle_start(RESET_CYCLES + SYNC_CYCLES + slot)
         for bit in range(3):
             steps[f"reg_addr{bit}"].append((when, (address >> bit) & 1))
         for bit in range(8):
             steps[f"reg_wdata{bit}"].append((when, (data >> bit) & 1))
         steps["reg_we"].append((when, 1))
-    steps["reg_we"].append((release + (SYNC_CYCLES + len(writes)) * PERIOD, 0))
+    steps["reg_we"].append((cycle_start(SETUP_CYCLES), 0))
     return steps
 
 
@@ -204,6 +211,9 @@ cload_i clk_i 0 60f
 cload_q clk_q 0 60f
 
 * REFERENCE
+* The reset and register cycles run at twice the rate to shorten the run. The
+* logic is RTL without delays, and every figure is read after out_en rises,
+* from cycles at the reference's own period.
 vref ref_src 0 {pwl(reference_steps(stop), vdd)}
 xrefinv ref_src ref_clk vbench 0 bench_inv
 

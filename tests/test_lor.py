@@ -102,6 +102,18 @@ def test_still_after_outside_the_run_fails(start):
 
 
 # STIMULUS
+def test_reference_runs_fast_through_setup_then_at_its_period():
+    steps = lor.reference_steps("high")
+    rises = np.array([when for (when, level), (_, before) in zip(steps[1:], steps) if level < before])
+    periods = np.diff(rises)
+    setup = lor.SETUP_CYCLES - 1
+    np.testing.assert_allclose(periods[:setup], lor.SETUP_PERIOD, rtol=1e-9)
+    np.testing.assert_allclose(periods[setup + 1:], lor.PERIOD, rtol=1e-9)
+    # three whole reference cycles from the rise that raises out_en to the stop
+    enable = rises[lor.SETUP_CYCLES]
+    assert lor.last_reference_edge("high") - enable == pytest.approx(3 * lor.PERIOD)
+
+
 def test_reference_stops_at_its_last_edge():
     for stop in ("high", "low"):
         steps = lor.reference_steps(stop)
@@ -114,11 +126,11 @@ def test_reference_stops_at_its_last_edge():
 def test_register_writes_are_band_then_manual():
     steps = lor.port_steps()
     release = steps["rst_n"][1][0]
+    rises = [when for (when, level), (_, before)
+             in zip(lor.reference_steps("high")[1:], lor.reference_steps("high")) if level < before]
+    # the registers leave reset on the second rise after rst_n and take writes after it
     sampled = []
-    for cycle in range(lor.LAST_CYCLE):
-        when = (cycle + 0.5) * lor.PERIOD
-        if when < release + 2 * lor.PERIOD:
-            continue
+    for when in [rise for rise in rises if rise > release][2:]:
 
         def level(name):
             return [value for time, value in steps[name] if time <= when][-1]
@@ -132,7 +144,7 @@ def test_register_writes_are_band_then_manual():
 
 # WHOLE RUN
 RING_HZ = 500e6
-ENABLE = 110.3 * NS
+ENABLE = 60.3 * NS
 
 
 def square(rises, falls, grid, edge=20e-12):
@@ -182,7 +194,7 @@ def whole_run(stop="high", flag_after=3.25, i_extra=0, runt=False, lor_rises=Tru
                           period / 4, grid),
     }
     if runt:
-        waves["v(clk_i)"] = np.maximum(waves["v(clk_i)"], square([151.2 * NS], [151.45 * NS], grid))
+        waves["v(clk_i)"] = np.maximum(waves["v(clk_i)"], square([101.2 * NS], [101.45 * NS], grid))
     for bit in range(5):
         waves[f"v(band{bit})"] = np.full(grid.size, TOP * ((lor.BAND >> bit) & 1))
     return waves
