@@ -19,11 +19,11 @@ VCTRL = 0.35                  # window bottom: the slowest ring of the band flag
 STEP = 30e-12                 # 50 steps a cycle at 670 MHz
 EDGE = 50e-12                 # source edges ahead of the bench inverters
 
-RESET_CYCLES = 1              # the ring runs up from its operating point in 5 ns
+RESET_CYCLES = 2              # 10 ns: the ring runs up in 5 ns, and clk_r4 rises once in reset
 SYNC_CYCLES = 2               # the registers leave reset on the second reference rise
 WRITES = ((2, BAND), (0, 1))  # band override, then manual mode
 SETUP_CYCLES = RESET_CYCLES + SYNC_CYCLES + len(WRITES)
-SETUP_PERIOD = PERIOD / 2     # reset and writes at twice the rate; out_en rises in the next cycle
+SETUP_PERIOD = PERIOD / 4     # reset and writes at four times the rate; out_en rises in the next cycle
 LAST_CYCLE = SETUP_CYCLES + 3  # the reference stops in this cycle, three after out_en rises
 AFTER_CYCLES = 10             # the run fails if the flag has not risen and been held by then
 FIRST_CYCLES = 2              # first look for the flag this long after the last reference edge
@@ -211,7 +211,7 @@ cload_i clk_i 0 60f
 cload_q clk_q 0 60f
 
 * REFERENCE
-* The reset and register cycles run at twice the rate to shorten the run. The
+* The reset and register cycles run at four times the rate to shorten the run. The
 * logic is RTL without delays, and every figure is read after out_en rises,
 * from cycles at the reference's own period.
 vref ref_src 0 {pwl(reference_steps(stop), vdd)}

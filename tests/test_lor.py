@@ -144,7 +144,7 @@ def test_register_writes_are_band_then_manual():
 
 # WHOLE RUN
 RING_HZ = 500e6
-ENABLE = 60.3 * NS
+ENABLE = 40.3 * NS
 
 
 def square(rises, falls, grid, edge=20e-12):
@@ -194,7 +194,7 @@ def whole_run(stop="high", flag_after=3.25, i_extra=0, runt=False, lor_rises=Tru
                           period / 4, grid),
     }
     if runt:
-        waves["v(clk_i)"] = np.maximum(waves["v(clk_i)"], square([101.2 * NS], [101.45 * NS], grid))
+        waves["v(clk_i)"] = np.maximum(waves["v(clk_i)"], square([81.2 * NS], [81.45 * NS], grid))
     for bit in range(5):
         waves[f"v(band{bit})"] = np.full(grid.size, TOP * ((lor.BAND >> bit) & 1))
     return waves
