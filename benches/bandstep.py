@@ -8,7 +8,7 @@ import numpy as np
 
 from benches import measure, ring, spice
 
-# 16 to 24 and 31 to 0 never set the longest settling (doc/notes/bandstep-steps.rst)
+# 16 to 24 and 31 to 0 never set the longest settling ("Band-step bench: shorter runs")
 STEPS = ((15, 16), (16, 8), (0, 31))
 POWERUP_BAND = 16
 

@@ -42,9 +42,18 @@ What we changed:
   until clk_r4 has held within 0.5% for 300 ns with under 0.1% of drift: at tt
   the power-up stopped at 1.6 us with a settling time of 1,012.9 ns (1,018.2 ns
   from a fixed 2.0 us run), and the bench took 1,533 CPU s against 1,979 s.
+  After the clean-clone run of 47e0525 (1,256 CPU s at tt), the bench runs
+  three of the five steps, stops each once settled, judges the power-up every
+  50 ns and takes 24 steps a ring cycle: 594 CPU s at tt and 685 s at ff
+  ("Band-step bench: shorter runs").
 - The lor runs stop the reference in cycle 16, four cycles after out_en rises,
   and run 10 cycles after it: 1,105 CPU s at tt for both runs, flag after 3.29
   periods.
+  After the clean-clone run of 47e0525 (846 CPU s at tt), each run starts from
+  the operating point, runs the reset and register writes at four times the
+  reference rate, stops the reference three cycles after out_en rises and ends
+  10 ns after the outputs must have stopped: 343 CPU s at tt and 513 s at
+  ff ("lor bench: start from the operating point").
 - The spur bench runs at a 20 ps step with probes of 5 periods, 294 CPU s at
   tt against 658 s, with the same spur (doc/notes/spur-bench-start.rst).
 - The quad bench's operating point stops within 3% of 600 MHz instead of 0.3%,

@@ -89,7 +89,9 @@ Logic
 Benches and crossings
 ---------------------
 
+- bandstep-bench-length.rst: Band-step bench: shorter runs
 - bench-meas-figures.rst: Benches: meas lines become figures
 - ci-time.rst: CI: the clean-clone run past its time
 - crossings-open.rst: Crossings: cases found and mended
+- lor-bench-start.rst: lor bench: start from the operating point
 - spur-bench-start.rst: Spur bench: start in lock, and the loop's slow mode
