@@ -9,7 +9,7 @@ LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 DRAWN := build/layout/vco.spice build/layout/c2c.spice
 
-.PHONY: all netlists venv layout layout-netlist layout-png test pytest sim signoff loop loop-whole swap curves crossings plots datasheet flow clean
+.PHONY: all netlists venv layout layout-netlist layout-png test pytest sim signoff loop loop-whole swap curves crossings pfdcp-window plots datasheet flow clean
 .DELETE_ON_ERROR:
 
 all: netlists $(DRAWN)
@@ -145,6 +145,16 @@ crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
 build/crossings/%.log: netlists venv $(DRAWN)
 	@mkdir -p $(@D)
 	-signoff sim signoff/crossings/txpll.toml $* --corner $(CROSSINGS) > $@ 2>&1
+
+# PFD AND PUMP ACROSS THE CONTROL WINDOW
+# The pfdcp bench's sweep at both ends of the window, for doc/pfdcp_window.rst;
+# no row reads it, so CI leaves it out. WINDOW_JOBS=1 runs the corners in turn.
+WINDOW_JOBS ?= 3
+WINDOW_RUNS := build/signoff/txpll.sim.pfdcp_window/spec/pfdcp_window
+pfdcp-window: netlists venv
+	signoff sim -j $(WINDOW_JOBS) signoff/txpll.toml pfdcp_window --corner tt,ss,ff
+	$(PYTHON) -m benches.pfdcp_window $(WINDOW_RUNS) doc/pfdcp_window.rst \
+	    "signoff sim signoff/txpll.toml pfdcp_window --corner tt,ss,ff on commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

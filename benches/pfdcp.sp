@@ -92,11 +92,9 @@ let period = 20n
 let tfb = -1
 let dinv = 0
 let ok = 1
-let vc = 0
 let o = 0
 let c = 0
 let x = 0
-let level = 0
 let k = 0
 let points = 0
 let tstop = 0
@@ -106,27 +104,14 @@ let c0 = 0
 let c1 = 0
 let o0 = 0
 let o1 = 0
-let sweep = vector(7)
-let sweep[0] = -150p
-let sweep[1] = -100p
-let sweep[2] = -50p
-let sweep[3] = -20p
-let sweep[4] = 0
-let sweep[5] = 20p
-let sweep[6] = 50p
-let ends = vector(4)
-let ends[0] = -100p
-let ends[1] = -40p
-let ends[2] = 0
-let ends[3] = 40p
-let vlevels = vector(3)
-let vlevels[0] = vsup / 2
-let vlevels[1] = 0.35
-let vlevels[2] = vsup - 0.35
-let offsets = vector(7) * 0
-let charges = vector(7) * 0
-let crossing = vector(3) * 0
-let found = vector(3) * 0
+let found = 0
+let crossing = 0
+let sweep = vector(3)
+let sweep[0] = -20p
+let sweep[1] = 0
+let sweep[2] = 20p
+let offsets = vector(3) * 0
+let charges = vector(3) * 0
 
 * FB EDGES AND THE REFERENCE INVERTER'S DELAY
 * A first run finds the divider's second and third edges, which the reference
@@ -135,7 +120,10 @@ let found = vector(3) * 0
 * it sets nothing.
 * Three cycles pass before the first one judged: the dump follower's starved
 * half takes two to settle at the window's ends.
-tran 2p 70n 0 10p
+* This run only places the reference, and the sweep measures every offset
+* again, so it stops 2 ns after the third edge and takes steps of up to 20 ps
+* (the edges land within 2 ps of a 10 ps run at tt, at 56% of its time).
+tran 2p 65n 0 20p
 let m0 = -1
 let m1 = -1
 let m3 = -1
@@ -162,112 +150,80 @@ end
 alterparam tb = $&tfb
 alterparam dinv = $&dinv
 
-* OFFSET SWEEPS
+* OFFSET SWEEP AT MID-WINDOW
 * Offset = fb - ref at vdd/2 on the PFD pins, one offset a reference cycle,
 * measured again in each cycle. The charge is the pump current integrated
-* from 10 ns before to 10 ns after the cycle's fb edge. The sweep is full at
-* mid-window and shorter at the window's ends.
-while level < 3
-  let vc = vlevels[level]
-  alterparam vcl = $&vc
-  let points = length(sweep)
-  if level > 0
-    let points = length(ends)
-  end
-  let k = 0
-  while k < 7
-    if k < points
-      if level = 0
-        let o = sweep[k]
-      else
-        let o = ends[k]
-      end
-    else
-      let o = 0
-    end
-    set point = "$&k"
-    alterparam o{$point} = $&o
-    let k = k + 1
-  end
-  reset
-  let tstop = tfb + (points - 1) * period + 10.2n
-  destroy all
-  tran 2p $&tstop 0 10p
+* from 10 ns before to 10 ns after the cycle's fb edge. Three points span the
+* row's 10 ps either way; the window's ends and wider offsets are in
+* benches/pfdcp_window.sp (make pfdcp-window).
+let points = length(sweep)
+let k = 0
+while k < points
+  let o = sweep[k]
+  set point = "$&k"
+  alterparam o{$point} = $&o
+  let k = k + 1
+end
+reset
+let tstop = tfb + (points - 1) * period + 10.2n
+destroy all
+tran 2p $&tstop 0 10p
 
-  let k = 0
-  while k < points
-    let wstart = tfb + k * period - 10n
-    let wend = wstart + period
-    let tr = -1
-    let tf = -1
-    let q = 0
-    meas tran tr when v(ref_clk)=$&half rise=1 td=$&wstart > /dev/null
-    meas tran tf when v(fb)=$&half rise=1 td=$&wstart > /dev/null
-    meas tran q integ i(vvc) from=$&wstart to=$&wend > /dev/null
-    if tr < 0
-      let ok = 0
-    end
-    if tf < 0
-      let ok = 0
-    end
-    if tr > wend
-      let ok = 0
-    end
-    if tf > wend
-      let ok = 0
-    end
-    let offsets[k] = (tf - tr) * 1e12
-    let charges[k] = q * 1e15
-    let o = offsets[k]
-    let c = charges[k]
-    if level = 0
-      set point = "$&k"
-      echo "offset_{$point}_ps = $&o"
-      echo "charge_{$point}_fc = $&c"
-    else
-      echo "vctrl $&vc V: offset $&o ps, charge $&c fC a cycle"
-    end
-    let k = k + 1
+let k = 0
+while k < points
+  let wstart = tfb + k * period - 10n
+  let wend = wstart + period
+  let tr = -1
+  let tf = -1
+  let q = 0
+  meas tran tr when v(ref_clk)=$&half rise=1 td=$&wstart > /dev/null
+  meas tran tf when v(fb)=$&half rise=1 td=$&wstart > /dev/null
+  meas tran q integ i(vvc) from=$&wstart to=$&wend > /dev/null
+  if tr < 0
+    let ok = 0
   end
+  if tf < 0
+    let ok = 0
+  end
+  if tr > wend
+    let ok = 0
+  end
+  if tf > wend
+    let ok = 0
+  end
+  let offsets[k] = (tf - tr) * 1e12
+  let charges[k] = q * 1e15
+  let o = offsets[k]
+  let c = charges[k]
+  set point = "$&k"
+  echo "offset_{$point}_ps = $&o"
+  echo "charge_{$point}_fc = $&c"
+  let k = k + 1
+end
 
 * zero crossing of the charge, from the first sign change
-  let k = 1
-  while k < points
-    if found[level] = 0
-      if charges[k - 1] * charges[k] <= 0
-        let c0 = charges[k - 1]
-        let c1 = charges[k]
-        let o0 = offsets[k - 1]
-        let o1 = offsets[k]
-        if c1 ne c0
-          let crossing[level] = o0 - c0 * (o1 - o0) / (c1 - c0)
-          let found[level] = 1
-        end
+let k = 1
+while k < points
+  if found = 0
+    if charges[k - 1] * charges[k] <= 0
+      let c0 = charges[k - 1]
+      let c1 = charges[k]
+      let o0 = offsets[k - 1]
+      let o1 = offsets[k]
+      if c1 ne c0
+        let crossing = o0 - c0 * (o1 - o0) / (c1 - c0)
+        let found = 1
       end
     end
-    let k = k + 1
   end
-  let level = level + 1
+  let k = k + 1
 end
 
 if ok = 1
-  if found[0] = 1
-    let x = crossing[0]
-    echo "static_offset_ps = $&x"
+  if found = 1
+    echo "static_offset_ps = $&crossing"
   else
     echo "pfdcp: the charge does not cross zero at mid-window inside the sweep"
-  end
-  if found[1] = 1
-    let x = crossing[1]
-    echo "static_offset_lo_ps = $&x"
-  else
-    echo "pfdcp: the charge does not cross zero at vctrl = 0.35 V inside the sweep"
-  end
-  if found[2] = 1
-    let x = crossing[2]
-    echo "static_offset_hi_ps = $&x"
-  else
-    echo "pfdcp: the charge does not cross zero at vctrl = vdd - 0.35 V inside the sweep"
   end
 else
   echo "pfdcp: an edge was not measured, no offset is given"
