@@ -90,13 +90,17 @@ def test_balanced_start_sets_every_ring_node_alike():
     assert len(set(levels.values())) == 1
 
 
-def test_quad_deck_draws_from_the_search_fixture():
-    # A mismatch sample is drawn in the order of the devices, so the run must
-    # hold the same circuit as the operating-point search.
+def test_quad_deck_holds_the_supply_fixture():
     corner = {"vdd": 1.2}
-    deck = quad.quad_deck(11, 0.6, corner, "quad.txt")
+    deck = quad.quad_deck(11, 0.6, corner)
     assert deck.startswith(supply.fixture(11, 0.6, 1.2))
     assert "kick" not in deck and deck.count(".ic") == 1
+
+
+def test_later_point_sets_every_band_bit_and_vctrl():
+    commands = quad.point_commands(9, 0.55, 1.2)
+    assert commands == ["alter vb0 dc=1.2", "alter vb1 dc=0.0", "alter vb2 dc=0.0",
+                        "alter vb3 dc=1.2", "alter vb4 dc=0.0", "alter vctrl dc=0.5500"]
 
 
 # BENCH
@@ -105,3 +109,105 @@ def test_bench_fails_when_it_cannot_simulate(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert quad.main() == 1
+
+
+# OPERATING POINT SEARCH
+class FakeSession:
+    def __init__(self, *args, **kwargs):
+        self.stopped = 0
+
+    def stop(self):
+        self.stopped += 1
+        return 10.0
+
+
+def fake_ring(monkeypatch, frequency_of, starts=lambda band, vctrl: True, paused=()):
+    """quad_run replaced by a ring whose frequency is frequency_of(band, vctrl); returns the runs made.
+
+    A run at a band in paused ends at its check, with no waves.
+    """
+    made = []
+
+    def quad_run(session, band, vctrl, corner, folder, target, tolerance, first):
+        assert first == (not made)
+        made.append((band, round(vctrl, 4)))
+        started = starts(band, vctrl)
+        waves = None if band in paused else {"band": band}
+        return waves, started, frequency_of(band, vctrl) if started else None
+
+    monkeypatch.setattr(quad, "quad_run", quad_run)
+    monkeypatch.setattr(quad.spice, "Session", FakeSession)
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    return made
+
+
+def band_law(f9):
+    """Mid-window frequency of each band, 9 reading f9, at 0.28 of ln f a volt."""
+    return lambda band, vctrl: f9 * ((13 + band) / 22) ** 0.85 * np.exp(0.28 * (vctrl - 0.6))
+
+
+CORNER = {"name": "tt", "vdd": 1.2}
+
+
+def test_search_stops_at_the_first_band_within_tolerance(monkeypatch, tmp_path):
+    made = fake_ring(monkeypatch, band_law(612e6))
+    band, vctrl, waves, started, frequency, runs, cpu = quad.search(CORNER, tmp_path)
+    assert (band, vctrl, started, runs, cpu) == (9, 0.6, True, 1, 10.0)
+    assert frequency == pytest.approx(612e6)
+    assert made == [(9, 0.6)]
+
+
+def test_search_steps_to_the_band_nearest_the_target(monkeypatch, tmp_path):
+    made = fake_ring(monkeypatch, band_law(650e6), paused=(9,))     # 8% fast in band 9
+    band, vctrl, waves, started, frequency, runs, _ = quad.search(CORNER, tmp_path)
+    assert band == 7 and waves == {"band": 7} and runs == 2
+    assert abs(frequency / 600e6 - 1) <= quad.TOLERANCE
+    assert made == [(9, 0.6), (7, 0.6)]
+
+
+def test_search_moves_vctrl_when_no_band_is_close(monkeypatch, tmp_path):
+    # Bands 10% apart: band 9 is 5.0% fast and band 8 4.5% slow.
+    made = fake_ring(monkeypatch, lambda band, vctrl: 630e6 * 1.1 ** (band - 9) * np.exp(0.28 * (vctrl - 0.6)))
+    band, vctrl, _, started, frequency, runs, _ = quad.search(CORNER, tmp_path)
+    assert started and abs(frequency / 600e6 - 1) <= quad.TOLERANCE
+    assert band == 8 and vctrl > 0.6 and runs == len(made) <= quad.BAND_RUNS + quad.VCTRL_RUNS
+
+
+def test_search_reports_a_ring_that_does_not_start(monkeypatch, tmp_path):
+    fake_ring(monkeypatch, band_law(700e6), starts=lambda band, vctrl: band == 9)
+    band, _, _, started, frequency, runs, _ = quad.search(CORNER, tmp_path)
+    assert (started, frequency, runs) == (False, None, 2)
+    assert band != 9
+
+
+def test_search_fails_when_nothing_reaches_the_target(monkeypatch, tmp_path):
+    fake_ring(monkeypatch, lambda band, vctrl: 900e6)
+    with pytest.raises(MeasureError):
+        quad.search(CORNER, tmp_path)
+
+
+def test_search_starts_at_the_process_guess(monkeypatch, tmp_path):
+    fake_ring(monkeypatch, lambda band, vctrl: 600e6)
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    assert quad.search({"name": "ss_cold", "vdd": 1.08}, tmp_path)[0] == quad.FIRST_BAND["ss"]
+
+
+# EARLY FREQUENCY
+def test_early_frequency_reads_the_edges_after_the_bias_settles():
+    time = np.linspace(0, 20 * NS, 20001)
+    slow = np.sin(2 * np.pi * 500e6 * time)
+    fast = np.sin(2 * np.pi * 620e6 * time)
+    wave = 0.6 + 0.5 * np.where(time < 8 * NS, slow, fast)
+    assert quad.early_frequency(time, wave, 1.2) == pytest.approx(620e6, rel=1e-3)
+
+
+def test_early_frequency_of_a_ring_not_yet_running():
+    time = np.linspace(0, 20 * NS, 20001)
+    wave = 0.6 + 0.5 * np.sin(2 * np.pi * 600e6 * time) * (time > 15 * NS)
+    assert quad.early_frequency(time, wave, 1.2) is None
+
+
+def test_early_frequency_refuses_a_garbled_wave():
+    time = np.linspace(0, 20 * NS, 101)
+    with pytest.raises(MeasureError):
+        quad.early_frequency(time, np.full(100, 0.6), 1.2)
