@@ -224,19 +224,21 @@ wrdata {table} ref_clk fb vctrl ring i(vdd)
 
 
 # PREDICTED START
-def predict(target_hz, folder):
+def predict(target_hz, folder, points=5):
     """Band, control voltage, gain and oscillator curve for target_hz.
 
     The bands are multiplicative, so one mid-window point gives the band, and
-    a sweep of that band's window gives the voltage. The curve is a quadratic
-    fit of that sweep about the voltage.
+    a sweep of that band's window at points voltages gives the voltage. The
+    curve is a quadratic fit of that sweep about the voltage.
     """
+    if points < 3:
+        raise ValueError("a quadratic needs three or more points")
     vdd = spice.corner()["vdd"]
     f_mid = ring.measure_points([(11, vdd / 2)], folder / "probe")[0]
     band = round((BAND_B0 + 11) * target_hz / f_mid - BAND_B0)
     band = min(max(band, 0), 31)
 
-    window = np.linspace(0.35, vdd - 0.35, 5)
+    window = np.linspace(0.35, vdd - 0.35, points)
     freqs = np.array(ring.measure_points([(band, v) for v in window], folder / "sweep"))
     if not freqs[0] <= target_hz <= freqs[-1]:
         raise spice.SimulationError(

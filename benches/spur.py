@@ -15,6 +15,10 @@ TARGET_HZ = N * FREF
 PERIOD = 1 / FREF
 ORDERS = (1, 2, 3, 4, 5)      # spurs at fout +- n fref
 
+# A quadratic through the window's ends and middle gives the gain at the lock
+# point within 0.2% of a five-point fit at tt, ss and ff.
+FIT_POINTS = 3
+
 # RUN SETTINGS
 # vctrl's harmonics are tens of microvolts on 0.6 V, so the tolerances are far
 # below ngspice's defaults. The step is 20 ps, under a tenth of the PFD's reset
@@ -26,14 +30,17 @@ TIGHT_STEP = 1e-12
 TIGHT_OPTIONS = "reltol=1e-6 vntol=1e-10 abstol=1e-12 chgtol=1e-18"
 RELEASE = 5e-9                # PFD held in reset until then
 FIRST_EDGE = 10e-9            # first reference edge at the PFD
-PROBE = 5                     # periods of the two runs that find the static phase offset
+PROBE = 4                     # periods of the two runs that find the static phase offset
 PROBE_LAGS = (0.0, 10e-12)    # fb behind the reference at the start of each
 PROBE_SHARE = 0.8             # largest share of its start that a probe run may keep
+# The repeat test counts vctrl's drift, so it stops well after the harmonics
+# have settled: the spur read at 3% of change was within 0.03 dB of the one at
+# 1% in every run of the spur bench in a clean-clone CI run.
 FIRST_CHECK = 8               # periods before the first repeat test
 CHUNK = 2                     # periods between repeat tests
 MAX_PERIODS = 100             # a run that has not repeated by then fails
 REPEATS = 3                   # consecutive periods that must repeat
-REPEAT_SHARE = 0.01           # of the period's largest harmonic
+REPEAT_SHARE = 0.03           # of the period's largest harmonic
 REPEAT_FLOOR = 0.05e-6        # V, below which a change counts as repeated
 ANALYSED = 4                  # last periods read for the spur
 POINTS = 4000                 # samples a period for the repeat test
@@ -553,7 +560,7 @@ def main():
     cpu = {}
     before = children_cpu()
     with models(header):
-        band, vctrl, _, curve = loop.predict(TARGET_HZ, folder / "fit")
+        band, vctrl, _, curve = loop.predict(TARGET_HZ, folder / "fit", points=FIT_POINTS)
     cpu["fit"] = children_cpu() - before
     vlock, kvco = lock_point(band, vctrl, curve)
     point = {"band": band, "vctrl": vlock, "kvco": kvco, "f2": curve[2]}

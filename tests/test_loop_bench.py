@@ -276,3 +276,40 @@ def test_start_levels_fail_without_a_cell_of_the_op_or_on_a_foreign_net():
         two_runs.start_levels(levels, loop_nets(), 1.2)
     with pytest.raises(MeasureError):
         two_runs.start_levels(op_levels(), [net for net in loop_nets() if "xvco" not in net], 1.2)
+
+
+# OPERATING-POINT PREDICTION
+def ring_curve(monkeypatch, sweeps):
+    """Band 9's curve 600 MHz + 170 MHz/V and 14 MHz/V^2 about 0.58 V; band 11 reads 650 MHz."""
+    def measure_points(points, folder):
+        sweeps.append(points)
+        freqs = []
+        for band, vctrl in points:
+            if band == 11:
+                freqs.append(650e6)
+            else:
+                offset = vctrl - 0.58
+                freqs.append(600e6 + 170e6 * offset + 14e6 * offset ** 2)
+        return freqs
+
+    monkeypatch.setattr(loop.ring, "measure_points", measure_points)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+
+
+@pytest.mark.parametrize("points", [3, 5])
+def test_predict_fits_the_band_curve(monkeypatch, tmp_path, points):
+    sweeps = []
+    ring_curve(monkeypatch, sweeps)
+    band, vctrl, k, (f0, f1, f2) = loop.predict(600e6, tmp_path, points=points)
+    assert band == 9
+    assert len(sweeps[1]) == points and sweeps[1][0] == (9, 0.35) and sweeps[1][-1] == (9, pytest.approx(0.85))
+    assert vctrl == pytest.approx(0.58, abs=0.002)
+    assert f1 == pytest.approx(170e6 + 28e6 * (vctrl - 0.58), rel=1e-6)
+    assert f2 == pytest.approx(14e6, rel=1e-6)
+    assert k == pytest.approx(170e6 / 600e6, rel=0.05)
+
+
+def test_predict_refuses_fewer_than_three_points(monkeypatch, tmp_path):
+    ring_curve(monkeypatch, [])
+    with pytest.raises(ValueError):
+        loop.predict(600e6, tmp_path, points=2)
