@@ -224,22 +224,25 @@ wrdata {table} ref_clk fb vctrl ring i(vdd)
 
 
 # PREDICTED START
-def predict(target_hz, folder, points=5):
-    """Band, control voltage, gain and oscillator curve for target_hz.
+def band_for(target_hz, band, f_mid):
+    """The band whose mid-window frequency should be target_hz, from band's f_mid.
 
-    The bands are multiplicative, so one mid-window point gives the band, and
-    a sweep of that band's window at points voltages gives the voltage. The
-    curve is a quadratic fit of that sweep about the voltage.
+    The bands are multiplicative: the frequency goes as BAND_B0 + band.
     """
+    return min(max(round((BAND_B0 + band) * target_hz / f_mid - BAND_B0), 0), 31)
+
+
+def sweep_band(band, folder, points):
+    """The window and the ring's frequency at points voltages across it."""
     if points < 3:
         raise ValueError("a quadratic needs three or more points")
     vdd = spice.corner()["vdd"]
-    f_mid = ring.measure_points([(11, vdd / 2)], folder / "probe")[0]
-    band = round((BAND_B0 + 11) * target_hz / f_mid - BAND_B0)
-    band = min(max(band, 0), 31)
-
     window = np.linspace(0.35, vdd - 0.35, points)
-    freqs = np.array(ring.measure_points([(band, v) for v in window], folder / "sweep"))
+    return window, np.array(ring.measure_points([(band, v) for v in window], folder))
+
+
+def band_curve(band, window, freqs, target_hz):
+    """Control voltage, gain and the quadratic oscillator curve about it, from one band's sweep."""
     if not freqs[0] <= target_hz <= freqs[-1]:
         raise spice.SimulationError(
             f"band {band} spans {freqs[0] / 1e6:.1f} to {freqs[-1] / 1e6:.1f} MHz, "
@@ -248,7 +251,23 @@ def predict(target_hz, folder, points=5):
     slope = np.gradient(np.log(freqs), window)
     k = float(np.interp(vctrl, window, slope))
     f2, f1, f0 = np.polyfit(window - vctrl, freqs, 2)
-    return band, vctrl, k, (f0, f1, f2)
+    return vctrl, k, (f0, f1, f2)
+
+
+def predict(target_hz, folder, points=5):
+    """Band, control voltage, gain and oscillator curve for target_hz.
+
+    One mid-window point of band 11 gives the band, and a sweep of that band's
+    window at points voltages gives the voltage. The curve is a quadratic fit
+    of that sweep about the voltage.
+    """
+    if points < 3:
+        raise ValueError("a quadratic needs three or more points")
+    vdd = spice.corner()["vdd"]
+    f_mid = ring.measure_points([(11, vdd / 2)], folder / "probe")[0]
+    band = band_for(target_hz, 11, f_mid)
+    window, freqs = sweep_band(band, folder / "sweep", points)
+    return (band, *band_curve(band, window, freqs, target_hz))
 
 
 # MEASUREMENTS

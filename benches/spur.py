@@ -15,9 +15,13 @@ TARGET_HZ = N * FREF
 PERIOD = 1 / FREF
 ORDERS = (1, 2, 3, 4, 5)      # spurs at fout +- n fref
 
+# RING FIT
 # A quadratic through the window's ends and middle gives the gain at the lock
-# point within 0.2% of a five-point fit at tt, ss and ff.
+# point within 0.2% of a five-point fit at tt, ss and ff. The sweep starts in
+# the band that the nominal ring locks in, and its middle point checks the band
+# by the rule of loop.predict.
 FIT_POINTS = 3
+FIRST_BAND = {"tt": 9, "ss": 12, "ff": 7}
 
 # RUN SETTINGS
 # vctrl's harmonics are tens of microvolts on 0.6 V, so the tolerances are far
@@ -240,6 +244,22 @@ def models(header):
             del os.environ["SIGNOFF_HEADER"]
         else:
             os.environ["SIGNOFF_HEADER"] = before
+
+
+def ring_fit(folder, process, target=TARGET_HZ, points=FIT_POINTS):
+    """Band, control voltage and oscillator curve at target, as loop.predict gives them.
+
+    A second sweep is run only when the first band's middle point calls for
+    another band.
+    """
+    band = FIRST_BAND.get(process, FIRST_BAND["tt"])
+    window, freqs = loop.sweep_band(band, Path(folder) / "sweep", points)
+    chosen = loop.band_for(target, band, freqs[points // 2])
+    if chosen != band:
+        band = chosen
+        window, freqs = loop.sweep_band(band, Path(folder) / "again", points)
+    vctrl, _, curve = loop.band_curve(band, window, freqs, target)
+    return band, vctrl, curve
 
 
 def lock_point(band, vctrl, curve, target=TARGET_HZ):
@@ -560,7 +580,7 @@ def main():
     cpu = {}
     before = children_cpu()
     with models(header):
-        band, vctrl, _, curve = loop.predict(TARGET_HZ, folder / "fit", points=FIT_POINTS)
+        band, vctrl, curve = ring_fit(folder / "fit", os.environ.get("SIGNOFF_PROCESS", corner["name"]))
     cpu["fit"] = children_cpu() - before
     vlock, kvco = lock_point(band, vctrl, curve)
     point = {"band": band, "vctrl": vlock, "kvco": kvco, "f2": curve[2]}

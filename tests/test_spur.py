@@ -272,3 +272,47 @@ def test_read_table_of_a_loop_run(cases):
 def test_read_table_fails_on_a_bad_or_missing_table(cases, name):
     with pytest.raises(spice.SimulationError):
         spur.read_table(cases / name, ["vctrl"])
+
+
+# RING FIT
+def fake_bands(monkeypatch, f9):
+    """Ring whose band b reads f9 (13 + b) / 22 at mid-window, 170 MHz/V about it; returns the sweeps."""
+    sweeps = []
+
+    def measure_points(points, folder):
+        sweeps.append(sorted({band for band, _ in points}))
+        return [f9 * (13 + band) / 22 + 170e6 * (vctrl - 0.6) for band, vctrl in points]
+
+    monkeypatch.setattr(spur.loop.ring, "measure_points", measure_points)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    return sweeps
+
+
+def test_ring_fit_keeps_the_first_band_when_it_holds(monkeypatch, tmp_path):
+    sweeps = fake_bands(monkeypatch, 610e6)
+    band, vctrl, (f0, f1, f2) = spur.ring_fit(tmp_path, "tt")
+    assert band == 9 and sweeps == [[9]]
+    assert vctrl == pytest.approx(0.6 - 10e6 / 170e6, abs=1e-6)
+    assert f0 == pytest.approx(600e6) and f1 == pytest.approx(170e6) and f2 == pytest.approx(0, abs=1)
+
+
+def test_ring_fit_moves_to_the_band_the_middle_point_calls_for(monkeypatch, tmp_path):
+    sweeps = fake_bands(monkeypatch, 660e6)          # band 9 10% fast: band 7 reads 600 MHz
+    band, vctrl, _ = spur.ring_fit(tmp_path, "tt")
+    assert band == 7 and sweeps == [[9], [7]]
+    assert vctrl == pytest.approx(0.6, abs=1e-6)
+
+
+def test_ring_fit_starts_at_the_process_band(monkeypatch, tmp_path):
+    sweeps = fake_bands(monkeypatch, 600e6 * 22 / 25)
+    assert spur.ring_fit(tmp_path, "ss")[0] == 12 and sweeps == [[12]]
+
+
+def test_ring_fit_fails_when_the_band_misses_the_target(monkeypatch, tmp_path):
+    # Bands so far apart that the chosen one still misses 600 MHz within its window.
+    def measure_points(points, folder):
+        return [300e6 * 2.0 ** (band - 9) + 170e6 * (vctrl - 0.6) for band, vctrl in points]
+
+    monkeypatch.setattr(spur.loop.ring, "measure_points", measure_points)
+    with pytest.raises(spur.spice.SimulationError):
+        spur.ring_fit(tmp_path, "tt")
