@@ -34,17 +34,18 @@ TIGHT_STEP = 1e-12
 TIGHT_OPTIONS = "reltol=1e-6 vntol=1e-10 abstol=1e-12 chgtol=1e-18"
 RELEASE = 5e-9                # PFD held in reset until then
 FIRST_EDGE = 10e-9            # first reference edge at the PFD
-PROBE = 4                     # periods of the two runs that find the static phase offset
+PROBE = 5                     # periods of the two runs that find the static phase offset
 PROBE_LAGS = (0.0, 10e-12)    # fb behind the reference at the start of each
 PROBE_SHARE = 0.8             # largest share of its start that a probe run may keep
-# The repeat test counts vctrl's drift, so it stops well after the harmonics
-# have settled: the spur read at 3% of change was within 0.03 dB of the one at
-# 1% in every run of the spur bench in a clean-clone CI run.
+# The repeat test counts vctrl's drift, so it passes well after the harmonics
+# have settled. Replayed on the 13 runs of a clean-clone CI run, 5% of change
+# stopped them after 8 to 14 periods instead of 16 to 22, with the spur within
+# 0.06 dB of the one read at 1%.
 FIRST_CHECK = 8               # periods before the first repeat test
 CHUNK = 2                     # periods between repeat tests
 MAX_PERIODS = 100             # a run that has not repeated by then fails
 REPEATS = 3                   # consecutive periods that must repeat
-REPEAT_SHARE = 0.03           # of the period's largest harmonic
+REPEAT_SHARE = 0.05           # of the period's largest harmonic
 REPEAT_FLOOR = 0.05e-6        # V, below which a change counts as repeated
 ANALYSED = 4                  # last periods read for the spur
 POINTS = 4000                 # samples a period for the repeat test
