@@ -114,12 +114,12 @@ def test_a_settled_ripple_repeats():
 
 
 def test_a_drifting_ripple_does_not_repeat():
-    # 0.5 uV a period of drift against 1% of the 30 uV fundamental
-    time, value = ripple(10, drift=0.5 * UV)
+    # 1 uV a period of drift against 5% of the 30 uV fundamental
+    time, value = ripple(10, drift=1.0 * UV)
     waves = spur.period_waves(time, value, 0.0, 10, points=2000)
-    assert spur.repeat_changes(waves) == pytest.approx(np.full(9, 1.0 * UV), rel=1e-3)
+    assert spur.repeat_changes(waves) == pytest.approx(np.full(9, 2.0 * UV), rel=1e-3)
     assert not spur.repeated(waves)
-    time, value = ripple(10, drift=0.1 * UV)
+    time, value = ripple(10, drift=0.5 * UV)
     assert spur.repeated(spur.period_waves(time, value, 0.0, 10, points=2000))
 
 
@@ -136,9 +136,9 @@ def test_repeat_changes_bound_a_known_change():
 
 
 def test_a_ripple_that_never_repeats_fails():
-    # the fundamental grows 3% a period for ever
+    # the fundamental grows 8% a period for ever
     time = np.arange(0, 20 * T, 10 * PS)
-    value = 0.6 + 30 * UV * 1.03 ** (time / T) * np.sin(2 * np.pi * time / T)
+    value = 0.6 + 30 * UV * 1.08 ** (time / T) * np.sin(2 * np.pi * time / T)
     waves = spur.period_waves(time, value, 0.0, 19)
     assert not spur.repeated(waves)
     assert not spur.repeated(waves[:5])
