@@ -127,10 +127,11 @@ let found = vector(3) * 0
 * it sets nothing.
 * Three cycles pass before the first one judged: the dump follower's starved
 * half takes two to settle at the window's ends.
-* This run only places the reference, and the sweep measures every offset
-* again, so it stops 2 ns after the third edge and takes steps of up to 20 ps
-* (the edges land within 2 ps of a 10 ps run at tt, at 56% of its time).
-tran 2p 65n 0 20p
+* The run stops 2 ns after the third edge. Its steps stay at 10 ps: with 20 ps
+* the edges came 2 ps late, the sweep's middle point missed zero offset by as
+* much, and interpolating across the curved charge moved the offset by 0.8 ps
+* at ff.
+tran 2p 65n 0 10p
 let m0 = -1
 let m1 = -1
 let m3 = -1
