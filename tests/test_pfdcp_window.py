@@ -77,6 +77,6 @@ def test_table_is_written(tmp_path):
     target = tmp_path / "out.rst"
     pfdcp_window.main([str(tmp_path), str(target), "a test run"])
     text = target.read_text()
-    assert "from a test run." in text
+    assert "from a test run, on" in text
     assert "     - +0.25\n     - -0.75\n     - +4.65" in text
     assert text.count("   * - ss\n") == 1 + 12
