@@ -287,7 +287,8 @@ Found while building the logic, the model and the corners
      - With fb's faster edge the pfdcp bench reads +34 ps of static offset at the
        top of the control window at ss, against the 20 ps lock window.
      - None yet. The loop locks near mid-window, where the offset is within 3 ps.
-     - pfdcp bench prints the window's ends; pfdcp_offset holds mid-window only.
+     - make pfdcp-window records the window's ends (PFD and pump offset across
+       the control window); pfdcp_offset holds mid-window only.
    * - OF-5
      - medium
      - The filter preset charged C1 through R and took 3.5 us at tt and 4.4 us at

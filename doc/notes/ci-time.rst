@@ -52,3 +52,17 @@ What we changed:
 
 All figures above are from signoff sim at tt on this machine with other runs
 beside it. The clean-clone run of the result is in doc/cpu_time.rst.
+
+After the clean-clone run of commit 47e0525 three more benches were cut (note
+"Quad, spur and pfdcp benches: shorter runs"):
+
+- The quad bench's search runs its own quad runs of 20 cycles in one ngspice
+  session, from band 9, and stops a run at 20 ns when its frequency is more
+  than 3% off: 28 CPU s a sample against 60 s in runs side by side, for
+  samples that need two runs, with the quadrature error within 0.02 deg.
+- The spur bench fits the ring on three points of the nominal ring's band and
+  stops the loop at 5% of change in place of 1%: 8 periods instead of 16 to 22,
+  about 65% of its CPU time a run, with the spur within 0.05 dB.
+- The pfdcp deck sweeps three offsets at mid-window and stops its first run at
+  65 ns: 121 to 171 CPU s a corner against 367 s at tt, with the offset within
+  0.08 ps. The window's ends moved to make pfdcp-window.

@@ -90,6 +90,7 @@ Benches and crossings
 ---------------------
 
 - bench-meas-figures.rst: Benches: meas lines become figures
+- bench-time-quad-spur-pfdcp.rst: Quad, spur and pfdcp benches: shorter runs
 - ci-time.rst: CI: the clean-clone run past its time
 - crossings-open.rst: Crossings: cases found and mended
 - spur-bench-start.rst: Spur bench: start in lock, and the loop's slow mode
