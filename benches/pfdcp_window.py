@@ -58,7 +58,7 @@ def write(runs, target, label):
              "The static offset is where the charge crosses zero. Do not edit by hand.")
     out = ["PFD and pump offset across the control window",
            "==============================================", "",
-           *textwrap.wrap(intro, 79), "",
+           *textwrap.wrap(intro, 79, break_on_hyphens=False), "",
            "Static offset (ps)", "------------------", "",
            ".. list-table::", "   :header-rows: 1", "",
            "   * - Corner", "     - vctrl = 0.35 V", "     - Mid-window", "     - vctrl = vdd - 0.35 V"]

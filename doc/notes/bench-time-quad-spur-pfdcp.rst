@@ -76,7 +76,7 @@ A replay of the 13 spur runs of the CI run (their tables of vctrl) showed that
 the repeat test passes long after the spur has settled. Because it counts
 vctrl's drift, which decays over about seven periods, it stopped the runs
 after 16 to 22 periods, while the spur read after 8 periods was already within
-0.06 dB of that figure in every run. At 5% of the largest harmonic in place of
+0.07 dB of that figure in every run. At 5% of the largest harmonic in place of
 1%, the same replay stops the runs after 8 to 14 periods (8.8 on average, 19.4
 before), with the spur within 0.06 dB. The test still counts the drift, so a
 run whose slow mode was excited keeps running.
@@ -152,3 +152,8 @@ run's 10 ps steps take about 20 s of it. The offsets differ by 0.03 to 0.08 ps
 because the charge at the middle point differs by about 0.001 fC. The judged
 cycles now follow three cycles at zero offset, where the old deck's followed
 cycles at -150 to -50 ps.
+
+make pfdcp-window took 1,171 CPU s for the three corners, one at a time. It
+reads the window's ends to the same digits as the old deck (the same sweeps),
+and the mid-window at its four offsets within 0.05 ps of the old row figure
+(+0.24, +2.72 and -0.63 ps at tt, ss and ff).
