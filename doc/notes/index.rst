@@ -93,6 +93,7 @@ Benches and crossings
 
 - bandstep-bench-length.rst: Band-step bench: shorter runs
 - bench-meas-figures.rst: Benches: meas lines become figures
+- bench-time-quad-spur-pfdcp.rst: Quad, spur and pfdcp benches: shorter runs
 - ci-time.rst: CI: the clean-clone run past its time
 - crossings-open.rst: Crossings: cases found and mended
 - lor-bench-start.rst: lor bench: start from the operating point
