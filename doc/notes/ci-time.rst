@@ -75,3 +75,47 @@ After the clean-clone run of commit 47e0525 three more benches were cut (note
 - The pfdcp deck sweeps three offsets at mid-window and stops its first run at
   65 ns: 121 to 171 CPU s a corner against 367 s at tt, with the offset within
   0.08 ps. The window's ends moved to make pfdcp-window.
+
+The same run showed where its wall time went. signoff starts the benches in
+the order of the rows that read them, locked rows first, and our block rows
+ended with the band-step bench's. Its three runs started 43 to 46 minutes in
+and ran until minute 74, with the other five cores idle from minute 50 (the
+timeline is read from each run's command.log.cmd and command.log). The rows of
+the longest block benches (band-step, bias, bias_cold, pfdcp) now come first
+among the block rows. Two cuts apply to every bench that measures the ring:
+
+- The ring runs measure 3 cycles a point instead of 6. From the CI run's tt
+  header, bands 0, 11 and 31 at both ends of the window read within 0.05% of
+  the 6-cycle figures (range_high 1,137.3 against 1,136.7 MHz) for 59.4
+  against 73.8 CPU s. A run at 35 steps a cycle instead of 50 was as cheap but
+  read 0.25% low, so the step stays.
+- The ring bench runs the middle of the window only in bands 0, 11, 16 and 31,
+  whose gain and trace it prints: 74 points instead of 102. At tt it took
+  594.7 CPU s with two workers (signoff sim, with other runs beside it), with
+  range_low 349.3 MHz, range_high 1,137.3 MHz and the least overlap 54.66%.
+- The PFD run of the model and loop benches takes a 5 ps step in place of 2 ps:
+  14.0 against 33.3 CPU s, with the reset pulses within 0.2 ps and the edge
+  rate within 2%.
+
+Hand runs
+---------
+
+Taken with signoff sim at one corner, with other runs beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU
+   * - Whole transistor loop at tt (make loop-whole), the review's run alone on this machine
+     - over 2,700 s at 1.84 of its 2.12 us
+   * - Loop bench in the two-run form at tt, ss and ff
+     - 739, 681 and 710 s
+   * - Loop bench at N = 10 at ff, 1.14 V, 105 C (loop_n10), one worker
+     - 722 s
+   * - Spur bench at tt at a 5, 10 and 20 ps step
+     - 658, 416 and 294 s
+   * - Band-step bench at tt, power-up to a fixed 2.0 us and until settled
+     - 1,979 and 1,533 s
+   * - One ring point (25 ns, band 9) alone, and each of eight copies side by side
+     - 6.7 and 9.0 s
