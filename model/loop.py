@@ -100,7 +100,10 @@ class Loop:
     """Pump, second-order filter (R + C1 in parallel with C2), ring and divider.
 
     The PFD sampling is a delay of half a reference period unless delay is
-    given; c2 = 0 leaves the filter without its ripple capacitor.
+    given; c2 = 0 leaves the filter without its ripple capacitor. The ring
+    answers vctrl with k (1 + s ring_zero_tau) / (1 + s ring_pole_tau); a
+    negative ring_zero_tau is a right-half-plane zero, and both at 0 give a
+    flat k.
     """
 
     icp: float                # A
@@ -111,6 +114,8 @@ class Loop:
     fref: float               # Hz
     n: int
     delay: float | None = None  # s
+    ring_zero_tau: float = 0.0  # s
+    ring_pole_tau: float = 0.0  # s
 
     def __post_init__(self):
         for name in ("icp", "r", "c1", "k", "fref", "n"):
@@ -121,6 +126,10 @@ class Loop:
             raise ValueError(f"c2 must be zero or positive, not {self.c2!r}")
         if self.delay is not None and not (np.isfinite(self.delay) and self.delay >= 0):
             raise ValueError(f"delay must be zero or positive, not {self.delay!r}")
+        if not np.isfinite(self.ring_zero_tau):
+            raise ValueError(f"ring_zero_tau must be a finite number, not {self.ring_zero_tau!r}")
+        if not (np.isfinite(self.ring_pole_tau) and self.ring_pole_tau >= 0):
+            raise ValueError(f"ring_pole_tau must be zero or positive, not {self.ring_pole_tau!r}")
 
     # PARAMETERS
     @property
@@ -156,11 +165,16 @@ class Loop:
         return ((1 + s * self.zero_tau)
                 / (s * (self.c1 + self.c2) * (1 + s * self.pole_tau)))
 
+    def ring_response(self, s):
+        """The ring's response to vctrl over its DC gain k."""
+        s = np.asarray(s, dtype=complex)
+        return (1 + s * self.ring_zero_tau) / (1 + s * self.ring_pole_tau)
+
     def open_loop(self, f):
-        """G = Icp / 2 pi * Z * Kvco / (N s) * exp(-s delay) at s = j 2 pi f."""
+        """G = Icp / 2 pi * Z * Kvco H / (N s) * exp(-s delay) at s = j 2 pi f."""
         s = 2j * np.pi * np.asarray(f, dtype=float)
-        return (self.icp / (2 * np.pi) * self.impedance(s) * self.kvco / (self.n * s)
-                * np.exp(-s * self.sampling_delay))
+        return (self.icp / (2 * np.pi) * self.impedance(s) * self.kvco * self.ring_response(s)
+                / (self.n * s) * np.exp(-s * self.sampling_delay))
 
     def closed_loop(self, f):
         """Output phase over reference phase, G / (1 + G)."""
@@ -195,15 +209,17 @@ class Loop:
             raise ValueError("time must be a rising 1-D grid from 0")
         scale = 2 * np.pi * self.crossover_estimate_hz
 
-        # G(s) = gain * (1 + s zero_tau) / (s^2 (1 + s pole_tau)) * delay, s in units of scale
+        # G(s) = gain * (1 + s zero_tau) H / (s^2 (1 + s pole_tau)) * delay, s in units of scale
         gain = self.icp * self.k * self.fref / (self.c1 + self.c2) / scale**2
-        numerator = np.array([self.zero_tau * scale, 1.0]) * gain
-        denominator = np.polymul([self.pole_tau * scale, 1.0], [1.0, 0.0, 0.0])
+        numerator = np.polymul([self.zero_tau * scale, 1.0], [self.ring_zero_tau * scale, 1.0]) * gain
+        denominator = np.polymul(np.polymul([self.pole_tau * scale, 1.0], [1.0, 0.0, 0.0]),
+                                 [self.ring_pole_tau * scale, 1.0])
         if self.sampling_delay > 0:
             delay_num, delay_den = pade_delay(self.sampling_delay * scale, pade_order)
             numerator = np.polymul(numerator, delay_num)
             denominator = np.polymul(denominator, delay_den)
 
-        closed = signal.lti(numerator, np.trim_zeros(np.polyadd(denominator, numerator), "f"))
+        closed = signal.lti(np.trim_zeros(numerator, "f"),
+                            np.trim_zeros(np.polyadd(denominator, numerator), "f"))
         _, response = closed.step(T=time * scale)
         return step * response

@@ -24,6 +24,8 @@ class StepLoop:
     reset_up: float           # s, up stays on this long after the later edge
     reset_dn: float           # s
     div_delay: float = 0.0    # s, ring edge to fb edge
+    ring_zero_tau: float = 0.0  # s, the ring answers vctrl with k (1 + s zero) / (1 + s pole)
+    ring_pole_tau: float = 0.0  # s
 
     def __post_init__(self):
         for name in ("icp_up", "icp_dn", "r", "c1", "c2", "k", "fref", "n"):
@@ -36,6 +38,10 @@ class StepLoop:
                 raise ValueError(f"{name} must be zero or positive, not {value!r}")
         if self.n != int(self.n):
             raise ValueError(f"n must be a whole number, not {self.n!r}")
+        if not np.isfinite(self.ring_zero_tau):
+            raise ValueError(f"ring_zero_tau must be a finite number, not {self.ring_zero_tau!r}")
+        if not (np.isfinite(self.ring_pole_tau) and self.ring_pole_tau >= 0):
+            raise ValueError(f"ring_pole_tau must be zero or positive, not {self.ring_pole_tau!r}")
 
     @property
     def tref(self):
@@ -54,8 +60,12 @@ class StepLoop:
 class Stepper:
     """Filter voltages and ring phase between events, solved exactly.
 
-    State: C1 voltage and vctrl as offsets from the lock point, the ring
-    phase in cycles since the last fb crossing, and a constant 1.
+    State: C1 voltage and vctrl as offsets from the lock point, a phase
+    integral in cycles since the last fb crossing, a constant 1, and vctrl
+    through the ring's pole. With H = 1 + s (zero - pole) / (1 + s pole),
+    the ring's phase is the integral of k f0 vctrl plus
+    k f0 (zero - pole) times vctrl through the pole; with no pole that is
+    vctrl itself.
     """
 
     def __init__(self, loop):
@@ -65,7 +75,7 @@ class Stepper:
         for up in (0, 1):
             for dn in (0, 1):
                 current = up * loop.icp_up - dn * loop.icp_dn
-                matrix = np.zeros((4, 4))
+                matrix = np.zeros((5, 5))
                 matrix[0, 0] = -1 / (loop.r * loop.c1)
                 matrix[0, 1] = 1 / (loop.r * loop.c1)
                 matrix[1, 0] = 1 / (loop.r * loop.c2)
@@ -73,7 +83,27 @@ class Stepper:
                 matrix[1, 3] = current / loop.c2
                 matrix[2, 1] = loop.k * f0
                 matrix[2, 3] = f0
+                if loop.ring_pole_tau > 0:
+                    matrix[4, 1] = 1 / loop.ring_pole_tau
+                    matrix[4, 4] = -1 / loop.ring_pole_tau
                 self._matrices[(up, dn)] = matrix
+        self.lead = loop.k * f0 * (loop.ring_zero_tau - loop.ring_pole_tau)
+        self.reading = np.zeros(5)
+        self.reading[2] = 1.0
+        self.reading[4 if loop.ring_pole_tau > 0 else 1] = self.lead
+
+    def phase(self, state):
+        """The ring's phase in cycles since the last fb crossing."""
+        return float(self.reading @ state)
+
+    def shift(self, state, offset):
+        """Both filter plates moved by offset with the ring settled there, its phase kept."""
+        state = state.copy()
+        state[0] += offset
+        state[1] += offset
+        state[4] += offset
+        state[2] -= self.lead * offset
+        return state
 
     def advance(self, state, pump, span):
         if span <= 0:
@@ -82,9 +112,9 @@ class Stepper:
 
     def crossing(self, state, pump, span, target):
         """Time within span at which the phase reaches target, or None."""
-        if self.advance(state, pump, span)[2] < target:
+        if self.phase(self.advance(state, pump, span)) < target:
             return None
-        return optimize.brentq(lambda t: self.advance(state, pump, t)[2] - target,
+        return optimize.brentq(lambda t: self.phase(self.advance(state, pump, t)) - target,
                                0.0, span, xtol=1e-17, rtol=1e-15)
 
 
@@ -109,7 +139,7 @@ def simulate(loop, cycles, step=STEP, pre_cycles=PRE_CYCLES, start_offset=0.0):
     # so that fb comes at the static error.
     time = -tref / 2
     lead = tref / 2 + loop.static_error - loop.div_delay
-    state = np.array([0.0, 0.0, n - lead * n * loop.fref, 1.0])
+    state = np.array([0.0, 0.0, n - lead * n * loop.fref, 1.0, 0.0])
     pump = {"up": 0, "dn": 0}
     events = [(float(edge), "ref") for edge in ref_edges]
     fb_edges = []
@@ -130,8 +160,7 @@ def simulate(loop, cycles, step=STEP, pre_cycles=PRE_CYCLES, start_offset=0.0):
         events.pop(0)
 
         if kind == "ref" and until == ref_edges[pre_cycles]:
-            state[0] += start_offset
-            state[1] += start_offset
+            state = stepper.shift(state, start_offset)
 
         # PFD
         if kind in ("ref", "fb"):

@@ -316,3 +316,45 @@ def test_searches_reject_a_bad_band_or_loop():
         find_bandwidth(lambda f: np.full(np.shape(f), 0.5 + 0j), (1e1, 1e6))
     with pytest.raises(ValueError):
         find_crossover(lambda f: np.full(np.shape(f), np.nan + 0j), (1e1, 1e6))
+
+
+# RING RESPONSE
+def test_ring_response_enters_the_open_loop_as_its_own_factor():
+    loop = replace(PLAN, ring_zero_tau=-8e-9, ring_pole_tau=3e-9)
+    f = np.geomspace(1e5, 2e7, 50)
+    s = 2j * np.pi * f
+    np.testing.assert_allclose(loop.open_loop(f),
+                               PLAN.open_loop(f) * (1 - s * 8e-9) / (1 + s * 3e-9), rtol=1e-12)
+
+
+def test_right_half_plane_zero_costs_its_phase_at_the_crossover():
+    loop = replace(PLAN, ring_zero_tau=-8e-9)
+    crossing = loop.crossover_hz()
+    lag = np.degrees(np.arctan(2 * np.pi * crossing * 8e-9))
+    assert loop.phase_margin_deg() == pytest.approx(phase_by_hand(PLAN, crossing) + 180 - lag, abs=1e-6)
+    assert loop.phase_margin_deg() < PLAN.phase_margin_deg() - 2
+    # the same zero in the left half-plane adds the phase instead
+    assert replace(PLAN, ring_zero_tau=8e-9).phase_margin_deg() > PLAN.phase_margin_deg() + 2
+
+
+def test_equal_ring_pole_and_zero_leave_the_loop_flat():
+    loop = replace(PLAN, ring_zero_tau=5e-9, ring_pole_tau=5e-9)
+    assert loop.bandwidth_hz() == pytest.approx(PLAN.bandwidth_hz(), rel=1e-9)
+    time = np.linspace(0, 2e-6, 2001)
+    np.testing.assert_allclose(loop.step_response(time), PLAN.step_response(time), atol=1e-9)
+
+
+def test_step_response_carries_the_ring_zero():
+    loop = replace(PLAN, ring_zero_tau=-20e-9)
+    time = np.linspace(0, 3e-6, 3001)
+    gap = loop.step_response(time) - PLAN.step_response(time)
+    # a right-half-plane zero first holds the output back, then it settles the same
+    assert np.min(gap[:300]) < -0.01
+    assert abs(gap[-1]) < 1e-3
+
+
+@pytest.mark.parametrize("changes", [{"ring_pole_tau": -1e-9}, {"ring_zero_tau": np.nan},
+                                     {"ring_pole_tau": np.inf}])
+def test_loop_rejects_a_bad_ring_response(changes):
+    with pytest.raises(ValueError):
+        replace(PLAN, **changes)

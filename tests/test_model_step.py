@@ -97,3 +97,65 @@ def test_a_start_above_the_lock_point_makes_fb_lead(planned):
     assert fast[5] < planned[5] - 50e-12
     assert slow[5] > planned[5] + 50e-12
     assert fast[0] == pytest.approx(planned[0], abs=1e-12)
+
+
+# RING RESPONSE
+def test_equal_ring_pole_and_zero_change_nothing(planned):
+    same = step.simulate(replace(PLAN, ring_zero_tau=6e-9, ring_pole_tau=6e-9), 60)
+    np.testing.assert_allclose(same, planned, rtol=0, atol=1e-15)
+
+
+def ring_phase_by_hand(loop, time, vctrl):
+    """Cycles of a ring at n fref driven by vctrl through k (1 + s zero) / (1 + s pole), by Euler steps."""
+    dt = time[1] - time[0]
+    ratio = loop.ring_zero_tau / loop.ring_pole_tau
+    slow, driven = 0.0, []
+    for level in vctrl:
+        driven.append(ratio * level + (1 - ratio) * slow)
+        slow += dt * (level - slow) / loop.ring_pole_tau
+    driven = np.array(driven)
+    f0 = loop.n * loop.fref
+    steps = np.concatenate([[0.0], np.cumsum((driven[1:] + driven[:-1]) / 2 * dt)])
+    return f0 * time + loop.k * f0 * steps
+
+
+@pytest.mark.parametrize("zero_tau, pole_tau", [(-10e-9, 4e-9), (6e-9, 3e-9)])
+def test_stepper_phase_follows_the_ring_response(zero_tau, pole_tau):
+    loop = replace(PLAN, ring_zero_tau=zero_tau, ring_pole_tau=pole_tau)
+    stepper = step.Stepper(loop)
+    flat = step.Stepper(PLAN)
+    time = np.linspace(0, 40e-9, 8001)
+    states, plain = [], []
+    state = flat_state = np.array([0.0, 0.0, 0.0, 1.0, 0.0])
+    for now in time:
+        states.append(state)
+        plain.append(flat_state)
+        pump = (1, 0) if now < 5e-9 else (0, 0)
+        state = stepper.advance(state, pump, time[1])
+        flat_state = flat.advance(flat_state, pump, time[1])
+    vctrl = np.array([state[1] for state in states])
+    phase = np.array([stepper.phase(state) for state in states])
+    expected = ring_phase_by_hand(loop, time, vctrl)
+    assert np.max(np.abs(phase - expected)) < 1e-4
+    # the response moves the phase well beyond that
+    assert np.max(np.abs(phase - [flat.phase(state) for state in plain])) > 0.01
+
+
+def test_a_right_half_plane_zero_holds_the_correction_back(planned):
+    slow = step.simulate(replace(PLAN, ring_zero_tau=-10e-9, ring_pole_tau=4e-9), 60)
+    assert np.max(slow[:5] - planned[:5]) > 10e-12
+    assert abs(slow[-1]) < 25e-12
+
+
+def test_a_start_offset_with_a_ring_zero_keeps_the_phase():
+    flat = step.simulate(PLAN, 3, start_offset=0.01)
+    zero = step.simulate(replace(PLAN, ring_zero_tau=-10e-9, ring_pole_tau=4e-9), 3,
+                         start_offset=0.01)
+    # the ring is taken as settled at the offset, so the first edge does not jump
+    assert zero[0] == pytest.approx(flat[0], abs=1e-12)
+
+
+def test_step_loop_rejects_a_bad_ring_response():
+    for changes in ({"ring_pole_tau": -1e-9}, {"ring_zero_tau": np.inf}):
+        with pytest.raises(ValueError):
+            replace(PLAN, **changes)
