@@ -9,7 +9,7 @@ LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 DRAWN := build/layout/vco.spice build/layout/c2c.spice
 
-.PHONY: all netlists venv layout layout-netlist layout-png test pytest sim signoff loop loop-whole swap curves crossings plots datasheet flow clean
+.PHONY: all netlists venv layout layout-netlist layout-png test pytest sim signoff loop loop-whole swap vctrl curves crossings plots datasheet flow clean
 .DELETE_ON_ERROR:
 
 all: netlists $(DRAWN)
@@ -121,6 +121,17 @@ loop-whole: netlists venv $(DRAWN)
 # BLOCKS SWAPPED INTO A BEHAVIOURAL LOOP
 swap: netlists venv $(DRAWN)
 	signoff sim signoff/txpll.toml swap --corner tt
+
+# RING RESPONSE TO VCTRL
+# The vctrl bench at tt, ss and ff, one corner after another, and its figures
+# in doc/vctrl_response.rst. No row reads it, so signoff run leaves it out.
+VCTRL_RUNS := build/signoff/txpll.sim.vctrl/spec/vctrl
+vctrl: netlists venv $(DRAWN)
+	for corner in tt ss ff; do \
+	    BENCH_WORKERS=1 signoff sim signoff/txpll.toml vctrl --corner $$corner || exit 1; \
+	    mkdir -p build/vctrl/$$corner && cp $(VCTRL_RUNS)/$$corner/command.log build/vctrl/$$corner/; \
+	done
+	$(PYTHON) doc/vctrl_response.py build/vctrl doc/vctrl_response.rst --label "make vctrl"
 
 # RING CURVES FOR THE LOGIC BENCH
 # The logic bench runs at no corner, so it reads each corner's curves from

@@ -373,21 +373,44 @@ def pump_at(pump, vctrl):
     return up, dn
 
 
-def loops(fitted_filter, pump, points):
-    """Small-signal loop of each modulus at its lock point."""
+def loops(fitted_filter, pump, points, ring_response=None):
+    """Small-signal loop of each modulus at its lock point.
+
+    ring_response (model.response.RingResponse) gives the ring's pole and
+    zero; k stays the curve's slope at each lock point. Without it k is flat.
+    """
     built = {}
     for n, point in points.items():
         up, dn = pump_at(pump, point["vctrl"])
         built[n] = Loop(icp=(up + dn) / 2, r=fitted_filter["r"], c1=fitted_filter["c1"],
-                        c2=fitted_filter["c2"], k=point["k"], fref=FREF, n=n)
+                        c2=fitted_filter["c2"], k=point["k"], fref=FREF, n=n,
+                        **ring_taus(ring_response))
     return built
 
 
-def step_loop(fitted_filter, pump, widths, div_delay, point, n=LOOP_N):
+def ring_taus(ring_response):
+    if ring_response is None:
+        return {}
+    return {"ring_zero_tau": ring_response.zero_tau, "ring_pole_tau": ring_response.pole_tau}
+
+
+def step_loop(fitted_filter, pump, widths, div_delay, point, n=LOOP_N, ring_response=None):
     up, dn = pump_at(pump, point["vctrl"])
     return step.StepLoop(icp_up=up, icp_dn=dn, r=fitted_filter["r"], c1=fitted_filter["c1"],
                          c2=fitted_filter["c2"], k=point["k"], fref=FREF, n=n,
-                         reset_up=widths["up"], reset_dn=widths["dn"], div_delay=div_delay)
+                         reset_up=widths["up"], reset_dn=widths["dn"], div_delay=div_delay,
+                         **ring_taus(ring_response))
+
+
+def run_vctrl(folder, found, point, n=LOOP_N):
+    """The ring's response to vctrl at the lock point, fitted with the flat-k loop's weights."""
+    from benches import vctrl
+
+    flat = loops(found["filter"], found["pump"], {n: point})[n]
+    fitted, figures, cpu = vctrl.lock_response(folder, spice.corner()["vdd"], point, flat, n * FREF)
+    vctrl.print_figures("vctrl_", figures)
+    print(f"vctrl_vs_curve_k_pct = {100 * (fitted.gain / point['k'] - 1):.2f}")
+    return fitted, cpu
 
 
 def lock_times(curves_path, fitted_filter, pump, points, vdd):
@@ -810,7 +833,7 @@ def report_lock_blocks(found):
 
 def report_loop(found, points):
     pump = found["pump"]
-    built = loops(found["filter"], pump, points)
+    built = loops(found["filter"], pump, points, found.get("vctrl"))
     bandwidths, margins = {}, {}
     for n, loop in built.items():
         point = points[n]
@@ -825,8 +848,17 @@ def report_loop(found, points):
         print(f"n{n}_icp_r_k = {loop.icp * loop.r * loop.k:.4f}")
         print(f"n{n}_bw_mhz = {bandwidths[n] / 1e6:.4f}")
         print(f"n{n}_pm_deg = {margins[n]:.3f}")
+        if "vctrl" in found:
+            crossing = loop.crossover_hz()
+            print(f"n{n}_crossover_mhz = {crossing / 1e6:.4f}")
+            print(f"n{n}_excess_deg = {found['vctrl'].excess_phase_deg(crossing):.3f}")
     n_bw, bw = worst_bandwidth(bandwidths)
     n_pm, pm = worst_margin(margins)
+    if "vctrl" in found:
+        # the same loops with a flat k, for comparison
+        flat = loops(found["filter"], pump, points)
+        print(f"flat_bw_mhz = {worst_bandwidth({n: loop.bandwidth_hz() for n, loop in flat.items()})[1] / 1e6:.4f}")
+        print(f"flat_pm_deg = {worst_margin({n: loop.phase_margin_deg() for n, loop in flat.items()})[1]:.3f}")
     print(f"bw_n = {n_bw}")
     print(f"bw_mhz = {bw / 1e6:.4f}")
     print(f"pm_n = {n_pm}")
@@ -840,7 +872,8 @@ def compare_with_transistors(found, point, folder):
 
     if transistor_loop.N != LOOP_N or transistor_loop.FREF != FREF:
         raise measure.MeasureError("the loop bench runs another modulus or reference")
-    fitted = step_loop(found["filter"], found["pump"], found["pfd"], found["div"]["delay"], point)
+    fitted = step_loop(found["filter"], found["pump"], found["pfd"], found["div"]["delay"], point,
+                       ring_response=found.get("vctrl"))
     result = transistor_loop.whole_loop(folder, start=(point["band"], point["vctrl"]))
     transistor_loop.print_whole(result)
     if result.get("slipped"):
@@ -895,6 +928,9 @@ def main():
               file=sys.stderr)
 
     # LOOP AND NOISE
+    # The ring's response to vctrl at N = 12's lock point sets the pole and
+    # zero of every modulus; the bands lie a few apart.
+    found["vctrl"], cpu["vctrl"] = run_vctrl(folder / "vctrl", found, points[LOOP_N])
     built = report_loop(found, points)
     lock_blocks(folder, vdd, points[LOOP_N], found, cpu)
     report_lock_blocks(found)

@@ -1,5 +1,6 @@
 import argparse
 import concurrent.futures
+import dataclasses
 import os
 import sys
 import time
@@ -388,9 +389,10 @@ wrdata settle.txt vctrl ref fb phase
 
 
 def block_chain(found, point, vdd, n, folder, cpu):
-    """PFD and divider for the model, then the settling run."""
+    """PFD, divider and the ring's response to vctrl for the model, then the settling run."""
     found["pfd"], cpu["pfd"] = model.run_pfd(folder / "pfd", vdd, point["vctrl"])
     found["div"], cpu["div"] = model.run_div(folder / "div", vdd, n)
+    found["vctrl"], cpu["vctrl"] = model.run_vctrl(folder / "vctrl", found, point, n)
     stand_in = stand_in_point(found["ring"], point, n)
     return stand_in, settling_run(stand_in, vdd, n, folder / "settle", cpu)
 
@@ -542,17 +544,22 @@ def print_leg(leg, n):
 def compare(found, point, leg, n):
     """The model's step response from the leg's own start, and its largest gap to the leg."""
     fitted = model.step_loop(found["filter"], found["pump"], found["pfd"], found["div"]["delay"],
-                             point, n)
+                             point, n, found["vctrl"])
     errors = leg["read"]["errors"]
     offset = start_offset(leg["placed"]["free_hz"], n * FREF, point["k"])
     first = errors[0] - fitted.static_error
     predicted = step.simulate(fitted, errors.size, step=first, start_offset=offset)
     print(f"model_k_per_v = {point['k']:.4f}")
+    print(f"model_ring_zero_tau_ns = {fitted.ring_zero_tau * 1e9:.3f}")
+    print(f"model_ring_pole_tau_ns = {fitted.ring_pole_tau * 1e9:.3f}")
     print(f"model_static_ps = {fitted.static_error * 1e12:.2f}")
     print(f"model_start_offset_mv = {offset * 1e3:.3f}")
     for cycle, error in enumerate(predicted, 1):
         print(f"model_perr_{cycle:03d}_ps = {error * 1e12:.2f}")
     print(f"step_err_pct = {step.step_gap_pct(predicted, errors, step=PHASE_STEP):.2f}")
+    flat = dataclasses.replace(fitted, ring_zero_tau=0.0, ring_pole_tau=0.0)
+    flat_predicted = step.simulate(flat, errors.size, step=first, start_offset=offset)
+    print(f"flat_step_err_pct = {step.step_gap_pct(flat_predicted, errors, step=PHASE_STEP):.2f}")
 
 
 def main(argv):
