@@ -608,10 +608,16 @@ in signoff/pending.
      - vctrl reaches the ring through vbn at once and through the replica loop
        later, with opposite signs: a right-half-plane zero that costs phase at
        the crossover, which the flat-k model does not see.
-     - Not built yet: a vctrl-response bench and a model that uses its fitted
-       response. Belongs to the quiet ring's work.
-     - signoff/pending (random_jitter stands; bandwidth and phase margin are
-       still read with a flat k).
+     - The vctrl bench takes the ring's response from a 10 mV step on vctrl
+       and fits one pole and one zero; the model and loop benches run the
+       step at their lock point and use the fit for bandwidth, phase margin
+       and the step comparison. The zero lies in the right half-plane at every
+       corner (28, 17 and 53 MHz at tt, ss and ff). The excess phase at the
+       crossover is 3.7, 6.3 and 2.1 deg at tt, ss and ff, so ss is above the
+       plan's 5 deg and stays open for the quiet ring's replica loop. Phase
+       margin reads 60.8, 58.9 and 61.5 deg, and the rows still pass.
+     - model bench (bandwidth, phase_margin), loop bench (model_agreement);
+       the vctrl bench in bands 0 and 31 (make vctrl).
    * - QR-2
      - high
      - A low-pass filter on Mfix's gate would hold the bias 2.3 us after

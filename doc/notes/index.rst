@@ -26,6 +26,7 @@ Ring and replica bias
 - rbias-vi-window.rst: rbias: V-I converter and the control window
 - ring-band-span.rst: Ring: bands spanned 2.1 to 1 with one load
 - ring-stage-gain.rst: Ring: no oscillation with a 10/4 um cell
+- ring-vctrl-response.rst: Ring: vctrl's path through the bias, and the loop with it
 - vco-layout-abutment.rst: vco layout: vias too close across the dcell boundary
 - vco-layout-dummies.rst: vco layout: pair dummies with their gates on vss
 - vco-layout-output-load.rst: vco layout: outputs loaded by their own complements

@@ -29,6 +29,7 @@ Python environment in build/venv, which goes first on PATH for what make starts.
 |---|---|
 | The closed loop at tt (two-run form: settling run, then ten reference cycles of the whole transistor loop) | `make loop` (`CORNER=ss` or `ff` for another corner) |
 | The whole transistor loop from a 0.5 ns step until it holds lock, outside CI | `make loop-whole` |
+| The ring's response to vctrl through its own bias at tt, ss and ff, written to doc/vctrl_response.rst | `make vctrl` |
 | The test command, which CI runs (pytest, then `signoff run` on every configuration) | `make test` |
 | pytest alone | `make pytest` |
 | One bench at one corner | `make sim BENCH=ring CORNER=ss` |
