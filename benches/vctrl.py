@@ -109,7 +109,8 @@ def run_step(folder, vdd, band, vctrl, frequency, record, check=None):
     run = spice.run(response_deck(band, vctrl, vdd, frequency, stop, STAGE_VECTORS, sine),
                     folder, "response")
     waves = spice.load_table(folder / "response.txt")
-    if waves["time"][-1] < stop * (1 - 1e-6):
+    # the deck rounds the stop time to five digits
+    if waves["time"][-1] < stop - 1 / frequency / STEPS_PER_CYCLE:
         raise spice.SimulationError(f"the run ended at {waves['time'][-1]:.4g} s, before {stop:.4g} s")
     times, freqs = frequency_samples(waves)
     inside = times < SETTLE + record
