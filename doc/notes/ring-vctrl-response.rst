@@ -115,6 +115,13 @@ From the model bench at each corner (signoff sim signoff/txpll.toml model
      - +68%, -80 deg
      - +54%, -26 deg
 
+The make vctrl runs (300 ns records) read the same lock bands within
+0.07 deg: fitted -3.66 and -6.30 deg, transformed -2.86 and -5.28 deg at tt
+and ss, and -2.05 and -1.48 deg at ff. Bands 0 and 31 read -3.97 and -3.25 deg fitted at tt
+(-3.16 and -2.47 transformed) and -6.56 and -6.23 deg at ss (-5.51 and
+-5.20), -2.30 and -1.68 deg at ff (-1.76 and -1.13). The check sine in the lock band read within 0.07 deg and
+0.7% of the step's transform at tt, ss and ff.
+
 The fit is 0.6 to 1.1 deg more pessimistic at the crossover than the record.
 At ss the excess phase is above the 5 deg that the architecture allows ("The
 quiet ring"), in the fit and in the record alike. The replica loop is slowest
@@ -208,6 +215,16 @@ after the step, which is what a right-half-plane zero does, and the fitted
 response takes a third to a half of that gap away at tt and ss and a sixth at
 ff, where the zero is fastest. Other benches ran on the machine beside
 these runs, which raises their CPU times.
+
+Bench failure
+-------------
+
+The first ff run of make vctrl stopped with "the run ended at 8.577e-07 s,
+before 8.577e-07 s". The deck writes the stop time to five digits and the
+bench compared the end of the table with the unrounded time, so a run with
+the check sine could fail by rounding alone (tt and ss passed by chance). The
+check now allows one time step, and ff was run again alone (signoff sim
+signoff/txpll.toml vctrl --corner ff).
 
 Cost
 ----
