@@ -116,11 +116,12 @@ From the model bench at each corner (signoff sim signoff/txpll.toml model
      - +54%, -26 deg
 
 The make vctrl runs (300 ns records) read the same lock bands within
-0.07 deg: fitted -3.66 and -6.30 deg, transformed -2.86 and -5.28 deg at tt
-and ss, and -2.05 and -1.48 deg at ff. Bands 0 and 31 read -3.97 and -3.25 deg fitted at tt
-(-3.16 and -2.47 transformed) and -6.56 and -6.23 deg at ss (-5.51 and
--5.20), -2.30 and -1.68 deg at ff (-1.76 and -1.13). The check sine in the lock band read within 0.07 deg and
-0.7% of the step's transform at tt, ss and ff.
+0.07 deg: fitted -3.66, -6.30 and -2.05 deg, transformed -2.86, -5.28 and
+-1.48 deg at tt, ss and ff. Bands 0 and 31 read -3.97 and -3.25 deg fitted
+at tt (-3.16 and -2.47 transformed), -6.56 and -6.23 deg at ss (-5.51 and
+-5.20) and -2.30 and -1.68 deg at ff (-1.76 and -1.13). The check sine in
+the lock band read within 0.07 deg and 0.7% of the step's transform at tt,
+ss and ff.
 
 The fit is 0.6 to 1.1 deg more pessimistic at the crossover than the record.
 At ss the excess phase is above the 5 deg that the architecture allows ("The
