@@ -522,10 +522,10 @@ Review of the finished specification
 
 A clean clone of the landed project was run through CI, and the bias, ring,
 supply, divider and model benches were run by hand at the corners and crossings
-that the project listed as open. RV-7 to RV-11 are mended in this tree. RV-5,
-RV-6 and QR-1 to QR-4 belong to the next steps (every noise path counted, the
-supply stimulus as specified, and the quiet ring), and the rows they touch stand
-in signoff/pending.
+that the project listed as open. RV-5 to RV-11 are mended in this tree, and
+QR-1 is built. random_jitter and supply_jitter now read true figures, which the
+quiet ring (QR-2 to QR-4 and the rest of revision B) must bring under their
+limits, so both stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -542,10 +542,17 @@ in signoff/pending.
        the held ring's sensitivities (-11.4, -7.45 and about -2.4 /V at tt) it
        is about 62 ps, not 20.4 ps. The replica half cell's small fingers give
        54.7 ps, mostly flicker.
-     - Not mended yet. The model is to count every line from one .noise of
-       their weighted sum, with a transient cross-check on one line; the quiet
-       ring then quiets the replica, the tail line and the cells.
-     - signoff/pending (random_jitter), with the review's figure.
+     - The model bench steps every line of the held ring by 3 mV of both
+       signs at the lock point and runs one .noise of the whole vco whose
+       output is the lines' sum weighted by those slopes. random_jitter reads
+       61.3 ps at tt (57.5 and 62.8 ps at ss and ff), printed by line and by
+       part of the bias: the replica half cell 54.4 ps, the reference core
+       15.6 ps, vsw 12.9 ps, the ring's own cells 11.2 ps. A 25 MHz sine on vbn
+       moves the ring within 1.3% of its step slope at every corner. The ring
+       is 20.5 dB above Abidi's bound at 1 MHz. The quiet ring is the fix.
+     - model bench (random_jitter in signoff/pending, by line and part); fm
+       bench (block row line_fm)
+       (doc/notes/model-every-bias-line.rst).
    * - RV-6
      - high
      - The supply bench applies 281 mV pk-pk at tt to reach 20 mV of 20 MHz
@@ -565,7 +572,8 @@ in signoff/pending.
        may lock in (band 8 at ff, 690.5 MHz).
      - div bench at tt, ss, ff and the four crossings; block row div_hot_moduli
        (450 MHz, 105 C, 1.14 V) at every corner in CI; the loop at N = 10 at
-       that crossing (bench loop_n10) in signoff/pending until it is recorded.
+       that crossing locked in one recorded run (bench loop_n10,
+       doc/notes/crossings-open.rst).
    * - RV-8
      - critical
      - rbias stuck at ss, -40 C with nb at the rail and nc at 0.28 V; the
@@ -635,13 +643,16 @@ in signoff/pending.
      - The V-I mirror alone gives 7.9 ps, more than the plan's share for every
        bias line.
      - The budget is split by named source (ring 5, lines 7.5, pump and filter
-       2.5, divider 1 ps). Belongs to the quiet ring.
-     - model bench (random_jitter by source) once RV-5 is built.
+       2.5, divider 1 ps). The split is the quiet ring's; the model bench now
+       prints the V-I converter's part (8.4 ps at tt) with the others.
+     - model bench (random_jitter by line and by part of the bias).
    * - QR-4
      - medium
      - The swing reference vsw reaches the replica amplifier unfiltered; Rsw
        alone gives about 11 ps.
-     - vsw filtered with a start-up bypass and counted. Belongs to the quiet
-       ring.
-     - model and bias benches once it is built.
+     - vsw filtered with a start-up bypass and counted. The filter belongs to
+       the quiet ring; vsw is counted now, through the lines it moves
+       (12.9 ps at tt).
+     - model bench (random_jitter by part); bias bench (bias_starts) once the
+       filter is built.
 
