@@ -387,3 +387,19 @@ def test_values_of_a_row_with_conditions(tmp_path):
     path.write_text("row,where,value,unit,netlist\ndiv_hot_moduli,tt temp=,1.0,,schematic\n")
     with pytest.raises(DatasheetError):
         datasheet.read_values(path)
+
+
+def test_bias_breakdown_lists_parts_and_lines_largest_first():
+    figures = {"rj_part_vi_ps": 8.7, "rj_part_replica_ps": 56.0, "rj_part_replica_pct": 81.2,
+               "rj_line_vbn_ps": 34.2, "rj_line_vbp_ps": 47.8, "rj_ps": 62.9}
+    text = plots.bias_breakdown(figures).splitlines()
+    assert text[1].split() == ["replica", "56.0"] and text[2].split() == ["vi", "8.7"]
+    assert text[4].split() == ["vbp", "47.8"] and text[5].split() == ["vbn", "34.2"]
+    assert not any("81.2" in line for line in text)
+
+
+def test_bias_breakdown_without_parts_fails():
+    with pytest.raises(plots.PlotError):
+        plots.bias_breakdown({"rj_line_vbn_ps": 34.2})
+    with pytest.raises(plots.PlotError):
+        plots.bias_breakdown({"rj_part_vi_ps": 8.7})

@@ -171,13 +171,30 @@ def lock_transient(run, label, out):
     plt.close(figure)
 
 
+def bias_breakdown(figures, parts_shown=6):
+    """The bias lines' jitter by part of the vco (adding in power) and by line alone."""
+    parts = {name[len("rj_part_"):-len("_ps")]: value for name, value in figures.items()
+             if name.startswith("rj_part_") and name.endswith("_ps")}
+    lines = {name[len("rj_line_"):-len("_ps")]: value for name, value in figures.items()
+             if name.startswith("rj_line_") and name.endswith("_ps")}
+    if not parts or not lines:
+        raise PlotError("the model bench printed no jitter by part or by line")
+    text = ["bias lines by part (ps):"]
+    for name, value in sorted(parts.items(), key=lambda item: -item[1])[:parts_shown]:
+        text.append(f"  {name.replace('_', ' '):<14}{value:6.1f}")
+    text.append("each line alone (ps):")
+    for name, value in sorted(lines.items(), key=lambda item: -item[1]):
+        text.append(f"  {name:<14}{value:6.1f}")
+    return "\n".join(text)
+
+
 def phase_noise(run, label, out):
     folder = corner_folder(run, "model", "tt")
     table = read_phase_noise(folder / "phase_noise.csv")
     figures = datasheet.read_figures(folder / "command.log")
     frequency = table["frequency_hz"]
 
-    figure, axis = plt.subplots(figsize=(8.5, 4.2))
+    figure, axis = plt.subplots(figsize=(8.5, 5.6))
     axis.axvspan(*noise.JITTER_BAND, color="0.93", zorder=0)
     for name, level in table.items():
         if name == "frequency_hz":
@@ -195,6 +212,8 @@ def phase_noise(run, label, out):
     axis.grid(True, which="both", lw=0.3)
     axis.legend(fontsize=7, title="source, random jitter", title_fontsize=7,
                 loc="upper left", bbox_to_anchor=(1.01, 1))
+    axis.text(1.02, 0.02, bias_breakdown(figures), transform=axis.transAxes, fontsize=6,
+              va="bottom", ha="left", family="monospace")
     note(figure, f"{label}; model bench, fitted to {source(run, 'model', ('tt',))}")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out, dpi=DPI)
