@@ -202,7 +202,9 @@ The loop is a second-order charge-pump loop. Its design values are Icp = 16 uA,
 R = 36 kOhm (rppd) in series with C1 = 16.1 pF, and C2 = 0.55 pF (both
 cap_cmim). The model bench fits R, C1 and C2 to the filter's AC run, reads the
 pump currents at the lock point, and takes k = d ln f / d vctrl from the ring's
-sweep of the band that the search picks. The bandwidth is the -3 dB point of
+sweep of the band that the search picks, with the ring's response to vctrl
+(a pole and a right-half-plane zero, from a step on the ring and its bias at
+the lock point) in place of a flat gain. The bandwidth is the -3 dB point of
 the closed loop with half a reference period of sampling delay. The figures
 below are the model's at each corner.
 
@@ -243,7 +245,9 @@ loop copies their flicker noise onto the loads of all four stages.
 
 .. figure:: plots/phase_noise.png
 
-   Phase noise by source at tt, model estimate.
+   Phase noise by source at tt, model estimate. The text beside the legend
+   splits the bias lines' share by part of the vco (these add in power) and
+   gives each line alone (these leave out the lines' correlation).
 
 Lock sequence
 -------------

@@ -544,12 +544,13 @@ limits, so both stand in signoff/pending.
        54.7 ps, mostly flicker.
      - The model bench steps every line of the held ring by 3 mV of both
        signs at the lock point and runs one .noise of the whole vco whose
-       output is the lines' sum weighted by those slopes. random_jitter reads
-       61.3 ps at tt (57.5 and 62.8 ps at ss and ff), printed by line and by
-       part of the bias: the replica half cell 54.4 ps, the reference core
-       15.6 ps, vsw 12.9 ps, the ring's own cells 11.2 ps. A 25 MHz sine on vbn
-       moves the ring within 1.3% of its step slope at every corner. The ring
-       is 20.5 dB above Abidi's bound at 1 MHz. The quiet ring is the fix.
+       output is the lines' sum weighted by those slopes. In the clean-clone
+       run of 3b8ee55 random_jitter reads 62.9 ps at tt (60.2 and 63.8 ps at
+       ss and ff), printed by line and by part of the bias: the replica half
+       cell 56.0 ps, the reference core 16.2 ps, vsw 13.4 ps, the ring's own
+       cells 9.9 ps. A 25 MHz sine on vbn moves the ring within 1.3% of its
+       step slope at every corner. The free-running ring is 19.1 dB above
+       Abidi's bound at 1 MHz. The quiet ring is the fix.
      - model bench (random_jitter in signoff/pending, by line and part); fm
        bench (block row line_fm)
        (doc/notes/model-every-bias-line.rst).
@@ -606,16 +607,16 @@ limits, so both stand in signoff/pending.
      - critical
      - CI on 8 cores took 169 minutes and 843 CPU minutes, and 16 items gave no
        value because the loop, spur and lor benches passed their wall times.
-     - signoff runs on half the cores, because most command benches run two
-       ngspice jobs. The loop rows moved to the specification's two-run form
-       (about 12 CPU minutes a corner). The latch-width fault reruns a
-       four-point start check instead of the 32-band sweep, the vco row reads
-       the bands' window ends only, the band-step power-up stops once settled,
-       and the lor, spur and quad runs are shorter. Every row and limit is kept.
-       The clean-clone run of commit 47e0525 passed in 101 minutes and 482 CPU
-       minutes, every bench under half its minutes: still above the 60 minutes
-       and 400 CPU minutes that CI is held to, so this case stays open.
-     - doc/cpu_time.rst, from the clean-clone run.
+     - Each command bench runs one ngspice job at a time in CI and signoff gets
+       every core. The loop rows moved to the specification's two-run form,
+       the latch-width fault reruns a four-point start check, and the vco row
+       reads the bands' window ends only. The ring runs measure 3 cycles and
+       the sweep runs the window's middle in four bands only; the band-step,
+       lor, spur, quad and pfdcp benches stop once their figures are read; the
+       longest block benches' rows come first, so signoff starts them early.
+       Every row and limit is kept. The clean-clone run of 3b8ee55 took 55.0
+       minutes and 364 CPU minutes, every bench under half its minutes.
+     - doc/cpu_time.rst, generated from that run; doc/notes/ci-time.rst.
    * - QR-1
      - high
      - vctrl reaches the ring through vbn at once and through the replica loop
