@@ -166,7 +166,7 @@ is on the pending list (signoff/pending), which the test command prints.
 | `make layout` | Draws dcell, rbias and the top cell vco (layout/vco.tcl) and c2c (layout/c2c.tcl) in Magic into build/layout |
 | `make layout-netlist` | Extracts the drawn vco and c2c (`signoff extract`) and merges their identical fingers into build/layout/vco.spice and c2c.spice, the netlists every bench reads |
 | `make layout-png` | Writes doc/plots/vco_layout.png from the GDS |
-| `make loop` | The loop bench at CORNER (default tt): the model's block fits, the settling run around a stand-in ring fitted to the transistor ring, and ten reference cycles of the whole transistor loop started in lock with a 0.5 ns step (about 12 CPU minutes) |
+| `make loop` | The loop bench at CORNER (default tt): the model's block fits, the settling run around a stand-in ring fitted to the transistor ring, and ten reference cycles of the whole transistor loop started in lock with a 0.5 ns step (13 to 14 CPU minutes a corner in the clean-clone run of 3b8ee55) |
 | `make loop-whole` | The whole transistor loop at CORNER from the model's band and vctrl with a 0.5 ns step, until it has settled and held ten cycles (30 to 45 CPU minutes) |
 | `make swap` | The behavioural loop with one transistor block swapped in at a time |
 | `make curves` | Runs the ring bench at three corners and writes the ring curves that the logic bench reads (tests/cases/ring_curves_*.csv) |
