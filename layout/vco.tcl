@@ -8,9 +8,7 @@ cd $out
 file delete {*}[glob -nocomplain *.mag *.gds]
 drc off
 
-# GRID AND DEVICE PITCH
-set pitch 0.64        ;# contacted finger pitch at l = 0.26
-set length 0.26
+# GRID
 set region 0.38       ;# a source or drain between two gates
 set ring 0.36         ;# guard ring width
 
@@ -65,22 +63,34 @@ proc port_label {name layer x y} {
 }
 
 # FINGER ROWS
-# Slot i holds gate i; region j is the source or drain left of slot j.
-proc region_x {x0 j} {
-    global pitch region
-    return [expr {$x0 + $j * $pitch + $region / 2}]
+# A row is a dict of the middles of its regions and gates. Region j is the
+# source or drain left of slot j, and slot i holds gate i with its own length.
+proc row {left region lengths} {
+    set regions {}
+    set gates {}
+    set x $left
+    foreach length $lengths {
+        lappend regions [expr {$x + $region / 2}]
+        lappend gates [expr {$x + $region + $length / 2}]
+        set x [expr {$x + $region + $length}]
+    }
+    lappend regions [expr {$x + $region / 2}]
+    return [dict create region $region lengths $lengths regions $regions gates $gates \
+        left $left right [expr {$x + $region}]]
 }
 
-proc gate_x {x0 i} {
-    global pitch region length
-    return [expr {$x0 + $region + $i * $pitch + $length / 2}]
+proc region_x {row j} {
+    return [lindex [dict get $row regions] $j]
+}
+
+proc gate_x {row i} {
+    return [lindex [dict get $row gates] $i]
 }
 
 # One diffusion with a gate net for every slot; "-" leaves the slot empty and
 # splits the diffusion there. Each gate gets a contacted pad on the given side,
 # or on its own side where sides is a list.
-proc finger_row {kind x0 y0 width gates sides} {
-    global pitch length region
+proc finger_row {kind row y0 width gates sides} {
     if {$kind eq "n"} {
         set diff ndiff
         set contact ndc
@@ -90,23 +100,25 @@ proc finger_row {kind x0 y0 width gates sides} {
     }
     set y1 [expr {$y0 + $width}]
     set slots [llength $gates]
+    set half [expr {[dict get $row region] / 2}]
 
     # sources and drains
     for {set j 0} {$j <= $slots} {incr j} {
         set left [expr {$j > 0 && [lindex $gates [expr {$j - 1}]] ne "-"}]
         set right [expr {$j < $slots && [lindex $gates $j] ne "-"}]
         if {!$left && !$right} continue
-        set x [expr {$x0 + $j * $pitch}]
-        shape $diff $x $y0 [expr {$x + $region}] $y1
-        shape metal1 [expr {$x + 0.06}] [expr {$y0 + 0.07}] [expr {$x + 0.32}] [expr {$y1 - 0.07}]
-        shape $contact [expr {$x + 0.11}] [expr {$y0 + 0.07}] [expr {$x + 0.27}] [expr {$y1 - 0.07}]
+        set x [region_x $row $j]
+        shape $diff [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+        shape metal1 [expr {$x - 0.13}] [expr {$y0 + 0.07}] [expr {$x + 0.13}] [expr {$y1 - 0.07}]
+        shape $contact [expr {$x - 0.08}] [expr {$y0 + 0.07}] [expr {$x + 0.08}] [expr {$y1 - 0.07}]
     }
 
     # gates and their pads
     for {set i 0} {$i < $slots} {incr i} {
         if {[lindex $gates $i] eq "-"} continue
-        set x [expr {$x0 + $region + $i * $pitch}]
-        set gx [expr {$x + $length / 2}]
+        set gx [gate_x $row $i]
+        set length [lindex [dict get $row lengths] $i]
+        set x [expr {$gx - $length / 2}]
         shape $diff $x $y0 [expr {$x + $length}] $y1
         if {[lindex $sides [expr {[llength $sides] > 1 ? $i : 0}]] eq "top"} {
             shape poly $x [expr {$y0 - 0.18}] [expr {$x + $length}] [expr {$y1 + 0.1}]
@@ -148,45 +160,173 @@ proc guard_ring {kind x1 y1 x2 y2} {
 }
 
 # DCELL
-# Input pair and latch share one diffusion, each device placed symmetrically
-# about the middle, with the latch in the middle to keep its gate lines short
-# and a dummy at each end. A slot set to "-" is left out.
-set pair_row {
-    tail inp inp inn inn inp inp inn inn inp inp inn inn inp inp inn inn inp outp inn outn outp outp outn outn
-    outn outn outp outp outn inn outp inp inn inn inp inp inn inn inp inp inn inn inp inp inn inn inp inp tail
+# Gate length, finger width and fingers of one device of each group. The loads
+# and tail stacks give the full-width device, and band 0 of them, whose fingers
+# double with each band. Every switch has its cascode straight above it.
+set dcell_sizes {
+    pair    {length 0.26 width 2.0 fingers 18}
+    latch   {length 0.26 width 2.0 fingers 6}
+    load    {length 0.26 width 0.5 fingers 13 band0 1}
+    switch  {length 0.26 width 2.0 fingers 13 band0 1}
+    cascode {length 0.26 width 2.0 fingers 13 band0 1}
 }
 
-# Tail stacks: each band's cascode above its own switch, in groups of fingers.
-set tail_groups {vbc0 1 vbc3 8 vbc1 2 vbc4 16 vbc2 4 vbc 13}
+# Tail stacks go in groups of fingers, one a band, in this order.
+set tail_order {vbc0 vbc3 vbc1 vbc4 vbc2 vbc}
 
-# PMOS loads: each row holds one side's fingers, both rows with the same gates.
-set load_half {vbp4 vbp vbp3 vbp4 vbp vbp2 vbp4 vbp3 vbp vbp4 vbp1 vbp4 vbp vbp3 vbp4 vbp2 vbp vbp4 vbp3 vbp vbp4}
+proc size {group key} {
+    global dcell_sizes
+    return [dict get $dcell_sizes $group $key]
+}
+
+# Fingers of each line of a banded group, the full-width line first.
+proc band_fingers {group line} {
+    set counts [dict create $line [size $group fingers]]
+    for {set k 0} {$k < 5} {incr k} {
+        dict set counts $line$k [expr {[size $group band0] << $k}]
+    }
+    return $counts
+}
+
+# Input pair and latch share one diffusion with a dummy at each end. The right
+# half mirrors the left, and in each half the fingers draining into outn (inp,
+# then the latch's outp) and into outp (inn, then outn) alternate two by two,
+# which leaves the latch in the middle.
+proc pair_slots {} {
+    set pair [size pair fingers]
+    set latch [size latch fingers]
+    if {$pair % 2 || $latch % 2 || ($pair + $latch) % 4} {
+        error "pair and latch fingers must be even and add up to a multiple of 4"
+    }
+    set outn [concat [lrepeat [expr {$pair / 2}] inp] [lrepeat [expr {$latch / 2}] outp]]
+    set outp [string map {inp inn outp outn} $outn]
+    set half {}
+    for {set k 0} {$k < [llength $outn]} {incr k 2} {
+        lappend half {*}[lrange $outn $k $k+1] {*}[lrange $outp $k $k+1]
+    }
+    return [concat tail $half [lreverse $half] tail]
+}
+
+# Gates of one load row: each line's fingers spread evenly over each half,
+# which is itself symmetric, and the odd finger of a line in the middle.
+proc load_slots {} {
+    set counts [band_fingers load vbp]
+    set total 0
+    dict for {net count} $counts {
+        incr total [expr {$count / 2}]
+    }
+    set keyed {}
+    set middle {}
+    set rank 0
+    dict for {net count} $counts {
+        set n [expr {$count / 2}]
+        for {set k 0} {$k < $n} {incr k} {
+            set at [expr {round(($k + 0.5) * $total / $n * 1e6) / 1e6}]
+            lappend keyed [list $at [expr {$at < $total / 2.0 ? $rank : -$rank}] $net]
+        }
+        if {$count % 2} {
+            lappend middle $net
+        }
+        incr rank
+    }
+    set keyed [lsort -real -index 0 [lsort -integer -index 1 $keyed]]
+    set half [lmap item $keyed {lindex $item 2}]
+    return [concat $half $middle [lreverse $half]]
+}
+
+# Gates and regions of the tail rows. Regions alternate between the rails
+# (vss below, tail above) and the group's own node, which joins the two rows.
+# A group with an odd number of fingers ends on its node, so the next one
+# starts after an empty slot.
+proc tail_slots {} {
+    global tail_order
+    foreach key {fingers band0} {
+        if {[size switch $key] != [size cascode $key]} {
+            error "switches and cascodes must have the same fingers"
+        }
+    }
+    set counts [band_fingers cascode vbc]
+    set gates {}
+    set regions {}
+    set node start
+    foreach net $tail_order {
+        set count [dict get $counts $net]
+        set own [string map {vbc nt} $net]
+        if {$node ne "start" && $node ne "rail"} {
+            lappend gates -
+            set node start
+        }
+        if {$node eq "start"} {
+            set node [expr {$count % 2 ? $own : "rail"}]
+            lappend regions $node
+        }
+        for {set k 0} {$k < $count} {incr k} {
+            lappend gates $net
+            set node [expr {$node eq "rail" ? $own : "rail"}]
+            lappend regions $node
+        }
+    }
+    return [list $gates $regions]
+}
 
 proc draw_dcell {} {
-    global pitch region ring pair_row tail_groups load_half cell
+    global region ring cell
     cellname create dcell
     load dcell
 
-    # ROWS AND TRACKS
-    set wn 2.0
-    set wp 0.5
-    set track 0.5
-    set pair_x [expr {$ring + 0.6}]
-    set width [expr {2 * $pair_x + [llength $pair_row] * $pitch + $region}]
-    set tail_x [expr {($width - 44 * $pitch - $region) / 2}]
-    set load_x $tail_x
+    # ROWS
+    set pair_row [pair_slots]
+    set pair_lengths {}
+    foreach net $pair_row {
+        lappend pair_lengths [size [expr {$net in {outp outn} ? "latch" : "pair"}] length]
+    }
+    lassign [tail_slots] cascode_gates nodes
+    set tail_pitch [expr {$region + max([size switch length], [size cascode length])}]
+    set tail_slots [llength $cascode_gates]
+    set load_gates [load_slots]
+    set load_lengths [lrepeat [llength $load_gates] [size load length]]
 
+    set pair_x [expr {$ring + 0.6}]
+    set lengths [list \
+        [dict get [row 0 $region $pair_lengths] right] \
+        [expr {$tail_slots * $tail_pitch + $region + abs([size switch length] - [size cascode length])}] \
+        [dict get [row 0 $region $load_lengths] right]]
+    set width [expr {2 * $pair_x + [tcl::mathfunc::max {*}$lengths]}]
+    set pair [row [expr {($width - [lindex $lengths 0]) / 2}] $region $pair_lengths]
+    set load [row [expr {($width - [lindex $lengths 2]) / 2}] $region $load_lengths]
+
+    # The two tail rows keep one pitch, their regions in line.
+    set middle [expr {($width - $tail_slots * $tail_pitch) / 2}]
+    foreach group {switch cascode} {
+        set length [size $group length]
+        set gap [expr {$tail_pitch - $length}]
+        set $group [row [expr {$middle - $gap / 2}] $gap [lrepeat $tail_slots $length]]
+    }
+
+    # TRACKS
+    set wn [size pair width]
+    set ws [size switch width]
+    set wc [size cascode width]
+    set wp [size load width]
+    if {[size latch width] != $wn} {
+        error "pair and latch fingers must have the same width"
+    }
+    set spread [expr {min(0.6, $wn / 2 - 0.215)}]
+    if {$spread < 0.47} {
+        error "pair fingers of $wn um leave no room for three tracks"
+    }
+    set track 0.5
     set y_vbn 1.0
     set y_switch 1.6
-    set y_vss [expr {$y_switch + 0.5}]
-    set y_nt [expr {$y_switch + $wn + 0.3}]
-    set y_cascode [expr {$y_switch + $wn + 0.6}]
-    set y_tail_b [expr {$y_cascode + 1.5}]
-    set y_vbc [expr {$y_cascode + $wn + 0.8}]
+    set y_vss [expr {$y_switch + $ws / 4}]
+    set y_nt [expr {$y_switch + $ws + 0.3}]
+    set y_cascode [expr {$y_switch + $ws + 0.6}]
+    set y_tail_b [expr {$y_cascode + 3 * $wc / 4}]
+    set y_vbc [expr {$y_cascode + $wc + 0.8}]
     set y_pair [expr {$y_vbc + 5 * $track + 2.2}]
-    set y_outn_c [expr {$y_pair + 0.4}]
-    set y_tail_c [expr {$y_pair + 1.0}]
-    set y_outp_c [expr {$y_pair + 1.6}]
+    set y_tail_c [expr {$y_pair + $wn / 2}]
+    set y_outn_c [expr {$y_tail_c - $spread}]
+    set y_outp_c [expr {$y_tail_c + $spread}]
     set y_gates [expr {$y_pair + $wn + 0.6}]
     set p_top [expr {$y_gates + $track + 1.0 + $ring}]
     set well [expr {$p_top + 0.34}]
@@ -207,29 +347,9 @@ proc draw_dcell {} {
     guard_ring n 0.24 $n_bottom [expr {$width - 0.24}] $n_top
 
     # SWITCH AND CASCODE ROWS
-    set switch_gates {}
-    set cascode_gates {}
-    foreach {net count} $tail_groups {
-        for {set k 0} {$k < $count} {incr k} {
-            lappend switch_gates vbn
-            lappend cascode_gates $net
-        }
-    }
-    finger_row n $tail_x $y_switch $wn $switch_gates bottom
-    finger_row n $tail_x $y_cascode $wn $cascode_gates top
-
-    # Regions alternate between the rails (vss below, tail above) and the
-    # group's own node, which joins the two rows.
-    set node [string map {vbc nt} [lindex $cascode_gates 0]]
-    set nodes [list $node]
-    foreach net $cascode_gates {
-        if {[string match nt* $node]} {
-            set node rail
-        } else {
-            set node [string map {vbc nt} $net]
-        }
-        lappend nodes $node
-    }
+    set switch_gates [lmap net $cascode_gates {expr {$net eq "-" ? "-" : "vbn"}}]
+    finger_row n $switch $y_switch $ws $switch_gates bottom
+    finger_row n $cascode $y_cascode $wc $cascode_gates top
 
     # The switches' rail runs edge to edge; it meets the ring on the left
     # side only, since a via on both sides would sit too close to the
@@ -239,14 +359,14 @@ proc draw_dcell {} {
     set tail_b {}
     array unset spans
     for {set j 0} {$j < [llength $nodes]} {incr j} {
-        set x [region_x $tail_x $j]
+        set x [region_x $switch $j]
         set node [lindex $nodes $j]
         if {$node eq "rail"} {
             cut 1 $x $y_vss
             cut 1 $x $y_tail_b
             lappend tail_b $x
         } else {
-            vwire metal1 $x [expr {$y_switch + 0.07}] [expr {$y_cascode + $wn - 0.07}]
+            vwire metal1 $x [expr {$y_switch + 0.07}] [expr {$y_cascode + $wc - 0.07}]
             lappend spans($node) $x
         }
     }
@@ -271,12 +391,14 @@ proc draw_dcell {} {
     dict for {net y} $lines {
         hwire metal2 $y 0 $width
     }
-    for {set i 0} {$i < [llength $cascode_gates]} {incr i} {
-        set x [gate_x $tail_x $i]
+    for {set i 0} {$i < $tail_slots} {incr i} {
+        set net [lindex $cascode_gates $i]
+        if {$net eq "-"} continue
+        set x [gate_x $switch $i]
         vwire metal1 $x $y_vbn [expr {$y_switch - 0.12}] 0.21
         cut 1 $x $y_vbn
-        set y [dict get $lines [lindex $cascode_gates $i]]
-        vwire metal1 $x [expr {$y_cascode + $wn + 0.12}] $y 0.21
+        set y [dict get $lines $net]
+        vwire metal1 $x [expr {$y_cascode + $wc + 0.12}] $y 0.21
         cut 1 $x $y
     }
 
@@ -289,11 +411,11 @@ proc draw_dcell {} {
     foreach net $pair_row {
         lappend sides [expr {$net in {inp outp} ? "bottom" : "top"}]
     }
-    finger_row n $pair_x $y_pair $wn $pair_row $sides
+    finger_row n $pair $y_pair $wn $pair_row $sides
     set drain {inp outn outp outn inn outp outn outp}
     set slots [llength $pair_row]
-    set row_left [expr {[region_x $pair_x 0] - 0.145}]
-    set row_right [expr {[region_x $pair_x $slots] + 0.145}]
+    set row_left [expr {[region_x $pair 0] - 0.145}]
+    set row_right [expr {[region_x $pair $slots] + 0.145}]
     foreach y [list $y_outn_c $y_tail_c $y_outp_c] {
         hwire metal2 $y $row_left $row_right
     }
@@ -307,24 +429,27 @@ proc draw_dcell {} {
         } elseif {$j % 2 == 0 && [dict exists $drain $right]} {
             set net [dict get $drain $right]
         }
-        cut 1 [region_x $pair_x $j] [set y_${net}_c]
+        cut 1 [region_x $pair $j] [set y_${net}_c]
     }
 
     # The inputs' lines run along the whole row, the latch's over the
-    # middle only.
-    set ports [dict create outn 19 inp 22 inn 27 outp 30]
+    # middle only. The ports come up over the middle too, at slots that
+    # mirror each other.
+    set centre [expr {$slots / 2}]
+    set ports [dict create outn [expr {$centre - 6}] inp [expr {$centre - 3}] \
+        inn [expr {$centre + 2}] outp [expr {$centre + 5}]]
     set low [expr {$y_pair - 1.1}]
     set high [expr {$y_gates + $track}]
     set gate_lines [dict create inp $low outp [expr {$low + $track}] outn $y_gates inn $high]
     set latch {}
     for {set i 0} {$i < $slots} {incr i} {
         if {[lindex $pair_row $i] in {outp outn}} {
-            lappend latch [gate_x $pair_x $i]
+            lappend latch [gate_x $pair $i]
         }
     }
     dict for {net i} $ports {
         if {$net in {outp outn}} {
-            lappend latch [gate_x $pair_x $i]
+            lappend latch [gate_x $pair $i]
         }
     }
     set latch [lsort -real $latch]
@@ -338,11 +463,11 @@ proc draw_dcell {} {
     for {set i 0} {$i < $slots} {incr i} {
         set net [lindex $pair_row $i]
         if {$net eq "-"} continue
-        set x [gate_x $pair_x $i]
+        set x [gate_x $pair $i]
 
         # Each dummy is shorted, its gate tied to its own outer diffusion.
         if {$net eq "tail"} {
-            set outer [region_x $pair_x [expr {$i == 0 ? 0 : $slots}]]
+            set outer [region_x $pair [expr {$i == 0 ? 0 : $slots}]]
             vwire metal1 $outer [expr {$y_pair + $wn - 0.1}] [expr {$y_pair + $wn + 0.38}]
             shape metal1 [expr {min($x, $outer) - 0.13}] [expr {$y_pair + $wn + 0.12}] \
                 [expr {max($x, $outer) + 0.13}] [expr {$y_pair + $wn + 0.38}]
@@ -356,27 +481,31 @@ proc draw_dcell {} {
         cut 1 $x [dict get $gate_lines $net]
     }
 
-    # tail straps from the cascodes to the pair
-    foreach i {4 12 37 45} {
-        set x [gate_x $pair_x $i]
-        vwire metal3 $x [expr {$y_tail_b - 0.145}] [expr {$y_tail_c + 0.145}]
-        cut 2 $x $y_tail_b
-        cut 2 $x $y_tail_c
+    # Tail straps from the cascodes to the pair, at slots that mirror each
+    # other and within the cascodes' rail line.
+    set first [expr {[lindex $tail_b 0] + 0.2}]
+    set last [expr {[lindex $tail_b end] - 0.2}]
+    foreach i [list [expr {$slots / 12}] [expr {$slots / 4}]] {
+        foreach x [list [gate_x $pair $i] [gate_x $pair [expr {$slots - 1 - $i}]]] {
+            set x [expr {min(max($x, $first), $last)}]
+            vwire metal3 $x [expr {$y_tail_b - 0.145}] [expr {$y_tail_c + 0.145}]
+            cut 2 $x $y_tail_b
+            cut 2 $x $y_tail_c
+        }
     }
 
     # LOAD ROWS
     # The lower row loads outn and the upper row outp; their gates meet on
     # shared lines between the rows, and their sources run to the ring.
-    set load_gates [concat $load_half {vbp vbp0} [lreverse $load_half]]
-    finger_row p $load_x $y_load_d $wp $load_gates top
-    finger_row p $load_x $y_load_e $wp $load_gates bottom
+    finger_row p $load $y_load_d $wp $load_gates top
+    finger_row p $load $y_load_e $wp $load_gates bottom
     set slots [llength $load_gates]
-    set row_left [expr {[region_x $load_x 1] - 0.145}]
-    set row_right [expr {[region_x $load_x [expr {$slots - 1}]] + 0.145}]
+    set row_left [expr {[region_x $load 1] - 0.145}]
+    set row_right [expr {[region_x $load [expr {$slots - 1}]] + 0.145}]
     hwire metal2 $y_outn_d $row_left $row_right
     hwire metal2 $y_outp_e $row_left $row_right
     for {set j 0} {$j <= $slots} {incr j} {
-        set x [region_x $load_x $j]
+        set x [region_x $load $j]
         if {$j % 2 == 0} {
             vwire metal1 $x [expr {$n_bottom + 0.1}] [expr {$y_load_d + 0.07}]
             vwire metal1 $x [expr {$y_load_e + $wp - 0.07}] [expr {$n_top - 0.1}]
@@ -388,7 +517,7 @@ proc draw_dcell {} {
         }
     }
     for {set i 0} {$i < $slots} {incr i} {
-        set x [gate_x $load_x $i]
+        set x [gate_x $load $i]
         vwire metal1 $x [expr {$y_load_d + $wp + 0.12}] [expr {$y_load_e - 0.12}] 0.21
         cut 1 $x [dict get $lines [lindex $load_gates $i]]
     }
@@ -397,7 +526,7 @@ proc draw_dcell {} {
     # Four straight metal3 lines from below the row to the top edge, placed
     # symmetrically, all crossing the same tracks.
     dict for {net i} $ports {
-        set x [gate_x $pair_x $i]
+        set x [gate_x $pair $i]
         set cell($net) $x
         vwire metal3 $x [expr {$low - 0.145}] $height 0.2
         cut 2 $x [dict get $gate_lines $net]
