@@ -127,7 +127,8 @@ proc finger_row {kind row y0 width gates sides} {
             shape poly $x [expr {$y0 - 0.1}] [expr {$x + $length}] [expr {$y1 + 0.18}]
             set pad [expr {$y0 - 0.25}]
         }
-        shape poly [expr {$gx - 0.15}] [expr {$pad - 0.15}] [expr {$gx + 0.15}] [expr {$pad + 0.15}]
+        set reach [expr {max(0.15, $length / 2)}]
+        shape poly [expr {$gx - $reach}] [expr {$pad - 0.15}] [expr {$gx + $reach}] [expr {$pad + 0.15}]
         shape metal1 [expr {$gx - 0.105}] [expr {$pad - 0.13}] [expr {$gx + 0.105}] [expr {$pad + 0.13}]
         shape pc [expr {$gx - 0.08}] [expr {$pad - 0.08}] [expr {$gx + 0.08}] [expr {$pad + 0.08}]
     }
