@@ -175,16 +175,16 @@ set dcell_sizes {
 # Tail stacks go in groups of fingers, one a band, in this order.
 set tail_order {vbc0 vbc3 vbc1 vbc4 vbc2 vbc}
 
-proc size {group key} {
+proc dcell_size {group key} {
     global dcell_sizes
     return [dict get $dcell_sizes $group $key]
 }
 
 # Fingers of each line of a banded group, the full-width line first.
 proc band_fingers {group line} {
-    set counts [dict create $line [size $group fingers]]
+    set counts [dict create $line [dcell_size $group fingers]]
     for {set k 0} {$k < 5} {incr k} {
-        dict set counts $line$k [expr {[size $group band0] << $k}]
+        dict set counts $line$k [expr {[dcell_size $group band0] << $k}]
     }
     return $counts
 }
@@ -194,8 +194,8 @@ proc band_fingers {group line} {
 # then the latch's outp) and into outp (inn, then outn) alternate two by two,
 # which leaves the latch in the middle.
 proc pair_slots {} {
-    set pair [size pair fingers]
-    set latch [size latch fingers]
+    set pair [dcell_size pair fingers]
+    set latch [dcell_size latch fingers]
     if {$pair % 2 || $latch % 2 || ($pair + $latch) % 4} {
         error "pair and latch fingers must be even and add up to a multiple of 4"
     }
@@ -242,7 +242,7 @@ proc load_slots {} {
 proc tail_slots {} {
     global tail_order
     foreach key {fingers band0} {
-        if {[size switch $key] != [size cascode $key]} {
+        if {[dcell_size switch $key] != [dcell_size cascode $key]} {
             error "switches and cascodes must have the same fingers"
         }
     }
@@ -279,18 +279,18 @@ proc draw_dcell {} {
     set pair_row [pair_slots]
     set pair_lengths {}
     foreach net $pair_row {
-        lappend pair_lengths [size [expr {$net in {outp outn} ? "latch" : "pair"}] length]
+        lappend pair_lengths [dcell_size [expr {$net in {outp outn} ? "latch" : "pair"}] length]
     }
     lassign [tail_slots] cascode_gates nodes
-    set tail_pitch [expr {$region + max([size switch length], [size cascode length])}]
+    set tail_pitch [expr {$region + max([dcell_size switch length], [dcell_size cascode length])}]
     set tail_slots [llength $cascode_gates]
     set load_gates [load_slots]
-    set load_lengths [lrepeat [llength $load_gates] [size load length]]
+    set load_lengths [lrepeat [llength $load_gates] [dcell_size load length]]
 
     set pair_x [expr {$ring + 0.6}]
     set lengths [list \
         [dict get [row 0 $region $pair_lengths] right] \
-        [expr {$tail_slots * $tail_pitch + $region + abs([size switch length] - [size cascode length])}] \
+        [expr {$tail_slots * $tail_pitch + $region + abs([dcell_size switch length] - [dcell_size cascode length])}] \
         [dict get [row 0 $region $load_lengths] right]]
     set width [expr {2 * $pair_x + [tcl::mathfunc::max {*}$lengths]}]
     set pair [row [expr {($width - [lindex $lengths 0]) / 2}] $region $pair_lengths]
@@ -299,17 +299,17 @@ proc draw_dcell {} {
     # The two tail rows keep one pitch, their regions in line.
     set middle [expr {($width - $tail_slots * $tail_pitch) / 2}]
     foreach group {switch cascode} {
-        set length [size $group length]
+        set length [dcell_size $group length]
         set gap [expr {$tail_pitch - $length}]
         set $group [row [expr {$middle - $gap / 2}] $gap [lrepeat $tail_slots $length]]
     }
 
     # TRACKS
-    set wn [size pair width]
-    set ws [size switch width]
-    set wc [size cascode width]
-    set wp [size load width]
-    if {[size latch width] != $wn} {
+    set wn [dcell_size pair width]
+    set ws [dcell_size switch width]
+    set wc [dcell_size cascode width]
+    set wp [dcell_size load width]
+    if {[dcell_size latch width] != $wn} {
         error "pair and latch fingers must have the same width"
     }
     set spread [expr {min(0.6, $wn / 2 - 0.215)}]
@@ -573,6 +573,7 @@ proc draw_dcell {} {
     set cell(lines) $lines
     set cell(vdda) $rail_vdda
     set cell(vss) $rail_vss
+    set cell(bottom) [expr {$low - 0.145}]
     save dcell
 }
 
@@ -586,6 +587,10 @@ set stage_nets {
     x4 {inp s3p inn s3n outp s4p outn s4n}
 }
 set band_nets {s1p s1n s2p s2n s3p s3n s4p s4n}
+
+# Replica cells, left of the ring in this order, their inputs on the rails.
+set replica_nets {
+}
 
 # Middle and layer of a labelled pin of a cell, in the cell's own frame.
 proc pin {cell name} {
@@ -625,6 +630,13 @@ proc to_metal4 {x y layer} {
     }
 }
 
+# Vias from metal3 to a metal5 rail, with a metal4 pad that meets the area rule.
+proc to_rail {x y} {
+    cut 3 $x $y
+    cut 4 $x $y
+    shape metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
 # A block of vias for a supply, size um square, from metal N to N+1.
 proc supply_cut {level x y size} {
     set half [expr {$size / 2}]
@@ -635,7 +647,7 @@ proc supply_cut {level x y size} {
 }
 
 proc draw_vco {} {
-    global cell stage_nets band_nets
+    global cell stage_nets band_nets replica_nets
     draw_dcell
     draw_rbias
     save rbias
@@ -647,13 +659,71 @@ proc draw_vco {} {
     foreach net [concat [dict keys $lines] {vctrl b0 b1 b2 b3 b4 ibcp vdda vss}] {
         dict set pins $net [pin rbias $net]
     }
+    set outputs {}
+    dict for {id nets} $replica_nets {
+        dict for {port net} $nets {
+            if {$port in {outp outn} && $net ni $outputs} {
+                lappend outputs $net
+            }
+        }
+    }
+    set fed {}
+    foreach net $outputs {
+        if {[dict exists $rbias::ports $net]} {
+            lappend fed $net
+            dict set pins $net [pin rbias $net]
+        }
+    }
 
     cellname create vco
     load vco
 
-    # RING
+    # RING AND REPLICA
+    # The replica cells abut the ring, so that every bias line and both
+    # rails run through them.
     for {set k 1} {$k <= 4} {incr k} {
         place dcell x$k [expr {($k - 1) * $width}] 0
+    }
+    set left [expr {-[dict size $replica_nets] * $width}]
+    set x0 $left
+    set taps {}
+    dict for {id nets} $replica_nets {
+        place dcell $id $x0 0
+        dict for {port net} $nets {
+            set x [expr {$x0 + $cell($port)}]
+            switch -- $net {
+                vdda {
+                    to_rail $x $cell(vdda)
+                }
+                vss {
+                    # down to the rail below the pair row, clear of its stacks
+                    set y [expr {[lindex $cell(rails) 1] - 0.4}]
+                    vwire metal3 $x [expr {$y - 0.145}] [expr {$cell(bottom) + 0.2}] 0.2
+                    to_rail $x $y
+                }
+                default {
+                    dict lappend taps $net $x
+                }
+            }
+        }
+        set x0 [expr {$x0 + $width}]
+    }
+
+    # Each replica output joins its twins on a metal4 line of its own above
+    # the replica cells.
+    set joins {}
+    set y [expr {$height + 0.6}]
+    foreach net $outputs {
+        dict set joins $net $y
+        set xs [lsort -real [dict get $taps $net]]
+        foreach x $xs {
+            vwire metal3 $x [expr {$height - 0.3}] [expr {$y + 0.145}] 0.2
+            cut 3 $x $y
+        }
+        if {[llength $xs] > 1} {
+            hwire metal4 $y [expr {[lindex $xs 0] - 0.145}] [expr {[lindex $xs end] + 0.145}] 0.2
+        }
+        set y [expr {$y + 0.7}]
     }
 
     # STAGE LINKS
@@ -696,22 +766,41 @@ proc draw_vco {} {
     # passes their vias, and run 0.8 um wide.
     set targets [lsort -real -index 1 -stride 2 $lines]
     lappend targets vss $cell(vss) vdda $cell(vdda)
-    set gap [expr {3.0 + [dict size $lines] * 0.6 + 2 * 1.4}]
+    set gap [expr {3.0 + ([dict size $lines] + [llength $fed]) * 0.6 + 2 * 1.4}]
     lassign $bias bx1 by1 bx2 by2
-    set dx [expr {-$gap - $bx2}]
+    set dx [expr {$left - $gap - $bx2}]
     set pin_ys [lmap net [dict keys $lines] {lindex [dict get $pins $net] 1}]
     set line_ys [dict values $lines]
     set dy [expr {([tcl::mathop::+ {*}$line_ys] - [tcl::mathop::+ {*}$pin_ys]) / [llength $line_ys]}]
     place rbias xbias [expr {$bx1 + $dx}] [expr {$by1 + $dy}]
     lassign $cell(rails) a b c d
-    shape metal5 [expr {-$gap}] $a 0 $b
-    shape metal5 [expr {-$gap}] $c 0 $d
+    shape metal5 [expr {$left - $gap}] $a $left $b
+    shape metal5 [expr {$left - $gap}] $c $left $d
 
     # Pins sit 0.5 um apart, so their via stacks alternate between two
     # distances from the edge.
-    set by_pin [lsort -real -index 1 -stride 2 [concat {*}[lmap net [dict keys $targets] {
+    set by_pin [lsort -real -index 1 -stride 2 [concat {*}[lmap net [concat [dict keys $targets] $fed] {
         list $net [lindex [dict get $pins $net] 1]}]]]
-    set xc [expr {-$gap + 2.5}]
+    set xc [expr {$left - $gap + 2.5}]
+
+    # Replica outputs that rbias reads take the columns nearest rbias and
+    # rise above the row to their join.
+    foreach net $fed {
+        lassign [dict get $pins $net] x y layer
+        set x [expr {$x + $dx}]
+        set y [expr {$y + $dy}]
+        set rank [expr {[lsearch $by_pin $net] / 2}]
+        set xs [expr {$bx2 + $dx + 0.5 + ($rank % 2) * 0.8}]
+        set join [dict get $joins $net]
+        hwire $layer $y $x $xs 0.2
+        to_metal4 $xs $y $layer
+        hwire metal4 $y $xs [expr {$xc + 0.145}] 0.2
+        cut 3 $xc $y
+        vwire metal3 $xc [expr {min($y, $join) - 0.145}] [expr {max($y, $join) + 0.145}]
+        cut 3 $xc $join
+        hwire metal4 $join [expr {$xc - 0.145}] [lindex [lsort -real [dict get $taps $net]] 0] 0.2
+        set xc [expr {$xc + 0.6}]
+    }
     foreach {net target} $targets {
         lassign [dict get $pins $net] x y layer
         set x [expr {$x + $dx}]
@@ -738,7 +827,7 @@ proc draw_vco {} {
             cut 3 $xc $y
             vwire metal3 $xc [expr {$middle - $reach}] [expr {$middle + $reach}]
             cut 2 $xc $target
-            hwire metal2 $target [expr {$xc - 0.145}] 0.2
+            hwire metal2 $target [expr {$xc - 0.145}] [expr {$left + 0.2}]
             set xc [expr {$xc + 0.6}]
         }
     }
