@@ -189,23 +189,33 @@ proc band_fingers {group line} {
     return $counts
 }
 
-# Input pair and latch share one diffusion with a dummy at each end. The right
-# half mirrors the left, and in each half the fingers draining into outn (inp,
-# then the latch's outp) and into outp (inn, then outn) alternate two by two,
-# which leaves the latch in the middle.
+# Input pair and latch share one diffusion with a dummy at each end. In each
+# half the fingers draining into outn (inp, then the latch's outp) and into
+# outp (inn, then outn) alternate two by two, which leaves the latch in the
+# middle. The right half mirrors the left; an odd finger of inp or outn goes
+# to the left half and one of inn or outp to the right.
 proc pair_slots {} {
     set pair [dcell_size pair fingers]
     set latch [dcell_size latch fingers]
-    if {$pair % 2 || $latch % 2 || ($pair + $latch) % 4} {
-        error "pair and latch fingers must be even and add up to a multiple of 4"
+    if {($pair + $latch) % 2} {
+        error "pair and latch fingers must add up to an even number"
     }
-    set outn [concat [lrepeat [expr {$pair / 2}] inp] [lrepeat [expr {$latch / 2}] outp]]
-    set outp [string map {inp inn outp outn} $outn]
-    set half {}
-    for {set k 0} {$k < [llength $outn]} {incr k 2} {
-        lappend half {*}[lrange $outn $k $k+1] {*}[lrange $outp $k $k+1]
+    set units [expr {($pair + $latch) / 2}]
+    set halves {}
+    foreach side {left right} units [list [expr {($units + 1) / 2}] [expr {$units / 2}]] {
+        set more [expr {($pair + 1) / 2}]
+        set less [expr {$pair / 2}]
+        set inp [expr {$side eq "left" ? $more : $pair - $more}]
+        set inn [expr {$side eq "left" ? $less : $pair - $less}]
+        set outn [concat [lrepeat $inp inp] [lrepeat [expr {2 * $units - $inp}] outp]]
+        set outp [concat [lrepeat $inn inn] [lrepeat [expr {2 * $units - $inn}] outn]]
+        set half {}
+        for {set k 0} {$k < [llength $outn]} {incr k 2} {
+            lappend half {*}[lrange $outn $k $k+1] {*}[lrange $outp $k $k+1]
+        }
+        lappend halves $half
     }
-    return [concat tail $half [lreverse $half] tail]
+    return [concat tail [lindex $halves 0] [lreverse [lindex $halves 1]] tail]
 }
 
 # Gates of one load row: each line's fingers spread evenly over each half,
@@ -235,22 +245,16 @@ proc load_slots {} {
     return [concat $half $middle [lreverse $half]]
 }
 
-# Gates and regions of the tail rows. Regions alternate between the rails
-# (vss below, tail above) and the group's own node, which joins the two rows.
-# A group with an odd number of fingers ends on its node, so the next one
-# starts after an empty slot.
-proc tail_slots {} {
-    global tail_order
-    foreach key {fingers band0} {
-        if {[dcell_size switch $key] != [dcell_size cascode $key]} {
-            error "switches and cascodes must have the same fingers"
-        }
-    }
+# Gates and regions of one tier of tail rows. Regions alternate between the
+# rails (vss below, tail above) and the group's own node, which joins the two
+# rows. A group with an odd number of fingers ends on its node, so the next
+# one starts after an empty slot.
+proc tail_slots {nets} {
     set counts [band_fingers cascode vbc]
     set gates {}
     set regions {}
     set node start
-    foreach net $tail_order {
+    foreach net $nets {
         set count [dict get $counts $net]
         set own [string map {vbc nt} $net]
         if {$node ne "start" && $node ne "rail"} {
@@ -270,6 +274,34 @@ proc tail_slots {} {
     return [list $gates $regions]
 }
 
+# Groups of each tier of tail rows: one tier while it is no longer than
+# limit, otherwise two of about the same length, largest groups placed first.
+proc tail_tiers {limit pitch} {
+    global tail_order
+    foreach key {fingers band0} {
+        if {[dcell_size switch $key] != [dcell_size cascode $key]} {
+            error "switches and cascodes must have the same fingers"
+        }
+    }
+    set counts [band_fingers cascode vbc]
+    set total 0
+    dict for {net count} $counts {
+        incr total $count
+    }
+    if {$total * $pitch <= $limit} {
+        return [list $tail_order]
+    }
+    set sums {0 0}
+    set picks {{} {}}
+    foreach item [lsort -integer -decreasing -index 1 [lmap net $tail_order {list $net [dict get $counts $net]}]] {
+        lassign $item net count
+        set t [expr {[lindex $sums 0] <= [lindex $sums 1] ? 0 : 1}]
+        lset sums $t [expr {[lindex $sums $t] + $count}]
+        lset picks $t [concat [lindex $picks $t] $net]
+    }
+    return [lmap pick $picks {lmap net $tail_order {expr {$net in $pick ? $net : [continue]}}}]
+}
+
 proc draw_dcell {} {
     global region ring cell
     cellname create dcell
@@ -281,28 +313,26 @@ proc draw_dcell {} {
     foreach net $pair_row {
         lappend pair_lengths [dcell_size [expr {$net in {outp outn} ? "latch" : "pair"}] length]
     }
-    lassign [tail_slots] cascode_gates nodes
-    set tail_pitch [expr {$region + max([dcell_size switch length], [dcell_size cascode length])}]
-    set tail_slots [llength $cascode_gates]
     set load_gates [load_slots]
     set load_lengths [lrepeat [llength $load_gates] [dcell_size load length]]
+    set pair_length [dict get [row 0 $region $pair_lengths] right]
+    set load_length [dict get [row 0 $region $load_lengths] right]
+
+    # A tail much longer than the other rows is split into two tiers, the
+    # second one mirrored above the cascode lines, which both share.
+    set tail_pitch [expr {$region + max([dcell_size switch length], [dcell_size cascode length])}]
+    set skew [expr {abs([dcell_size switch length] - [dcell_size cascode length])}]
+    set tiers [tail_tiers [expr {1.15 * max($pair_length, $load_length)}] $tail_pitch]
+    set tail_lengths {}
+    foreach tier $tiers {
+        lassign [tail_slots $tier] gates nodes
+        lappend tail_lengths [expr {[llength $gates] * $tail_pitch + $region + $skew}]
+    }
 
     set pair_x [expr {$ring + 0.6}]
-    set lengths [list \
-        [dict get [row 0 $region $pair_lengths] right] \
-        [expr {$tail_slots * $tail_pitch + $region + abs([dcell_size switch length] - [dcell_size cascode length])}] \
-        [dict get [row 0 $region $load_lengths] right]]
-    set width [expr {2 * $pair_x + [tcl::mathfunc::max {*}$lengths]}]
-    set pair [row [expr {($width - [lindex $lengths 0]) / 2}] $region $pair_lengths]
-    set load [row [expr {($width - [lindex $lengths 2]) / 2}] $region $load_lengths]
-
-    # The two tail rows keep one pitch, their regions in line.
-    set middle [expr {($width - $tail_slots * $tail_pitch) / 2}]
-    foreach group {switch cascode} {
-        set length [dcell_size $group length]
-        set gap [expr {$tail_pitch - $length}]
-        set $group [row [expr {$middle - $gap / 2}] $gap [lrepeat $tail_slots $length]]
-    }
+    set width [expr {2 * $pair_x + max($pair_length, $load_length, [tcl::mathfunc::max {*}$tail_lengths])}]
+    set pair [row [expr {($width - $pair_length) / 2}] $region $pair_lengths]
+    set load [row [expr {($width - $load_length) / 2}] $region $load_lengths]
 
     # TRACKS
     set wn [dcell_size pair width]
@@ -318,13 +348,17 @@ proc draw_dcell {} {
     }
     set track 0.5
     set y_vbn 1.0
-    set y_switch 1.6
-    set y_vss [expr {$y_switch + $ws / 4}]
-    set y_nt [expr {$y_switch + $ws + 0.3}]
-    set y_cascode [expr {$y_switch + $ws + 0.6}]
-    set y_tail_b [expr {$y_cascode + 3 * $wc / 4}]
-    set y_vbc [expr {$y_cascode + $wc + 0.8}]
-    set y_pair [expr {$y_vbc + 5 * $track + 2.2}]
+    set y_switch(0) 1.6
+    set y_cascode(0) [expr {$y_switch(0) + $ws + 0.6}]
+    set y_vbc [expr {$y_cascode(0) + $wc + 0.8}]
+    set y_last [expr {$y_vbc + 5 * $track}]
+    if {[llength $tiers] > 1} {
+        set y_cascode(1) [expr {$y_last + 0.8}]
+        set y_switch(1) [expr {$y_cascode(1) + $wc + 0.6}]
+        set y_vbn_top [expr {$y_switch(1) + $ws + 0.6}]
+        set y_last $y_vbn_top
+    }
+    set y_pair [expr {$y_last + 2.2}]
     set y_tail_c [expr {$y_pair + $wn / 2}]
     set y_outn_c [expr {$y_tail_c - $spread}]
     set y_outp_c [expr {$y_tail_c + $spread}]
@@ -347,41 +381,7 @@ proc draw_dcell {} {
     guard_ring p 0 0 $width $p_top
     guard_ring n 0.24 $n_bottom [expr {$width - 0.24}] $n_top
 
-    # SWITCH AND CASCODE ROWS
-    set switch_gates [lmap net $cascode_gates {expr {$net eq "-" ? "-" : "vbn"}}]
-    finger_row n $switch $y_switch $ws $switch_gates bottom
-    finger_row n $cascode $y_cascode $wc $cascode_gates top
-
-    # The switches' rail runs edge to edge; it meets the ring on the left
-    # side only, since a via on both sides would sit too close to the
-    # neighbour's once the cells abut.
-    hwire metal2 $y_vss 0 $width
-    cut 1 [expr {$ring / 2}] $y_vss
-    set tail_b {}
-    array unset spans
-    for {set j 0} {$j < [llength $nodes]} {incr j} {
-        set x [region_x $switch $j]
-        set node [lindex $nodes $j]
-        if {$node eq "rail"} {
-            cut 1 $x $y_vss
-            cut 1 $x $y_tail_b
-            lappend tail_b $x
-        } else {
-            vwire metal1 $x [expr {$y_switch + 0.07}] [expr {$y_cascode + $wc - 0.07}]
-            lappend spans($node) $x
-        }
-    }
-    foreach node [array names spans] {
-        set xs [lsort -real $spans($node)]
-        if {[llength $xs] < 2} continue
-        hwire metal2 $y_nt [expr {[lindex $xs 0] - 0.145}] [expr {[lindex $xs end] + 0.145}]
-        foreach x $xs {
-            cut 1 $x $y_nt
-        }
-    }
-    hwire metal2 $y_tail_b [expr {[lindex $tail_b 0] - 0.145}] [expr {[lindex $tail_b end] + 0.145}]
-
-    # switch gates down to vbn, cascode gates up to their band line
+    # BIAS LINES
     set lines [dict create vbn $y_vbn]
     foreach net {vbc vbc0 vbc1 vbc2 vbc3 vbc4} k {0 1 2 3 4 5} {
         dict set lines $net [expr {$y_vbc + $k * $track}]
@@ -392,15 +392,103 @@ proc draw_dcell {} {
     dict for {net y} $lines {
         hwire metal2 $y 0 $width
     }
-    for {set i 0} {$i < $tail_slots} {incr i} {
-        set net [lindex $cascode_gates $i]
-        if {$net eq "-"} continue
-        set x [gate_x $switch $i]
-        vwire metal1 $x $y_vbn [expr {$y_switch - 0.12}] 0.21
-        cut 1 $x $y_vbn
-        set y [dict get $lines $net]
-        vwire metal1 $x [expr {$y_cascode + $wc + 0.12}] $y 0.21
-        cut 1 $x $y
+    if {[llength $tiers] > 1} {
+        hwire metal2 $y_vbn_top 0 $width
+        vwire metal3 0.7 [expr {$y_vbn - 0.145}] [expr {$y_vbn_top + 0.145}]
+        cut 2 0.7 $y_vbn
+        cut 2 0.7 $y_vbn_top
+    }
+
+    # SWITCH AND CASCODE ROWS
+    # The second tier's gates sit half a pitch off the first's, so that the
+    # stubs of both reach the shared lines side by side.
+    set tail_b {}
+    set y_tail_b {}
+    set first 0
+    for {set t 0} {$t < [llength $tiers]} {incr t} {
+        lassign [tail_slots [lindex $tiers $t]] cascode_gates nodes
+        set slots [llength $cascode_gates]
+        set middle [expr {($width - $slots * $tail_pitch) / 2}]
+        if {$t > 0} {
+            if {$tail_pitch < 0.78} {
+                error "two tail tiers need gates of 0.4 um or longer"
+            }
+            set steps [expr {round(($middle - $first) / $tail_pitch - 0.5)}]
+            set middle [expr {$first + ($steps + 0.5) * $tail_pitch}]
+        }
+        set first $middle
+        foreach group {switch cascode} {
+            set length [dcell_size $group length]
+            set gap [expr {$tail_pitch - $length}]
+            set $group [row [expr {$middle - $gap / 2}] $gap [lrepeat $slots $length]]
+        }
+        set switch_gates [lmap net $cascode_gates {expr {$net eq "-" ? "-" : "vbn"}}]
+        set ys $y_switch($t)
+        set yc $y_cascode($t)
+        if {$t == 0} {
+            finger_row n $switch $ys $ws $switch_gates bottom
+            finger_row n $cascode $yc $wc $cascode_gates top
+            set y_vss [expr {$ys + $ws / 4}]
+            set y_rail [expr {$yc + 3 * $wc / 4}]
+            set y_nt [expr {$ys + $ws + 0.3}]
+            set link [list [expr {$ys + 0.07}] [expr {$yc + $wc - 0.07}]]
+        } else {
+            finger_row n $switch $ys $ws $switch_gates top
+            finger_row n $cascode $yc $wc $cascode_gates bottom
+            set y_vss [expr {$ys + 3 * $ws / 4}]
+            set y_rail [expr {$yc + $wc / 4}]
+            set y_nt [expr {$yc + $wc + 0.3}]
+            set link [list [expr {$yc + 0.07}] [expr {$ys + $ws - 0.07}]]
+        }
+
+        # The switches' rail runs edge to edge; it meets the ring on the left
+        # side only, since a via on both sides would sit too close to the
+        # neighbour's once the cells abut.
+        hwire metal2 $y_vss 0 $width
+        cut 1 [expr {$ring / 2}] $y_vss
+        set rails {}
+        array unset spans
+        for {set j 0} {$j < [llength $nodes]} {incr j} {
+            set x [region_x $switch $j]
+            set node [lindex $nodes $j]
+            if {$node eq "rail"} {
+                cut 1 $x $y_vss
+                cut 1 $x $y_rail
+                lappend rails $x
+            } elseif {$node ne ""} {
+                vwire metal1 $x {*}$link
+                lappend spans($node) $x
+            }
+        }
+        foreach node [array names spans] {
+            set xs [lsort -real $spans($node)]
+            if {[llength $xs] < 2} continue
+            hwire metal2 $y_nt [expr {[lindex $xs 0] - 0.145}] [expr {[lindex $xs end] + 0.145}]
+            foreach x $xs {
+                cut 1 $x $y_nt
+            }
+        }
+        hwire metal2 $y_rail [expr {[lindex $rails 0] - 0.145}] [expr {[lindex $rails end] + 0.145}]
+        lappend tail_b [list [lindex $rails 0] [lindex $rails end]]
+        lappend y_tail_b $y_rail
+
+        # switch gates to vbn, cascode gates to their band line
+        for {set i 0} {$i < $slots} {incr i} {
+            set net [lindex $cascode_gates $i]
+            if {$net eq "-"} continue
+            set x [gate_x $switch $i]
+            set y [dict get $lines $net]
+            if {$t == 0} {
+                vwire metal1 $x $y_vbn [expr {$ys - 0.12}] 0.21
+                cut 1 $x $y_vbn
+                vwire metal1 $x [expr {$yc + $wc + 0.12}] $y 0.21
+            } else {
+                vwire metal1 $x [expr {$ys + $ws + 0.12}] $y_vbn_top 0.21
+                cut 1 $x $y_vbn_top
+                vwire metal1 $x $y [expr {$yc - 0.12}] 0.21
+            }
+            cut 1 $x $y
+        }
     }
 
     # PAIR AND LATCH ROW
@@ -483,15 +571,16 @@ proc draw_dcell {} {
     }
 
     # Tail straps from the cascodes to the pair, at slots that mirror each
-    # other and within the cascodes' rail line.
-    set first [expr {[lindex $tail_b 0] + 0.2}]
-    set last [expr {[lindex $tail_b end] - 0.2}]
+    # other and within the cascodes' rail lines.
+    set first [expr {[tcl::mathfunc::max {*}[lmap span $tail_b {lindex $span 0}]] + 0.2}]
+    set last [expr {[tcl::mathfunc::min {*}[lmap span $tail_b {lindex $span 1}]] - 0.2}]
     foreach i [list [expr {$slots / 12}] [expr {$slots / 4}]] {
         foreach x [list [gate_x $pair $i] [gate_x $pair [expr {$slots - 1 - $i}]]] {
             set x [expr {min(max($x, $first), $last)}]
-            vwire metal3 $x [expr {$y_tail_b - 0.145}] [expr {$y_tail_c + 0.145}]
-            cut 2 $x $y_tail_b
-            cut 2 $x $y_tail_c
+            vwire metal3 $x [expr {[lindex $y_tail_b 0] - 0.145}] [expr {$y_tail_c + 0.145}]
+            foreach y [concat $y_tail_b $y_tail_c] {
+                cut 2 $x $y
+            }
         }
     }
 
