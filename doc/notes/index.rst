@@ -31,7 +31,9 @@ Ring and replica bias
 - supply-injector-stimulus.rst: Supply bench: ripple 14 times its 20 MHz component
 - vco-layout-abutment.rst: vco layout: vias too close across the dcell boundary
 - vco-layout-dummies.rst: vco layout: pair dummies with their gates on vss
+- vco-layout-end-cap.rst: vco layout: gate pads narrower than long gates
 - vco-layout-output-load.rst: vco layout: outputs loaded by their own complements
+- vco-layout-rail-ties.rst: vco layout: small metal4 pads at the replica's rail ties
 - vco-layout-speed.rst: vco layout: the drawn ring runs faster than the schematic
 - vco-layout-straps.rst: vco layout: shorts in the straps from rbias
 - vco-supply-attempts.rst: Ring: three attempts on supply-induced jitter
