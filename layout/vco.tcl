@@ -820,7 +820,7 @@ proc draw_vco {} {
     # vdda, and every stage's taps cross the whole band on metal3, so all
     # eight outputs see the same wiring.
     set row [expr {4 * $width}]
-    set step 0.7            ;# 0.5 um from each shield
+    set step 1.6            ;# 1.4 um from each shield
     set bottom [expr {$height + 0.8}]
     set top [expr {$bottom + 16 * $step}]
     for {set k 0} {$k <= 16} {incr k} {

@@ -32,6 +32,7 @@ Ring and replica bias
 - vco-layout-abutment.rst: vco layout: vias too close across the dcell boundary
 - vco-layout-dummies.rst: vco layout: pair dummies with their gates on vss
 - vco-layout-end-cap.rst: vco layout: gate pads narrower than long gates
+- vco-layout-link-spacing.rst: vco layout: stage links close to their shields
 - vco-layout-output-load.rst: vco layout: outputs loaded by their own complements
 - vco-layout-rail-ties.rst: vco layout: small metal4 pads at the replica's rail ties
 - vco-layout-speed.rst: vco layout: the drawn ring runs faster than the schematic
