@@ -177,7 +177,8 @@ set tail_order {vbc0 vbc3 vbc1 vbc4 vbc2 vbc}
 
 proc dcell_size {group key} {
     global dcell_sizes
-    return [dict get $dcell_sizes $group $key]
+    set value [dict get $dcell_sizes $group $key]
+    return [expr {$key in {length width} ? double($value) : $value}]
 }
 
 # Fingers of each line of a banded group, the full-width line first.
@@ -326,7 +327,7 @@ proc draw_dcell {} {
     set tail_lengths {}
     foreach tier $tiers {
         lassign [tail_slots $tier] gates nodes
-        lappend tail_lengths [expr {[llength $gates] * $tail_pitch + $region + $skew}]
+        lappend tail_lengths [expr {([llength $gates] + [llength $tiers] - 1) * $tail_pitch + $region + $skew}]
     }
 
     set pair_x [expr {$ring + 0.6}]
@@ -826,7 +827,8 @@ proc draw_vco {} {
     for {set k 0} {$k <= 16} {incr k} {
         hwire metal4 [expr {$bottom + $k * $step}] 0.5 [expr {$row - 0.5}] 0.2
     }
-    foreach x [list 2.0 [expr {$row - 2.0}]] {
+    # The shield columns sit halfway between two of the cells' supply stacks.
+    foreach x [list 2.0 [expr {3 * $width + 2 * floor(($width - 2.0) / 2)}]] {
         vwire metal3 $x [expr {$cell(vdda) - 0.2}] [expr {$top + 0.145}] 0.2
         supply_cut 3 $x $cell(vdda) 0.2
         supply_cut 4 $x $cell(vdda) 0.2

@@ -37,6 +37,7 @@ Ring and replica bias
 - vco-layout-rail-ties.rst: vco layout: small metal4 pads at the replica's rail ties
 - vco-layout-speed.rst: vco layout: the drawn ring runs faster than the schematic
 - vco-layout-straps.rst: vco layout: shorts in the straps from rbias
+- vco-layout-wide-cell.rst: vco layout: faults of the first wide delay cell
 - vco-supply-attempts.rst: Ring: three attempts on supply-induced jitter
 - vco-supply-jitter.rst: Ring: supply-induced jitter misses 30 ps
 
