@@ -4,7 +4,7 @@ vco layout: faults of the first wide delay cell
 The first delay cell drawn from the size table with revision B's kind of
 sizes (21 pair and 7 latch fingers of 2 um, 0.7 um loads with 2.8 um fingers,
 1 um switches and 0.5 um cascodes with 4 um fingers, two tail tiers, two
-replica cells) gave 1,300 violations in the kit's KLayout deck and no LVS
+replica cells) gave 1,150 violations in the kit's KLayout deck and no LVS
 match on a scratch configuration (``signoff run --only drc,lvs,pex``). Three
 faults were behind them.
 
