@@ -275,8 +275,8 @@ proc tail_slots {nets} {
     return [list $gates $regions]
 }
 
-# Groups of each tier of tail rows: one tier while it is no longer than
-# limit, otherwise two of about the same length, largest groups placed first.
+# Groups of each tier of tail rows: as few tiers as keep each within limit,
+# filled largest group first into the shortest tier.
 proc tail_tiers {limit pitch} {
     global tail_order
     foreach key {fingers band0} {
@@ -289,15 +289,13 @@ proc tail_tiers {limit pitch} {
     dict for {net count} $counts {
         incr total $count
     }
-    if {$total * $pitch <= $limit} {
-        return [list $tail_order]
-    }
-    set sums {0 0}
-    set picks {{} {}}
+    set count [expr {min([llength $tail_order], int(ceil($total * $pitch / $limit)))}]
+    set sums [lrepeat $count 0]
+    set picks [lrepeat $count {}]
     foreach item [lsort -integer -decreasing -index 1 [lmap net $tail_order {list $net [dict get $counts $net]}]] {
-        lassign $item net count
-        set t [expr {[lindex $sums 0] <= [lindex $sums 1] ? 0 : 1}]
-        lset sums $t [expr {[lindex $sums $t] + $count}]
+        lassign $item net fingers
+        set t [lsearch -exact $sums [tcl::mathfunc::min {*}$sums]]
+        lset sums $t [expr {[lindex $sums $t] + $fingers}]
         lset picks $t [concat [lindex $picks $t] $net]
     }
     return [lmap pick $picks {lmap net $tail_order {expr {$net in $pick ? $net : [continue]}}}]
@@ -319,8 +317,9 @@ proc draw_dcell {} {
     set pair_length [dict get [row 0 $region $pair_lengths] right]
     set load_length [dict get [row 0 $region $load_lengths] right]
 
-    # A tail much longer than the other rows is split into two tiers, the
-    # second one mirrored above the cascode lines, which both share.
+    # A tail much longer than the other rows is split into tiers. Every
+    # second tier is mirrored above the cascode lines of the one below,
+    # which both share, and switches of neighbouring pairs share a vbn line.
     set tail_pitch [expr {$region + max([dcell_size switch length], [dcell_size cascode length])}]
     set skew [expr {abs([dcell_size switch length] - [dcell_size cascode length])}]
     set tiers [tail_tiers [expr {1.15 * max($pair_length, $load_length)}] $tail_pitch]
@@ -348,17 +347,24 @@ proc draw_dcell {} {
         error "pair fingers of $wn um leave no room for three tracks"
     }
     set track 0.5
-    set y_vbn 1.0
-    set y_switch(0) 1.6
-    set y_cascode(0) [expr {$y_switch(0) + $ws + 0.6}]
-    set y_vbc [expr {$y_cascode(0) + $wc + 0.8}]
-    set y_last [expr {$y_vbc + 5 * $track}]
-    if {[llength $tiers] > 1} {
-        set y_cascode(1) [expr {$y_last + 0.8}]
-        set y_switch(1) [expr {$y_cascode(1) + $wc + 0.6}]
-        set y_vbn_top [expr {$y_switch(1) + $ws + 0.6}]
-        set y_last $y_vbn_top
+    set y_vbns {1.0}
+    set y_vbcs {}
+    set y_last 1.0
+    for {set t 0} {$t < [llength $tiers]} {incr t} {
+        if {$t % 2 == 0} {
+            set y_switch($t) [expr {$y_last + 0.6}]
+            set y_cascode($t) [expr {$y_switch($t) + $ws + 0.6}]
+            lappend y_vbcs [expr {$y_cascode($t) + $wc + 0.8}]
+            set y_last [expr {[lindex $y_vbcs end] + 5 * $track}]
+        } else {
+            set y_cascode($t) [expr {$y_last + 0.8}]
+            set y_switch($t) [expr {$y_cascode($t) + $wc + 0.6}]
+            set y_last [expr {$y_switch($t) + $ws + 0.6}]
+            lappend y_vbns $y_last
+        }
     }
+    set y_vbn [lindex $y_vbns 0]
+    set y_vbc [lindex $y_vbcs 0]
     set y_pair [expr {$y_last + 2.2}]
     set y_tail_c [expr {$y_pair + $wn / 2}]
     set y_outn_c [expr {$y_tail_c - $spread}]
@@ -393,16 +399,31 @@ proc draw_dcell {} {
     dict for {net y} $lines {
         hwire metal2 $y 0 $width
     }
-    if {[llength $tiers] > 1} {
-        hwire metal2 $y_vbn_top 0 $width
-        vwire metal3 0.7 [expr {$y_vbn - 0.145}] [expr {$y_vbn_top + 0.145}]
-        cut 2 0.7 $y_vbn
-        cut 2 0.7 $y_vbn_top
+
+    # Further vbn lines and cascode line sets join the first on metal3
+    # columns at the left edge.
+    set columns [list vbn $y_vbns]
+    foreach net {vbc vbc0 vbc1 vbc2 vbc3 vbc4} k {0 1 2 3 4 5} {
+        dict set columns $net [lmap y $y_vbcs {expr {$y + $k * $track}}]
+    }
+    set x 0.7
+    set edge 0.0
+    dict for {net ys} $columns {
+        if {[llength $ys] < 2} continue
+        foreach y [lrange $ys 1 end] {
+            hwire metal2 $y 0 $width
+        }
+        vwire metal3 $x [expr {[lindex $ys 0] - 0.145}] [expr {[lindex $ys end] + 0.145}]
+        foreach y $ys {
+            cut 2 $x $y
+        }
+        set edge [expr {$x + 0.5}]
+        set x [expr {$x + 0.5}]
     }
 
     # SWITCH AND CASCODE ROWS
-    # The second tier's gates sit half a pitch off the first's, so that the
-    # stubs of both reach the shared lines side by side.
+    # A mirrored tier's gates sit half a pitch off those of the tier below,
+    # so that the stubs of both reach their shared lines side by side.
     set tail_b {}
     set y_tail_b {}
     set first 0
@@ -410,7 +431,7 @@ proc draw_dcell {} {
         lassign [tail_slots [lindex $tiers $t]] cascode_gates nodes
         set slots [llength $cascode_gates]
         set middle [expr {($width - $slots * $tail_pitch) / 2}]
-        if {$t > 0} {
+        if {$t % 2} {
             if {$tail_pitch < 0.78} {
                 error "two tail tiers need gates of 0.4 um or longer"
             }
@@ -418,6 +439,9 @@ proc draw_dcell {} {
             set middle [expr {$first + ($steps + 0.5) * $tail_pitch}]
         }
         set first $middle
+        set y_low [lindex $y_vbns [expr {$t / 2}]]
+        set y_high [lindex $y_vbns [expr {($t + 1) / 2}]]
+        set offset [expr {$y_vbc - [lindex $y_vbcs [expr {$t / 2}]]}]
         foreach group {switch cascode} {
             set length [dcell_size $group length]
             set gap [expr {$tail_pitch - $length}]
@@ -426,7 +450,7 @@ proc draw_dcell {} {
         set switch_gates [lmap net $cascode_gates {expr {$net eq "-" ? "-" : "vbn"}}]
         set ys $y_switch($t)
         set yc $y_cascode($t)
-        if {$t == 0} {
+        if {$t % 2 == 0} {
             finger_row n $switch $ys $ws $switch_gates bottom
             finger_row n $cascode $yc $wc $cascode_gates top
             set y_vss [expr {$ys + $ws / 4}]
@@ -478,14 +502,14 @@ proc draw_dcell {} {
             set net [lindex $cascode_gates $i]
             if {$net eq "-"} continue
             set x [gate_x $switch $i]
-            set y [dict get $lines $net]
-            if {$t == 0} {
-                vwire metal1 $x $y_vbn [expr {$ys - 0.12}] 0.21
-                cut 1 $x $y_vbn
+            set y [expr {[dict get $lines $net] - $offset}]
+            if {$t % 2 == 0} {
+                vwire metal1 $x $y_low [expr {$ys - 0.12}] 0.21
+                cut 1 $x $y_low
                 vwire metal1 $x [expr {$yc + $wc + 0.12}] $y 0.21
             } else {
-                vwire metal1 $x [expr {$ys + $ws + 0.12}] $y_vbn_top 0.21
-                cut 1 $x $y_vbn_top
+                vwire metal1 $x [expr {$ys + $ws + 0.12}] $y_high 0.21
+                cut 1 $x $y_high
                 vwire metal1 $x $y [expr {$yc - 0.12}] 0.21
             }
             cut 1 $x $y
@@ -573,7 +597,7 @@ proc draw_dcell {} {
 
     # Tail straps from the cascodes to the pair, at slots that mirror each
     # other and within the cascodes' rail lines.
-    set first [expr {[tcl::mathfunc::max {*}[lmap span $tail_b {lindex $span 0}]] + 0.2}]
+    set first [expr {max($edge + 0.4, [tcl::mathfunc::max {*}[lmap span $tail_b {lindex $span 0}]] + 0.2)}]
     set last [expr {[tcl::mathfunc::min {*}[lmap span $tail_b {lindex $span 1}]] - 0.2}]
     foreach i [list [expr {$slots / 12}] [expr {$slots / 4}]] {
         foreach x [list [gate_x $pair $i] [gate_x $pair [expr {$slots - 1 - $i}]]] {

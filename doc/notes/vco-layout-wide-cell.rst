@@ -24,3 +24,10 @@ faults were behind them.
 The same run then reports no violation and an LVS match, with 72.7 to 73.9 fF
 of wiring on each stage output. Today's cell is drawn as before apart from
 the right shield column, 0.3 um further left.
+
+With two tiers the 1 um switches still set the cell's width at 65.0 um. The
+tail is now split into as many tiers as keep each within 1.15 times the
+longest of the other rows, with further vbn and cascode lines joined to the
+first on metal3 columns at the cell's left edge. The same sizes then give
+three tiers, a cell of 49.9 by 56.2 um, and 67.7 to 68.8 fF on each stage
+output.
