@@ -20,12 +20,13 @@ SILENT = ("cap_cmim",)
 REPLICA = {"xbias_nrep", "xbias_nrt", "xbias_nrtf", *(f"xbias_nrt{bit}" for bit in range(5))}
 AMPLIFIER = {"xbias_no1", "xbias_no2", "xbias_no3", "xbias_not"}
 SWING = {"xbias_vsw"}
-VI = {"xbias_nga", "xbias_nge", "xbias_nvt", "xbias_nx"}
+VI = {"xbias_nga", "xbias_nge", "xbias_nvt", "xbias_nx", "xbias_nv6", "xbias_nv7"}
 DIODE = {"xbias_ndd"}
+FIXED = {"xbias_nfx"}
 SWITCHES = {*(f"vbc{bit}" for bit in range(5)), *(f"vbp{bit}" for bit in range(5)),
             *(f"xbias_nbb{bit}" for bit in range(5))}
-VBC = {"vbc", "xbias_nbc"}
-CORE = {"xbias_na", "xbias_nb", "xbias_nc", "xbias_nsu"}
+VBC = {"vbc", "xbias_nbc", "xbias_nbc1"}
+CORE = {"xbias_na", "xbias_nb", "xbias_nc", "xbias_nsu", "xbias_ncp"}
 RAILS = {"vdda", "vss"}
 
 class LinesError(ValueError):
@@ -49,7 +50,7 @@ def device_group(channel, gate=None):
         return "vi"
     if channel & DIODE:
         return "tail_diode"
-    if "vbn" in channel and gate == "xbias_na":
+    if channel & FIXED or ("vbn" in channel and gate == "xbias_na"):
         return "fixed"
     if channel & SWITCHES:
         return "band_switches"

@@ -4,34 +4,34 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=Mr1 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=Mr1 l=2u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 100 0 0 {name=l1 lab=nc}
 C {lab_pin.sym} 220 70 0 0 {name=l2 lab=nb}
 C {lab_pin.sym} 220 130 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 220 100 0 0 {name=l4 lab=vss}
-T {Mr1: its Vgs, 0.37 V at 7.5 uA, is forced across Rref; moderate inversion keeps it within 0.35 to 0.38 V over the corners} 140 150 0 0 0.2 0.2 {}
+T {Mr1: its Vgs, 0.37 V at 60 uA, is forced across Rref; moderate inversion keeps it within 0.35 to 0.38 V over the corners. Eight times the old width and current for an eighth of its noise power} 140 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=Mr2 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 100 0 0 {name=l5 lab=nb}
 C {lab_pin.sym} 520 70 0 0 {name=l6 lab=na}
 C {lab_pin.sym} 520 130 0 0 {name=l7 lab=nc}
 C {lab_pin.sym} 520 100 0 0 {name=l8 lab=vss}
 T {Mr2: follower into Rref, weak inversion for headroom} 440 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 100 0 0 {name=Rref w=0.5u l=8.72u model=rppd body=vss spiceprefix=X b=4 m=1}
+C {sg13g2_pr/rppd.sym} 800 100 0 0 {name=Rref w=6.3u l=8.72u model=rppd body=vss spiceprefix=X b=4 m=1}
 C {lab_pin.sym} 800 70 0 0 {name=l9 lab=nc}
 C {lab_pin.sym} 800 130 0 0 {name=l10 lab=vss}
-T {Rref: 24 kOhm, sets Iref = 15 uA; twice the old current halves the relative noise of Iref} 740 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 100 0 0 {name=Mr3 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Rref: 3 kOhm, sets Iref = 120 uA; the core's current noise falls with its current} 740 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 100 0 0 {name=Mr3 l=2u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 100 0 0 {name=l11 lab=na}
 C {lab_pin.sym} 1120 70 0 0 {name=l12 lab=vdda}
 C {lab_pin.sym} 1120 130 0 0 {name=l13 lab=na}
 C {lab_pin.sym} 1120 100 0 0 {name=l14 lab=vdda}
-T {Mr3: mirror diode at 15 uA; 2 um long for lower gm/I and flicker. At 3 um the gates on na slowed the start-up at ss past 400 ns} 1040 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 100 0 0 {name=Mr4 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Mr3: mirror diode at 120 uA, 2 um long as Mfix and Mbc1} 1040 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 100 0 0 {name=Mr4 l=8u w=256u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 100 0 0 {name=l15 lab=na}
 C {lab_pin.sym} 1420 70 0 0 {name=l16 lab=vdda}
 C {lab_pin.sym} 1420 130 0 0 {name=l17 lab=nb}
 C {lab_pin.sym} 1420 100 0 0 {name=l18 lab=vdda}
-T {Mr4: half of Mr3, returns 7.5 uA to Mr1} 1340 150 0 0 0.2 0.2 {}
+T {Mr4: returns about half of Iref to Mr1; 8 um long for flicker, which reaches Iref through Mr1 undivided} 1340 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=Msu1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 100 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1720 70 0 0 {name=l20 lab=vdda}
@@ -44,24 +44,24 @@ C {lab_pin.sym} 220 320 0 0 {name=l24 lab=nsu}
 C {lab_pin.sym} 220 380 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 220 350 0 0 {name=l26 lab=vss}
 T {Msu2: turns the start-up off once nb rises, which takes the core's own current through Mr2. It sensed nc before, and at ss, -40 C Msu3's pull on na held nc at 0.28 V, below Msu2's threshold, so the core stuck with nb at the rail} 140 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 350 0 0 {name=Msu3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 350 0 0 {name=Msu3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 350 0 0 {name=l27 lab=nsu}
 C {lab_pin.sym} 520 320 0 0 {name=l28 lab=na}
 C {lab_pin.sym} 520 380 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 520 350 0 0 {name=l30 lab=vss}
-T {Msu3: pulls na low while the reference rests at zero} 440 400 0 0 0.2 0.2 {}
+T {Msu3: pulls na low while the reference rests at zero; wide enough to pull the gates and decap on na down within the supply ramp} 440 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 350 0 0 {name=Mcp l=2u w=8.56u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 350 0 0 {name=l31 lab=nc}
 C {lab_pin.sym} 820 320 0 0 {name=l32 lab=ibcp}
 C {lab_pin.sym} 820 380 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 820 350 0 0 {name=l34 lab=vss}
 T {Mcp: 2.1 x Mr1 for its lower drain voltage, sinks the pump reference 16 uA} 740 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 350 0 0 {name=Mfix l=2u w=97u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 350 0 0 {name=Mfix l=2u w=396u ng=99 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 350 0 0 {name=l35 lab=na}
 C {lab_pin.sym} 1120 320 0 0 {name=l36 lab=vdda}
-C {lab_pin.sym} 1120 380 0 0 {name=l37 lab=vbn}
+C {lab_pin.sym} 1120 380 0 0 {name=l37 lab=nfx}
 C {lab_pin.sym} 1120 350 0 0 {name=l38 lab=vdda}
-T {Mfix: about 6 x Mr3 (90 uA), the fixed part of the unit current, keeps the ring above 0.8 of mid-window at vctrl = 0; width trimmed so each band keeps its tail current} 1040 400 0 0 0.2 0.2 {}
+T {Mfix: about 3 x Mr3 (370 uA), the fixed part of the unit current, keeps the ring above 0.8 of mid-window at vctrl = 0; width trimmed so each band keeps its tail current} 1040 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 350 0 0 {name=Msw l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 350 0 0 {name=l39 lab=nc}
 C {lab_pin.sym} 1420 320 0 0 {name=l40 lab=vsw}
@@ -72,22 +72,22 @@ C {sg13g2_pr/rppd.sym} 1700 350 0 0 {name=Rsw w=0.5u l=19.1u model=rppd body=vss
 C {lab_pin.sym} 1700 320 0 0 {name=l43 lab=vdda}
 C {lab_pin.sym} 1700 380 0 0 {name=l44 lab=vsw}
 T {Rsw: 52 kOhm, swing reference 0.4 V below vdda} 1640 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=Mbc1 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=Mbc1 l=2u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 600 0 0 {name=l45 lab=na}
 C {lab_pin.sym} 220 570 0 0 {name=l46 lab=vdda}
-C {lab_pin.sym} 220 630 0 0 {name=l47 lab=vbc}
+C {lab_pin.sym} 220 630 0 0 {name=l47 lab=nbc1}
 C {lab_pin.sym} 220 600 0 0 {name=l48 lab=vdda}
-T {Mbc1: 2 x Mr3, low impedance so vbc recovers in a few ns} 140 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 600 0 0 {name=Rbc w=0.5u l=10.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Mbc1: Mr3's size (120 uA), low impedance so that vbc and its decap settle within the power-up} 140 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 600 0 0 {name=Rbc w=2u l=10.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 570 0 0 {name=l49 lab=vbc}
 C {lab_pin.sym} 500 630 0 0 {name=l50 lab=nbc}
-T {Rbc: 5.6 kOhm, gives the tail sources about 0.14 V of Vds} 440 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=Mbc2 l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Rbc: 1.4 kOhm, gives the tail sources about 0.14 V of Vds} 440 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=Mbc2 l=0.26u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 600 0 0 {name=l51 lab=nbc}
 C {lab_pin.sym} 820 570 0 0 {name=l52 lab=nbc}
 C {lab_pin.sym} 820 630 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 820 600 0 0 {name=l54 lab=vss}
-T {Mbc2: two tail fingers at 32 uA, near the unit density} 740 650 0 0 0.2 0.2 {}
+T {Mbc2: eight tail fingers at 120 uA, near the unit density} 740 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 600 0 0 {name=Mv1 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 600 0 0 {name=l55 lab=vctrl}
 C {lab_pin.sym} 1120 570 0 0 {name=l56 lab=nga}
@@ -100,44 +100,44 @@ C {lab_pin.sym} 1420 570 0 0 {name=l60 lab=nge}
 C {lab_pin.sym} 1420 630 0 0 {name=l61 lab=nvt}
 C {lab_pin.sym} 1420 600 0 0 {name=l62 lab=vss}
 T {Mv2: as Mv1} 1340 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 600 0 0 {name=Mv3 l=8u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 600 0 0 {name=Mv3 l=8u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 600 0 0 {name=l63 lab=nc}
 C {lab_pin.sym} 1720 570 0 0 {name=l64 lab=nvt}
 C {lab_pin.sym} 1720 630 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 1720 600 0 0 {name=l66 lab=vss}
-T {Mv3: tail, 2 uA} 1640 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 850 0 0 {name=Mv4 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Mv3: tail, 15 uA, so that the pair slews the mirror gates on nga within the power-up} 1640 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 850 0 0 {name=Mv4 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 850 0 0 {name=l67 lab=nge}
 C {lab_pin.sym} 220 820 0 0 {name=l68 lab=vdda}
 C {lab_pin.sym} 220 880 0 0 {name=l69 lab=nge}
 C {lab_pin.sym} 220 850 0 0 {name=l70 lab=vdda}
 T {Mv4: mirror load} 140 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 850 0 0 {name=Mv5 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 850 0 0 {name=Mv5 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 850 0 0 {name=l71 lab=nge}
 C {lab_pin.sym} 520 820 0 0 {name=l72 lab=vdda}
 C {lab_pin.sym} 520 880 0 0 {name=l73 lab=nga}
 C {lab_pin.sym} 520 850 0 0 {name=l74 lab=vdda}
 T {Mv5: as Mv4} 440 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 850 0 0 {name=Mv6 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 850 0 0 {name=Mv6 l=2u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 850 0 0 {name=l75 lab=nga}
 C {lab_pin.sym} 820 820 0 0 {name=l76 lab=vdda}
-C {lab_pin.sym} 820 880 0 0 {name=l77 lab=nx}
+C {lab_pin.sym} 820 880 0 0 {name=l77 lab=nv6}
 C {lab_pin.sym} 820 850 0 0 {name=l78 lab=vdda}
-T {Mv6: drives Rvi, wide so its gate stays above the pair} 740 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 850 0 0 {name=Mv7 l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Mv6: drives Rvi at 37 uA; 2 um long for flicker, whose error Mv7 copies three times} 740 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 850 0 0 {name=Mv7 l=2u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 850 0 0 {name=l79 lab=nga}
 C {lab_pin.sym} 1120 820 0 0 {name=l80 lab=vdda}
-C {lab_pin.sym} 1120 880 0 0 {name=l81 lab=vbn}
+C {lab_pin.sym} 1120 880 0 0 {name=l81 lab=nv7}
 C {lab_pin.sym} 1120 850 0 0 {name=l82 lab=vdda}
 T {Mv7: 3 x Mv6, copies 3 vctrl / Rvi into the tail diode} 1040 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 850 0 0 {name=Rvi w=0.5u l=24.2u model=rppd body=vss spiceprefix=X b=4 m=1}
+C {sg13g2_pr/rppd.sym} 1400 850 0 0 {name=Rvi w=2.2u l=24.2u model=rppd body=vss spiceprefix=X b=4 m=1}
 C {lab_pin.sym} 1400 820 0 0 {name=l83 lab=nx}
 C {lab_pin.sym} 1400 880 0 0 {name=l84 lab=vss}
-T {Rvi: 63 kOhm, with Mfix gives Vfix = 2 V: k near 0.29 /V at mid-window, and 0.8 of mid-window at vctrl = 0} 1340 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 850 0 0 {name=Cc model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+T {Rvi: 15.8 kOhm, with Mfix gives Vfix = 2 V: k near 0.29 /V at mid-window, and 0.8 of mid-window at vctrl = 0} 1340 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 850 0 0 {name=Cc model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 820 0 0 {name=l85 lab=nga}
-C {lab_pin.sym} 1700 880 0 0 {name=l86 lab=nx}
-T {Cc: 0.3 pF Miller compensation, the V-I loop closes at about 24 MHz} 1640 900 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1700 880 0 0 {name=l86 lab=vdda}
+T {Cc: 0.6 pF to vdda beside the mirror gates, which set the V-I loop's dominant pole, so that nga follows vdda above the loop's crossover} 1640 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=Mdc l=0.26u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1100 0 0 {name=l87 lab=vbc}
 C {lab_pin.sym} 220 1070 0 0 {name=l88 lab=vbn}
@@ -504,18 +504,18 @@ C {lab_pin.sym} 220 3570 0 0 {name=l328 lab=vdda}
 C {lab_pin.sym} 220 3630 0 0 {name=l329 lab=vdda}
 C {lab_pin.sym} 220 3600 0 0 {name=l330 lab=vdda}
 T {Mkp: vbp decap to vdda through Rkp, about 5 pF, dominant pole of the replica loop; 2.5 pF left 39 deg at ff in band 0} 140 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 3600 0 0 {name=Mkn l=10u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3600 0 0 {name=Mkn l=10u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 3600 0 0 {name=l331 lab=vbn}
 C {lab_pin.sym} 520 3570 0 0 {name=l332 lab=vss}
 C {lab_pin.sym} 520 3630 0 0 {name=l333 lab=vss}
 C {lab_pin.sym} 520 3600 0 0 {name=l334 lab=vss}
-T {Mkn: vbn decap, about 3 pF} 440 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3600 0 0 {name=Mkc l=10u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Mkn: vbn decap, about 12 pF, four times the old with four times the diode's gm, so vbn's pole stays put} 440 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3600 0 0 {name=Mkc l=10u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 3600 0 0 {name=l335 lab=vbc}
 C {lab_pin.sym} 820 3570 0 0 {name=l336 lab=vss}
 C {lab_pin.sym} 820 3630 0 0 {name=l337 lab=vss}
 C {lab_pin.sym} 820 3600 0 0 {name=l338 lab=vss}
-T {Mkc: vbc decap, about 1 pF} 740 3650 0 0 0.2 0.2 {}
+T {Mkc: vbc decap, about 16 pF; vbc is about 3 kOhm, and the ring's cascode gates couple the cells' supply ripple into it} 740 3650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 3600 0 0 {name=Mks l=30u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 3600 0 0 {name=l339 lab=vdda}
 C {lab_pin.sym} 1120 3570 0 0 {name=l340 lab=vss}
@@ -560,6 +560,54 @@ C {sg13g2_pr/rppd.sym} 1700 3600 0 0 {name=Rkp w=1u l=1.3u model=rppd body=vss s
 C {lab_pin.sym} 1700 3570 0 0 {name=l420 lab=vbp}
 C {lab_pin.sym} 1700 3630 0 0 {name=l421 lab=nkp}
 T {Rkp: 400 Ohm, with Mkp a zero near 80 MHz; the replica loop had 35 deg at ss, -40 C in band 0 without it} 1640 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 4300 0 0 {name=Mfc l=0.5u w=192u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 4300 0 0 {name=l901 lab=ncp}
+C {lab_pin.sym} 220 4270 0 0 {name=l902 lab=nfx}
+C {lab_pin.sym} 220 4330 0 0 {name=l903 lab=vbn}
+C {lab_pin.sym} 220 4300 0 0 {name=l904 lab=vdda}
+T {Mfc: cascode of Mfix, so that vdda does not reach vbn through Mfix's drain} 140 4350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 4300 0 0 {name=Mvc l=0.5u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 4300 0 0 {name=l905 lab=ncp}
+C {lab_pin.sym} 520 4270 0 0 {name=l906 lab=nv7}
+C {lab_pin.sym} 520 4330 0 0 {name=l907 lab=vbn}
+C {lab_pin.sym} 520 4300 0 0 {name=l908 lab=vdda}
+T {Mvc: cascode of Mv7} 440 4350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 4300 0 0 {name=Mbcc l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 4300 0 0 {name=l909 lab=ncp}
+C {lab_pin.sym} 820 4270 0 0 {name=l910 lab=nbc1}
+C {lab_pin.sym} 820 4330 0 0 {name=l911 lab=vbc}
+C {lab_pin.sym} 820 4300 0 0 {name=l912 lab=vdda}
+T {Mbcc: cascode of Mbc1} 740 4350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 4300 0 0 {name=Mcb1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 4300 0 0 {name=l913 lab=ncp}
+C {lab_pin.sym} 1120 4270 0 0 {name=l914 lab=vdda}
+C {lab_pin.sym} 1120 4330 0 0 {name=l915 lab=ncp}
+C {lab_pin.sym} 1120 4300 0 0 {name=l916 lab=vdda}
+T {Mcb1: cascode gate line, a diode from vdda so that it follows vdda} 1040 4350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4300 0 0 {name=Mcb2 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 4300 0 0 {name=l917 lab=nc}
+C {lab_pin.sym} 1420 4270 0 0 {name=l918 lab=ncp}
+C {lab_pin.sym} 1420 4330 0 0 {name=l919 lab=vss}
+C {lab_pin.sym} 1420 4300 0 0 {name=l920 lab=vss}
+T {Mcb2: 7.5 uA from the core into Mcb1} 1340 4350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 4300 0 0 {name=Mkcp l=5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 4300 0 0 {name=l921 lab=ncp}
+C {lab_pin.sym} 1720 4270 0 0 {name=l922 lab=vdda}
+C {lab_pin.sym} 1720 4330 0 0 {name=l923 lab=vdda}
+C {lab_pin.sym} 1720 4300 0 0 {name=l924 lab=vdda}
+T {Mkcp: decouples the cascode gates to vdda, about 3 pF} 1640 4350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4300 0 0 {name=Mka l=20u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 4300 0 0 {name=l960 lab=na}
+C {lab_pin.sym} 2020 4270 0 0 {name=l961 lab=vdda}
+C {lab_pin.sym} 2020 4330 0 0 {name=l962 lab=vdda}
+C {lab_pin.sym} 2020 4300 0 0 {name=l963 lab=vdda}
+T {Mka: decouples na to vdda, about 20 pF, so that the PMOS sources' gates follow vdda where nb and Mr2 would hold them} 1940 4350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 4300 0 0 {name=Mv6c l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2280 4300 0 0 {name=l971 lab=ncp}
+C {lab_pin.sym} 2320 4270 0 0 {name=l972 lab=nv6}
+C {lab_pin.sym} 2320 4330 0 0 {name=l973 lab=nx}
+C {lab_pin.sym} 2320 4300 0 0 {name=l974 lab=vdda}
+T {Mv6c: cascode of Mv6, so that Mv6 and Mv7 see the same drain voltage and the loop does not move nga against vdda} 2240 4350 0 0 0.2 0.2 {}
 C {ipin.sym} 200 3900 0 0 {name=p1 lab=vctrl}
 C {ipin.sym} 350 3900 0 0 {name=p2 lab=b0}
 C {ipin.sym} 500 3900 0 0 {name=p3 lab=b1}
