@@ -138,18 +138,18 @@ C {sg13g2_pr/cap_cmim.sym} 1700 850 0 0 {name=Cc model=cap_cmim w=20u l=20u m=1 
 C {lab_pin.sym} 1700 820 0 0 {name=l85 lab=nga}
 C {lab_pin.sym} 1700 880 0 0 {name=l86 lab=vdda}
 T {Cc: 0.6 pF to vdda beside the mirror gates, which set the V-I loop's dominant pole, so that nga follows vdda above the loop's crossover} 1640 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=Mdc l=0.26u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=Mdc l=0.26u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1100 0 0 {name=l87 lab=vbc}
 C {lab_pin.sym} 220 1070 0 0 {name=l88 lab=vbn}
 C {lab_pin.sym} 220 1130 0 0 {name=l89 lab=ndd}
 C {lab_pin.sym} 220 1100 0 0 {name=l90 lab=vss}
-T {Mdc: six tail unit fingers, cascode} 140 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1100 0 0 {name=Mds l=0.26u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Mdc: 24 tail unit fingers, cascode} 140 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1100 0 0 {name=Mds l=0.26u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1100 0 0 {name=l91 lab=vbn}
 C {lab_pin.sym} 520 1070 0 0 {name=l92 lab=ndd}
 C {lab_pin.sym} 520 1130 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 520 1100 0 0 {name=l94 lab=vss}
-T {Mds: six tail unit fingers at 120 uA; its noise reaches every tail, so it runs at three times the old diode current. It stays at the tail length, because a longer diode changes k} 440 1150 0 0 0.2 0.2 {}
+T {Mds: 24 tail unit fingers at 490 uA, four times the old diode with Mfix and the V-I converter; its noise reaches every tail. It stays at the tail length, because a longer diode changes k} 440 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1100 0 0 {name=Mrin l=0.26u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 1100 0 0 {name=l95 lab=vdda}
 C {lab_pin.sym} 820 1070 0 0 {name=l96 lab=nrep}
