@@ -165,11 +165,11 @@ proc guard_ring {kind x1 y1 x2 y2} {
 # and tail stacks give the full-width device, and band 0 of them, whose fingers
 # double with each band. Every switch has its cascode straight above it.
 set dcell_sizes {
-    pair    {length 0.26 width 2.0 fingers 18}
-    latch   {length 0.26 width 2.0 fingers 6}
-    load    {length 0.26 width 0.5 fingers 13 band0 1}
-    switch  {length 0.26 width 2.0 fingers 13 band0 1}
-    cascode {length 0.26 width 2.0 fingers 13 band0 1}
+    pair    {length 0.26 width 2.0 fingers 21}
+    latch   {length 0.26 width 2.0 fingers 7}
+    load    {length 0.7 width 2.8 fingers 13 band0 1}
+    switch  {length 1.0 width 4.0 fingers 26 band0 2}
+    cascode {length 0.5 width 4.0 fingers 26 band0 2}
 }
 
 # Tail stacks go in groups of fingers, one a band, in this order.
