@@ -118,13 +118,13 @@ C {lab_pin.sym} 520 820 0 0 {name=l72 lab=vdda}
 C {lab_pin.sym} 520 880 0 0 {name=l73 lab=nga}
 C {lab_pin.sym} 520 850 0 0 {name=l74 lab=vdda}
 T {Mv5: as Mv4} 440 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 850 0 0 {name=Mv6 l=2u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 850 0 0 {name=Mv6 l=1u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 850 0 0 {name=l75 lab=nga}
 C {lab_pin.sym} 820 820 0 0 {name=l76 lab=vdda}
 C {lab_pin.sym} 820 880 0 0 {name=l77 lab=nv6}
 C {lab_pin.sym} 820 850 0 0 {name=l78 lab=vdda}
-T {Mv6: drives Rvi at 37 uA; 2 um long for flicker, whose error Mv7 copies three times} 740 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 850 0 0 {name=Mv7 l=2u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Mv6: drives Rvi at 37 uA; 1 um long, because the gates on nga set the V-I loop's speed} 740 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 850 0 0 {name=Mv7 l=1u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 850 0 0 {name=l79 lab=nga}
 C {lab_pin.sym} 1120 820 0 0 {name=l80 lab=vdda}
 C {lab_pin.sym} 1120 880 0 0 {name=l81 lab=nv7}
@@ -134,10 +134,10 @@ C {sg13g2_pr/rppd.sym} 1400 850 0 0 {name=Rvi w=2.2u l=24.2u model=rppd body=vss
 C {lab_pin.sym} 1400 820 0 0 {name=l83 lab=nx}
 C {lab_pin.sym} 1400 880 0 0 {name=l84 lab=vss}
 T {Rvi: 15.8 kOhm, with Mfix gives Vfix = 2 V: k near 0.29 /V at mid-window, and 0.8 of mid-window at vctrl = 0} 1340 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 850 0 0 {name=Cc model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 850 0 0 {name=Cc model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 820 0 0 {name=l85 lab=nga}
 C {lab_pin.sym} 1700 880 0 0 {name=l86 lab=vdda}
-T {Cc: 0.6 pF to vdda beside the mirror gates, which set the V-I loop's dominant pole, so that nga follows vdda above the loop's crossover} 1640 900 0 0 0.2 0.2 {}
+T {Cc: 3.2 pF to vdda beside the mirror gates, the V-I loop's dominant pole, so that nga follows vdda above the loop's crossover} 1640 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=Mdc l=0.26u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1100 0 0 {name=l87 lab=vbc}
 C {lab_pin.sym} 220 1070 0 0 {name=l88 lab=vbn}
@@ -504,12 +504,12 @@ C {lab_pin.sym} 220 3570 0 0 {name=l328 lab=vdda}
 C {lab_pin.sym} 220 3630 0 0 {name=l329 lab=vdda}
 C {lab_pin.sym} 220 3600 0 0 {name=l330 lab=vdda}
 T {Mkp: vbp decap to vdda through Rkp, about 5 pF, dominant pole of the replica loop; 2.5 pF left 39 deg at ff in band 0} 140 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 3600 0 0 {name=Mkn l=10u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3600 0 0 {name=Mkn l=10u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 3600 0 0 {name=l331 lab=vbn}
 C {lab_pin.sym} 520 3570 0 0 {name=l332 lab=vss}
 C {lab_pin.sym} 520 3630 0 0 {name=l333 lab=vss}
 C {lab_pin.sym} 520 3600 0 0 {name=l334 lab=vss}
-T {Mkn: vbn decap, about 12 pF, four times the old with four times the diode's gm, so vbn's pole stays put} 440 3650 0 0 0.2 0.2 {}
+T {Mkn: vbn decap, about 8 pF; with the diode at four times its gm, vbn's pole sits at twice its old frequency, which the vctrl path needs} 440 3650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 3600 0 0 {name=Mkc l=10u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 3600 0 0 {name=l335 lab=vbc}
 C {lab_pin.sym} 820 3570 0 0 {name=l336 lab=vss}
@@ -564,20 +564,20 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 200 4300 0 0 {name=Mfc l=0.5u w=192u ng=48 m=1 mo
 C {lab_pin.sym} 180 4300 0 0 {name=l901 lab=ncp}
 C {lab_pin.sym} 220 4270 0 0 {name=l902 lab=nfx}
 C {lab_pin.sym} 220 4330 0 0 {name=l903 lab=vbn}
-C {lab_pin.sym} 220 4300 0 0 {name=l904 lab=vdda}
-T {Mfc: cascode of Mfix, so that vdda does not reach vbn through Mfix's drain} 140 4350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 4300 0 0 {name=l904 lab=nfx}
+T {Mfc: cascode of Mfix, so that vdda does not reach vbn through Mfix's drain. Its well is on its source: a well at vdda would couple vdda into vbn through the drain junction} 140 4350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 4300 0 0 {name=Mvc l=0.5u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 4300 0 0 {name=l905 lab=ncp}
 C {lab_pin.sym} 520 4270 0 0 {name=l906 lab=nv7}
 C {lab_pin.sym} 520 4330 0 0 {name=l907 lab=vbn}
-C {lab_pin.sym} 520 4300 0 0 {name=l908 lab=vdda}
-T {Mvc: cascode of Mv7} 440 4350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 4300 0 0 {name=l908 lab=nv7}
+T {Mvc: cascode of Mv7, its well on its source as Mfc} 440 4350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 4300 0 0 {name=Mbcc l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 4300 0 0 {name=l909 lab=ncp}
 C {lab_pin.sym} 820 4270 0 0 {name=l910 lab=nbc1}
 C {lab_pin.sym} 820 4330 0 0 {name=l911 lab=vbc}
-C {lab_pin.sym} 820 4300 0 0 {name=l912 lab=vdda}
-T {Mbcc: cascode of Mbc1} 740 4350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 4300 0 0 {name=l912 lab=nbc1}
+T {Mbcc: cascode of Mbc1, its well on its source as Mfc} 740 4350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 4300 0 0 {name=Mcb1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 4300 0 0 {name=l913 lab=ncp}
 C {lab_pin.sym} 1120 4270 0 0 {name=l914 lab=vdda}
@@ -596,18 +596,12 @@ C {lab_pin.sym} 1720 4270 0 0 {name=l922 lab=vdda}
 C {lab_pin.sym} 1720 4330 0 0 {name=l923 lab=vdda}
 C {lab_pin.sym} 1720 4300 0 0 {name=l924 lab=vdda}
 T {Mkcp: decouples the cascode gates to vdda, about 3 pF} 1640 4350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4300 0 0 {name=Mka l=20u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1980 4300 0 0 {name=l960 lab=na}
-C {lab_pin.sym} 2020 4270 0 0 {name=l961 lab=vdda}
-C {lab_pin.sym} 2020 4330 0 0 {name=l962 lab=vdda}
-C {lab_pin.sym} 2020 4300 0 0 {name=l963 lab=vdda}
-T {Mka: decouples na to vdda, about 20 pF, so that the PMOS sources' gates follow vdda where nb and Mr2 would hold them} 1940 4350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 4300 0 0 {name=Mv6c l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2280 4300 0 0 {name=l971 lab=ncp}
 C {lab_pin.sym} 2320 4270 0 0 {name=l972 lab=nv6}
 C {lab_pin.sym} 2320 4330 0 0 {name=l973 lab=nx}
-C {lab_pin.sym} 2320 4300 0 0 {name=l974 lab=vdda}
-T {Mv6c: cascode of Mv6, so that Mv6 and Mv7 see the same drain voltage and the loop does not move nga against vdda} 2240 4350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2320 4300 0 0 {name=l974 lab=nv6}
+T {Mv6c: cascode of Mv6, so that Mv6 and Mv7 see the same drain voltage and the loop does not move nga against vdda; its well on its source as Mfc} 2240 4350 0 0 0.2 0.2 {}
 C {ipin.sym} 200 3900 0 0 {name=p1 lab=vctrl}
 C {ipin.sym} 350 3900 0 0 {name=p2 lab=b0}
 C {ipin.sym} 500 3900 0 0 {name=p3 lab=b1}
