@@ -60,6 +60,8 @@ LOOPS = {
     "replica": {"kick": "nrep", "device": "XMo1", "net": "nrep", "channel": ("no1", "not")},
 }
 PORT_NODES = ("vbn", "vbc", "vbp")
+# The replica cells sit in vco beside rbias, so their low level is a vco net.
+VCO_NETS = PORT_NODES + ("nrep",)
 INNER_NODES = ("nb", "nc", "nga", "nx")
 NODES = PORT_NODES + INNER_NODES
 AC_START = 1e3
@@ -72,8 +74,13 @@ FLAT = False
 
 
 def node_path(node):
-    path = f"xvco.{node}" if node in PORT_NODES else f"xvco.xbias.{node}"
+    path = f"xvco.{node}" if node in VCO_NETS else f"xvco.xbias.{node}"
     return spice.inner_net(path, FLAT)
+
+
+def flat_net(net):
+    """A net as the extracted vco names it."""
+    return net if net in VCO_NETS else f"xbias_{net}"
 
 
 def probe_input(loop):
@@ -144,8 +151,8 @@ def probed_flat_netlist(text):
             inside = False
         elif inside and head.startswith("x") and len(words) > 5:
             for loop, spec in LOOPS.items():
-                channel = {f"xbias_{net}" for net in spec["channel"]}
-                if words[2] == f"xbias_{spec['net']}" and {words[1], words[3]} == channel:
+                channel = {flat_net(net) for net in spec["channel"]}
+                if words[2] == flat_net(spec["net"]) and {words[1], words[3]} == channel:
                     words[2] = f"xbias_{probe_input(loop)}"
                     line = " ".join(words)
                     found[loop] += 1

@@ -13,13 +13,16 @@ ALONE_MIN = 0.01              # 1/V
 
 # Inner element of each kit device, as .noise names its generators.
 NOISE_ELEMENTS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos",
-                  "rppd": "nr1"}
+                  "rppd": "nr1", "rhigh": "nr1"}
 SILENT = ("cap_cmim",)
 
+# Replica cells: whole ring cells beside rbias, their outputs on these vco nets
+REPLICA_CELLS = ("xr1", "xr2")
+REPLICA = {"nrep", "nrepx"}
+
 # rbias nets by the part of the bias that drives them (extraction names)
-REPLICA = {"xbias_nrep", "xbias_nrt", "xbias_nrtf", *(f"xbias_nrt{bit}" for bit in range(5))}
 AMPLIFIER = {"xbias_no1", "xbias_no2", "xbias_no3", "xbias_not"}
-SWING = {"xbias_vsw"}
+SWING = {"xbias_vsw", "xbias_vswf", "xbias_nbyp", "xbias_nbypn"}
 VI = {"xbias_nga", "xbias_nge", "xbias_nvt", "xbias_nx"}
 DIODE = {"xbias_ndd"}
 SWITCHES = {*(f"vbc{bit}" for bit in range(5)), *(f"vbp{bit}" for bit in range(5)),
@@ -39,7 +42,8 @@ def device_group(channel, gate=None):
     channel holds a transistor's drain and source, or a resistor's two ends.
     """
     channel = set(channel)
-    if channel & REPLICA:
+    if channel & REPLICA or any(net.startswith(f"{cell}_") for net in channel
+                                for cell in REPLICA_CELLS):
         return "replica"
     if channel & AMPLIFIER or gate in ("xbias_no1", "xbias_no3"):
         return "replica_amp"

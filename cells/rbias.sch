@@ -62,16 +62,16 @@ C {lab_pin.sym} 1120 320 0 0 {name=l36 lab=vdda}
 C {lab_pin.sym} 1120 380 0 0 {name=l37 lab=vbn}
 C {lab_pin.sym} 1120 350 0 0 {name=l38 lab=vdda}
 T {Mfix: about 6 x Mr3 (90 uA), the fixed part of the unit current, keeps the ring above 0.8 of mid-window at vctrl = 0; width trimmed so each band keeps its tail current} 1040 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 350 0 0 {name=Msw l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 350 0 0 {name=Msw l=2u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 350 0 0 {name=l39 lab=nc}
 C {lab_pin.sym} 1420 320 0 0 {name=l40 lab=vsw}
 C {lab_pin.sym} 1420 380 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 1420 350 0 0 {name=l42 lab=vss}
-T {Msw: as Mr1, 8 uA through Rsw} 1340 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1700 350 0 0 {name=Rsw w=0.5u l=19.1u model=rppd body=vss spiceprefix=X b=4 m=1}
+T {Msw: 16 x Mr1, 128 uA through Rsw, so that vsw with Mcf recovers within 300 ns of the stuck start at ss} 1340 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 350 0 0 {name=Rsw w=1u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 320 0 0 {name=l43 lab=vdda}
 C {lab_pin.sym} 1700 380 0 0 {name=l44 lab=vsw}
-T {Rsw: 52 kOhm, swing reference 0.4 V below vdda} 1640 400 0 0 0.2 0.2 {}
+T {Rsw: 3.1 kOhm, swing reference 0.4 V below vdda} 1640 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=Mbc1 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 600 0 0 {name=l45 lab=na}
 C {lab_pin.sym} 220 570 0 0 {name=l46 lab=vdda}
@@ -150,138 +150,24 @@ C {lab_pin.sym} 520 1070 0 0 {name=l92 lab=ndd}
 C {lab_pin.sym} 520 1130 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 520 1100 0 0 {name=l94 lab=vss}
 T {Mds: six tail unit fingers at 120 uA; its noise reaches every tail, so it runs at three times the old diode current. It stays at the tail length, because a longer diode changes k} 440 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1100 0 0 {name=Mrin l=0.26u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 1100 0 0 {name=l95 lab=vdda}
-C {lab_pin.sym} 820 1070 0 0 {name=l96 lab=nrep}
-C {lab_pin.sym} 820 1130 0 0 {name=l97 lab=nrt}
-C {lab_pin.sym} 820 1100 0 0 {name=l98 lab=vss}
-T {Mrin: half of input pair plus latch, fully on} 740 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1100 0 0 {name=Mrlf l=0.26u w=3.25u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 1100 0 0 {name=l99 lab=vbp}
-C {lab_pin.sym} 1120 1070 0 0 {name=l100 lab=vdda}
-C {lab_pin.sym} 1120 1130 0 0 {name=l101 lab=nrep}
-C {lab_pin.sym} 1120 1100 0 0 {name=l102 lab=vdda}
-T {Mrlf: half of the cell load group} 1040 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1100 0 0 {name=Mrcf l=0.26u w=13u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 1100 0 0 {name=l103 lab=vbc}
-C {lab_pin.sym} 1420 1070 0 0 {name=l104 lab=nrt}
-C {lab_pin.sym} 1420 1130 0 0 {name=l105 lab=nrtf}
-C {lab_pin.sym} 1420 1100 0 0 {name=l106 lab=vss}
-T {Mrcf: half of the cell tail cascode} 1340 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1100 0 0 {name=Mrsf l=0.26u w=13u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 1100 0 0 {name=l107 lab=vbn}
-C {lab_pin.sym} 1720 1070 0 0 {name=l108 lab=nrtf}
-C {lab_pin.sym} 1720 1130 0 0 {name=l109 lab=vss}
-C {lab_pin.sym} 1720 1100 0 0 {name=l110 lab=vss}
-T {Mrsf: half of the cell tail source} 1640 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1350 0 0 {name=Mrl0 l=0.26u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 1350 0 0 {name=l111 lab=vbp0}
-C {lab_pin.sym} 220 1320 0 0 {name=l112 lab=vdda}
-C {lab_pin.sym} 220 1380 0 0 {name=l113 lab=nrep}
-C {lab_pin.sym} 220 1350 0 0 {name=l114 lab=vdda}
-T {Mrl0: half of the cell load group} 140 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1350 0 0 {name=Mrc0 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1350 0 0 {name=l115 lab=vbc0}
-C {lab_pin.sym} 520 1320 0 0 {name=l116 lab=nrt}
-C {lab_pin.sym} 520 1380 0 0 {name=l117 lab=nrt0}
-C {lab_pin.sym} 520 1350 0 0 {name=l118 lab=vss}
-T {Mrc0: half of the cell tail cascode} 440 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1350 0 0 {name=Mrs0 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 1350 0 0 {name=l119 lab=vbn}
-C {lab_pin.sym} 820 1320 0 0 {name=l120 lab=nrt0}
-C {lab_pin.sym} 820 1380 0 0 {name=l121 lab=vss}
-C {lab_pin.sym} 820 1350 0 0 {name=l122 lab=vss}
-T {Mrs0: half of the cell tail source} 740 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1350 0 0 {name=Mrl1 l=0.26u w=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 1350 0 0 {name=l123 lab=vbp1}
-C {lab_pin.sym} 1120 1320 0 0 {name=l124 lab=vdda}
-C {lab_pin.sym} 1120 1380 0 0 {name=l125 lab=nrep}
-C {lab_pin.sym} 1120 1350 0 0 {name=l126 lab=vdda}
-T {Mrl1: half of the cell load group} 1040 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1350 0 0 {name=Mrc1 l=0.26u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 1350 0 0 {name=l127 lab=vbc1}
-C {lab_pin.sym} 1420 1320 0 0 {name=l128 lab=nrt}
-C {lab_pin.sym} 1420 1380 0 0 {name=l129 lab=nrt1}
-C {lab_pin.sym} 1420 1350 0 0 {name=l130 lab=vss}
-T {Mrc1: half of the cell tail cascode} 1340 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1350 0 0 {name=Mrs1 l=0.26u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 1350 0 0 {name=l131 lab=vbn}
-C {lab_pin.sym} 1720 1320 0 0 {name=l132 lab=nrt1}
-C {lab_pin.sym} 1720 1380 0 0 {name=l133 lab=vss}
-C {lab_pin.sym} 1720 1350 0 0 {name=l134 lab=vss}
-T {Mrs1: half of the cell tail source} 1640 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1600 0 0 {name=Mrl2 l=0.26u w=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 1600 0 0 {name=l135 lab=vbp2}
-C {lab_pin.sym} 220 1570 0 0 {name=l136 lab=vdda}
-C {lab_pin.sym} 220 1630 0 0 {name=l137 lab=nrep}
-C {lab_pin.sym} 220 1600 0 0 {name=l138 lab=vdda}
-T {Mrl2: half of the cell load group} 140 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1600 0 0 {name=Mrc2 l=0.26u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1600 0 0 {name=l139 lab=vbc2}
-C {lab_pin.sym} 520 1570 0 0 {name=l140 lab=nrt}
-C {lab_pin.sym} 520 1630 0 0 {name=l141 lab=nrt2}
-C {lab_pin.sym} 520 1600 0 0 {name=l142 lab=vss}
-T {Mrc2: half of the cell tail cascode} 440 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=Mrs2 l=0.26u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 1600 0 0 {name=l143 lab=vbn}
-C {lab_pin.sym} 820 1570 0 0 {name=l144 lab=nrt2}
-C {lab_pin.sym} 820 1630 0 0 {name=l145 lab=vss}
-C {lab_pin.sym} 820 1600 0 0 {name=l146 lab=vss}
-T {Mrs2: half of the cell tail source} 740 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1600 0 0 {name=Mrl3 l=0.26u w=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 1600 0 0 {name=l147 lab=vbp3}
-C {lab_pin.sym} 1120 1570 0 0 {name=l148 lab=vdda}
-C {lab_pin.sym} 1120 1630 0 0 {name=l149 lab=nrep}
-C {lab_pin.sym} 1120 1600 0 0 {name=l150 lab=vdda}
-T {Mrl3: half of the cell load group} 1040 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1600 0 0 {name=Mrc3 l=0.26u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 1600 0 0 {name=l151 lab=vbc3}
-C {lab_pin.sym} 1420 1570 0 0 {name=l152 lab=nrt}
-C {lab_pin.sym} 1420 1630 0 0 {name=l153 lab=nrt3}
-C {lab_pin.sym} 1420 1600 0 0 {name=l154 lab=vss}
-T {Mrc3: half of the cell tail cascode} 1340 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1600 0 0 {name=Mrs3 l=0.26u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 1600 0 0 {name=l155 lab=vbn}
-C {lab_pin.sym} 1720 1570 0 0 {name=l156 lab=nrt3}
-C {lab_pin.sym} 1720 1630 0 0 {name=l157 lab=vss}
-C {lab_pin.sym} 1720 1600 0 0 {name=l158 lab=vss}
-T {Mrs3: half of the cell tail source} 1640 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1850 0 0 {name=Mrl4 l=0.26u w=4u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 1850 0 0 {name=l159 lab=vbp4}
-C {lab_pin.sym} 220 1820 0 0 {name=l160 lab=vdda}
-C {lab_pin.sym} 220 1880 0 0 {name=l161 lab=nrep}
-C {lab_pin.sym} 220 1850 0 0 {name=l162 lab=vdda}
-T {Mrl4: half of the cell load group} 140 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1850 0 0 {name=Mrc4 l=0.26u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1850 0 0 {name=l163 lab=vbc4}
-C {lab_pin.sym} 520 1820 0 0 {name=l164 lab=nrt}
-C {lab_pin.sym} 520 1880 0 0 {name=l165 lab=nrt4}
-C {lab_pin.sym} 520 1850 0 0 {name=l166 lab=vss}
-T {Mrc4: half of the cell tail cascode} 440 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1850 0 0 {name=Mrs4 l=0.26u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 1850 0 0 {name=l167 lab=vbn}
-C {lab_pin.sym} 820 1820 0 0 {name=l168 lab=nrt4}
-C {lab_pin.sym} 820 1880 0 0 {name=l169 lab=vss}
-C {lab_pin.sym} 820 1850 0 0 {name=l170 lab=vss}
-T {Mrs4: half of the cell tail source} 740 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1850 0 0 {name=Mo1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1850 0 0 {name=Mo1 l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 1850 0 0 {name=l171 lab=nrep}
 C {lab_pin.sym} 1120 1820 0 0 {name=l172 lab=no1}
 C {lab_pin.sym} 1120 1880 0 0 {name=l173 lab=not}
 C {lab_pin.sym} 1120 1850 0 0 {name=l174 lab=vss}
-T {Mo1: input pair, short to keep the nrep pole far above the loop} 1040 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1850 0 0 {name=Mo2 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 1850 0 0 {name=l175 lab=vsw}
+T {Mo1: input pair, 40 um2 so that its flicker stays small beside the replica cells; at 4 um long its own pole took 6 deg of margin} 1040 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1850 0 0 {name=Mo2 l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 1850 0 0 {name=l175 lab=vswf}
 C {lab_pin.sym} 1420 1820 0 0 {name=l176 lab=no2}
 C {lab_pin.sym} 1420 1880 0 0 {name=l177 lab=not}
 C {lab_pin.sym} 1420 1850 0 0 {name=l178 lab=vss}
-T {Mo2: as Mo1} 1340 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1850 0 0 {name=Mo3 l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Mo2: as Mo1, on the filtered swing reference} 1340 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1850 0 0 {name=Mo3 l=2u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 1850 0 0 {name=l179 lab=nc}
 C {lab_pin.sym} 1720 1820 0 0 {name=l180 lab=not}
 C {lab_pin.sym} 1720 1880 0 0 {name=l181 lab=vss}
 C {lab_pin.sym} 1720 1850 0 0 {name=l182 lab=vss}
-T {Mo3: tail, about 30 uA, so vbp recovers from a step in about 10 ns} 1640 1900 0 0 0.2 0.2 {}
+T {Mo3: tail, about 60 uA; the replica loop crosses near 35 MHz at ss, which keeps the zero in the vctrl path high} 1640 1900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2100 0 0 {name=Mo4 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 2100 0 0 {name=l183 lab=no1}
 C {lab_pin.sym} 220 2070 0 0 {name=l184 lab=vdda}
@@ -556,29 +442,86 @@ C {lab_pin.sym} 2020 3320 0 0 {name=l417 lab=vbc}
 C {lab_pin.sym} 2020 3380 0 0 {name=l418 lab=vbc4}
 C {lab_pin.sym} 2020 3350 0 0 {name=l419 lab=vdda}
 T {Mt4: PMOS half of the pass gate; the NMOS alone turns off once the starting ring pumps vbc4 above vbc} 1940 3400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1700 3600 0 0 {name=Rkp w=1u l=1.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 3600 0 0 {name=Rkp w=1u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 3570 0 0 {name=l420 lab=vbp}
 C {lab_pin.sym} 1700 3630 0 0 {name=l421 lab=nkp}
-T {Rkp: 400 Ohm, with Mkp a zero near 80 MHz; the replica loop had 35 deg at ss, -40 C in band 0 without it} 1640 3650 0 0 0.2 0.2 {}
-C {ipin.sym} 200 3900 0 0 {name=p1 lab=vctrl}
-C {ipin.sym} 350 3900 0 0 {name=p2 lab=b0}
-C {ipin.sym} 500 3900 0 0 {name=p3 lab=b1}
-C {ipin.sym} 650 3900 0 0 {name=p4 lab=b2}
-C {ipin.sym} 800 3900 0 0 {name=p5 lab=b3}
-C {ipin.sym} 950 3900 0 0 {name=p6 lab=b4}
-C {opin.sym} 1100 3900 0 0 {name=p7 lab=vbn}
-C {opin.sym} 1250 3900 0 0 {name=p8 lab=vbc}
-C {opin.sym} 200 3960 0 0 {name=p9 lab=vbc0}
-C {opin.sym} 350 3960 0 0 {name=p10 lab=vbc1}
-C {opin.sym} 500 3960 0 0 {name=p11 lab=vbc2}
-C {opin.sym} 650 3960 0 0 {name=p12 lab=vbc3}
-C {opin.sym} 800 3960 0 0 {name=p13 lab=vbc4}
-C {opin.sym} 950 3960 0 0 {name=p14 lab=vbp}
-C {opin.sym} 1100 3960 0 0 {name=p15 lab=vbp0}
-C {opin.sym} 1250 3960 0 0 {name=p16 lab=vbp1}
-C {opin.sym} 200 4020 0 0 {name=p17 lab=vbp2}
-C {opin.sym} 350 4020 0 0 {name=p18 lab=vbp3}
-C {opin.sym} 500 4020 0 0 {name=p19 lab=vbp4}
-C {iopin.sym} 650 4020 0 0 {name=p20 lab=ibcp}
-C {iopin.sym} 800 4020 0 0 {name=p21 lab=vdda}
-C {iopin.sym} 950 4020 0 0 {name=p22 lab=vss}
+T {Rkp: about 600 Ohm, with Mkp a zero near 50 MHz; at 1.2 kOhm the ff loop crosses higher and loses margin in band 0} 1640 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 200 3750 0 0 {name=Rf w=0.5u l=200u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 3720 0 0 {name=l501 lab=vsw}
+C {lab_pin.sym} 200 3780 0 0 {name=l502 lab=vswf}
+T {Rf: about 650 kOhm, with Mcf a pole near 40 kHz, far below the loop bandwidth} 140 3800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 3750 0 0 {name=Mcf l=10u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 3750 0 0 {name=l503 lab=vdda}
+C {lab_pin.sym} 520 3720 0 0 {name=l504 lab=vswf}
+C {lab_pin.sym} 520 3780 0 0 {name=l505 lab=vswf}
+C {lab_pin.sym} 520 3750 0 0 {name=l506 lab=vswf}
+T {Mcf: about 6 pF from vswf to vdda in accumulation in its own well, so vswf follows vdda above the pole} 440 3800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3750 0 0 {name=Mby l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 3750 0 0 {name=l507 lab=nbyp}
+C {lab_pin.sym} 820 3720 0 0 {name=l508 lab=vswf}
+C {lab_pin.sym} 820 3780 0 0 {name=l509 lab=vsw}
+C {lab_pin.sym} 820 3750 0 0 {name=l510 lab=vdda}
+T {Mby: start-up bypass of Rf with Mbn, so that vswf follows vsw within a few ns while nbyp is low; a PMOS alone passes too little with vsw pulled down in a stuck start} 740 3800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 3750 0 0 {name=Mbt l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 3750 0 0 {name=l511 lab=nb}
+C {lab_pin.sym} 1120 3720 0 0 {name=l512 lab=vdda}
+C {lab_pin.sym} 1120 3780 0 0 {name=l513 lab=nbyp}
+C {lab_pin.sym} 1120 3750 0 0 {name=l514 lab=vdda}
+T {Mbt: charges Cbt once nb leaves the rail, so the bypass opens 1 to 3 us after the core runs} 1040 3800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 3750 0 0 {name=Cbt model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 3720 0 0 {name=l515 lab=nbyp}
+C {lab_pin.sym} 1400 3780 0 0 {name=l516 lab=vss}
+T {Cbt: 1.3 pF, bypass timer} 1340 3800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 3750 0 0 {name=Mbs l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 3750 0 0 {name=l517 lab=nc}
+C {lab_pin.sym} 1720 3720 0 0 {name=l518 lab=nbyp}
+C {lab_pin.sym} 1720 3780 0 0 {name=l519 lab=vss}
+C {lab_pin.sym} 1720 3750 0 0 {name=l520 lab=vss}
+T {Mbs: small sink, so nbyp sits low and the bypass closed at the operating point of a stuck core, where Mbt is off} 1640 3800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3750 0 0 {name=Mbr l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 3750 0 0 {name=l521 lab=nsu}
+C {lab_pin.sym} 2020 3720 0 0 {name=l522 lab=nbyp}
+C {lab_pin.sym} 2020 3780 0 0 {name=l523 lab=vss}
+C {lab_pin.sym} 2020 3750 0 0 {name=l524 lab=vss}
+T {Mbr: holds the bypass closed while the start-up runs, against Mbt with nb still low} 1940 3800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3850 0 0 {name=Mbn l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 3850 0 0 {name=l525 lab=nbypn}
+C {lab_pin.sym} 220 3820 0 0 {name=l526 lab=vsw}
+C {lab_pin.sym} 220 3880 0 0 {name=l527 lab=vswf}
+C {lab_pin.sym} 220 3850 0 0 {name=l528 lab=vss}
+T {Mbn: NMOS half of the bypass} 140 3900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 3850 0 0 {name=Mbip l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 3850 0 0 {name=l529 lab=nbyp}
+C {lab_pin.sym} 520 3820 0 0 {name=l530 lab=vdda}
+C {lab_pin.sym} 520 3880 0 0 {name=l531 lab=nbypn}
+C {lab_pin.sym} 520 3850 0 0 {name=l532 lab=vdda}
+T {Mbip: inverter} 440 3900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3850 0 0 {name=Mbin l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 3850 0 0 {name=l533 lab=nbyp}
+C {lab_pin.sym} 820 3820 0 0 {name=l534 lab=nbypn}
+C {lab_pin.sym} 820 3880 0 0 {name=l535 lab=vss}
+C {lab_pin.sym} 820 3850 0 0 {name=l536 lab=vss}
+T {Mbin: inverter} 740 3900 0 0 0.2 0.2 {}
+C {ipin.sym} 200 4100 0 0 {name=p1 lab=vctrl}
+C {ipin.sym} 350 4100 0 0 {name=p2 lab=b0}
+C {ipin.sym} 500 4100 0 0 {name=p3 lab=b1}
+C {ipin.sym} 650 4100 0 0 {name=p4 lab=b2}
+C {ipin.sym} 800 4100 0 0 {name=p5 lab=b3}
+C {ipin.sym} 950 4100 0 0 {name=p6 lab=b4}
+C {ipin.sym} 1100 4220 0 0 {name=p23 lab=nrep}
+C {opin.sym} 1100 4100 0 0 {name=p7 lab=vbn}
+C {opin.sym} 1250 4100 0 0 {name=p8 lab=vbc}
+C {opin.sym} 200 4160 0 0 {name=p9 lab=vbc0}
+C {opin.sym} 350 4160 0 0 {name=p10 lab=vbc1}
+C {opin.sym} 500 4160 0 0 {name=p11 lab=vbc2}
+C {opin.sym} 650 4160 0 0 {name=p12 lab=vbc3}
+C {opin.sym} 800 4160 0 0 {name=p13 lab=vbc4}
+C {opin.sym} 950 4160 0 0 {name=p14 lab=vbp}
+C {opin.sym} 1100 4160 0 0 {name=p15 lab=vbp0}
+C {opin.sym} 1250 4160 0 0 {name=p16 lab=vbp1}
+C {opin.sym} 200 4220 0 0 {name=p17 lab=vbp2}
+C {opin.sym} 350 4220 0 0 {name=p18 lab=vbp3}
+C {opin.sym} 500 4220 0 0 {name=p19 lab=vbp4}
+C {iopin.sym} 650 4220 0 0 {name=p20 lab=ibcp}
+C {iopin.sym} 800 4220 0 0 {name=p21 lab=vdda}
+C {iopin.sym} 950 4220 0 0 {name=p22 lab=vss}

@@ -4,7 +4,14 @@
 
 * BIAS AND BAND LINES
 * rbias also holds the vbp, vbn, vbc and supply decoupling.
-xbias vctrl b0 b1 b2 b3 b4 vbn vbc vbc0 vbc1 vbc2 vbc3 vbc4 vbp vbp0 vbp1 vbp2 vbp3 vbp4 ibcp vdda vss rbias
+xbias vctrl b0 b1 b2 b3 b4 nrep vbn vbc vbc0 vbc1 vbc2 vbc3 vbc4 vbp vbp0 vbp1 vbp2 vbp3 vbp4 ibcp vdda vss rbias
+
+* REPLICA
+* Ring cells with the input pair driven hard, so that outn carries the whole
+* tail current through the loads at the low level; rbias holds nrep at the
+* filtered swing reference.
+xr1 vdda vss nrepx nrep vbn vbc vbc0 vbc1 vbc2 vbc3 vbc4 vbp vbp0 vbp1 vbp2 vbp3 vbp4 vdda vss dcell
+xr2 vdda vss nrepx nrep vbn vbc vbc0 vbc1 vbc2 vbc3 vbc4 vbp vbp0 vbp1 vbp2 vbp3 vbp4 vdda vss dcell
 
 * RING
 * Stage 1 takes stage 4 crossed, which gives the ring its inversion.

@@ -444,7 +444,7 @@ def deck_tran(deck):
 def test_kick_deck_kicks_every_loop_at_its_own_node_and_time_for_3_ns():
     deck = bias.kick_deck(tuple(bias.LOOPS), CORNER, "kick.txt")
     kicks = deck_kicks(deck)
-    assert [words[2] for words in kicks] == ["xvco.xbias.nc", "xvco.xbias.nx", "xvco.xbias.nrep"]
+    assert [words[2] for words in kicks] == ["xvco.xbias.nc", "xvco.xbias.nx", "xvco.nrep"]
     times = [float(words[5]) for words in kicks]
     assert times == pytest.approx([10e-9, 23e-9, 36e-9])
     for words in kicks:
@@ -487,7 +487,8 @@ def test_ac_deck_probes_the_nets_that_the_netlist_breaks():
     for loop, spec in bias.LOOPS.items():
         inner = bias.probe_input(loop)
         assert f" {inner} " in broken
-        assert f"vp_{loop} xvco.xbias.{inner} xvco.xbias.{spec['net']} dc 0 ac 0" in deck
+        outer = "xvco.nrep" if loop == "replica" else f"xvco.xbias.{spec['net']}"
+        assert f"vp_{loop} xvco.xbias.{inner} {outer} dc 0 ac 0" in deck
         assert f"ip_{loop} 0 xvco.xbias.{inner} dc 0 ac 0" in deck
     assert "vb0 b0_src 0 0.0" in deck and "vb4 b4_src 0 0.0" in deck
     assert "vb0 b0_src 0 1.2" in bias.ac_deck(31, CORNER, "band31")
@@ -509,12 +510,13 @@ def test_probed_flat_netlist_moves_every_finger_of_each_break():
 
 def test_probed_flat_netlist_refuses_a_missing_break():
     with pytest.raises(MeasureError):
-        bias.probed_netlist(FLAT.replace("xbias_nrep", "xbias_nrx"))
+        bias.probed_netlist(FLAT.replace("xbias_no1 nrep", "xbias_no1 nrx"))
 
 
 def test_node_path_follows_the_flat_names(monkeypatch):
     monkeypatch.setattr(bias, "FLAT", True)
     assert bias.node_path("nb") == "xvco.xbias_nb"
     assert bias.node_path("vbn") == "xvco.vbn"
+    assert bias.node_path("nrep") == "xvco.nrep"
     monkeypatch.setattr(bias, "FLAT", False)
     assert bias.node_path("nb") == "xvco.xbias.nb"

@@ -4,10 +4,11 @@ import pytest
 from benches import held, lines
 
 HIERARCHY = """
-.subckt rbias vctrl vbn vbp vsw_out vdda vss
-XMrl0 nrep vbp0 vdda vdda sg13_lv_pmos w=0.25u l=0.26u ng=1 m=1
+.subckt rbias vctrl nrep vbn vbp vsw_out vdda vss
+XMo1 no1 nrep not vss sg13_lv_nmos w=20u l=2u ng=4 m=1
 XMsw vsw nc vss vss sg13_lv_nmos w=4u l=2u ng=2 m=1
 XRsw vdda vsw vss rppd w=0.5u l=19.1u m=1 b=4
+XRf vsw vswf vss rhigh w=0.5u l=200u m=1 b=0
 XMfix vbn na vdda vdda sg13_lv_pmos w=97u l=2u ng=24 m=1
 XCc nga nx cap_cmim w=14u l=14u m=1
 .ends
@@ -15,7 +16,8 @@ XCc nga nx cap_cmim w=14u l=14u m=1
 XMin1 outn inp tail vss sg13_lv_nmos w=36u l=0.26u ng=18 m=1
 .ends
 .subckt vco vctrl s1p s1n vdda vss
-xbias vctrl vbn vbp vsw_out vdda vss rbias
+xbias vctrl nrep vbn vbp vsw_out vdda vss rbias
+xr1 vdda vss nrepx nrep vbn vdda vss dcell
 x1 s1n s1p s1p s1n vbn vdda vss dcell
 .ends vco
 """
@@ -23,11 +25,18 @@ x1 s1n s1p s1p s1n vbn vdda vss dcell
 
 # GROUPS
 @pytest.mark.parametrize("channel, gate, group", [
-    (["xbias_nrep", "vdda"], "vbp0", "replica"),
-    (["xbias_nrt", "xbias_nrt3"], "vbc3", "replica"),
-    (["xbias_no1", "xbias_not"], "xbias_nrep", "replica_amp"),
+    (["nrep", "vdda"], "vbp0", "replica"),
+    (["xr2_tail", "xr2_nt3"], "vbc3", "replica"),
+    (["xr1_nt3", "vss"], "vbn", "replica"),
+    (["xbias_no1", "xbias_not"], "nrep", "replica_amp"),
+    (["xbias_no2", "xbias_not"], "xbias_vswf", "replica_amp"),
     (["vbp", "vdda"], "xbias_no1", "replica_amp"),
     (["vdda", "xbias_vsw"], None, "swing"),
+    (["xbias_vsw", "xbias_vswf"], None, "swing"),
+    (["xbias_vswf", "xbias_vswf"], "vdda", "swing"),
+    (["xbias_nbyp", "vdda"], "xbias_nb", "swing"),
+    (["xbias_nbyp", "vss"], "xbias_nc", "swing"),
+    (["xbias_nbypn", "vdda"], "xbias_nbyp", "swing"),
     (["vbn", "vdda"], "xbias_nga", "vi"),
     (["vbn", "vdda"], "xbias_na", "fixed"),
     (["vbn", "xbias_ndd"], "vbc", "tail_diode"),
@@ -57,10 +66,12 @@ def test_devices_of_the_flat_vco_take_their_noise_names(cases):
 
 def test_devices_by_level_get_the_extraction_nets():
     devices = lines.vco_devices(HIERARCHY)
-    assert devices == [("n.xvco.xbias.xmrl0.nsg13_lv_pmos", "replica"),
+    assert devices == [("n.xvco.xbias.xmo1.nsg13_lv_nmos", "replica_amp"),
                        ("n.xvco.xbias.xmsw.nsg13_lv_nmos", "swing"),
                        ("n.xvco.xbias.xrsw.nr1", "swing"),
+                       ("n.xvco.xbias.xrf.nr1", "swing"),
                        ("n.xvco.xbias.xmfix.nsg13_lv_pmos", "fixed"),
+                       ("n.xvco.xr1.xmin1.nsg13_lv_nmos", "replica"),
                        ("n.xvco.x1.xmin1.nsg13_lv_nmos", "ring_cells")]
 
 

@@ -36,7 +36,7 @@ X32 xbias_na xbias_nb xbias_nc vss sg13_lv_nmos w=20u l=0.5u ng=4 pre_layout=0
 X33 xbias_nc xbias_nb xbias_na vss sg13_lv_nmos w=20u l=0.5u ng=4 pre_layout=0
 X34 xbias_nge xbias_nx xbias_nvt vss sg13_lv_nmos w=10u l=1u ng=2 pre_layout=0
 X35 xbias_nga vctrl xbias_nvt vss sg13_lv_nmos w=10u l=1u ng=2 pre_layout=0
-X36 xbias_no1 xbias_nrep xbias_not vss sg13_lv_nmos w=5u l=0.5u ng=1 pre_layout=0
+X36 xbias_no1 nrep xbias_not vss sg13_lv_nmos w=5u l=0.5u ng=1 pre_layout=0
 X37 xbias_nb xbias_nc vss vss sg13_lv_nmos w=4u l=2u ng=2 pre_layout=0
 X90 vss vbn vss vss sg13_lv_nmos w=40u l=10u ng=8 pre_layout=0
 X91 vbp0 b0 vbp vss sg13_lv_nmos w=1u l=0.13u ng=1 pre_layout=0
