@@ -23,12 +23,13 @@ REPLICA = {"nrep", "nrepx"}
 # rbias nets by the part of the bias that drives them (extraction names)
 AMPLIFIER = {"xbias_no1", "xbias_no2", "xbias_no3", "xbias_not"}
 SWING = {"xbias_vsw", "xbias_vswf", "xbias_nbyp", "xbias_nbypn"}
-VI = {"xbias_nga", "xbias_nge", "xbias_nvt", "xbias_nx"}
+VI = {"xbias_nga", "xbias_nge", "xbias_nvt", "xbias_nx", "xbias_nv6", "xbias_nv7"}
 DIODE = {"xbias_ndd"}
+FIXED = {"xbias_nfx"}
 SWITCHES = {*(f"vbc{bit}" for bit in range(5)), *(f"vbp{bit}" for bit in range(5)),
             *(f"xbias_nbb{bit}" for bit in range(5))}
-VBC = {"vbc", "xbias_nbc"}
-CORE = {"xbias_na", "xbias_nb", "xbias_nc", "xbias_nsu"}
+VBC = {"vbc", "xbias_nbc", "xbias_nbc1"}
+CORE = {"xbias_na", "xbias_nb", "xbias_nc", "xbias_nsu", "xbias_ncp"}
 RAILS = {"vdda", "vss"}
 
 class LinesError(ValueError):
@@ -53,7 +54,7 @@ def device_group(channel, gate=None):
         return "vi"
     if channel & DIODE:
         return "tail_diode"
-    if "vbn" in channel and gate == "xbias_na":
+    if channel & FIXED or ("vbn" in channel and gate == "xbias_na"):
         return "fixed"
     if channel & SWITCHES:
         return "band_switches"
