@@ -1,4 +1,5 @@
-"""Adds the EXTBlock layer that Magic leaves out around rppd resistors.
+"""Adds the EXTBlock layer that Magic leaves out around rppd and rhigh
+resistors, and rhigh's nSD.
 
 Usage: $PYTHON_EXE layout/fix_gds.py IN.gds [OUT.gds]   (in place without OUT)
 """
@@ -10,6 +11,8 @@ import klayout.db as db
 POLY = (5, 0)
 BODY = (52, 0)  # Magic's resistor body marker
 EXTBLOCK = (111, 0)
+NSD = (7, 0)
+RHIGH = "rhigh"  # text on the body of an rhigh, which Magic writes like an rppd
 
 
 def fix(layout):
@@ -27,6 +30,12 @@ def fix(layout):
         shapes = resistors.sized(180).sized(155).sized(-155)
         cell.shapes(block).insert(shapes)
         count += resistors.count()
+
+        # nSD over rhigh, the same as its pSD
+        marks = db.Texts(cell.shapes(body)).with_text(RHIGH, False)
+        if not marks.is_empty():
+            high = bodies.interacting(marks)
+            cell.shapes(layout.layer(*NSD)).insert(resistors.interacting(high).sized(180))
     return count
 
 

@@ -629,19 +629,105 @@ proc draw_vco {} {
 # draw_rbias draws the cell rbias (cells/rbias.sch) in the current Magic session
 # and leaves it as the edit cell. The ring row goes on its right.
 #
-# Ring side, right edge at x = 191.64: the outputs and both rails end there as
-# Metal2 stubs with their port labels. From the bottom up (y of the stub centre):
-#   vdda 4.36 (1 um wide), vbp4 13.46, vbp3 13.96, vbp2 14.46, vbp1 14.96,
-#   vbp0 15.46, vbp 15.96, vbn 16.46, vbc 16.96, vbc0 17.46, vbc1 17.96,
-#   vbc2 18.46, vbc3 18.96, vbc4 19.46, vss 26.62 (1 um wide)
-# Inputs, left edge at x = 0, Metal2 stubs from the bottom up:
-#   b4 8.96, b3 9.46, b2 9.96, b1 10.46, b0 10.96, vctrl 60.16, ibcp 60.66
-# After the call rbias::ports holds every stub's y.
+# Ring side: the bias lines, the replica's low level nrep and both rails end at
+# the right edge as Metal2 stubs with their port labels, the rails 1 um wide.
+# Inputs: b0 to b4, vctrl and ibcp end as Metal2 stubs at x = 0. Every stub
+# sits on its channel track, so its height follows the rows; after the call
+# rbias::ports holds every stub's y.
+#
+# The devices sit in four banks of rows around two channels of Metal2 tracks:
+# from the bottom P bank B, channel B, N bank B, N bank A, channel A and
+# P bank A. Each bank fills its rows left to right and opens a row further
+# from its channel when one is full, so sizes change by editing the tables.
 
 namespace eval rbias {
     variable tracks {}
     variable used {}
     variable ports {}
+    variable rows {}
+
+    # DEVICES
+    # Kind, width and length in um, fingers, drain, gate and source, as in the
+    # schematic; bulks are on the bank's rail. Each finger is w / ng wide.
+    variable devices {
+        Mr1 {n 32 2 16 nb nc vss}
+        Mr2 {n 40 0.5 8 na nb nc}
+        Mr3 {p 128 2 32 na na vdda}
+        Mr4 {p 256 8 64 nb na vdda}
+        Msu1 {p 0.15 2 1 nsu vss vdda}
+        Msu2 {n 1 0.5 1 nsu nb vss}
+        Msu3 {n 4 0.5 1 na nsu vss}
+        Mcp {n 8.56 2 4 ibcp nc vss}
+        Mfix {p 396 2 99 nfx na vdda}
+        Mfc {p 192 0.5 48 vbn ncp nfx}
+        Msw {n 4 2 2 vsw nc vss}
+        Mbc1 {p 128 2 32 nbc1 na vdda}
+        Mbcc {p 64 0.5 16 vbc ncp nbc1}
+        Mbc2 {n 16 0.26 8 nbc nbc vss}
+        Mcb1 {p 1 2 1 ncp ncp vdda}
+        Mcb2 {n 4 2 2 ncp nc vss}
+        Mv1 {n 10 1 2 nga vctrl nvt}
+        Mv2 {n 10 1 2 nge nx nvt}
+        Mv3 {n 32 8 8 nvt nc vss}
+        Mv4 {p 4 1 2 nge nge vdda}
+        Mv5 {p 4 1 2 nga nge vdda}
+        Mv6 {p 80 2 16 nv6 nga vdda}
+        Mv6c {p 64 0.5 16 nx ncp nv6}
+        Mv7 {p 240 2 48 nv7 nga vdda}
+        Mvc {p 128 0.5 32 vbn ncp nv7}
+        Mdc {n 24 0.5 6 vbn vbc ndd}
+        Mds {n 24 1 6 ndd vbn vss}
+        Mo1 {n 20 2 4 no1 nrep not}
+        Mo2 {n 20 2 4 no2 vswf not}
+        Mo3 {n 32 2 16 not nc vss}
+        Mo4 {p 8 0.5 2 no1 no1 vdda}
+        Mo5 {p 8 0.5 2 no2 no2 vdda}
+        Mo6 {p 8 0.5 2 vbp no1 vdda}
+        Mo7 {p 8 0.5 2 no3 no2 vdda}
+        Mo8 {n 8 0.5 2 no3 no3 vss}
+        Mo9 {n 8 0.5 2 vbp no3 vss}
+        Mby {p 8 0.13 2 vsw nbyp vswf}
+        Mbt {p 0.5 4 1 nbyp na vdda}
+        Mcf {p 200 10 40 vswf vdda vswf}
+        Mkp {p 50 8 10 vdda nkp vdda}
+        Mkcp {p 40 5 8 vdda ncp vdda}
+        Mka {p 100 20 20 vdda na vdda}
+        Mkn {n 160 10 32 vss vbn vss}
+        Mkc {n 160 10 32 vss vbc vss}
+        Mks {n 50 30 10 vss vdda vss}
+    }
+
+    # RESISTORS
+    # Width, length, bends, the nets of the two heads and the layer (pres for
+    # rppd, xres for rhigh)
+    variable resistors {
+        Rref {6.3 8.72 4 nc vss pres}
+        Rsw {0.5 19.1 4 vdda vsw pres}
+        Rbc {2 10.5 0 vbc nbc pres}
+        Rvi {2.2 24.2 4 nx vss pres}
+        Rkp {1 2 0 vbp nkp pres}
+        Rf {0.5 200 0 vsw vswf xres}
+    }
+
+    # MIM CAPACITORS
+    # Width, length, top and bottom plate
+    variable mims {
+        Cc {14 14 nga vdda}
+        Cnb {32 32 nb vss}
+        Cbt {20 20 nbyp vss}
+    }
+
+    # BANKS
+    # Kind, channel, the side facing it and the rail, then the items in order:
+    # a device, a pair interleaved a b b a, a series pair, or a resistor. A
+    # resistor opens a row of its own kind where it no longer fits.
+    variable banks {
+        pa {p a b vdda {{pair Mv4 Mv5} Mv6 Mv7 Mv6c Mvc Mbc1 Mbcc Mr3 Mfix Mfc Msu1 Mcb1 Mbt Mkcp Mr4 Mka}}
+        na {n a t vss {{pair Mv1 Mv2} Mv3 Mcp Msw Mcb2 Mr1 Mr2 Msu2 Msu3 Mbc2 {series Mdc Mds} Rsw Rbc Rvi Rref Mkn Mkc Mks}}
+        nb {n b b vss {{pair Mo1 Mo2} Mo3 {pair Mo8 Mo9} Rkp Rf}}
+        pb {p b t vdda {{pair Mo4 Mo5} {pair Mo6 Mo7} Mby Mkp}}
+        well {p b t vswf {Mcf}}
+    }
 }
 
 proc rbias::q {v} {
@@ -680,11 +766,12 @@ proc rbias::via4 {x y} {
 }
 
 # DIFFUSION STRIP
-# seq alternates contacts {net route} and gates {net side}. A route is t or b
+# seq alternates contacts {net route} and gates {net side ?length?}. A route is t or b
 # (Metal1 bus above or below the diffusion) or a number (Metal2 track over the
 # diffusion). Gates join a poly strap on side t or b with a contact pad at the
 # ends listed in pads. Returns a dict of net -> terminals
-# {kind x1 y1 x2 y2}, kinds t b m2 lt rt lb rb, and the right edge as end.
+# {kind x1 y1 x2 y2}, kinds t b m2 lt rt lb rb (gate pads), gt gb (a gate
+# strap with no bus on its side), and the right edge as end.
 proc rbias::fet {kind x y w l h seq {pads {t lr b lr}}} {
     if {$kind eq "n"} {
         set diff ndiff; set cont ndc
@@ -711,7 +798,7 @@ proc rbias::fet {kind x y w l h seq {pads {t lr b lr}}} {
     set cx [expr {$x + 0.07}]
     set n [llength $seq]
     for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $seq $i] net route
+        lassign [lindex $seq $i] net route gl
         if {$i % 2 == 0} {
             set c1 $cx
             set c2 [expr {$cx + 0.16}]
@@ -739,7 +826,7 @@ proc rbias::fet {kind x y w l h seq {pads {t lr b lr}}} {
             }
             set cx [expr {$c2 + $sgc}]
         } else {
-            set g2 [expr {$cx + $l}]
+            set g2 [expr {$cx + ($gl eq "" ? $l : $gl)}]
             if {$route eq "t"} {
                 rect poly $cx [expr {$y - 0.18}] $g2 [expr {[dict get $level t] + 0.3}]
             } else {
@@ -801,6 +888,14 @@ proc rbias::fet {kind x y w l h seq {pads {t lr b lr}}} {
             rect m1 [expr {$px - 0.15}] $ys [expr {$px + 0.15}] [expr {$ys + 0.3}]
             dict lappend out $net [list $end$side [expr {$px - 0.15}] $ys [expr {$px + 0.15}] [expr {$ys + 0.3}]]
         }
+        # with no bus on its side the strap itself is a terminal
+        set free 1
+        foreach {other s c1 c2} $buses {
+            if {$s eq $side} {set free 0}
+        }
+        if {$free} {
+            dict lappend out $net [list g$side $x $ys $x2 [expr {$ys + 0.3}]]
+        }
     }
     dict set out start $x
     dict set out end $x2
@@ -813,26 +908,6 @@ proc rbias::fingers {d g s n {droute t} {sroute b} {gside t}} {
     for {set i 0} {$i <= $n} {incr i} {
         if {$i > 0} {lappend seq [list $g $gside]}
         lappend seq [expr {$i % 2 ? [list $d $droute] : [list $s $sroute]}]
-    }
-    return $seq
-}
-
-# n series pairs, drain gate gd, source gate gs; the middle nodes are joined
-# on Metal2 as in the schematic, where each device has ng fingers
-proc rbias::stack {d gd gs s n droute sroute gdside gsside} {
-    set seq [list [list $d $droute]]
-    for {set i 1} {$i <= 2 * $n} {incr i} {
-        set k [expr {$i % 4}]
-        if {$k == 1 || $k == 0} {
-            lappend seq [list $gd $gdside]
-        } else {
-            lappend seq [list $gs $gsside]
-        }
-        switch $k {
-            1 - 3 {lappend seq [list - 0]}
-            2 {lappend seq [list $s $sroute]}
-            0 {lappend seq [list $d $droute]}
-        }
     }
     return $seq
 }
@@ -941,9 +1016,15 @@ proc rbias::drop {term yt {xc ""}} {
             if {$xc eq ""} {set xc [column $mid [expr {$x1 - 0.35}] [expr {$x2 + 0.35}] $ym $yt]}
             rect m2 [expr {min($x1, $xc - 0.25)}] $y1 [expr {max($x2, $xc + 0.25)}] $y2
         }
+        g* {
+            if {$xc eq ""} {set xc [column $mid [expr {$x1 + 0.2}] [expr {$x2 - 0.2}] $ym $yt]}
+            rect pc [expr {$xc - 0.08}] [expr {$ym - 0.08}] [expr {$xc + 0.08}] [expr {$ym + 0.08}]
+            rect m1 [expr {$xc - 0.15}] $y1 [expr {$xc + 0.15}] $y2
+            via1 $xc $ym
+        }
         l* - r* {
             if {[string index $kind 0] eq "l"} {
-                set lo [expr {$mid - 0.9}]; set hi $mid
+                set lo [expr {max($mid - 1.6, 6.5)}]; set hi $mid
             } else {
                 set lo $mid; set hi [expr {$mid + 0.9}]
             }
@@ -1002,9 +1083,10 @@ proc rbias::pin {net x1 x2 y {half 0.12}} {
 }
 
 # RESISTORS
-# rppd of b bends, segments along x stacked upwards from x y, with a contact
-# head at each end. Returns the two head pads and the right edge.
-proc rbias::rppd {x y w l b {ps 0.18}} {
+# rppd (or rhigh on layer xres) of b bends, segments along x stacked upwards
+# from x y, with a contact head at each end. Returns the two head pads and the
+# right edge.
+proc rbias::rppd {x y w l b {ps 0.18} {layer pres}} {
     set pitch [expr {$w + $ps}]
     # The end segments run 1 um past the bends to keep the heads clear of them;
     # the body keeps the length of b bends drawn by the kit's cell.
@@ -1017,12 +1099,12 @@ proc rbias::rppd {x y w l b {ps 0.18}} {
         set x2 $xr
         if {$i == 0 || ($i == $b && $b % 2)} {set x1 [expr {$x - $ext}]}
         if {$i == $b && $b % 2 == 0} {set x2 [expr {$xr + $ext}]}
-        rect pres $x1 $yi $x2 [expr {$yi + $w}]
+        rect $layer $x1 $yi $x2 [expr {$yi + $w}]
         if {$i < $b} {
             if {$i % 2} {
-                rect pres [expr {$x - $w}] $yi $x [expr {$yi + 2 * $w + $ps}]
+                rect $layer [expr {$x - $w}] $yi $x [expr {$yi + 2 * $w + $ps}]
             } else {
-                rect pres $xr $yi [expr {$xr + $w}] [expr {$yi + 2 * $w + $ps}]
+                rect $layer $xr $yi [expr {$xr + $w}] [expr {$yi + 2 * $w + $ps}]
             }
         }
     }
@@ -1046,19 +1128,18 @@ proc rbias::rppd {x y w l b {ps 0.18}} {
     return $out
 }
 
-# MIM CAPACITOR
-# cap_cmim of w by l with its lower left corner at x y, as the kit's cell draws it
-proc rbias::cmim {x y w l} {
-    rect m5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $w + 0.6}] [expr {$y + $l + 0.6}]
-    rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
-    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $l - 0.2}]
-}
-
 # ROWS
 # Strips are placed left to right from the cursor of the current row
 proc rbias::start {kind y h} {
     variable row
+    variable rows
     set row [dict create kind $kind y $y h $h x 7.5]
+    lappend rows [list $kind $y $h]
+}
+
+# Bottom of the row above one of height h at y, sharing its guard ring edge
+proc rbias::above {y h} {
+    return [expr {$y + $h + 2.22}]
 }
 
 proc rbias::put {w l seq {pads {t lr b lr}} {gap 2.0}} {
@@ -1072,6 +1153,347 @@ proc rbias::put {w l seq {pads {t lr b lr}} {gap 2.0}} {
     return $s
 }
 
+# Two devices on one source in units a b b a of four fingers,
+# da ga s gb db gb s ga da; units share the drains of a
+proc rbias::pair {da daroute ga gaside db dbroute gb gbside s sroute units} {
+    set seq [list [list $da $daroute]]
+    for {set i 0} {$i < $units} {incr i} {
+        lappend seq [list $ga $gaside] [list $s $sroute] [list $gb $gbside] [list $db $dbroute] \
+            [list $gb $gbside] [list $s $sroute] [list $ga $gaside] [list $da $daroute]
+    }
+    return $seq
+}
+
+# ITEMS
+# An item is a dict with its type (fet or res), width, height and gap to the
+# next, hooks {net kind} to link to the channel and rails {net} to join to the
+# ring edge away from it; a fet has w l seq, a resistor its table entry.
+
+proc rbias::dev {name} {
+    variable devices
+    if {![dict exists $devices $name]} {error "rbias: no device $name"}
+    return [dict get $devices $name]
+}
+
+proc rbias::seq_width {w l seq} {
+    set sgc [expr {$w < 0.3 ? 0.14 : 0.11}]
+    set x 0.07
+    set i 0
+    foreach part $seq {
+        lassign $part net route gl
+        if {$i % 2 == 0} {
+            set x [expr {$x + 0.16 + $sgc}]
+        } else {
+            set x [expr {$x + ($gl eq "" ? $l : $gl) + $sgc}]
+        }
+        incr i
+    }
+    return [expr {$x - $sgc + 0.07}]
+}
+
+proc rbias::fet_item {w l seq hooks rails} {
+    return [dict create type fet w $w l $l seq $seq width [seq_width $w $l $seq] \
+        height $w gap 2.0 hooks $hooks rails $rails]
+}
+
+# A device in strips of equal fingers that each fit in span. Sources and
+# drains on the rail take the far bus, any other drain the near bus and any
+# other source a Metal2 track; the gate strap runs on the near side.
+proc rbias::plain {name near far rail span} {
+    lassign [dev $name] kind w l ng d g s
+    set wf [expr {$w / double($ng)}]
+    set pitch [expr {$l + ($wf < 0.3 ? 0.44 : 0.38)}]
+    set per [expr {max(1, int(($span - 0.3) / $pitch))}]
+    set parts [expr {($ng + $per - 1) / $per}]
+    set rails {}
+    set hooks [list [list $g [expr {$d eq $rail && $s eq $rail ? "g" : "l"}]$near]]
+    if {$d eq $rail} {
+        set droute $far
+        lappend rails $d
+    } else {
+        set droute $near
+        lappend hooks [list $d $near]
+    }
+    if {$s eq $rail} {
+        set sroute $far
+        lappend rails $s
+    } elseif {$s eq $d} {
+        set sroute $droute
+    } else {
+        set sroute 0
+        lappend hooks [list $s m2]
+    }
+    set items {}
+    for {set k 0} {$k < $parts} {incr k} {
+        set n [expr {($ng * ($k + 1)) / $parts - ($ng * $k) / $parts}]
+        lappend items [fet_item $wf $l [fingers $d $g $s $n $droute $sroute $near] $hooks [lsort -unique $rails]]
+    }
+    return $items
+}
+
+# Two devices on one source, interleaved a b b a; drain a on the near bus,
+# drain b on Metal2 track 1
+proc rbias::pair_item {a b near far rail} {
+    lassign [dev $a] kind wa la nga da ga sa
+    lassign [dev $b] kind wb lb ngb db gb sb
+    if {$sa ne $sb || $nga != $ngb || $nga % 2 || $wa != $wb || $la != $lb} {
+        error "rbias: $a and $b do not pair"
+    }
+    set rails {}
+    set hooks [list [list $da $near] [list $db m2] [list $ga l$near]]
+    if {$sa eq $rail} {
+        set sroute $far
+        lappend rails $sa
+    } else {
+        set sroute 0
+        lappend hooks [list $sa m2]
+    }
+    set gbside [expr {$gb eq $ga ? $near : $far}]
+    if {$gb ne $ga} {lappend hooks [list $gb l$far]}
+    set seq [pair $da $near $ga $near $db 1 $gb $gbside $sa $sroute [expr {$nga / 2}]]
+    return [list [fet_item [expr {$wa / double($nga)}] $la $seq $hooks $rails]]
+}
+
+# Device a above device b in series, finger pairs sharing the middle node
+proc rbias::series_item {a b near far rail} {
+    lassign [dev $a] kind wa la nga da ga ma
+    lassign [dev $b] kind wb lb ngb mb gb sb
+    if {$ma ne $mb || $nga != $ngb || $wa != $wb || $sb ne $rail} {
+        error "rbias: $a and $b are no series pair"
+    }
+    set seq [list [list $da $near]]
+    for {set i 1} {$i <= 2 * $nga} {incr i} {
+        set k [expr {$i % 4}]
+        if {$k == 1 || $k == 0} {
+            lappend seq [list $ga $near $la]
+        } else {
+            lappend seq [list $gb $far $lb]
+        }
+        switch $k {
+            1 - 3 {lappend seq [list - 0]}
+            2 {lappend seq [list $sb $far]}
+            0 {lappend seq [list $da $near]}
+        }
+    }
+    set hooks [list [list $da $near] [list $ga l$near] [list $gb l$far]]
+    return [list [fet_item [expr {$wa / double($nga)}] $la $seq $hooks [list $sb]]]
+}
+
+proc rbias::res_item {name rail} {
+    variable resistors
+    lassign [dict get $resistors $name] w l b n0 n1 layer
+    set ext [expr {$b >= 2 ? $w + 0.5 : 0}]
+    set body [expr {$l - 2.0 * $ext / ($b + 1)}]
+    set hooks {}
+    set rails {}
+    foreach net [list $n0 $n1] end {0 1} {
+        if {$net eq $rail} {lappend rails $end} else {lappend hooks [list $net $end]}
+    }
+    return [list [dict create type res name $name w $w l $l b $b layer $layer \
+        width [expr {$body + 2 * $ext + 0.86}] height [expr {($b + 1) * ($w + 0.18) - 0.18}] \
+        gap 2.5 hooks $hooks rails $rails]]
+}
+
+proc rbias::items {bank span} {
+    variable banks
+    lassign [dict get $banks $bank] kind channel near rail list
+    set far [expr {$near eq "t" ? "b" : "t"}]
+    set out {}
+    foreach entry $list {
+        switch -glob -- [lindex $entry 0] {
+            pair {lappend out {*}[pair_item [lindex $entry 1] [lindex $entry 2] $near $far $rail]}
+            series {lappend out {*}[series_item [lindex $entry 1] [lindex $entry 2] $near $far $rail]}
+            R* {lappend out {*}[res_item $entry $rail]}
+            default {lappend out {*}[plain $entry $near $far $rail $span]}
+        }
+    }
+    return $out
+}
+
+# PLANNING
+# Rows of a bank from its items, row 0 next to the channel starting at x0:
+# a list of {height {item x ...}}
+proc rbias::plan {items x0 span} {
+    set rows {}
+    set row {}
+    set h 2.0
+    set x $x0
+    foreach item $items {
+        set width [dict get $item width]
+        if {$row ne "" && $x + $width > 7.5 + $span} {
+            lappend rows [list [expr {ceil($h * 20) / 20.0}] $row]
+            set row {}
+            set h 2.0
+            set x 7.5
+        }
+        lappend row $item $x
+        set h [expr {max($h, [dict get $item height])}]
+        set x [expr {$x + $width + [dict get $item gap]}]
+    }
+    if {$row ne ""} {lappend rows [list [expr {ceil($h * 20) / 20.0}] $row]}
+    return $rows
+}
+
+# Draw a bank's rows at heights ys; returns {item drawn y h} for every item
+proc rbias::draw_bank {kind rows ys} {
+    set out {}
+    foreach r $rows y $ys {
+        lassign $r h row
+        start $kind $y $h
+        foreach {item x} $row {
+            if {[dict get $item type] eq "fet"} {
+                dict set rbias::row x $x
+                dict with item {set drawn [put $w $l $seq {t lr b lr} $gap]}
+            } else {
+                set ext [expr {[dict get $item b] >= 2 ? [dict get $item w] + 0.5 : 0}]
+                dict with item {set drawn [rppd [expr {$x + $ext + 0.43}] [expr {$y + 1.26}] $w $l $b 0.18 $layer]}
+                if {[dict get $item layer] eq "xres"} {
+                    # marks it for fix_gds.py, which adds rhigh's nSD
+                    set xm [q [expr {$x + $ext + 0.43 + 0.5}]]
+                    set ym [q [expr {$y + 1.26 + [dict get $item w] / 2.0}]]
+                    box values $xm $ym $xm $ym
+                    label rhigh c xres
+                }
+                lappend rbias::ends [lindex $drawn 2]
+            }
+            lappend out [list $item $drawn $y $h]
+        }
+    }
+    return $out
+}
+
+# Rails of drawn items to the ring edge away from the channel
+proc rbias::draw_rails {drawn far} {
+    foreach entry $drawn {
+        lassign $entry item strip y h
+        set edge [expr {$far eq "t" ? $y + $h + 2.24 : $y + 0.28}]
+        foreach rail [dict get $item rails] {
+            if {[dict get $item type] eq "fet"} {
+                rail $strip $rail $far $edge
+            } else {
+                lassign [lindex $strip $rail] k x1 y1 x2 y2
+                if {$far eq "t"} {
+                    rect m1 $x1 $y2 $x2 $edge
+                } else {
+                    rect m1 $x1 $edge $x2 $y1
+                }
+            }
+        }
+    }
+}
+
+# Hooks of drawn items to the current channel, those with the fewest free
+# columns first: gate pads and resistor heads, then by the width of their
+# terminal, the longest links first. A gate pad without a free column tries
+# the strip's other end.
+proc rbias::draw_hooks {drawn} {
+    variable tracks
+    set jobs {}
+    foreach entry $drawn {
+        lassign $entry item strip y
+        foreach hook [dict get $item hooks] {
+            lassign $hook net kind
+            if {[dict get $item type] eq "res"} {
+                set width 1.0
+            } elseif {[string match {l[tb]} $kind]} {
+                set width 1.0
+            } else {
+                lassign [term $strip $net $kind] k x1 y1 x2 y2 lo hi
+                if {$lo ne ""} {set x1 $lo; set x2 $hi}
+                set width [expr {$x2 - $x1}]
+            }
+            lappend jobs [list $width [expr {-abs($y - [dict get $tracks $net y])}] $item $strip $net $kind]
+        }
+    }
+    foreach job [lsort -index 0 -real [lsort -index 1 -real $jobs]] {
+        lassign $job width distance item strip net kind
+        if {[dict get $item type] eq "res"} {
+            reach $net [drop [lindex $strip $kind] [dict get $tracks $net y]]
+        } elseif {[string match {l[tb]} $kind]} {
+            if {[catch {hook $strip $net $kind}]} {hook $strip $net r[string index $kind 1]}
+        } else {
+            hook $strip $net $kind
+        }
+    }
+}
+
+# MIM CAPACITORS
+# cap_cmim of the table at x y. The top plate leaves on a TopMetal1 tab at
+# height yt to a Metal5 island dx left of the MIM, and with bottom set the
+# bottom plate on a Metal5 tab below its lower left corner. Returns the Via4
+# of each, {xt yt xb yb}. A Via4 must stay 0.81 um from the MIM.
+proc rbias::mim {name x y yt dx {bottom 1}} {
+    variable mims
+    lassign [dict get $mims $name] w l
+    rect m5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $w + 0.6}] [expr {$y + $l + 0.6}]
+    rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
+    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $l - 0.2}]
+    set xt [expr {$x - $dx}]
+    rect m6 [expr {$xt - 0.7}] [expr {$yt - 0.82}] [expr {$x + 0.6}] [expr {$yt + 0.82}]
+    rect m5 [expr {$xt - 0.45}] [expr {$yt - 0.45}] [expr {$xt + 0.45}] [expr {$yt + 0.45}]
+    rect via5 [expr {$xt - 0.31}] [expr {$yt - 0.31}] [expr {$xt + 0.31}] [expr {$yt + 0.31}]
+    via4 $xt $yt
+    set out [list $xt $yt]
+    if {$bottom} {
+        rect m5 [expr {$x - 0.6}] [expr {$y - 1.35}] [expr {$x + 0.2}] $y
+        via4 [expr {$x - 0.2}] [expr {$y - 1.0}]
+        lappend out [expr {$x - 0.2}] [expr {$y - 1.0}]
+    }
+    return $out
+}
+
+# Bottom plate on vss through a via stack to the guard ring at x = 6 at
+# heights ys, left of a MIM at x
+proc rbias::mim_vss {x ys} {
+    foreach y $ys {
+        rect m5 [expr {$x - 1.3}] [expr {$y - 0.35}] [expr {$x - 0.5}] [expr {$y + 0.35}]
+        foreach level {4 3 2 1} {via$level [expr {$x - 1.0}] $y}
+        rect m1 [expr {$x - 1.15}] [expr {$y - 0.15}] [expr {$x - 0.5}] [expr {$y + 0.15}]
+    }
+}
+
+# Metal4 from a Via4 at x y to the channel track of net
+proc rbias::dive {net x y} {
+    variable tracks
+    set yt [dict get $tracks $net y]
+    column $x $x $x $y $yt
+    rect m4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $yt
+    via3 $x $yt
+    via2 $x $yt
+    reach $net $x
+}
+
+# Nets of the hooks of planned rows
+proc rbias::plan_nets {rows} {
+    set nets {}
+    foreach r $rows {
+        foreach {item x} [lindex $r 1] {
+            foreach hook [dict get $item hooks] {lappend nets [lindex $hook 0]}
+        }
+    }
+    return $nets
+}
+
+# Heights of rows stacked from y, the first of rows on top when down is set;
+# returns the heights in the order of rows and the top of the last ring
+proc rbias::stack_rows {rows y down} {
+    set order [expr {$down ? [lreverse $rows] : $rows}]
+    set ys {}
+    foreach r $order {
+        lappend ys $y
+        set y [above $y [lindex $r 0]]
+    }
+    return [list [expr {$down ? [lreverse $ys] : $ys}] [expr {$y + 0.3}]]
+}
+
+proc rbias::unique {list} {
+    set out {}
+    foreach item $list {
+        if {$item ni $out} {lappend out $item}
+    }
+    return $out
+}
+
 # CELL
 proc draw_rbias {} {
     set saved [units]
@@ -1082,77 +1504,49 @@ proc draw_rbias {} {
     erase labels
     set rbias::ends {}
     set rbias::ports {}
+    set rbias::rows {}
 
-    # ROW HEIGHTS
-    set ypb 0.6
-    set ychb [expr {$ypb + 7.52 + 0.84}]
-    set ynb [expr {$ychb + 26 * 0.5 + 0.9}]
-    set yd1 [expr {$ynb + 7.52 - 0.3}]
-    set yd2 [expr {$yd1 + 7.52 - 0.3}]
-    set yd3 [expr {$yd2 + 7.52 - 0.3}]
-    set yna [expr {$yd3 + 7.52 - 0.3}]
-    set ycha [expr {$yna + 7.52 + 0.9}]
-    set ypa [expr {$ycha + 15 * 0.5 + 1.14}]
-
-    # P ROW A: V-I mirrors under Cc, then the reference mirror
-    rbias::start p $ypa 5
-    set mv45 [rbias::put 2 1 {{nge b} {nge t} {vdda t} {nge t} {nga b}}]
-    set seq {}
-    foreach k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {
-        if {$k > 0} {lappend seq {nga t}}
-        if {$k % 2 == 0} {
-            lappend seq {vdda t}
-        } elseif {$k == 7 || $k == 9} {
-            lappend seq {nx 0}
-        } else {
-            lappend seq {vbn b}
-        }
+    # PLAN
+    # The band switches take the start of the first rows of N bank B and
+    # P bank B, each NMOS switch above its PMOS half.
+    set span 205.0
+    set band [expr {2 * [rbias::seq_width 1 0.13 {- - -}] + 3.0 + [rbias::seq_width 0.5 0.13 {- - - - -}] + 2.0}]
+    set x0 [expr {7.5 + 5 * $band}]
+    foreach bank {pa na nb pb well} {
+        set rows($bank) [rbias::plan [rbias::items $bank $span] [expr {$bank in {nb pb} ? $x0 : 7.5}] $span]
     }
-    set mv67 [rbias::put 5 1 $seq]
-    set msu1 [rbias::put 0.15 2 {{nsu b} {vss t} {vdda t}}]
-    set mr34 [rbias::put 4 2 {{vdda t} {na t} {na b} {na t} {vdda t} {na t} {nb 0} {na t} {vdda t} {na t} {na b} {na t} {vdda t}}]
-    set mbc1 [rbias::put 4 2 [rbias::fingers vbc na vdda 8 b t]]
-    set mfix [rbias::put 4.04 2 [rbias::fingers vbn na vdda 24 b t]]
+    set nets_a [rbias::unique [concat {vctrl ibcp vdda vss nga nb} [rbias::plan_nets $rows(pa)] [rbias::plan_nets $rows(na)]]]
+    # The ring side's pins take the top of channel B, just under the vss
+    # port. Lower down, the top cell's line joining the replica outputs ran
+    # into the vss strap.
+    set pins_b {nrep vbp4 vbp3 vbp2 vbp1 vbp0 vbp vbn vbc vbc0 vbc1 vbc2 vbc3 vbc4}
+    set nets_b [rbias::unique [concat {b4 b3 b2 b1 b0} [rbias::plan_nets $rows(nb)] [rbias::plan_nets $rows(pb)] \
+        [rbias::plan_nets $rows(well)] {nbyp vswf vdda}]]
+    set nets_b [concat [lmap net $nets_b {expr {$net in $pins_b ? [continue] : $net}}] $pins_b]
 
-    # N ROW A: V-I pair and Rvi, reference core, vbc and vbn diodes, resistors
-    rbias::start n $yna 5
-    set mv12 [rbias::put 5 1 {{nga t} {vctrl t} {nvt 0} {nx b} {nge b} {nx b} {nvt 0} {vctrl t} {nga t}}]
-    set mv3 [rbias::put 2 8 [rbias::fingers nvt nc vss 2]]
-    set y [expr {$yna + 1.26}]
-    set rvi [rbias::rppd [expr {[dict get $mv3 end] + 3.5}] $y 0.5 24.2 4]
-    dict set rbias::row x [expr {[lindex $rvi 2] + 2.5}]
-    set mcp [rbias::put 2.14 2 [rbias::fingers ibcp nc vss 4]]
-    set msw [rbias::put 2 2 [rbias::fingers vsw nc vss 2]]
-    set mr1 [rbias::put 2 2 [rbias::fingers nb nc vss 2]]
-    set mr2 [rbias::put 5 0.5 [rbias::fingers na nb nc 8 t 0 b]]
-    set msu2 [rbias::put 1 0.5 [rbias::fingers nsu nb vss 1]]
-    set msu3 [rbias::put 0.5 0.5 [rbias::fingers na nsu vss 1]]
-    set mbc2 [rbias::put 2 0.26 [rbias::fingers nbc nbc vss 2]]
-    set mds [rbias::put 2 0.26 [rbias::stack vbn vbc vbn vss 6 t b t b]]
+    # HEIGHTS
+    # The well of Mcf sits apart below P bank B; N banks B and A share their
+    # guard rings.
+    lassign [rbias::stack_rows $rows(well) 0.6 1] ys(well) top
+    lassign [rbias::stack_rows $rows(pb) [expr {$rows(well) eq "" ? 0.6 : $top + 2.5}] 1] ys(pb) top
+    set ychb [expr {$top + 0.84}]
+    lassign [rbias::stack_rows $rows(nb) [expr {$ychb + ([llength $nets_b] - 1) * 0.5 + 0.9}] 0] ys(nb) top
+    lassign [rbias::stack_rows $rows(na) [expr {$top - 0.3}] 1] ys(na) top
+    set ycha [expr {$top + 0.9}]
+    lassign [rbias::stack_rows $rows(pa) [expr {$ycha + ([llength $nets_a] - 1) * 0.5 + 1.14}] 0] ys(pa) top
+    foreach bank {pa na nb pb} {
+        set y0($bank) [lindex $ys($bank) 0]
+        set h0($bank) [lindex $rows($bank) 0 0]
+    }
 
-    set rsw [rbias::rppd [expr {[dict get $mds end] + 3.5}] $y 0.5 19.1 4]
-    set rref [rbias::rppd [expr {[lindex $rsw 2] + 3.5}] $y 0.5 8.72 4]
-    set rbc [rbias::rppd [expr {[lindex $rref 2] + 2.5}] $y 0.5 10.5 0]
-    lappend rbias::ends [lindex $rbc 2]
-
-    # N ROW B: replica, its amplifier and the band switches
-    rbias::start n $ynb 5
+    # BAND SWITCHES
+    rbias::start n $y0(nb) $h0(nb)
     foreach k {0 1 2 3 4} {
         set mp($k) [rbias::put 1 0.13 [list {vbp t} [list b$k t] [list vbp$k b]] {t lr} 1.5]
         set mc($k) [rbias::put 1 0.13 [list {vbc t} [list b$k t] [list vbc$k b]] {t lr} 1.5]
         set mi($k) [rbias::put 0.5 0.13 [list [list vbc$k b] [list nbb$k b] {vss t} [list b$k t] [list nbb$k b]] {t lr b r}]
     }
-    set mo3 [rbias::put 2 2 [rbias::fingers not nc vss 8 b t b]]
-    set mo12 [rbias::put 5 0.5 {{no1 b} {nrep t} {not 0} {vsw b} {no2 b}}]
-    set mo89 [rbias::put 4 0.5 {{no3 b} {no3 b} {vss t} {no3 b} {vbp 0} {no3 b} {vss t} {no3 b} {no3 b}}]
-    set mrin [rbias::put 2 0.26 [rbias::fingers nrep vdda nrt 12 t b t]]
-    set mrf [rbias::put 1 0.26 [rbias::stack nrt vbc vbn vss 13 b t b t]]
-    foreach k {0 1 2 3 4} {
-        set mr($k) [rbias::put 1 0.26 [rbias::stack nrt vbc$k vbn vss [expr {1 << $k}] b t b t]]
-    }
-
-    # P ROW B: replica loads, amplifier mirrors, vbp decap, band switches
-    rbias::start p $ypb 5
+    rbias::start p $y0(pb) $h0(pb)
     foreach k {0 1 2 3 4} {
         # PMOS half of each cascode line's pass gate under its NMOS half
         dict set rbias::row x [dict get $mc($k) start]
@@ -1161,68 +1555,29 @@ proc draw_rbias {} {
         dict set rbias::row x [dict get $mi($k) start]
         set mu($k) [rbias::put 1 0.13 [list [list nbb$k t] [list b$k b] {vdda b} [list b$k b] [list vbp$k t]]]
     }
-    set mo45 [rbias::put 4 0.5 {{no1 t} {no1 t} {vdda b} {no2 b} {no2 0} {no2 b} {vdda b} {no1 t} {no1 t}}]
-    set mo67 [rbias::put 4 0.5 {{vbp t} {no1 t} {vdda b} {no2 b} {no3 0} {no2 b} {vdda b} {no1 t} {vbp t}}]
-    set mrlf [rbias::put 0.25 0.26 [rbias::fingers nrep vbp vdda 13 t b]]
-    foreach k {0 1 2 3 4} {
-        set ml($k) [rbias::put 0.25 0.26 [rbias::fingers nrep vbp$k vdda [expr {1 << $k}] t b]]
+
+    # BANKS
+    foreach bank {pa na nb pb well} {
+        set drawn($bank) [rbias::draw_bank [lindex [dict get $rbias::banks $bank] 0] $rows($bank) $ys($bank)]
     }
-    set mkp [rbias::put 5 8 [rbias::fingers vdda nkp vdda 10 b b]]
 
-    # Rkp in N row B, its right head over Mkp's right gate pad
-    set rkp [rbias::rppd [expr {[dict get $mkp end] - 1.23}] [expr {$ynb + 1.26}] 1 1.3 0]
-    lappend rbias::ends [lindex $rkp 2]
-
-    # DECAPS: vdda, vbn and vbc to vss
-    rbias::start n $yd1 5
-    set mks1 [rbias::put 5 30 [rbias::fingers vss vdda vss 4 b b]]
-    set mkc [rbias::put 5 10 [rbias::fingers vss vbc vss 2 b b]]
-    rbias::start n $yd2 5
-    set mks2 [rbias::put 5 30 [rbias::fingers vss vdda vss 3 b b]]
-    set mkn1 [rbias::put 5 10 [rbias::fingers vss vbn vss 4 b b]]
-    rbias::start n $yd3 5
-    set mks3 [rbias::put 5 30 [rbias::fingers vss vdda vss 3 b b]]
-    set mkn2 [rbias::put 5 10 [rbias::fingers vss vbn vss 4 b b]]
-
-    # GUARD RINGS
+    # GUARD RINGS AND RAILS
     set xl 6.0
     set xr [expr {[tcl::mathfunc::max {*}$rbias::ends] + 1.1}]
-    rbias::ring p $xl $ypa $xr [expr {$ypa + 7.52}]
-    rbias::ring n $xl $yna $xr [expr {$yna + 7.52}]
-    foreach y [list $yd3 $yd2 $yd1 $ynb] {
-        rbias::ring n $xl $y $xr [expr {$y + 7.52}]
+    foreach row [rbias::unique $rbias::rows] {
+        lassign $row kind y h
+        rbias::ring $kind $xl $y $xr [expr {$y + $h + 2.52}]
     }
-    rbias::ring p $xl $ypb $xr [expr {$ypb + 7.52}]
-
-    # RAILS
-    set top [expr {$ypa + 7.24}]
-    foreach s [list $msu1 $mr34 $mbc1 $mfix $mv45 $mv67] {rbias::rail $s vdda t $top}
-    set bot [expr {$yna + 0.28}]
-    foreach s [list $mv3 $mcp $msw $mr1 $msu2 $msu3 $mbc2 $mds] {rbias::rail $s vss b $bot}
-    set top [expr {$ynb + 7.24}]
-    foreach s [list $mo3 $mo89 $mrf] {rbias::rail $s vss t $top}
+    foreach bank {pa na nb pb well} {
+        rbias::draw_rails $drawn($bank) [expr {[lindex [dict get $rbias::banks $bank] 2] eq "t" ? "b" : "t"}]
+    }
+    set top [expr {$y0(nb) + $h0(nb) + 2.24}]
     foreach k {0 1 2 3 4} {
-        rbias::rail $mr($k) vss t $top
         rbias::rail $mi($k) vss t $top
-    }
-    set bot [expr {$ypb + 0.28}]
-    foreach s [list $mkp $mo45 $mo67 $mrlf] {rbias::rail $s vdda b $bot}
-    foreach k {0 1 2 3 4} {
-        rbias::rail $ml($k) vdda b $bot
-        rbias::rail $mu($k) vdda b $bot
-    }
-    foreach {s y} [list $mks1 $yd1 $mkc $yd1 $mks2 $yd2 $mkn1 $yd2 $mks3 $yd3 $mkn2 $yd3] {
-        rbias::rail $s vss b [expr {$y + 0.28}]
-    }
-    foreach r [list $rvi $rref] {
-        lassign [lindex $r 0] k x1 y1 x2 y2
-        rbias::rect m1 $x1 [expr {$yna + 0.28}] $x2 $y1
+        rbias::rail $mu($k) vdda b [expr {$y0(pb) + 0.28}]
     }
 
     # LOCAL JUMPERS
-    rbias::jumper [rbias::term $mbc2 nbc lt] [rbias::term $mbc2 nbc t]
-    rbias::jumper [rbias::term $mo45 no1 lt] [rbias::term $mo45 no1 t]
-    rbias::jumper [rbias::term $mo89 no3 lb] [rbias::term $mo89 no3 b]
     foreach k {0 1 2 3 4} {
         rbias::jumper [rbias::term $mi($k) nbb$k rb] [rbias::term $mi($k) nbb$k b]
         rbias::jumper [rbias::term $mc($k) vbc$k b] [rbias::term $mi($k) vbc$k b]
@@ -1230,84 +1585,33 @@ proc draw_rbias {} {
         rbias::jumper [rbias::term $mc($k) b$k rt] [rbias::term $mi($k) b$k lt]
     }
 
-    # CHANNEL A
-    rbias::channel $ycha {vctrl ibcp nvt nc vsw nbc vdda vbc vbn nb na nsu nx nge nga vss}
-    foreach {s net kind} [list \
-            $msu1 nsu b $msu1 vss lt \
-            $mr34 na b $mr34 nb m2 $mr34 na rt \
-            $mbc1 vbc b $mbc1 na rt \
-            $mfix vbn b $mfix na lt $mfix na rt \
-            $mv45 nge b $mv45 nga b $mv45 nge rt \
-            $mv67 vbn b $mv67 nx m2 $mv67 nga lt \
-            $mv3 nvt t $mv3 nc rt \
-            $mv12 nga t $mv12 vctrl lt $mv12 nvt m2 $mv12 nx rb $mv12 nge b \
-            $mcp ibcp t $mcp nc rt \
-            $msw vsw t $msw nc rt \
-            $mr1 nb t $mr1 nc rt \
-            $mr2 na t $mr2 nc m2 $mr2 nb rb \
-            $msu2 nsu t $msu2 nb lt \
-            $msu3 na t $msu3 nsu lt \
-            $mbc2 nbc t \
-            $mds vbn t $mds vbc rt $mds vbn rb \
-            ] {
-        rbias::hook $s $net $kind
-    }
-    foreach {r a b} [list $rvi {} nx $rsw vsw vdda $rref {} nc $rbc vbc nbc] {
-        foreach net [list $a $b] t [lrange $r 0 1] {
-            if {$net eq ""} continue
-            rbias::reach $net [rbias::drop $t [dict get $rbias::tracks $net y]]
-        }
-    }
+    # CAPACITORS
+    # Cc over P bank A; Cnb and Cbt over the N banks, their bottom plates on
+    # the guard ring
+    set yc [expr {$y0(pa) + 1.0}]
+    set cc [rbias::mim Cc 5.2 $yc [expr {$yc + 7.0}] 1.9]
+    set ycnb [expr {$ycha - 0.9 - 2.0 - 32.0}]
+    set ycbt [expr {$y0(nb) + 1.5}]
+    if {$ycnb < $ycbt + 22.0} {error "rbias: the N banks are too low for Cnb and Cbt"}
+    set cnb [rbias::mim Cnb 6.6 $ycnb [expr {$ycnb + 16.0}] 2.6 0]
+    rbias::mim_vss 6.6 [list [expr {$ycnb + 10.0}] [expr {$ycnb + 23.0}]]
+    set cbt [rbias::mim Cbt 6.6 $ycbt [expr {$ycbt + 10.0}] 2.6 0]
+    rbias::mim_vss 6.6 [list [expr {$ycbt + 5.0}] [expr {$ycbt + 15.0}]]
 
-    # capacitor drops, left spine, right spine and input ports
-    # Cc lies over P row A, Cnb over the decaps; both reach channel A on Metal4.
-    set yc [expr {$ypa - 6.0}]
-    set ycnb [expr {$yd1 - 5.0}]
-    foreach {net x y} [list nga 3.3 [expr {$yc + 7.0}] nx 5.0 [expr {$yc - 1.0}] nb 4.0 [expr {$ycnb + 16.0}]] {
-        rbias::column $x $x $x $y [dict get $rbias::tracks $net y]
-    }
-    foreach {net x y} [list nga 3.3 [expr {$yc + 7.0}] nx 5.0 [expr {$yc - 1.0}] nb 4.0 [expr {$ycnb + 16.0}]] {
-        set yt [dict get $rbias::tracks $net y]
-        rbias::rect m4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $yt
-        rbias::via3 $x $yt
-        rbias::via2 $x $yt
-        rbias::reach $net $x
-    }
-    foreach {net x} {nc 0.7 vsw 1.4 vdda 2.3} {
-        rbias::via2 $x [dict get $rbias::tracks $net y]
-        rbias::reach $net $x
-    }
-    foreach {net x} [list vbn [expr {$xr + 0.8}] vbc [expr {$xr + 1.5}]] {
-        rbias::via2 $x [dict get $rbias::tracks $net y]
-        rbias::reach $net $x
-    }
-    foreach net {vctrl ibcp} {
-        rbias::reach $net 0.25
-        rbias::pin $net 0 0.5 [dict get $rbias::tracks $net y]
-    }
-    rbias::reach vss [rbias::drop [list t 8.0 [expr {$yna + 7.22}] 10.0 [expr {$yna + 7.52}]] [dict get $rbias::tracks vss y]]
+    # CHANNEL A
+    rbias::channel $ycha $nets_a
+    rbias::dive nga {*}[lrange $cc 0 1]
+    rbias::dive vdda {*}[lrange $cc 2 3]
+    rbias::dive nb {*}$cnb
+    rbias::draw_hooks [concat $drawn(pa) $drawn(na)]
+    set y [expr {$y0(na) + $h0(na) + 2.22}]
+    rbias::reach vss [rbias::drop [list t 8.0 $y 10.0 [expr {$y + 0.3}]] [dict get $rbias::tracks vss y]]
     set cha $rbias::tracks
 
     # CHANNEL B
-    rbias::channel $ychb {b4 b3 b2 b1 b0 nrep no1 no2 no3 vbp4 vbp3 vbp2 vbp1 vbp0 vbp vbn vbc vbc0 vbc1 vbc2 vbc3 vbc4 nrt not vsw nc vdda}
-    foreach {s net kind} [list \
-            $mo3 not b $mo3 nc rb \
-            $mo12 no1 b $mo12 no2 b $mo12 not m2 $mo12 nrep lt $mo12 vsw rb \
-            $mo89 no3 b $mo89 vbp m2 \
-            $mrin nrep t $mrin nrt b $mrin vdda rt \
-            $mrf nrt b $mrf vbc rb $mrf vbn rt \
-            $mo45 no1 t $mo45 no2 m2 $mo45 no2 rb \
-            $mo67 vbp t $mo67 no3 m2 $mo67 no1 lt $mo67 no2 rb \
-            $mrlf nrep t $mrlf vbp rt \
-            ] {
-        rbias::hook $s $net $kind
-    }
+    rbias::channel $ychb $nets_b
+    rbias::dive nbyp {*}$cbt
     foreach k {0 1 2 3 4} {
-        rbias::hook $mr($k) nrt b
-        rbias::hook $mr($k) vbc$k rb
-        rbias::hook $mr($k) vbn rt
-        rbias::hook $ml($k) nrep t
-        rbias::hook $ml($k) vbp$k rt
         rbias::hook $mp($k) vbp t
         rbias::hook $mp($k) vbp$k b
         rbias::hook $mc($k) vbc t
@@ -1320,19 +1624,46 @@ proc draw_rbias {} {
         rbias::hook $mt($k) vbc b
         rbias::hook $mt($k) vbc$k b
     }
-    rbias::reach vbp [rbias::drop [lindex $rkp 0] [dict get $rbias::tracks vbp y]]
-    rbias::direct [lindex $rkp 1] [rbias::term $mkp nkp rt]
+    rbias::draw_hooks [concat $drawn(nb) $drawn(pb) $drawn(well)]
+    if {$rows(well) ne ""} {
+        set y [expr {[lindex $ys(well) 0] + [lindex $rows(well) 0 0] + 2.22}]
+        rbias::reach vswf [rbias::drop [list t 8.0 $y 10.0 [expr {$y + 0.3}]] [dict get $rbias::tracks vswf y]]
+    }
+    set chb $rbias::tracks
 
-    # left spine, right spine and ports
-    foreach {net x} {nc 0.7 vsw 1.4 vdda 2.3} {
-        rbias::via2 $x [dict get $rbias::tracks $net y]
-        rbias::reach $net $x
+    # SPINES
+    # vdda on the left, joined to the first rings of both P banks; every other
+    # net of both channels on the right
+    set spines {}
+    set x [expr {$xr + 0.8}]
+    foreach net $nets_a {
+        if {$net in $nets_b && $net ni {vdda vss}} {
+            dict set spines $net $x
+            set x [expr {$x + 0.7}]
+        }
     }
-    set xe [expr {$xr + 2.5}]
-    foreach {net x} [list vbn [expr {$xr + 0.8}] vbc [expr {$xr + 1.5}]] {
-        rbias::via2 $x [dict get $rbias::tracks $net y]
+    set xe [expr {$x + 0.1}]
+    foreach {net x} [list vdda 2.3 {*}$spines] {
+        foreach channel {cha chb} {
+            set rbias::tracks [set $channel]
+            rbias::via2 $x [dict get $rbias::tracks $net y]
+            rbias::reach $net $x
+            set $channel $rbias::tracks
+        }
+        if {$net ne "vdda"} {
+            rbias::rect m3 [expr {$x - 0.105}] [dict get $chb $net y] [expr {$x + 0.105}] [dict get $cha $net y]
+        }
     }
-    foreach net {vbp4 vbp3 vbp2 vbp1 vbp0 vbp vbn vbc vbc0 vbc1 vbc2 vbc3 vbc4} {
+    rbias::rect m3 2.0 [expr {$y0(pb) + 3.0}] 2.6 [expr {$y0(pa) + 3.0}]
+    foreach y [list [expr {$y0(pb) + 3.0}] [expr {$y0(pa) + 3.0}]] {
+        rbias::rect m1 2.0 [expr {$y - 0.15}] 6.2 [expr {$y + 0.15}]
+        rbias::via1 2.3 $y
+        rbias::via2 2.3 $y
+    }
+
+    # PORTS
+    set rbias::tracks $chb
+    foreach net $pins_b {
         rbias::reach $net [expr {$xe - 0.25}]
         rbias::pin $net [expr {$xe - 0.5}] $xe [dict get $rbias::tracks $net y]
     }
@@ -1341,65 +1672,16 @@ proc draw_rbias {} {
         rbias::pin $net 0 0.5 [dict get $rbias::tracks $net y]
     }
     rbias::draw_tracks
-    set chb $rbias::tracks
     set rbias::tracks $cha
+    foreach net {vctrl ibcp} {
+        rbias::reach $net 0.25
+        rbias::pin $net 0 0.5 [dict get $rbias::tracks $net y]
+    }
     rbias::draw_tracks
-
-    # SPINES
-    foreach {net x} [list nc 0.7 vsw 1.4 vbn [expr {$xr + 0.8}] vbc [expr {$xr + 1.5}]] {
-        rbias::rect m3 [expr {$x - 0.105}] [dict get $chb $net y] [expr {$x + 0.105}] [dict get $cha $net y]
-    }
-    rbias::rect m3 2.0 [expr {$ypb + 3.0}] 2.6 [expr {$ypa + 3.0}]
-    foreach y [list [expr {$ypb + 3.0}] [expr {$ypa + 3.0}]] {
-        rbias::rect m1 2.0 [expr {$y - 0.15}] 6.2 [expr {$y + 0.15}]
-        rbias::via1 2.3 $y
-        rbias::via2 2.3 $y
-    }
-    foreach s [list $mks1 $mks2 $mks3] {
-        lassign [rbias::term $s vdda lt] k x1 y1 x2 y2
-        set y [expr {($y1 + $y2) / 2.0}]
-        rbias::via1 [expr {($x1 + $x2) / 2.0}] $y
-        rbias::rect m2 2.05 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-        rbias::via2 2.3 $y
-    }
-    foreach {s net x} [list $mkn1 vbn [expr {$xr + 0.8}] $mkn2 vbn [expr {$xr + 0.8}] $mkc vbc [expr {$xr + 1.5}]] {
-        lassign [rbias::term $s $net rt] k x1 y1 x2 y2
-        set y [expr {($y1 + $y2) / 2.0}]
-        rbias::via1 [expr {($x1 + $x2) / 2.0}] $y
-        rbias::rect m2 $x1 [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
-        rbias::via2 $x $y
-    }
-
-    # RAIL PORTS
-    foreach {net y} [list vdda [expr {$ypb + 3.76}] vss [expr {$ynb + 3.76}]] {
+    foreach {net y} [list vdda [expr {$y0(pb) + ($h0(pb) + 2.52) / 2}] vss [expr {$y0(nb) + ($h0(nb) + 2.52) / 2}]] {
         rbias::rect m1 [expr {$xr - 0.28}] [expr {$y - 0.5}] [expr {$xe - 0.2}] [expr {$y + 0.5}]
         foreach dy {-0.25 0.25} {rbias::via1 [expr {$xe - 0.5}] [expr {$y + $dy}]}
         rbias::pin $net [expr {$xe - 0.8}] $xe $y 0.5
-    }
-
-    # CAPACITORS
-    # Cc: nga on the top plate, nx below; Cnb: nb on the top plate, vss below
-    # vias to a bottom plate keep 0.81 um from the MIM
-    rbias::cmim 5.2 $yc 14 14
-    rbias::rect m5 4.6 [expr {$yc - 1.35}] 5.4 $yc
-    rbias::via4 5.0 [expr {$yc - 1.0}]
-    rbias::rect m6 2.6 [expr {$yc + 6.18}] 5.8 [expr {$yc + 7.82}]
-    rbias::rect m5 2.85 [expr {$yc + 6.55}] 3.75 [expr {$yc + 7.45}]
-    rbias::rect via5 2.99 [expr {$yc + 6.69}] 3.61 [expr {$yc + 7.31}]
-    rbias::via4 3.3 [expr {$yc + 7.0}]
-    rbias::cmim 6.6 $ycnb 32 32
-    set y [expr {$ycnb + 16.0}]
-    rbias::rect m6 3.2 [expr {$y - 0.82}] 7.2 [expr {$y + 0.82}]
-    rbias::rect m5 3.55 [expr {$y - 0.45}] 4.45 [expr {$y + 0.45}]
-    rbias::rect via5 3.69 [expr {$y - 0.31}] 4.31 [expr {$y + 0.31}]
-    rbias::via4 4.0 $y
-    foreach y [list [expr {$ycnb + 10.0}] [expr {$ycnb + 23.0}]] {
-        rbias::rect m5 5.3 [expr {$y - 0.35}] 6.1 [expr {$y + 0.35}]
-        rbias::via4 5.6 $y
-        rbias::via3 5.6 $y
-        rbias::via2 5.6 $y
-        rbias::via1 5.6 $y
-        rbias::rect m1 5.45 [expr {$y - 0.15}] 6.1 [expr {$y + 0.15}]
     }
 
     units {*}$saved

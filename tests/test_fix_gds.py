@@ -28,14 +28,24 @@ res.shapes(poly).insert(db.Box(0, 0, 500, 430))
 res.shapes(poly).insert(db.Box(0, 9150, 500, 9580))
 # a transistor gate in the top cell, which must stay without EXTBlock
 top.shapes(poly).insert(db.Box(0, 0, 130, 2000))
+# an rhigh, the same shapes with its mark on the body
+high = layout.create_cell("high")
+top.insert(db.CellInstArray(high.cell_index(), db.Trans(db.Point(20000, 0))))
+high.shapes(body).insert(db.Box(0, 430, 500, 20430))
+high.shapes(poly).insert(db.Box(0, 0, 500, 430))
+high.shapes(poly).insert(db.Box(0, 20430, 500, 20860))
+high.shapes(body).insert(db.Text("rhigh", db.Trans(db.Point(250, 5000))))
 if sys.argv[2] == "write":
     layout.write(sys.argv[3])
     sys.exit(0)
 count = fix_gds.fix(layout)
 ext = layout.layer(111, 0)
+nsd = layout.layer(7, 0)
 print(json.dumps({"count": count,
     "res": [[p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top] for p in db.Region(res.shapes(ext)).merged().each()],
-    "top": db.Region(top.shapes(ext)).count()}))
+    "top": db.Region(top.shapes(ext)).count(),
+    "nsd": {cell.name: [[p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top]
+                        for p in db.Region(cell.shapes(nsd)).each()] for cell in (top, res, high)}}))
 """
 
 
@@ -54,9 +64,15 @@ def probe(*args):
 
 def test_extblock_encloses_resistor_poly_by_0p18():
     result = json.loads(probe("fix"))
-    assert result["count"] == 1
+    assert result["count"] == 2
     # poly spans 0..500 by 0..9580 nm; EXTBlock 180 nm beyond on every side
     assert result["res"] == [[-180, -180, 680, 9760]]
+
+
+def test_nsd_covers_only_the_marked_rhigh():
+    result = json.loads(probe("fix"))
+    # poly of the rhigh spans 0..500 by 0..20860 nm; nSD as its pSD, 180 nm beyond
+    assert result["nsd"] == {"top": [], "res": [], "high": [[-180, -180, 680, 21040]]}
 
 
 def test_extblock_stays_off_plain_poly():
@@ -70,7 +86,7 @@ def test_file_round_trip(tmp_path):
     probe("write", str(gds))
     run = subprocess.run([python_exe(), str(FIX), str(gds), str(fixed)], capture_output=True, text=True)
     assert run.returncode == 0
-    assert "around 1 resistors" in run.stdout
+    assert "around 2 resistors" in run.stdout
     assert fixed.stat().st_size > gds.stat().st_size
 
 
