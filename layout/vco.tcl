@@ -647,8 +647,9 @@ namespace eval rbias {
     variable rows {}
 
     # DEVICES
-    # Kind, width and length in um, fingers, drain, gate and source, as in the
-    # schematic; bulks are on the bank's rail. Each finger is w / ng wide.
+    # Kind, width and length in um, fingers, drain, gate, source and bulk, as
+    # in the schematic; a bulk left out is the bank's rail. Each finger is
+    # w / ng wide.
     variable devices {
         Mr1 {n 32 2 16 nb nc vss}
         Mr2 {n 40 0.5 8 na nb nc}
@@ -659,22 +660,22 @@ namespace eval rbias {
         Msu3 {n 4 0.5 1 na nsu vss}
         Mcp {n 8.56 2 4 ibcp nc vss}
         Mfix {p 396 2 99 nfx na vdda}
-        Mfc {p 192 0.5 48 vbn ncp nfx}
+        Mfc {p 192 0.5 48 vbn ncp nfx nfx}
         Msw {n 4 2 2 vsw nc vss}
         Mbc1 {p 128 2 32 nbc1 na vdda}
-        Mbcc {p 64 0.5 16 vbc ncp nbc1}
+        Mbcc {p 64 0.5 16 vbc ncp nbc1 nbc1}
         Mbc2 {n 16 0.26 8 nbc nbc vss}
         Mcb1 {p 1 2 1 ncp ncp vdda}
         Mcb2 {n 4 2 2 ncp nc vss}
         Mv1 {n 10 1 2 nga vctrl nvt}
         Mv2 {n 10 1 2 nge nx nvt}
-        Mv3 {n 32 8 8 nvt nc vss}
+        Mv3 {n 24 8 6 nvt nc vss}
         Mv4 {p 4 1 2 nge nge vdda}
         Mv5 {p 4 1 2 nga nge vdda}
         Mv6 {p 80 2 16 nv6 nga vdda}
-        Mv6c {p 64 0.5 16 nx ncp nv6}
+        Mv6c {p 64 0.5 16 nx ncp nv6 nv6}
         Mv7 {p 240 2 48 nv7 nga vdda}
-        Mvc {p 128 0.5 32 vbn ncp nv7}
+        Mvc {p 128 0.5 32 vbn ncp nv7 nv7}
         Mdc {n 24 0.5 6 vbn vbc ndd}
         Mds {n 24 1 6 ndd vbn vss}
         Mo1 {n 20 2 4 no1 nrep not}
@@ -688,7 +689,7 @@ namespace eval rbias {
         Mo9 {n 8 0.5 2 vbp no3 vss}
         Mby {p 8 0.13 2 vsw nbyp vswf}
         Mbt {p 0.5 4 1 nbyp na vdda}
-        Mcf {p 200 10 40 vswf vdda vswf}
+        Mcf {p 200 10 40 vswf vdda vswf vswf}
         Mkp {p 50 8 10 vdda nkp vdda}
         Mkcp {p 40 5 8 vdda ncp vdda}
         Mka {p 100 20 20 vdda na vdda}
@@ -712,21 +713,22 @@ namespace eval rbias {
     # MIM CAPACITORS
     # Width, length, top and bottom plate
     variable mims {
-        Cc {14 14 nga vdda}
+        Cc {20 20 nga vdda}
         Cnb {32 32 nb vss}
         Cbt {20 20 nbyp vss}
     }
 
     # BANKS
     # Kind, channel, the side facing it and the rail, then the items in order:
-    # a device, a pair interleaved a b b a, a series pair, or a resistor. A
-    # resistor opens a row of its own kind where it no longer fits.
+    # a device, a pair interleaved a b b a, a series pair, or a resistor. On
+    # the rail "bulk" each strip sits in a well of its own, tied to its bulk.
     variable banks {
-        pa {p a b vdda {{pair Mv4 Mv5} Mv6 Mv7 Mv6c Mvc Mbc1 Mbcc Mr3 Mfix Mfc Msu1 Mcb1 Mbt Mkcp Mr4 Mka}}
+        pc {p a b bulk {Mv6c Mvc Mbcc Mfc}}
+        pa {p a b vdda {{pair Mv4 Mv5} Mv6 Mv7 Mbc1 Mr3 Mfix Msu1 Mcb1 Mbt Mkcp Mr4 Mka}}
         na {n a t vss {{pair Mv1 Mv2} Mv3 Mcp Msw Mcb2 Mr1 Mr2 Msu2 Msu3 Mbc2 {series Mdc Mds} Rsw Rbc Rvi Rref Mkn Mkc Mks}}
         nb {n b b vss {{pair Mo1 Mo2} Mo3 {pair Mo8 Mo9} Rkp Rf}}
         pb {p b t vdda {{pair Mo4 Mo5} {pair Mo6 Mo7} Mby Mkp}}
-        well {p b t vswf {Mcf}}
+        well {p b t bulk {Mcf}}
     }
 }
 
@@ -1006,7 +1008,7 @@ proc rbias::drop {term yt {xc ""}} {
     set ym [expr {($y1 + $y2) / 2.0}]
     set mid [expr {($x1 + $x2) / 2.0}]
     switch -glob $kind {
-        t - b {
+        t - b - ring {
             if {$lo eq ""} {set lo $x1; set hi $x2}
             if {$xc eq ""} {set xc [column $mid [expr {$lo + 0.15}] [expr {$hi - 0.15}] $ym $yt]}
             rect m1 [expr {min($x1, $xc - 0.15)}] $y1 [expr {max($x2, $xc + 0.15)}] $y2
@@ -1132,9 +1134,7 @@ proc rbias::rppd {x y w l b {ps 0.18} {layer pres}} {
 # Strips are placed left to right from the cursor of the current row
 proc rbias::start {kind y h} {
     variable row
-    variable rows
     set row [dict create kind $kind y $y h $h x 7.5]
-    lappend rows [list $kind $y $h]
 }
 
 # Bottom of the row above one of height h at y, sharing its guard ring edge
@@ -1200,7 +1200,9 @@ proc rbias::fet_item {w l seq hooks rails} {
 # drains on the rail take the far bus, any other drain the near bus and any
 # other source a Metal2 track; the gate strap runs on the near side.
 proc rbias::plain {name near far rail span} {
-    lassign [dev $name] kind w l ng d g s
+    lassign [dev $name] kind w l ng d g s bulk
+    set island [expr {$rail eq "bulk"}]
+    if {$island} {set rail $bulk}
     set wf [expr {$w / double($ng)}]
     set pitch [expr {$l + ($wf < 0.3 ? 0.44 : 0.38)}]
     set per [expr {max(1, int(($span - 0.3) / $pitch))}]
@@ -1226,7 +1228,14 @@ proc rbias::plain {name near far rail span} {
     set items {}
     for {set k 0} {$k < $parts} {incr k} {
         set n [expr {($ng * ($k + 1)) / $parts - ($ng * $k) / $parts}]
-        lappend items [fet_item $wf $l [fingers $d $g $s $n $droute $sroute $near] $hooks [lsort -unique $rails]]
+        set item [fet_item $wf $l [fingers $d $g $s $n $droute $sroute $near] $hooks [lsort -unique $rails]]
+        if {$island} {
+            # the well's ring reaches the channel from its near edge
+            dict lappend item hooks [list $bulk ring]
+            dict set item island $bulk
+            dict set item gap 2.5
+        }
+        lappend items $item
     }
     return $items
 }
@@ -1319,14 +1328,14 @@ proc rbias::plan {items x0 span} {
     set h 2.0
     set x $x0
     foreach item $items {
-        set width [dict get $item width]
+        set width [expr {[dict get $item width] + ([dict exists $item island] ? 2.8 : 0)}]
         if {$row ne "" && $x + $width > 7.5 + $span} {
             lappend rows [list [expr {ceil($h * 20) / 20.0}] $row]
             set row {}
             set h 2.0
             set x 7.5
         }
-        lappend row $item $x
+        lappend row $item [expr {$x + ([dict exists $item island] ? 1.4 : 0)}]
         set h [expr {max($h, [dict get $item height])}]
         set x [expr {$x + $width + [dict get $item gap]}]
     }
@@ -1335,16 +1344,29 @@ proc rbias::plan {items x0 span} {
 }
 
 # Draw a bank's rows at heights ys; returns {item drawn y h} for every item
-proc rbias::draw_bank {kind rows ys} {
+proc rbias::draw_bank {kind near rows ys} {
     set out {}
     foreach r $rows y $ys {
         lassign $r h row
         start $kind $y $h
+        set ring 0
         foreach {item x} $row {
-            if {[dict get $item type] eq "fet"} {
+            if {[dict exists $item island]} {
+                # a well of its own, 1.4 um around the strip
+                dict set rbias::row x $x
+                dict with item {set drawn [put $w $l $seq {t lr b lr} $gap]}
+                set x1 [expr {$x - 1.4}]
+                set x2 [expr {[dict get $drawn end] + 1.4}]
+                ring $kind $x1 $y $x2 [expr {$y + $h + 2.52}]
+                lappend rbias::ends [expr {$x2 - 1.1}]
+                set ye [expr {$near eq "b" ? $y : $y + $h + 2.22}]
+                dict lappend drawn [dict get $item island] [list ring [expr {$x1 + 0.02}] [expr {$ye + 0.02}] [expr {$x2 - 0.02}] [expr {$ye + 0.28}]]
+            } elseif {[dict get $item type] eq "fet"} {
+                set ring 1
                 dict set rbias::row x $x
                 dict with item {set drawn [put $w $l $seq {t lr b lr} $gap]}
             } else {
+                set ring 1
                 set ext [expr {[dict get $item b] >= 2 ? [dict get $item w] + 0.5 : 0}]
                 dict with item {set drawn [rppd [expr {$x + $ext + 0.43}] [expr {$y + 1.26}] $w $l $b 0.18 $layer]}
                 if {[dict get $item layer] eq "xres"} {
@@ -1358,6 +1380,7 @@ proc rbias::draw_bank {kind rows ys} {
             }
             lappend out [list $item $drawn $y $h]
         }
+        if {$ring} {lappend rbias::rows [list $kind $y $h]}
     }
     return $out
 }
@@ -1512,10 +1535,11 @@ proc draw_rbias {} {
     set span 205.0
     set band [expr {2 * [rbias::seq_width 1 0.13 {- - -}] + 3.0 + [rbias::seq_width 0.5 0.13 {- - - - -}] + 2.0}]
     set x0 [expr {7.5 + 5 * $band}]
-    foreach bank {pa na nb pb well} {
+    foreach bank {pc pa na nb pb well} {
         set rows($bank) [rbias::plan [rbias::items $bank $span] [expr {$bank in {nb pb} ? $x0 : 7.5}] $span]
     }
-    set nets_a [rbias::unique [concat {vctrl ibcp vdda vss nga nb} [rbias::plan_nets $rows(pa)] [rbias::plan_nets $rows(na)]]]
+    set nets_a [rbias::unique [concat {vctrl ibcp vdda vss nga nb} [rbias::plan_nets $rows(pc)] \
+        [rbias::plan_nets $rows(pa)] [rbias::plan_nets $rows(na)]]]
     # The ring side's pins take the top of channel B, just under the vss
     # port. Lower down, the top cell's line joining the replica outputs ran
     # into the vss strap.
@@ -1525,15 +1549,17 @@ proc draw_rbias {} {
     set nets_b [concat [lmap net $nets_b {expr {$net in $pins_b ? [continue] : $net}}] $pins_b]
 
     # HEIGHTS
-    # The well of Mcf sits apart below P bank B; N banks B and A share their
-    # guard rings.
+    # The wells of their own sit apart from P banks A and B; N banks B and A
+    # share their guard rings.
     lassign [rbias::stack_rows $rows(well) 0.6 1] ys(well) top
     lassign [rbias::stack_rows $rows(pb) [expr {$rows(well) eq "" ? 0.6 : $top + 2.5}] 1] ys(pb) top
     set ychb [expr {$top + 0.84}]
     lassign [rbias::stack_rows $rows(nb) [expr {$ychb + ([llength $nets_b] - 1) * 0.5 + 0.9}] 0] ys(nb) top
     lassign [rbias::stack_rows $rows(na) [expr {$top - 0.3}] 1] ys(na) top
     set ycha [expr {$top + 0.9}]
-    lassign [rbias::stack_rows $rows(pa) [expr {$ycha + ([llength $nets_a] - 1) * 0.5 + 1.14}] 0] ys(pa) top
+    set y [expr {$ycha + ([llength $nets_a] - 1) * 0.5 + 1.14}]
+    lassign [rbias::stack_rows $rows(pc) $y 0] ys(pc) top
+    lassign [rbias::stack_rows $rows(pa) [expr {$rows(pc) eq "" ? $y : $top + 2.5}] 0] ys(pa) top
     foreach bank {pa na nb pb} {
         set y0($bank) [lindex $ys($bank) 0]
         set h0($bank) [lindex $rows($bank) 0 0]
@@ -1557,8 +1583,9 @@ proc draw_rbias {} {
     }
 
     # BANKS
-    foreach bank {pa na nb pb well} {
-        set drawn($bank) [rbias::draw_bank [lindex [dict get $rbias::banks $bank] 0] $rows($bank) $ys($bank)]
+    foreach bank {pc pa na nb pb well} {
+        lassign [dict get $rbias::banks $bank] kind channel near
+        set drawn($bank) [rbias::draw_bank $kind $near $rows($bank) $ys($bank)]
     }
 
     # GUARD RINGS AND RAILS
@@ -1568,7 +1595,7 @@ proc draw_rbias {} {
         lassign $row kind y h
         rbias::ring $kind $xl $y $xr [expr {$y + $h + 2.52}]
     }
-    foreach bank {pa na nb pb well} {
+    foreach bank {pc pa na nb pb well} {
         rbias::draw_rails $drawn($bank) [expr {[lindex [dict get $rbias::banks $bank] 2] eq "t" ? "b" : "t"}]
     }
     set top [expr {$y0(nb) + $h0(nb) + 2.24}]
@@ -1603,7 +1630,7 @@ proc draw_rbias {} {
     rbias::dive nga {*}[lrange $cc 0 1]
     rbias::dive vdda {*}[lrange $cc 2 3]
     rbias::dive nb {*}$cnb
-    rbias::draw_hooks [concat $drawn(pa) $drawn(na)]
+    rbias::draw_hooks [concat $drawn(pc) $drawn(pa) $drawn(na)]
     set y [expr {$y0(na) + $h0(na) + 2.22}]
     rbias::reach vss [rbias::drop [list t 8.0 $y 10.0 [expr {$y + 0.3}]] [dict get $rbias::tracks vss y]]
     set cha $rbias::tracks
@@ -1625,10 +1652,6 @@ proc draw_rbias {} {
         rbias::hook $mt($k) vbc$k b
     }
     rbias::draw_hooks [concat $drawn(nb) $drawn(pb) $drawn(well)]
-    if {$rows(well) ne ""} {
-        set y [expr {[lindex $ys(well) 0] + [lindex $rows(well) 0 0] + 2.22}]
-        rbias::reach vswf [rbias::drop [list t 8.0 $y 10.0 [expr {$y + 0.3}]] [dict get $rbias::tracks vswf y]]
-    }
     set chb $rbias::tracks
 
     # SPINES
