@@ -660,10 +660,10 @@ namespace eval rbias {
         Msu3 {n 4 0.5 1 na nsu vss}
         Mcp {n 8.56 2 4 ibcp nc vss}
         Mfix {p 396 2 99 nfx na vdda}
-        Mfc {p 192 0.5 48 vbn ncp nfx nfx}
+        Mfc {p 192 0.5 48 vbn ncp nfx}
         Msw {n 4 2 2 vsw nc vss}
         Mbc1 {p 128 2 32 nbc1 na vdda}
-        Mbcc {p 64 0.5 16 vbc ncp nbc1 nbc1}
+        Mbcc {p 64 0.5 16 vbc ncp nbc1}
         Mbc2 {n 16 0.26 8 nbc nbc vss}
         Mcb1 {p 1 2 1 ncp ncp vdda}
         Mcb2 {n 4 2 2 ncp nc vss}
@@ -673,23 +673,20 @@ namespace eval rbias {
         Mv4 {p 4 1 2 nge nge vdda}
         Mv5 {p 4 1 2 nga nge vdda}
         Mv6 {p 80 2 16 nv6 nga vdda}
-        Mv6c {p 64 0.5 16 nx ncp nv6 nv6}
+        Mv6c {p 64 0.5 16 nx ncp nv6}
         Mv7 {p 240 2 48 nv7 nga vdda}
-        Mvc {p 128 0.5 32 vbn ncp nv7 nv7}
-        Mdc {n 24 0.5 6 vbn vbc ndd}
-        Mds {n 24 1 6 ndd vbn vss}
-        Mo1 {n 20 2 4 no1 nrep not}
-        Mo2 {n 20 2 4 no2 vswf not}
-        Mo3 {n 32 2 16 not nc vss}
+        Mvc {p 128 0.5 32 vbn ncp nv7}
+        Mdc {n 96 0.5 24 vbn vbc ndd}
+        Mds {n 96 1 24 ndd vbn vss}
+        Mo1 {n 5 0.5 1 no1 nrep not}
+        Mo2 {n 5 0.5 1 no2 vsw not}
+        Mo3 {n 16 2 8 not nc vss}
         Mo4 {p 8 0.5 2 no1 no1 vdda}
         Mo5 {p 8 0.5 2 no2 no2 vdda}
         Mo6 {p 8 0.5 2 vbp no1 vdda}
         Mo7 {p 8 0.5 2 no3 no2 vdda}
         Mo8 {n 8 0.5 2 no3 no3 vss}
         Mo9 {n 8 0.5 2 vbp no3 vss}
-        Mby {p 8 0.13 2 vsw nbyp vswf}
-        Mbt {p 0.5 4 1 nbyp na vdda}
-        Mcf {p 200 10 40 vswf vdda vswf vswf}
         Mkp {p 50 8 10 vdda nkp vdda}
         Mkcp {p 40 5 8 vdda ncp vdda}
         Mka {p 100 20 20 vdda na vdda}
@@ -706,8 +703,7 @@ namespace eval rbias {
         Rsw {0.5 19.1 4 vdda vsw pres}
         Rbc {2 10.5 0 vbc nbc pres}
         Rvi {2.2 24.2 4 nx vss pres}
-        Rkp {1 2 0 vbp nkp pres}
-        Rf {0.5 200 0 vsw vswf xres}
+        Rkp {1 1.3 0 vbp nkp pres}
     }
 
     # MIM CAPACITORS
@@ -715,7 +711,6 @@ namespace eval rbias {
     variable mims {
         Cc {20 20 nga vdda}
         Cnb {32 32 nb vss}
-        Cbt {20 20 nbyp vss}
     }
 
     # BANKS
@@ -723,12 +718,12 @@ namespace eval rbias {
     # a device, a pair interleaved a b b a, a series pair, or a resistor. On
     # the rail "bulk" each strip sits in a well of its own, tied to its bulk.
     variable banks {
-        pc {p a b bulk {Mv6c Mvc Mbcc Mfc}}
-        pa {p a b vdda {{pair Mv4 Mv5} Mv6 Mv7 Mbc1 Mr3 Mfix Msu1 Mcb1 Mbt Mkcp Mr4 Mka}}
+        pc {p a b bulk {}}
+        pa {p a b vdda {{pair Mv4 Mv5} Mv6 Mv6c Mv7 Mvc Mbc1 Mbcc Mr3 Mfix Mfc Msu1 Mcb1 Mkcp Mr4 Mka}}
         na {n a t vss {{pair Mv1 Mv2} Mv3 Mcp Msw Mcb2 Mr1 Mr2 Msu2 Msu3 Mbc2 {series Mdc Mds} Rsw Rbc Rvi Rref Mkn Mkc Mks}}
-        nb {n b b vss {{pair Mo1 Mo2} Mo3 {pair Mo8 Mo9} Rkp Rf}}
-        pb {p b t vdda {{pair Mo4 Mo5} {pair Mo6 Mo7} Mby Mkp}}
-        well {p b t bulk {Mcf}}
+        nb {n b b vss {{pair Mo1 Mo2} Mo3 {pair Mo8 Mo9} Rkp}}
+        pb {p b t vdda {{pair Mo4 Mo5} {pair Mo6 Mo7} Mkp}}
+        well {p b t bulk {}}
     }
 }
 
@@ -1245,7 +1240,7 @@ proc rbias::plain {name near far rail span} {
 proc rbias::pair_item {a b near far rail} {
     lassign [dev $a] kind wa la nga da ga sa
     lassign [dev $b] kind wb lb ngb db gb sb
-    if {$sa ne $sb || $nga != $ngb || $nga % 2 || $wa != $wb || $la != $lb} {
+    if {$sa ne $sb || $nga != $ngb || ($nga % 2 && $nga > 1) || $wa != $wb || $la != $lb} {
         error "rbias: $a and $b do not pair"
     }
     set rails {}
@@ -1259,7 +1254,11 @@ proc rbias::pair_item {a b near far rail} {
     }
     set gbside [expr {$gb eq $ga ? $near : $far}]
     if {$gb ne $ga} {lappend hooks [list $gb l$far]}
-    set seq [pair $da $near $ga $near $db 1 $gb $gbside $sa $sroute [expr {$nga / 2}]]
+    if {$nga == 1} {
+        set seq [list [list $da $near] [list $ga $near] [list $sa $sroute] [list $gb $gbside] [list $db 1]]
+    } else {
+        set seq [pair $da $near $ga $near $db 1 $gb $gbside $sa $sroute [expr {$nga / 2}]]
+    }
     return [list [fet_item [expr {$wa / double($nga)}] $la $seq $hooks $rails]]
 }
 
@@ -1545,7 +1544,7 @@ proc draw_rbias {} {
     # into the vss strap.
     set pins_b {nrep vbp4 vbp3 vbp2 vbp1 vbp0 vbp vbn vbc vbc0 vbc1 vbc2 vbc3 vbc4}
     set nets_b [rbias::unique [concat {b4 b3 b2 b1 b0} [rbias::plan_nets $rows(nb)] [rbias::plan_nets $rows(pb)] \
-        [rbias::plan_nets $rows(well)] {nbyp vswf vdda}]]
+        [rbias::plan_nets $rows(well)] [expr {[dict exists $rbias::mims Cbt] ? "nbyp" : ""}]]]
     set nets_b [concat [lmap net $nets_b {expr {$net in $pins_b ? [continue] : $net}}] $pins_b]
 
     # HEIGHTS
@@ -1618,12 +1617,14 @@ proc draw_rbias {} {
     set yc [expr {$y0(pa) + 1.0}]
     set cc [rbias::mim Cc 5.2 $yc [expr {$yc + 7.0}] 1.9]
     set ycnb [expr {$ycha - 0.9 - 2.0 - 32.0}]
-    set ycbt [expr {$y0(nb) + 1.5}]
-    if {$ycnb < $ycbt + 22.0} {error "rbias: the N banks are too low for Cnb and Cbt"}
     set cnb [rbias::mim Cnb 6.6 $ycnb [expr {$ycnb + 16.0}] 2.6 0]
     rbias::mim_vss 6.6 [list [expr {$ycnb + 10.0}] [expr {$ycnb + 23.0}]]
-    set cbt [rbias::mim Cbt 6.6 $ycbt [expr {$ycbt + 10.0}] 2.6 0]
-    rbias::mim_vss 6.6 [list [expr {$ycbt + 5.0}] [expr {$ycbt + 15.0}]]
+    if {[dict exists $rbias::mims Cbt]} {
+        set ycbt [expr {$y0(nb) + 1.5}]
+        if {$ycnb < $ycbt + 22.0} {error "rbias: the N banks are too low for Cnb and Cbt"}
+        set cbt [rbias::mim Cbt 6.6 $ycbt [expr {$ycbt + 10.0}] 2.6 0]
+        rbias::mim_vss 6.6 [list [expr {$ycbt + 5.0}] [expr {$ycbt + 15.0}]]
+    }
 
     # CHANNEL A
     rbias::channel $ycha $nets_a
@@ -1637,7 +1638,7 @@ proc draw_rbias {} {
 
     # CHANNEL B
     rbias::channel $ychb $nets_b
-    rbias::dive nbyp {*}$cbt
+    if {[dict exists $rbias::mims Cbt]} {rbias::dive nbyp {*}$cbt}
     foreach k {0 1 2 3 4} {
         rbias::hook $mp($k) vbp t
         rbias::hook $mp($k) vbp$k b
@@ -1669,6 +1670,7 @@ proc draw_rbias {} {
     foreach {net x} [list vdda 2.3 {*}$spines] {
         foreach channel {cha chb} {
             set rbias::tracks [set $channel]
+            if {![dict exists $rbias::tracks $net]} continue
             rbias::via2 $x [dict get $rbias::tracks $net y]
             rbias::reach $net $x
             set $channel $rbias::tracks
