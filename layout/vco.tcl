@@ -1703,7 +1703,9 @@ proc draw_rbias {} {
         rbias::pin $net 0 0.5 [dict get $rbias::tracks $net y]
     }
     rbias::draw_tracks
-    foreach {net y} [list vdda [expr {$y0(pb) + ($h0(pb) + 2.52) / 2}] vss [expr {$y0(nb) + ($h0(nb) + 2.52) / 2}]] {
+    # vdda above vss, as in the ring, so that the top cell's straps from the
+    # two ports do not cross
+    foreach {net y} [list vdda [expr {$y0(pa) + ($h0(pa) + 2.52) / 2}] vss [expr {$y0(nb) + ($h0(nb) + 2.52) / 2}]] {
         rbias::rect m1 [expr {$xr - 0.28}] [expr {$y - 0.5}] [expr {$xe - 0.2}] [expr {$y + 0.5}]
         foreach dy {-0.25 0.25} {rbias::via1 [expr {$xe - 0.5}] [expr {$y + $dy}]}
         rbias::pin $net [expr {$xe - 0.8}] $xe $y 0.5
