@@ -11,8 +11,11 @@ Ring and replica bias
 - model-kicked-ring-bias.rst: Model: kicked ring run with rbias in place
 - rbias-bias-swing.rst: rbias: ring frequency swings in the loop deck
 - rbias-diode-length.rst: rbias: a longer vbn diode changes k
+- rbias-layout-banks.rst: rbias layout: rows that fill themselves
 - rbias-layout-lvs.rst: rbias layout: first LVS runs
 - rbias-layout-mim-vias.rst: rbias layout: vias under the MIM bottom plates
+- rbias-layout-rail-ports.rst: vco layout: rbias's ports against the top cell's straps
+- rbias-layout-rhigh.rst: rbias layout: rhigh read back as rppd
 - rbias-layout-rppd.rst: rbias layout: bent rppd resistors
 - rbias-layout-vi-margin.rst: rbias layout: V-I loop margin after extraction
 - rbias-mirrors.rst: rbias: mirrors out of saturation

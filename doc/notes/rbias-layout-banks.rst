@@ -1,0 +1,29 @@
+rbias layout: rows that fill themselves
+=======================================
+
+Revision B makes rbias about three times larger than the first drawing: the
+reference core, Mfix and the V-I mirrors grew several times, every PMOS source
+from vdda has a cascode, and the gate lines and vbn and vbc have decaps of
+1.4 to 20 pF. The script now takes every device, resistor and capacitor from a
+table with its nets and places the strips in four banks of rows. Each bank
+fills its rows from the left, splits a device into strips that fit, and opens
+a row further from its channel when one is full, so a size changes by editing
+the table. Every link to a channel is found by the same column search as
+before. Four faults came up on the way, each in ``signoff run`` on an rbias
+scratch configuration (drawn checks) or in Magic itself.
+
+- A bent rppd of eight bends was taller than its row, and the kit's deck
+  reported 128 Rppd.c errors and Sal.e, Cnt.f, Gat.d and M1.b where its top
+  segment met the guard ring. A row now takes the height of its tallest item,
+  resistors included.
+- Magic stopped with "no free column" for the gate pads of the decaps in the
+  rows furthest from channel A: every strip at the left end of a row has its
+  pad at the same x, and the search gave a pad only 0.9 um. A strip with no bus
+  on its gate's side now offers the whole gate strap as a terminal, a left pad
+  may look 1.6 um to its left, a pad with no free column takes the strip's
+  other end, and the links with the narrowest terminals are drawn first.
+- With no device on vdda in channel B, the vdda spine still put a Via2 on an
+  empty track (M2.d, V2.c1). The spines now skip a channel without the net.
+- The guard ring of a PMOS cascode in a well of its own reached its channel
+  through a bus 0.02 um wider than the ring's Metal1, which left 17 notches
+  (M1.b). The terminal now has the ring's own Metal1 edges.
