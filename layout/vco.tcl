@@ -645,6 +645,7 @@ namespace eval rbias {
     variable used {}
     variable ports {}
     variable rows {}
+    variable turn {}
 
     # DEVICES
     # Kind, width and length in um, fingers, drain, gate, source and bulk, as
@@ -731,7 +732,14 @@ proc rbias::q {v} {
     return [expr {round($v * 200) / 200.0}]
 }
 
+# While turn holds a point x0 y0, shapes are mirrored about the diagonal
+# through it, which turns a resistor's segments upright.
 proc rbias::rect {layer x1 y1 x2 y2} {
+    variable turn
+    if {$turn ne ""} {
+        lassign $turn x0 y0
+        lassign [list [expr {$x0 + $y1 - $y0}] [expr {$y0 + $x1 - $x0}] [expr {$x0 + $y2 - $y0}] [expr {$y0 + $x2 - $x0}]] x1 y1 x2 y2
+    }
     box values [q [expr {min($x1, $x2)}]] [q [expr {min($y1, $y2)}]] \
         [q [expr {max($x1, $x2)}]] [q [expr {max($y1, $y2)}]]
     paint $layer
@@ -1297,8 +1305,12 @@ proc rbias::res_item {name rail} {
     foreach net [list $n0 $n1] end {0 1} {
         if {$net eq $rail} {lappend rails $end} else {lappend hooks [list $net $end]}
     }
-    return [list [dict create type res name $name w $w l $l b $b layer $layer \
-        width [expr {$body + 2 * $ext + 0.86}] height [expr {($b + 1) * ($w + 0.18) - 0.18}] \
+    # a wide resistor with bends stands upright where that makes it lower
+    set across [expr {$body + 2 * $ext + 0.86}]
+    set up [expr {($b + 1) * ($w + 0.18) - 0.18}]
+    set turn [expr {$up > 8.0 && $across < $up}]
+    return [list [dict create type res name $name w $w l $l b $b layer $layer turn $turn \
+        width [expr {$turn ? $up : $across}] height [expr {$turn ? $across : $up}] \
         gap 2.5 hooks $hooks rails $rails]]
 }
 
@@ -1367,7 +1379,22 @@ proc rbias::draw_bank {kind near rows ys} {
             } else {
                 set ring 1
                 set ext [expr {[dict get $item b] >= 2 ? [dict get $item w] + 0.5 : 0}]
-                dict with item {set drawn [rppd [expr {$x + $ext + 0.43}] [expr {$y + 1.26}] $w $l $b 0.18 $layer]}
+                if {[dict get $item turn]} {
+                    set x0 $x
+                    set y0 [expr {$y + 1.26 + $ext + 0.43}]
+                    set rbias::turn [list $x0 $y0]
+                    dict with item {set drawn [rppd $x0 $y0 $w $l $b 0.18 $layer]}
+                    set rbias::turn {}
+                    set heads {}
+                    foreach head [lrange $drawn 0 1] {
+                        lassign $head k x1 y1 x2 y2
+                        lappend heads [list $k [expr {$x0 + $y1 - $y0}] [expr {$y0 + $x1 - $x0}] \
+                            [expr {$x0 + $y2 - $y0}] [expr {$y0 + $x2 - $x0}]]
+                    }
+                    set drawn [list {*}$heads [expr {$x + [dict get $item width]}]]
+                } else {
+                    dict with item {set drawn [rppd [expr {$x + $ext + 0.43}] [expr {$y + 1.26}] $w $l $b 0.18 $layer]}
+                }
                 if {[dict get $item layer] eq "xres"} {
                     # marks it for fix_gds.py, which adds rhigh's nSD
                     set xm [q [expr {$x + $ext + 0.43 + 0.5}]]
