@@ -635,10 +635,11 @@ proc draw_vco {} {
 # sits on its channel track, so its height follows the rows; after the call
 # rbias::ports holds every stub's y.
 #
-# The devices sit in four banks of rows around two channels of Metal2 tracks:
-# from the bottom P bank B, channel B, N bank B, N bank A, channel A and
-# P bank A. Each bank fills its rows left to right and opens a row further
-# from its channel when one is full, so sizes change by editing the tables.
+# The devices sit in banks of rows around two channels of Metal2 tracks, from
+# the bottom: PMOS in wells of their own, P bank B, channel B, N bank B,
+# N bank A, channel A, PMOS in wells of their own and P bank A. Each bank
+# fills its rows left to right and opens a row further from its channel when
+# one is full, so sizes change by editing the tables.
 
 namespace eval rbias {
     variable tracks {}
