@@ -1586,7 +1586,7 @@ proc draw_rbias {} {
     set ycha [expr {$top + 0.9}]
     set y [expr {$ycha + ([llength $nets_a] - 1) * 0.5 + 1.14}]
     lassign [rbias::stack_rows $rows(pc) $y 0] ys(pc) top
-    lassign [rbias::stack_rows $rows(pa) [expr {$rows(pc) eq "" ? $y : $top + 2.5}] 0] ys(pa) top
+    lassign [rbias::stack_rows $rows(pa) [expr {$rows(pc) eq "" ? $y : $top + 2.5}] 0] ys(pa) toppa
     foreach bank {pa na nb pb} {
         set y0($bank) [lindex $ys($bank) 0]
         set h0($bank) [lindex $rows($bank) 0 0]
@@ -1640,9 +1640,9 @@ proc draw_rbias {} {
     }
 
     # CAPACITORS
-    # Cc over P bank A; Cnb and Cbt over the N banks, their bottom plates on
-    # the guard ring
-    set yc [expr {$y0(pa) + 1.0}]
+    # Cc over P bank A, below its top; Cnb and Cbt over the N banks, their
+    # bottom plates on the guard ring
+    set yc [expr {max($ycha + 1.0, min($y0(pa) + 1.0, $toppa - [lindex [dict get $rbias::mims Cc] 1] - 1.0))}]
     set cc [rbias::mim Cc 5.2 $yc [expr {$yc + 7.0}] 1.9]
     set ycnb [expr {$ycha - 0.9 - 2.0 - 32.0}]
     set cnb [rbias::mim Cnb 6.6 $ycnb [expr {$ycnb + 16.0}] 2.6 0]
