@@ -662,10 +662,10 @@ namespace eval rbias {
         Msu3 {n 4 0.5 1 na nsu vss}
         Mcp {n 8.56 2 4 ibcp nc vss}
         Mfix {p 396 2 99 nfx na vdda}
-        Mfc {p 192 0.5 48 vbn ncp nfx}
+        Mfc {p 192 0.5 48 vbn ncp nfx nfx}
         Msw {n 4 2 2 vsw nc vss}
         Mbc1 {p 128 2 32 nbc1 na vdda}
-        Mbcc {p 64 0.5 16 vbc ncp nbc1}
+        Mbcc {p 64 0.5 16 vbc ncp nbc1 nbc1}
         Mbc2 {n 16 0.26 8 nbc nbc vss}
         Mcb1 {p 1 2 1 ncp ncp vdda}
         Mcb2 {n 4 2 2 ncp nc vss}
@@ -674,10 +674,10 @@ namespace eval rbias {
         Mv3 {n 24 8 6 nvt nc vss}
         Mv4 {p 4 1 2 nge nge vdda}
         Mv5 {p 4 1 2 nga nge vdda}
-        Mv6 {p 80 2 16 nv6 nga vdda}
-        Mv6c {p 64 0.5 16 nx ncp nv6}
-        Mv7 {p 240 2 48 nv7 nga vdda}
-        Mvc {p 128 0.5 32 vbn ncp nv7}
+        Mv6 {p 80 1 16 nv6 nga vdda}
+        Mv6c {p 64 0.5 16 nx ncp nv6 nv6}
+        Mv7 {p 240 1 48 nv7 nga vdda}
+        Mvc {p 128 0.5 32 vbn ncp nv7 nv7}
         Mdc {n 96 0.5 24 vbn vbc ndd}
         Mds {n 96 1 24 ndd vbn vss}
         Mo1 {n 5 0.5 1 no1 nrep not}
@@ -691,8 +691,7 @@ namespace eval rbias {
         Mo9 {n 8 0.5 2 vbp no3 vss}
         Mkp {p 50 8 10 vdda nkp vdda}
         Mkcp {p 40 5 8 vdda ncp vdda}
-        Mka {p 100 20 20 vdda na vdda}
-        Mkn {n 160 10 32 vss vbn vss}
+        Mkn {n 80 10 16 vss vbn vss}
         Mkc {n 160 10 32 vss vbc vss}
         Mks {n 50 30 10 vss vdda vss}
     }
@@ -711,7 +710,7 @@ namespace eval rbias {
     # MIM CAPACITORS
     # Width, length, top and bottom plate
     variable mims {
-        Cc {20 20 nga vdda}
+        Cc {50 50 nga vdda}
         Cnb {32 32 nb vss}
     }
 
@@ -720,8 +719,8 @@ namespace eval rbias {
     # a device, a pair interleaved a b b a, a series pair, or a resistor. On
     # the rail "bulk" each strip sits in a well of its own, tied to its bulk.
     variable banks {
-        pc {p a b bulk {}}
-        pa {p a b vdda {{pair Mv4 Mv5} Mv6 Mv6c Mv7 Mvc Mbc1 Mbcc Mr3 Mfix Mfc Msu1 Mcb1 Mkcp Mr4 Mka}}
+        pc {p a b bulk {Mv6c Mvc Mbcc Mfc}}
+        pa {p a b vdda {{pair Mv4 Mv5} Mv6 Mv7 Mbc1 Mr3 Mfix Msu1 Mcb1 Mkcp Mr4}}
         na {n a t vss {{pair Mv1 Mv2} Mv3 Mcp Msw Mcb2 Mr1 Mr2 Msu2 Msu3 Mbc2 {series Mdc Mds} Rsw Rbc Rvi Rref Mkn Mkc Mks}}
         nb {n b b vss {{pair Mo1 Mo2} Mo3 {pair Mo8 Mo9} Rkp}}
         pb {p b t vdda {{pair Mo4 Mo5} {pair Mo6 Mo7} Mkp}}
