@@ -1248,7 +1248,7 @@ proc rbias::plain {name near far rail span} {
 proc rbias::pair_item {a b near far rail} {
     lassign [dev $a] kind wa la nga da ga sa
     lassign [dev $b] kind wb lb ngb db gb sb
-    if {$sa ne $sb || $nga != $ngb || ($nga % 2 && $nga > 1) || $wa != $wb || $la != $lb} {
+    if {$sa ne $sb || $nga != $ngb || $wa != $wb || $la != $lb} {
         error "rbias: $a and $b do not pair"
     }
     set rails {}
@@ -1262,10 +1262,10 @@ proc rbias::pair_item {a b near far rail} {
     }
     set gbside [expr {$gb eq $ga ? $near : $far}]
     if {$gb ne $ga} {lappend hooks [list $gb l$far]}
-    if {$nga == 1} {
-        set seq [list [list $da $near] [list $ga $near] [list $sa $sroute] [list $gb $gbside] [list $db 1]]
-    } else {
-        set seq [pair $da $near $ga $near $db 1 $gb $gbside $sa $sroute [expr {$nga / 2}]]
+    # an odd finger of each at the right end
+    set seq [pair $da $near $ga $near $db 1 $gb $gbside $sa $sroute [expr {$nga / 2}]]
+    if {$nga % 2} {
+        lappend seq [list $ga $near] [list $sa $sroute] [list $gb $gbside] [list $db 1]
     }
     return [list [fet_item [expr {$wa / double($nga)}] $la $seq $hooks $rails]]
 }
