@@ -663,7 +663,7 @@ namespace eval rbias {
         Mcp {n 8.56 2 4 ibcp nc vss}
         Mfix {p 396 2 99 nfx na vdda}
         Mfc {p 192 0.5 48 vbn ncp nfx nfx}
-        Msw {n 4 2 2 vsw nc vss}
+        Msw {n 64 2 32 vsw nc vss}
         Mbc1 {p 128 2 32 nbc1 na vdda}
         Mbcc {p 64 0.5 16 vbc ncp nbc1 nbc1}
         Mbc2 {n 16 0.26 8 nbc nbc vss}
@@ -680,9 +680,9 @@ namespace eval rbias {
         Mvc {p 128 0.5 32 vbn ncp nv7 nv7}
         Mdc {n 96 0.5 24 vbn vbc ndd}
         Mds {n 96 1 24 ndd vbn vss}
-        Mo1 {n 5 0.5 1 no1 nrep not}
-        Mo2 {n 5 0.5 1 no2 vsw not}
-        Mo3 {n 16 2 8 not nc vss}
+        Mo1 {n 20 2 4 no1 nrep not}
+        Mo2 {n 20 2 4 no2 vswf not}
+        Mo3 {n 32 2 16 not nc vss}
         Mo4 {p 8 0.5 2 no1 no1 vdda}
         Mo5 {p 8 0.5 2 no2 no2 vdda}
         Mo6 {p 8 0.5 2 vbp no1 vdda}
@@ -690,6 +690,14 @@ namespace eval rbias {
         Mo8 {n 8 0.5 2 no3 no3 vss}
         Mo9 {n 8 0.5 2 vbp no3 vss}
         Mkp {p 50 8 10 vdda nkp vdda}
+        Mby {p 16 0.13 4 vsw nbyp vswf}
+        Mbn {n 8 0.13 2 vsw nbypn vswf}
+        Mbip {p 0.5 0.13 1 nbypn nbyp vdda}
+        Mbin {n 0.5 0.13 1 nbypn nbyp vss}
+        Mbr {n 1 0.5 1 nbyp nsu vss}
+        Mbs {n 0.15 10 1 nbyp nc vss}
+        Mbt {p 0.3 1 1 nbyp nb vdda}
+        Mcf {p 200 10 40 vswf vdda vswf vswf}
         Mkcp {p 40 5 8 vdda ncp vdda}
         Mkn {n 80 10 16 vss vbn vss}
         Mkc {n 160 10 32 vss vbc vss}
@@ -701,10 +709,11 @@ namespace eval rbias {
     # rppd, xres for rhigh)
     variable resistors {
         Rref {6.3 8.72 4 nc vss pres}
-        Rsw {0.5 19.1 4 vdda vsw pres}
+        Rsw {1 12 0 vdda vsw pres}
         Rbc {2 10.5 0 vbc nbc pres}
         Rvi {2.2 24.2 4 nx vss pres}
-        Rkp {1 1.3 0 vbp nkp pres}
+        Rkp {1 2 0 vbp nkp pres}
+        Rf {0.5 200 0 vsw vswf xres}
     }
 
     # MIM CAPACITORS
@@ -712,6 +721,7 @@ namespace eval rbias {
     variable mims {
         Cc {50 50 nga vdda}
         Cnb {32 32 nb vss}
+        Cbt {30 30 nbyp vss}
     }
 
     # BANKS
@@ -720,11 +730,11 @@ namespace eval rbias {
     # the rail "bulk" each strip sits in a well of its own, tied to its bulk.
     variable banks {
         pc {p a b bulk {Mv6c Mvc Mbcc Mfc}}
-        pa {p a b vdda {{pair Mv4 Mv5} Mv6 Mv7 Mbc1 Mr3 Mfix Msu1 Mcb1 Mkcp Mr4}}
-        na {n a t vss {{pair Mv1 Mv2} Mv3 Mcp Msw Mcb2 Mr1 Mr2 Msu2 Msu3 Mbc2 {series Mdc Mds} Rsw Rbc Rvi Rref Mkn Mkc Mks}}
-        nb {n b b vss {{pair Mo1 Mo2} Mo3 {pair Mo8 Mo9} Rkp}}
-        pb {p b t vdda {{pair Mo4 Mo5} {pair Mo6 Mo7} Mkp}}
-        well {p b t bulk {}}
+        pa {p a b vdda {{pair Mv4 Mv5} Mv6 Mv7 Mbc1 Mr3 Mfix Msu1 Mcb1 Mbt Mkcp Mr4}}
+        na {n a t vss {{pair Mv1 Mv2} Mv3 Mcp Msw Mcb2 Mr1 Mr2 Msu2 Msu3 Mbr Mbs Mbc2 {series Mdc Mds} Rsw Rbc Rvi Rref Mkn Mkc Mks}}
+        nb {n b b vss {{pair Mo1 Mo2} Mo3 {pair Mo8 Mo9} Mbn Mbin Rkp Rf}}
+        pb {p b t vdda {{pair Mo4 Mo5} {pair Mo6 Mo7} Mby Mbip Mkp}}
+        well {p b t bulk {Mcf}}
     }
 }
 
