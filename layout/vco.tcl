@@ -644,6 +644,8 @@ proc draw_vco {} {
 namespace eval rbias {
     variable tracks {}
     variable used {}
+    variable stubs {}
+    variable right 0.0
     variable ports {}
     variable rows {}
     variable turn {}
@@ -973,12 +975,16 @@ proc rbias::jumper {t1 t2} {
 
 # CHANNELS
 # Metal2 tracks, one a net, 0.5 um apart upwards from y. Links reach them on
-# Metal3 columns at least 0.5 um from any other column they overlap.
+# Metal3 columns at least 0.5 um from any other column they overlap, and
+# leave their terminals on Metal2 pieces (stubs) that keep clear of each
+# other.
 proc rbias::channel {y nets} {
     variable tracks
     variable used
+    variable stubs
     set tracks {}
     set used {}
+    set stubs {}
     foreach net $nets {
         dict set tracks $net y $y
         dict set tracks $net xs {}
@@ -994,8 +1000,11 @@ proc rbias::reach {net x} {
     dict set tracks $net xs $xs
 }
 
-proc rbias::column {target lo hi ya yb} {
+# A free column between lo and hi nearest target. With sy, its stub at that
+# height runs from sx (or only under its own via) to the column.
+proc rbias::column {target lo hi ya yb {sy ""} {sx ""}} {
     variable used
+    variable stubs
     set y1 [expr {min($ya, $yb) - 0.35}]
     set y2 [expr {max($ya, $yb) + 0.35}]
     for {set k 0} {$k <= 200} {incr k} {
@@ -1006,8 +1015,17 @@ proc rbias::column {target lo hi ya yb} {
                 lassign $u ux uy1 uy2
                 if {abs($ux - $x) < 0.5 && $uy1 < $y2 && $uy2 > $y1} {set free 0; break}
             }
+            if {$free && $sy ne ""} {
+                set a [expr {min($x, $sx eq "" ? $x : $sx) - 0.14}]
+                set b [expr {max($x, $sx eq "" ? $x : $sx) + 0.14}]
+                foreach u $stubs {
+                    lassign $u uy ua ub
+                    if {abs($uy - $sy) < 0.5 && $ua < $b + 0.22 && $ub > $a - 0.22} {set free 0; break}
+                }
+            }
             if {$free} {
                 lappend used [list $x $y1 $y2]
+                if {$sy ne ""} {lappend stubs [list $sy $a $b]}
                 return [q $x]
             }
         }
@@ -1023,7 +1041,7 @@ proc rbias::drop {term yt {xc ""}} {
     switch -glob $kind {
         t - b - ring {
             if {$lo eq ""} {set lo $x1; set hi $x2}
-            if {$xc eq ""} {set xc [column $mid [expr {$lo + 0.15}] [expr {$hi - 0.15}] $ym $yt]}
+            if {$xc eq ""} {set xc [column $mid [expr {$lo + 0.15}] [expr {$hi - 0.15}] $ym $yt $ym]}
             rect m1 [expr {min($x1, $xc - 0.15)}] $y1 [expr {max($x2, $xc + 0.15)}] $y2
             via1 $xc $ym
         }
@@ -1032,18 +1050,17 @@ proc rbias::drop {term yt {xc ""}} {
             rect m2 [expr {min($x1, $xc - 0.25)}] $y1 [expr {max($x2, $xc + 0.25)}] $y2
         }
         g* {
-            if {$xc eq ""} {set xc [column $mid [expr {$x1 + 0.2}] [expr {$x2 - 0.2}] $ym $yt]}
+            if {$xc eq ""} {set xc [column $mid [expr {$x1 + 0.2}] [expr {$x2 - 0.2}] $ym $yt $ym]}
             rect pc [expr {$xc - 0.08}] [expr {$ym - 0.08}] [expr {$xc + 0.08}] [expr {$ym + 0.08}]
             rect m1 [expr {$xc - 0.15}] $y1 [expr {$xc + 0.15}] $y2
             via1 $xc $ym
         }
         l* - r* {
-            if {[string index $kind 0] eq "l"} {
-                set lo [expr {max($mid - 1.6, 6.5)}]; set hi $mid
-            } else {
-                set lo $mid; set hi [expr {$mid + 0.9}]
-            }
-            if {$xc eq ""} {set xc [column $mid $lo $hi $ym $yt]}
+            # either way along the strap's height, clear of other stubs
+            variable right
+            set lo [expr {max($mid - 3.0, 6.5)}]
+            set hi [expr {min($mid + 3.0, $right - 0.6)}]
+            if {$xc eq ""} {set xc [column $mid $lo $hi $ym $yt $ym $mid]}
             via1 $mid $ym
             rect m2 [expr {min($mid, $xc) - 0.14}] [expr {$ym - 0.15}] [expr {max($mid, $xc) + 0.14}] [expr {$ym + 0.15}]
         }
@@ -1350,11 +1367,17 @@ proc rbias::plan {items x0 span} {
     set x $x0
     foreach item $items {
         set width [expr {[dict get $item width] + ([dict exists $item island] ? 2.8 : 0)}]
-        if {$row ne "" && $x + $width > 7.5 + $span} {
+        # a new row where the item does not fit, or where an item over 8 um
+        # tall (a resistor with bends) and short strips would meet, so that
+        # short strips keep short buses
+        set tall [dict get $item height]
+        if {$row ne "" && ($x + $width > 7.5 + $span || ($tall > 8.0) != ($h > 8.0))} {
             lappend rows [list [expr {ceil($h * 20) / 20.0}] $row]
             set row {}
             set h 2.0
-            set x 7.5
+            # rows start 0.6 um apart in turn and 3 um in from the guard ring,
+            # so that the gate pads at their left ends find columns
+            set x [expr {10.5 + 0.6 * ([llength $rows] % 4)}]
         }
         lappend row $item [expr {$x + ([dict exists $item island] ? 1.4 : 0)}]
         set h [expr {max($h, [dict get $item height])}]
@@ -1364,9 +1387,11 @@ proc rbias::plan {items x0 span} {
     return $rows
 }
 
-# Draw a bank's rows at heights ys; returns {item drawn y h} for every item
+# Draw a bank's rows at heights ys; returns {item drawn y h row} for every
+# item
 proc rbias::draw_bank {kind near rows ys} {
     set out {}
+    set index 0
     foreach r $rows y $ys {
         lassign $r h row
         start $kind $y $h
@@ -1414,9 +1439,10 @@ proc rbias::draw_bank {kind near rows ys} {
                 }
                 lappend rbias::ends [lindex $drawn 2]
             }
-            lappend out [list $item $drawn $y $h]
+            lappend out [list $item $drawn $y $h $index]
         }
         if {$ring} {lappend rbias::rows [list $kind $y $h]}
+        incr index
     }
     return $out
 }
@@ -1442,34 +1468,38 @@ proc rbias::draw_rails {drawn far} {
 }
 
 # Hooks of drawn items to the current channel, those with the fewest free
-# columns first: gate pads and resistor heads, then by the width of their
-# terminal, the longest links first. A gate pad without a free column tries
-# the strip's other end.
+# columns first, by the width of their terminal (6 um for a gate pad or a
+# resistor head, which may take a column up to 3 um to either side), the
+# shortest links first. A gate pad without a free column tries the strip's
+# other end.
 proc rbias::draw_hooks {drawn} {
     variable tracks
     set jobs {}
     foreach entry $drawn {
-        lassign $entry item strip y
+        lassign $entry item strip y h index
         foreach hook [dict get $item hooks] {
             lassign $hook net kind
+            # gate pads alternate between the left and right ends, row by row
+            if {[string match {l[tb]} $kind] && $index % 2} {set kind r[string index $kind 1]}
             if {[dict get $item type] eq "res"} {
-                set width 1.0
-            } elseif {[string match {l[tb]} $kind]} {
-                set width 1.0
+                set width 6.0
+            } elseif {[string match {[lr][tb]} $kind]} {
+                set width 6.0
             } else {
                 lassign [term $strip $net $kind] k x1 y1 x2 y2 lo hi
                 if {$lo ne ""} {set x1 $lo; set x2 $hi}
                 set width [expr {$x2 - $x1}]
             }
-            lappend jobs [list $width [expr {-abs($y - [dict get $tracks $net y])}] $item $strip $net $kind]
+            lappend jobs [list $width [expr {abs($y - [dict get $tracks $net y])}] $item $strip $net $kind]
         }
     }
     foreach job [lsort -index 0 -real [lsort -index 1 -real $jobs]] {
         lassign $job width distance item strip net kind
         if {[dict get $item type] eq "res"} {
             reach $net [drop [lindex $strip $kind] [dict get $tracks $net y]]
-        } elseif {[string match {l[tb]} $kind]} {
-            if {[catch {hook $strip $net $kind}]} {hook $strip $net r[string index $kind 1]}
+        } elseif {[string match {[lr][tb]} $kind]} {
+            set other [expr {[string index $kind 0] eq "l" ? "r" : "l"}][string index $kind 1]
+            if {[catch {hook $strip $net $kind}]} {hook $strip $net $other}
         } else {
             hook $strip $net $kind
         }
@@ -1572,7 +1602,7 @@ proc draw_rbias {} {
     set band [expr {2 * [rbias::seq_width 1 0.13 {- - -}] + 3.0 + [rbias::seq_width 0.5 0.13 {- - - - -}] + 2.0}]
     set x0 [expr {7.5 + 5 * $band}]
     foreach bank {pc pa na nb pb well} {
-        set rows($bank) [rbias::plan [rbias::items $bank $span] [expr {$bank in {nb pb} ? $x0 : 7.5}] $span]
+        set rows($bank) [rbias::plan [rbias::items $bank $span] [expr {$bank in {nb pb} ? $x0 : 10.5}] $span]
     }
     set nets_a [rbias::unique [concat {vctrl ibcp vdda vss nga nb} [rbias::plan_nets $rows(pc)] \
         [rbias::plan_nets $rows(pa)] [rbias::plan_nets $rows(na)]]]
@@ -1627,6 +1657,7 @@ proc draw_rbias {} {
     # GUARD RINGS AND RAILS
     set xl 6.0
     set xr [expr {[tcl::mathfunc::max {*}$rbias::ends] + 1.1}]
+    set rbias::right $xr
     foreach row [rbias::unique $rbias::rows] {
         lassign $row kind y h
         rbias::ring $kind $xl $y $xr [expr {$y + $h + 2.52}]
