@@ -9,7 +9,7 @@ table with its nets and places the strips in four banks of rows. Each bank
 fills its rows from the left, splits a device into strips that fit, and opens
 a row further from its channel when one is full, so a size changes by editing
 the table. Every link to a channel is found by the same column search as
-before. Four faults came up on the way, each in ``signoff run`` on an rbias
+before. Five faults came up on the way, each in ``signoff run`` on an rbias
 scratch configuration (drawn checks) or in Magic itself.
 
 - A bent rppd of eight bends was taller than its row, and the kit's deck
@@ -19,9 +19,18 @@ scratch configuration (drawn checks) or in Magic itself.
 - Magic stopped with "no free column" for the gate pads of the decaps in the
   rows furthest from channel A: every strip at the left end of a row has its
   pad at the same x, and the search gave a pad only 0.9 um. A strip with no bus
-  on its gate's side now offers the whole gate strap as a terminal, a left pad
-  may look 1.6 um to its left, a pad with no free column takes the strip's
-  other end, and the links with the narrowest terminals are drawn first.
+  on its gate's side now offers the whole gate strap as a terminal. With the
+  replica's filter and the larger reference core, P bank A grew to seven rows
+  and N bank A to eight, and the search failed again for single-finger
+  devices and for pads at the left ends of rows, whose columns all crossed the
+  same few microns. The links are now drawn narrowest terminal first, a gate
+  pad may take a column up to 3 um to either side as long as its Metal2 stub
+  keeps clear of every other stub at that height, the pads alternate between
+  the left and right ends row by row, and the rows start 3 um in from the guard
+  ring, 0.6 um apart in turn.
+- Short strips placed in the row of an upright resistor, 20.5 um tall, had
+  buses 18 um from their diffusion. Items over 8 um tall now share rows only
+  with each other.
 - With no device on vdda in channel B, the vdda spine still put a Via2 on an
   empty track (M2.d, V2.c1). The spines now skip a channel without the net.
 - The guard ring of a PMOS cascode in a well of its own reached its channel
