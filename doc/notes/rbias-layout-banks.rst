@@ -20,14 +20,14 @@ scratch configuration (drawn checks) or in Magic itself.
   rows furthest from channel A: every strip at the left end of a row has its
   pad at the same x, and the search gave a pad only 0.9 um. A strip with no bus
   on its gate's side now offers the whole gate strap as a terminal. With the
-  replica's filter and the larger reference core, P bank A grew to seven rows
-  and N bank A to eight, and the search failed again for single-finger
-  devices and for pads at the left ends of rows, whose columns all crossed the
-  same few microns. The links are now drawn narrowest terminal first, a gate
-  pad may take a column up to 3 um to either side as long as its Metal2 stub
-  keeps clear of every other stub at that height, the pads alternate between
-  the left and right ends row by row, and the rows start 3 um in from the guard
-  ring, 0.6 um apart in turn.
+  replica's filter and the larger reference core, P bank A and its cascode wells
+  grew to seven rows and N bank A to eight, and the search failed again for
+  single-finger devices and for pads at the left ends of rows, whose columns all
+  crossed the same few microns. The links are now drawn narrowest terminal
+  first, a gate pad may take a column up to 3 um to either side as long as its
+  Metal2 stub keeps clear of every other stub at that height, the pads
+  alternate between the left and right ends row by row, and the rows start
+  3 um in from the guard ring, 0.6 um apart in turn.
 - Short strips placed in the row of an upright resistor, 20.5 um tall, had
   buses 18 um from their diffusion. Items over 8 um tall now share rows only
   with each other.
