@@ -704,6 +704,8 @@ set band_nets {s1p s1n s2p s2n s3p s3n s4p s4n}
 
 # Replica cells, left of the ring in this order, their inputs on the rails.
 set replica_nets {
+    xr1 {inp vdda inn vss outp nrepx outn nrep}
+    xr2 {inp vdda inn vss outp nrepx outn nrep}
 }
 
 # Middle and layer of a labelled pin of a cell, in the cell's own frame.
