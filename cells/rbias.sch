@@ -144,7 +144,7 @@ C {lab_pin.sym} 220 1070 0 0 {name=l88 lab=vbn}
 C {lab_pin.sym} 220 1130 0 0 {name=l89 lab=ndd}
 C {lab_pin.sym} 220 1100 0 0 {name=l90 lab=vss}
 T {Mdc: six tail cascode fingers, like the cell's cascodes} 140 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1100 0 0 {name=Mds l=1u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1100 0 0 {name=Mds l=1u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1100 0 0 {name=l91 lab=vbn}
 C {lab_pin.sym} 520 1070 0 0 {name=l92 lab=ndd}
 C {lab_pin.sym} 520 1130 0 0 {name=l93 lab=vss}

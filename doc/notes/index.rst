@@ -26,6 +26,7 @@ Ring and replica bias
 - rbias-vi-mirror-length.rst: rbias: a longer V-I mirror costs margin and k
 - rbias-vi-window.rst: rbias: V-I converter and the control window
 - ring-band-span.rst: Ring: bands spanned 2.1 to 1 with one load
+- ring-quiet-cell.rst: Ring: delay cell sized for low noise
 - ring-stage-gain.rst: Ring: no oscillation with a 10/4 um cell
 - ring-vctrl-response.rst: Ring: vctrl's path through the bias, and the loop with it
 - supply-injector-stimulus.rst: Supply bench: ripple 14 times its 20 MHz component
