@@ -17,6 +17,7 @@ Ring and replica bias
 - rbias-layout-vi-margin.rst: rbias layout: V-I loop margin after extraction
 - rbias-mirrors.rst: rbias: mirrors out of saturation
 - rbias-reference-spread.rst: rbias: reference spread set the ring's floor
+- rbias-replica-cells.rst: rbias: replica of whole cells, a long amplifier pair and a filtered vsw
 - rbias-replica-margin.rst: rbias: vbp loop margin in band 0 at ff
 - rbias-startup-cold.rst: rbias: start-up stuck at ss, -40 C
 - rbias-startup-extracted-ss.rst: Replica bias: start-up at ss on the extraction
