@@ -144,12 +144,12 @@ C {lab_pin.sym} 220 1070 0 0 {name=l88 lab=vbn}
 C {lab_pin.sym} 220 1130 0 0 {name=l89 lab=ndd}
 C {lab_pin.sym} 220 1100 0 0 {name=l90 lab=vss}
 T {Mdc: 24 tail cascode fingers, like the cell's cascodes} 140 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1100 0 0 {name=Mds l=1u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1100 0 0 {name=Mds l=1u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1100 0 0 {name=l91 lab=vbn}
 C {lab_pin.sym} 520 1070 0 0 {name=l92 lab=ndd}
 C {lab_pin.sym} 520 1130 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 520 1100 0 0 {name=l94 lab=vss}
-T {Mds: 24 tail source fingers at 490 uA, about 20 uA a finger as in the cell's tail units; its noise reaches every tail. Length and finger width match the tails, because any other changes k} 440 1150 0 0 0.2 0.2 {}
+T {Mds: 24 tail source fingers of 2 um at 490 uA, so each tail unit of two fingers carries 40 uA; its noise reaches every tail. Length and finger width match the tails, because any other changes k} 440 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1850 0 0 {name=Mo1 l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 1850 0 0 {name=l171 lab=nrep}
 C {lab_pin.sym} 1120 1820 0 0 {name=l172 lab=no1}

@@ -20,6 +20,7 @@ Ring and replica bias
 - rbias-layout-vi-margin.rst: rbias layout: V-I loop margin after extraction
 - rbias-mirrors.rst: rbias: mirrors out of saturation
 - rbias-reference-spread.rst: rbias: reference spread set the ring's floor
+- rbias-replica-cells.rst: rbias: replica of whole cells, a long amplifier pair and a filtered vsw
 - rbias-replica-margin.rst: rbias: vbp loop margin in band 0 at ff
 - rbias-startup-cold.rst: rbias: start-up stuck at ss, -40 C
 - rbias-startup-extracted-ss.rst: Replica bias: start-up at ss on the extraction
@@ -29,6 +30,7 @@ Ring and replica bias
 - rbias-vi-mirror-length.rst: rbias: a longer V-I mirror costs margin and k
 - rbias-vi-window.rst: rbias: V-I converter and the control window
 - ring-band-span.rst: Ring: bands spanned 2.1 to 1 with one load
+- ring-quiet-cell.rst: Ring: delay cell sized for low noise
 - ring-stage-gain.rst: Ring: no oscillation with a 10/4 um cell
 - ring-vctrl-response.rst: Ring: vctrl's path through the bias, and the loop with it
 - supply-injector-stimulus.rst: Supply bench: ripple 14 times its 20 MHz component
