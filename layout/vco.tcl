@@ -681,7 +681,7 @@ namespace eval rbias {
         Mv7 {p 240 1 48 nv7 nga vdda}
         Mvc {p 128 0.5 32 vbn ncp nv7 nv7}
         Mdc {n 96 0.5 24 vbn vbc ndd}
-        Mds {n 96 1 24 ndd vbn vss}
+        Mds {n 48 1 24 ndd vbn vss}
         Mo1 {n 20 2 4 no1 nrep not}
         Mo2 {n 20 2 4 no2 vswf not}
         Mo3 {n 32 2 16 not nc vss}
@@ -728,12 +728,12 @@ namespace eval rbias {
 
     # BANKS
     # Kind, channel, the side facing it and the rail, then the items in order:
-    # a device, a pair interleaved a b b a, a series pair, or a resistor. On
+    # a device, a pair interleaved a b b a, or a resistor. On
     # the rail "bulk" each strip sits in a well of its own, tied to its bulk.
     variable banks {
         pc {p a b bulk {Mv6c Mvc Mbcc Mfc}}
         pa {p a b vdda {{pair Mv4 Mv5} Mv6 Mv7 Mbc1 Mr3 Mfix Msu1 Mcb1 Mbt Mkcp Mr4}}
-        na {n a t vss {{pair Mv1 Mv2} Mv3 Mcp Msw Mcb2 Mr1 Mr2 Msu2 Msu3 Mbr Mbs Mbc2 {series Mdc Mds} Rsw Rbc Rvi Rref Mkn Mkc Mks}}
+        na {n a t vss {{pair Mv1 Mv2} Mv3 Mcp Msw Mcb2 Mr1 Mr2 Msu2 Msu3 Mbr Mbs Mbc2 Mdc Mds Rsw Rbc Rvi Rref Mkn Mkc Mks}}
         nb {n b b vss {{pair Mo1 Mo2} Mo3 {pair Mo8 Mo9} Mbn Mbin Rkp Rf}}
         pb {p b t vdda {{pair Mo4 Mo5} {pair Mo6 Mo7} Mby Mbip Mkp}}
         well {p b t bulk {Mcf}}
@@ -1297,31 +1297,6 @@ proc rbias::pair_item {a b near far rail} {
     return [list [fet_item [expr {$wa / double($nga)}] $la $seq $hooks $rails]]
 }
 
-# Device a above device b in series, finger pairs sharing the middle node
-proc rbias::series_item {a b near far rail} {
-    lassign [dev $a] kind wa la nga da ga ma
-    lassign [dev $b] kind wb lb ngb mb gb sb
-    if {$ma ne $mb || $nga != $ngb || $wa != $wb || $sb ne $rail} {
-        error "rbias: $a and $b are no series pair"
-    }
-    set seq [list [list $da $near]]
-    for {set i 1} {$i <= 2 * $nga} {incr i} {
-        set k [expr {$i % 4}]
-        if {$k == 1 || $k == 0} {
-            lappend seq [list $ga $near $la]
-        } else {
-            lappend seq [list $gb $far $lb]
-        }
-        switch $k {
-            1 - 3 {lappend seq [list - 0]}
-            2 {lappend seq [list $sb $far]}
-            0 {lappend seq [list $da $near]}
-        }
-    }
-    set hooks [list [list $da $near] [list $ga l$near] [list $gb l$far]]
-    return [list [fet_item [expr {$wa / double($nga)}] $la $seq $hooks [list $sb]]]
-}
-
 proc rbias::res_item {name rail} {
     variable resistors
     lassign [dict get $resistors $name] w l b n0 n1 layer
@@ -1349,7 +1324,6 @@ proc rbias::items {bank span} {
     foreach entry $list {
         switch -glob -- [lindex $entry 0] {
             pair {lappend out {*}[pair_item [lindex $entry 1] [lindex $entry 2] $near $far $rail]}
-            series {lappend out {*}[series_item [lindex $entry 1] [lindex $entry 2] $near $far $rail]}
             R* {lappend out {*}[res_item $entry $rail]}
             default {lappend out {*}[plain $entry $near $far $rail $span]}
         }
