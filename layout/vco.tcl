@@ -165,10 +165,10 @@ proc guard_ring {kind x1 y1 x2 y2} {
 # and tail stacks give the full-width device, and band 0 of them, whose fingers
 # double with each band. Every switch has its cascode straight above it.
 set dcell_sizes {
-    pair    {length 0.26 width 2.0 fingers 21}
-    latch   {length 0.26 width 2.0 fingers 7}
-    load    {length 0.7 width 2.8 fingers 13 band0 1}
-    switch  {length 1.0 width 4.0 fingers 26 band0 2}
+    pair    {length 0.26 width 2.0 fingers 27}
+    latch   {length 0.26 width 2.0 fingers 9}
+    load    {length 0.75 width 3.0 fingers 13 band0 1}
+    switch  {length 1.0 width 2.0 fingers 26 band0 2}
     cascode {length 0.5 width 4.0 fingers 26 band0 2}
 }
 
