@@ -3,14 +3,15 @@ rbias layout: rows that fill themselves
 
 Revision B makes rbias about three times larger than the first drawing: the
 reference core, Mfix and the V-I mirrors grew several times, every PMOS source
-from vdda has a cascode, and the gate lines and vbn and vbc have decaps of
-1.4 to 20 pF. The script now takes every device, resistor and capacitor from a
-table with its nets and places the strips in four banks of rows. Each bank
-fills its rows from the left, splits a device into strips that fit, and opens
-a row further from its channel when one is full, so a size changes by editing
-the table. Every link to a channel is found by the same column search as
-before. Five faults came up on the way, each in ``signoff run`` on an rbias
-scratch configuration (drawn checks) or in Magic itself.
+from vdda has a cascode, and vbn, vbc, the cascode gates and the filtered
+swing reference have decaps of 1.4 to 16 pF. The script now takes every
+device, resistor and capacitor from a table with its nets and places the
+strips in banks of rows on both sides of the two channels, with the PMOS whose
+bulk is not vdda in wells of their own. Each bank fills its rows from the left,
+splits a device into strips that fit, and opens a row further from its channel
+when one is full, so a size changes by editing the table. Five faults came up
+on the way, each in ``signoff run`` on an rbias scratch configuration (drawn
+checks) or in Magic itself.
 
 - A bent rppd of eight bends was taller than its row, and the kit's deck
   reported 128 Rppd.c errors and Sal.e, Cnt.f, Gat.d and M1.b where its top
