@@ -462,22 +462,22 @@ C {lab_pin.sym} 820 3720 0 0 {name=l508 lab=vswf}
 C {lab_pin.sym} 820 3780 0 0 {name=l509 lab=vsw}
 C {lab_pin.sym} 820 3750 0 0 {name=l510 lab=vdda}
 T {Mby: start-up bypass of Rf with Mbn, so that vswf follows vsw within a few ns while nbyp is low; a PMOS alone passes too little with vsw pulled down in a stuck start} 740 3800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 3750 0 0 {name=Mbt l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 3750 0 0 {name=Mbt l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 3750 0 0 {name=l511 lab=nb}
 C {lab_pin.sym} 1120 3720 0 0 {name=l512 lab=vdda}
 C {lab_pin.sym} 1120 3780 0 0 {name=l513 lab=nbyp}
 C {lab_pin.sym} 1120 3750 0 0 {name=l514 lab=vdda}
-T {Mbt: charges Cbt once nb leaves the rail, so the bypass opens 1 to 3 us after the core runs} 1040 3800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 3750 0 0 {name=Cbt model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+T {Mbt: charges Cbt once nb leaves the rail. At ss, 105 C nb sits only 0.36 V below vdda, so Mbt must outrun Mbs there: the bypass opens about 0.7 us (ff), 3 us (tt) and 15 us (ss) after the core runs} 1040 3800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 3750 0 0 {name=Cbt model=cap_cmim w=42u l=42u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 3720 0 0 {name=l515 lab=nbyp}
 C {lab_pin.sym} 1400 3780 0 0 {name=l516 lab=vss}
-T {Cbt: 1.3 pF, bypass timer} 1340 3800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 3750 0 0 {name=Mbs l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Cbt: 2.6 pF, bypass timer; keeps the bypass closed through the power-up at ff} 1340 3800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 3750 0 0 {name=Mbs l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 3750 0 0 {name=l517 lab=nc}
 C {lab_pin.sym} 1720 3720 0 0 {name=l518 lab=nbyp}
 C {lab_pin.sym} 1720 3780 0 0 {name=l519 lab=vss}
 C {lab_pin.sym} 1720 3750 0 0 {name=l520 lab=vss}
-T {Mbs: small sink, so nbyp sits low and the bypass closed at the operating point of a stuck core, where Mbt is off} 1640 3800 0 0 0.2 0.2 {}
+T {Mbs: small sink, so nbyp sits low and the bypass closed at the operating point of a stuck core, where Mbt is off; 20 um long so that it stays below Mbt at the operating point at ss} 1640 3800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3750 0 0 {name=Mbr l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 3750 0 0 {name=l521 lab=nsu}
 C {lab_pin.sym} 2020 3720 0 0 {name=l522 lab=nbyp}
