@@ -49,7 +49,7 @@ C {lab_pin.sym} 480 350 0 0 {name=l27 lab=nsu}
 C {lab_pin.sym} 520 320 0 0 {name=l28 lab=na}
 C {lab_pin.sym} 520 380 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 520 350 0 0 {name=l30 lab=vss}
-T {Msu3: pulls na low while the reference rests at zero; wide enough to pull the gates and decap on na down within the supply ramp} 440 400 0 0 0.2 0.2 {}
+T {Msu3: pulls na low while the reference rests at zero; wide enough to pull the larger gates on na down within the supply ramp} 440 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 350 0 0 {name=Mcp l=2u w=8.56u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 350 0 0 {name=l31 lab=nc}
 C {lab_pin.sym} 820 320 0 0 {name=l32 lab=ibcp}
@@ -137,7 +137,7 @@ T {Rvi: 15.8 kOhm, with Mfix gives Vfix = 2 V: k near 0.29 /V at mid-window, and
 C {sg13g2_pr/cap_cmim.sym} 1700 850 0 0 {name=Cc model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 820 0 0 {name=l85 lab=nga}
 C {lab_pin.sym} 1700 880 0 0 {name=l86 lab=vdda}
-T {Cc: 3.2 pF to vdda beside the mirror gates, the V-I loop's dominant pole, so that nga follows vdda above the loop's crossover} 1640 900 0 0 0.2 0.2 {}
+T {Cc: 5 pF to vdda beside the mirror gates, the V-I loop's dominant pole, so that nga follows vdda above the loop's crossover} 1640 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=Mdc l=0.26u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1100 0 0 {name=l87 lab=vbc}
 C {lab_pin.sym} 220 1070 0 0 {name=l88 lab=vbn}

@@ -21,6 +21,7 @@ Ring and replica bias
 - rbias-startup-cold.rst: rbias: start-up stuck at ss, -40 C
 - rbias-startup-extracted-ss.rst: Replica bias: start-up at ss on the extraction
 - rbias-startup-na.rst: rbias: long reference mirror slowed the start-up at ss
+- rbias-tail-line-quiet.rst: rbias: quieting the tail line and vbc
 - rbias-vbn-noise.rst: rbias: noise on vbn sets the random jitter
 - rbias-vbp-loop-ff.rst: rbias: vbp loop oscillated at ff
 - rbias-vi-mirror-length.rst: rbias: a longer V-I mirror costs margin and k
