@@ -504,12 +504,12 @@ C {lab_pin.sym} 220 3570 0 0 {name=l328 lab=vdda}
 C {lab_pin.sym} 220 3630 0 0 {name=l329 lab=vdda}
 C {lab_pin.sym} 220 3600 0 0 {name=l330 lab=vdda}
 T {Mkp: vbp decap to vdda through Rkp, about 5 pF, dominant pole of the replica loop; 2.5 pF left 39 deg at ff in band 0} 140 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 3600 0 0 {name=Mkn l=10u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3600 0 0 {name=Mkn l=10u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 3600 0 0 {name=l331 lab=vbn}
 C {lab_pin.sym} 520 3570 0 0 {name=l332 lab=vss}
 C {lab_pin.sym} 520 3630 0 0 {name=l333 lab=vss}
 C {lab_pin.sym} 520 3600 0 0 {name=l334 lab=vss}
-T {Mkn: vbn decap, about 8 pF; with the diode at four times its gm, vbn's pole sits at twice its old frequency, which the vctrl path needs} 440 3650 0 0 0.2 0.2 {}
+T {Mkn: vbn decap, about 4 pF; with the diode at four times its gm, vbn's pole sits at four times its old frequency, which vctrl's path needs (phase_margin at ss)} 440 3650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 3600 0 0 {name=Mkc l=10u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 3600 0 0 {name=l335 lab=vbc}
 C {lab_pin.sym} 820 3570 0 0 {name=l336 lab=vss}

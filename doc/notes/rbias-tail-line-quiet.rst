@@ -106,6 +106,14 @@ Attempts
    * - Cascode wells on their sources, XMv6 and XMv7 back at 1 um, Cc 5 pF,
        XMkn 8 pF, no decap on na
      - see the results below
+   * - The same, ``signoff sim signoff/txpll.toml model --corner ss``
+     - phase_margin 54.6 deg against 55, vctrl's excess phase -10.5 deg
+       (N = 12, band 14)
+   * - XMkn 4 pF, the same run at ss
+     - phase_margin 55.3 deg, excess phase -9.9 deg; vbn side at ss: reference
+       6.4, diode 5.8, V-I 4.9, XMfix 3.4, vbc 0.6 ps. At tt (hand run at the
+       baseline's lock point) Ks vbn 49.0 and 76.4, vbc 17.8 and 30.5, sum 92.9
+       and 105.7 MHz/V
 
 vctrl's path lost its lead. With Cc from nga to nx, XMv6 supplied Cc's
 current and XMv7 copied it, so vbn led vctrl by 1.6 deg at 1 MHz on the
@@ -161,9 +169,10 @@ gives these figures in bands 0 and 31:
      - 0.28
      - 0.0017
 
-With the last sizes (commit "rbias: cascode wells on their sources, faster
-V-I mirror, no na decap"), ``signoff sim signoff/txpll.toml model --corner tt``
-gives these parts of the vbn side, against 21.9 ps before:
+The figures in this section are from the sizes with XMkn at 8 pF; the last
+step (XMkn at 4 pF) was run only through the model bench at ss and the hand
+run above. ``signoff sim signoff/txpll.toml model --corner tt`` gives these
+parts of the vbn side, against 21.9 ps before:
 
 .. list-table::
    :header-rows: 1
@@ -241,4 +250,5 @@ What is still open
 - vbc's part is 15 to 31 MHz/V at 20 MHz, and falls with a larger XMkc.
 - The vbn side gives 10.0 ps against about 5 ps. The reference core (XMr4,
   XMr1) and the tail diode set most of it.
-- vctrl's excess phase at tt is -6.9 deg, against 5 at most (see above).
+- vctrl's excess phase is -6.9 deg at tt and -9.9 deg at ss, against 5 at
+  most, and phase_margin at ss has 0.3 deg to spare (see above).
