@@ -168,37 +168,37 @@ C {lab_pin.sym} 1720 1820 0 0 {name=l180 lab=not}
 C {lab_pin.sym} 1720 1880 0 0 {name=l181 lab=vss}
 C {lab_pin.sym} 1720 1850 0 0 {name=l182 lab=vss}
 T {Mo3: tail, about 60 uA; the replica loop crosses near 35 MHz at ss, which keeps the zero in the vctrl path high} 1640 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2100 0 0 {name=Mo4 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2100 0 0 {name=Mo4 l=0.75u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 2100 0 0 {name=l183 lab=no1}
 C {lab_pin.sym} 220 2070 0 0 {name=l184 lab=vdda}
 C {lab_pin.sym} 220 2130 0 0 {name=l185 lab=no1}
 C {lab_pin.sym} 220 2100 0 0 {name=l186 lab=vdda}
-T {Mo4: mirror diode, wide so the pair keeps its Vds at ss, short for a fast mirror} 140 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 2100 0 0 {name=Mo5 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Mo4: mirror diode, wide so the pair keeps its Vds at ss; 0.75 um long for its flicker, which the mirrors pass to vbp undivided. At 1 um the mirror poles left 59 deg at ff in band 0} 140 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2100 0 0 {name=Mo5 l=0.75u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 2100 0 0 {name=l187 lab=no2}
 C {lab_pin.sym} 520 2070 0 0 {name=l188 lab=vdda}
 C {lab_pin.sym} 520 2130 0 0 {name=l189 lab=no2}
 C {lab_pin.sym} 520 2100 0 0 {name=l190 lab=vdda}
 T {Mo5: as Mo4} 440 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2100 0 0 {name=Mo6 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2100 0 0 {name=Mo6 l=0.75u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 2100 0 0 {name=l191 lab=no1}
 C {lab_pin.sym} 820 2070 0 0 {name=l192 lab=vdda}
 C {lab_pin.sym} 820 2130 0 0 {name=l193 lab=vbp}
 C {lab_pin.sym} 820 2100 0 0 {name=l194 lab=vdda}
 T {Mo6: sources into vbp} 740 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2100 0 0 {name=Mo7 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2100 0 0 {name=Mo7 l=0.75u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 2100 0 0 {name=l195 lab=no2}
 C {lab_pin.sym} 1120 2070 0 0 {name=l196 lab=vdda}
 C {lab_pin.sym} 1120 2130 0 0 {name=l197 lab=no3}
 C {lab_pin.sym} 1120 2100 0 0 {name=l198 lab=vdda}
 T {Mo7: as Mo6} 1040 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2100 0 0 {name=Mo8 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2100 0 0 {name=Mo8 l=0.75u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 2100 0 0 {name=l199 lab=no3}
 C {lab_pin.sym} 1420 2070 0 0 {name=l200 lab=no3}
 C {lab_pin.sym} 1420 2130 0 0 {name=l201 lab=vss}
 C {lab_pin.sym} 1420 2100 0 0 {name=l202 lab=vss}
 T {Mo8: mirror diode, wide so Mo9 stays saturated with vbp near 0.1 V} 1340 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2100 0 0 {name=Mo9 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2100 0 0 {name=Mo9 l=0.75u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 2100 0 0 {name=l203 lab=no3}
 C {lab_pin.sym} 1720 2070 0 0 {name=l204 lab=vbp}
 C {lab_pin.sym} 1720 2130 0 0 {name=l205 lab=vss}

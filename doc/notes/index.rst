@@ -9,6 +9,7 @@ Ring and replica bias
 
 - model-every-bias-line.rst: Model: random jitter counted only the tail line
 - model-kicked-ring-bias.rst: Model: kicked ring run with rbias in place
+- rbias-amplifier-mirrors.rst: rbias: the replica amplifier's mirrors set its noise
 - rbias-bias-swing.rst: rbias: ring frequency swings in the loop deck
 - rbias-bypass-timer.rst: rbias: the vsw bypass stayed closed at ss
 - rbias-diode-length.rst: rbias: a longer vbn diode changes k
