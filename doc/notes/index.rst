@@ -9,7 +9,9 @@ Ring and replica bias
 
 - model-every-bias-line.rst: Model: random jitter counted only the tail line
 - model-kicked-ring-bias.rst: Model: kicked ring run with rbias in place
+- rbias-amplifier-mirrors.rst: rbias: the replica amplifier's mirrors set its noise
 - rbias-bias-swing.rst: rbias: ring frequency swings in the loop deck
+- rbias-bypass-timer.rst: rbias: the vsw bypass stayed closed at ss
 - rbias-diode-length.rst: rbias: a longer vbn diode changes k
 - rbias-layout-banks.rst: rbias layout: rows that fill themselves
 - rbias-layout-lvs.rst: rbias layout: first LVS runs
@@ -25,6 +27,7 @@ Ring and replica bias
 - rbias-startup-cold.rst: rbias: start-up stuck at ss, -40 C
 - rbias-startup-extracted-ss.rst: Replica bias: start-up at ss on the extraction
 - rbias-startup-na.rst: rbias: long reference mirror slowed the start-up at ss
+- rbias-tail-line-quiet.rst: rbias: quieting the tail line and vbc
 - rbias-vbn-noise.rst: rbias: noise on vbn sets the random jitter
 - rbias-vbp-loop-ff.rst: rbias: vbp loop oscillated at ff
 - rbias-vi-mirror-length.rst: rbias: a longer V-I mirror costs margin and k
