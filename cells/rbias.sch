@@ -49,7 +49,7 @@ C {lab_pin.sym} 480 350 0 0 {name=l27 lab=nsu}
 C {lab_pin.sym} 520 320 0 0 {name=l28 lab=na}
 C {lab_pin.sym} 520 380 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 520 350 0 0 {name=l30 lab=vss}
-T {Msu3: pulls na low while the reference rests at zero; wide enough to pull the gates and decap on na down within the supply ramp} 440 400 0 0 0.2 0.2 {}
+T {Msu3: pulls na low while the reference rests at zero; wide enough to pull the larger gates on na down within the supply ramp} 440 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 350 0 0 {name=Mcp l=2u w=8.56u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 350 0 0 {name=l31 lab=nc}
 C {lab_pin.sym} 820 320 0 0 {name=l32 lab=ibcp}
@@ -168,37 +168,37 @@ C {lab_pin.sym} 1720 1820 0 0 {name=l180 lab=not}
 C {lab_pin.sym} 1720 1880 0 0 {name=l181 lab=vss}
 C {lab_pin.sym} 1720 1850 0 0 {name=l182 lab=vss}
 T {Mo3: tail, about 60 uA; the replica loop crosses near 35 MHz at ss, which keeps the zero in the vctrl path high} 1640 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2100 0 0 {name=Mo4 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2100 0 0 {name=Mo4 l=0.75u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 2100 0 0 {name=l183 lab=no1}
 C {lab_pin.sym} 220 2070 0 0 {name=l184 lab=vdda}
 C {lab_pin.sym} 220 2130 0 0 {name=l185 lab=no1}
 C {lab_pin.sym} 220 2100 0 0 {name=l186 lab=vdda}
-T {Mo4: mirror diode, wide so the pair keeps its Vds at ss, short for a fast mirror} 140 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 2100 0 0 {name=Mo5 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Mo4: mirror diode, wide so the pair keeps its Vds at ss; 0.75 um long for its flicker, which the mirrors pass to vbp undivided. At 1 um the mirror poles left 59 deg at ff in band 0} 140 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2100 0 0 {name=Mo5 l=0.75u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 2100 0 0 {name=l187 lab=no2}
 C {lab_pin.sym} 520 2070 0 0 {name=l188 lab=vdda}
 C {lab_pin.sym} 520 2130 0 0 {name=l189 lab=no2}
 C {lab_pin.sym} 520 2100 0 0 {name=l190 lab=vdda}
 T {Mo5: as Mo4} 440 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2100 0 0 {name=Mo6 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2100 0 0 {name=Mo6 l=0.75u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 2100 0 0 {name=l191 lab=no1}
 C {lab_pin.sym} 820 2070 0 0 {name=l192 lab=vdda}
 C {lab_pin.sym} 820 2130 0 0 {name=l193 lab=vbp}
 C {lab_pin.sym} 820 2100 0 0 {name=l194 lab=vdda}
 T {Mo6: sources into vbp} 740 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2100 0 0 {name=Mo7 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2100 0 0 {name=Mo7 l=0.75u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 2100 0 0 {name=l195 lab=no2}
 C {lab_pin.sym} 1120 2070 0 0 {name=l196 lab=vdda}
 C {lab_pin.sym} 1120 2130 0 0 {name=l197 lab=no3}
 C {lab_pin.sym} 1120 2100 0 0 {name=l198 lab=vdda}
 T {Mo7: as Mo6} 1040 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2100 0 0 {name=Mo8 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2100 0 0 {name=Mo8 l=0.75u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 2100 0 0 {name=l199 lab=no3}
 C {lab_pin.sym} 1420 2070 0 0 {name=l200 lab=no3}
 C {lab_pin.sym} 1420 2130 0 0 {name=l201 lab=vss}
 C {lab_pin.sym} 1420 2100 0 0 {name=l202 lab=vss}
 T {Mo8: mirror diode, wide so Mo9 stays saturated with vbp near 0.1 V} 1340 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2100 0 0 {name=Mo9 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2100 0 0 {name=Mo9 l=0.75u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 2100 0 0 {name=l203 lab=no3}
 C {lab_pin.sym} 1720 2070 0 0 {name=l204 lab=vbp}
 C {lab_pin.sym} 1720 2130 0 0 {name=l205 lab=vss}
@@ -390,12 +390,12 @@ C {lab_pin.sym} 220 3570 0 0 {name=l328 lab=vdda}
 C {lab_pin.sym} 220 3630 0 0 {name=l329 lab=vdda}
 C {lab_pin.sym} 220 3600 0 0 {name=l330 lab=vdda}
 T {Mkp: vbp decap to vdda through Rkp, about 5 pF, dominant pole of the replica loop; 2.5 pF left 39 deg at ff in band 0} 140 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 3600 0 0 {name=Mkn l=10u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3600 0 0 {name=Mkn l=10u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 3600 0 0 {name=l331 lab=vbn}
 C {lab_pin.sym} 520 3570 0 0 {name=l332 lab=vss}
 C {lab_pin.sym} 520 3630 0 0 {name=l333 lab=vss}
 C {lab_pin.sym} 520 3600 0 0 {name=l334 lab=vss}
-T {Mkn: vbn decap, about 8 pF; with the diode at four times its gm, vbn's pole sits at twice its old frequency, which the vctrl path needs} 440 3650 0 0 0.2 0.2 {}
+T {Mkn: vbn decap, about 4 pF; with the diode at four times its gm, vbn's pole sits at four times its old frequency, which vctrl's path needs (phase_margin at ss)} 440 3650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 3600 0 0 {name=Mkc l=10u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 3600 0 0 {name=l335 lab=vbc}
 C {lab_pin.sym} 820 3570 0 0 {name=l336 lab=vss}
@@ -462,22 +462,22 @@ C {lab_pin.sym} 820 3720 0 0 {name=l508 lab=vswf}
 C {lab_pin.sym} 820 3780 0 0 {name=l509 lab=vsw}
 C {lab_pin.sym} 820 3750 0 0 {name=l510 lab=vdda}
 T {Mby: start-up bypass of Rf with Mbn, so that vswf follows vsw within a few ns while nbyp is low; a PMOS alone passes too little with vsw pulled down in a stuck start} 740 3800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 3750 0 0 {name=Mbt l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 3750 0 0 {name=Mbt l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 3750 0 0 {name=l511 lab=nb}
 C {lab_pin.sym} 1120 3720 0 0 {name=l512 lab=vdda}
 C {lab_pin.sym} 1120 3780 0 0 {name=l513 lab=nbyp}
 C {lab_pin.sym} 1120 3750 0 0 {name=l514 lab=vdda}
-T {Mbt: charges Cbt once nb leaves the rail, so the bypass opens 1 to 3 us after the core runs} 1040 3800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 3750 0 0 {name=Cbt model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+T {Mbt: charges Cbt once nb leaves the rail. At ss, 105 C nb sits only 0.36 V below vdda, so Mbt must outrun Mbs there: the bypass opens about 0.7 us (ff), 3 us (tt) and 15 us (ss) after the core runs} 1040 3800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 3750 0 0 {name=Cbt model=cap_cmim w=42u l=42u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 3720 0 0 {name=l515 lab=nbyp}
 C {lab_pin.sym} 1400 3780 0 0 {name=l516 lab=vss}
-T {Cbt: 1.3 pF, bypass timer} 1340 3800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 3750 0 0 {name=Mbs l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Cbt: 2.6 pF, bypass timer; keeps the bypass closed through the power-up at ff} 1340 3800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 3750 0 0 {name=Mbs l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 3750 0 0 {name=l517 lab=nc}
 C {lab_pin.sym} 1720 3720 0 0 {name=l518 lab=nbyp}
 C {lab_pin.sym} 1720 3780 0 0 {name=l519 lab=vss}
 C {lab_pin.sym} 1720 3750 0 0 {name=l520 lab=vss}
-T {Mbs: small sink, so nbyp sits low and the bypass closed at the operating point of a stuck core, where Mbt is off} 1640 3800 0 0 0.2 0.2 {}
+T {Mbs: small sink, so nbyp sits low and the bypass closed at the operating point of a stuck core, where Mbt is off; 20 um long so that it stays below Mbt at the operating point at ss} 1640 3800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3750 0 0 {name=Mbr l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 3750 0 0 {name=l521 lab=nsu}
 C {lab_pin.sym} 2020 3720 0 0 {name=l522 lab=nbyp}
