@@ -685,23 +685,23 @@ namespace eval rbias {
         Mo1 {n 20 2 4 no1 nrep not}
         Mo2 {n 20 2 4 no2 vswf not}
         Mo3 {n 32 2 16 not nc vss}
-        Mo4 {p 8 0.5 2 no1 no1 vdda}
-        Mo5 {p 8 0.5 2 no2 no2 vdda}
-        Mo6 {p 8 0.5 2 vbp no1 vdda}
-        Mo7 {p 8 0.5 2 no3 no2 vdda}
-        Mo8 {n 8 0.5 2 no3 no3 vss}
-        Mo9 {n 8 0.5 2 vbp no3 vss}
+        Mo4 {p 12 0.75 4 no1 no1 vdda}
+        Mo5 {p 12 0.75 4 no2 no2 vdda}
+        Mo6 {p 12 0.75 4 vbp no1 vdda}
+        Mo7 {p 12 0.75 4 no3 no2 vdda}
+        Mo8 {n 12 0.75 4 no3 no3 vss}
+        Mo9 {n 12 0.75 4 vbp no3 vss}
         Mkp {p 50 8 10 vdda nkp vdda}
         Mby {p 16 0.13 4 vsw nbyp vswf}
         Mbn {n 8 0.13 2 vsw nbypn vswf}
         Mbip {p 0.5 0.13 1 nbypn nbyp vdda}
         Mbin {n 0.5 0.13 1 nbypn nbyp vss}
         Mbr {n 1 0.5 1 nbyp nsu vss}
-        Mbs {n 0.15 10 1 nbyp nc vss}
-        Mbt {p 0.3 1 1 nbyp nb vdda}
+        Mbs {n 0.15 20 1 nbyp nc vss}
+        Mbt {p 1 1 1 nbyp nb vdda}
         Mcf {p 200 10 40 vswf vdda vswf vswf}
         Mkcp {p 40 5 8 vdda ncp vdda}
-        Mkn {n 80 10 16 vss vbn vss}
+        Mkn {n 40 10 8 vss vbn vss}
         Mkc {n 160 10 32 vss vbc vss}
         Mks {n 50 30 10 vss vdda vss}
     }
@@ -723,7 +723,7 @@ namespace eval rbias {
     variable mims {
         Cc {50 50 nga vdda}
         Cnb {32 32 nb vss}
-        Cbt {30 30 nbyp vss}
+        Cbt {42 42 nbyp vss}
     }
 
     # BANKS
