@@ -20,8 +20,8 @@ T {C1 half, 8.05 pF (one MIM is at most 5625 um2)} 780 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=C1B model=cap_cmim w=73.2e-6 l=73.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l5 lab=vz}
 C {lab_pin.sym} 720 30 0 0 {name=l6 lab=vss}
-T {18.95u x 18.95u: 0.542 pF, 0.55 pF with the junctions on vctrl} 1140 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 0 0 0 {name=C2 model=cap_cmim w=18.95e-6 l=18.95e-6 m=1 spiceprefix=X}
+T {14u x 14u: 0.30 pF with the junctions on vctrl; the pole sits near 15 times the crossover of the quiet ring, whose lower k and slower vctrl path left 53 deg at ss with 0.55 pF} 1140 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 0 0 0 {name=C2 model=cap_cmim w=14.0e-6 l=14.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 -30 0 0 {name=l7 lab=vctrl}
 C {lab_pin.sym} 1080 30 0 0 {name=l8 lab=vss}
 T {rppd 0.5u x 58.8u: 30.0 kOhm, 15 kOhm source for a 1.1 us preset} 60 260 0 0 0.15 0.15 {}
