@@ -51,7 +51,7 @@ REFERENCE_JUDGED = 50e-9
 # sets only the DC level.
 FILTER_R = 36e3
 FILTER_C1 = 16.1e-12
-FILTER_C2 = 0.55e-12
+FILTER_C2 = 0.30e-12
 
 # Each loop: the node kicked, and the gate where the AC run breaks it.
 LOOPS = {

@@ -321,7 +321,8 @@ N 9480 630 9480 800 {}
 N 9480 600 9500 600 {}
 N 9500 600 9500 800 {}
 N 9480 130 9480 300 {}
-N 9480 300 9480 570 {}
+N 9480 300 9480 420 {}
+N 9480 420 9480 570 {}
 N 9480 300 9660 300 {}
 N 9660 300 9840 300 {}
 N 9660 370 9660 300 {}
@@ -583,10 +584,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 440 100 0 1 {name=Mr4 l=8u w=256u ng=64 m=1 model
 C {sg13g2_pr/sg13_lv_pmos.sym} 1420 100 0 0 {name=Msu1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 480 0 0 {name=Msu2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 240 0 1 {name=Msu3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3880 500 0 0 {name=Mcp l=2u w=8.56u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3880 500 0 0 {name=Mcp l=2u w=10.7u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6800 120 0 0 {name=Mfix l=2u w=396u ng=99 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3720 500 0 1 {name=Msw l=2u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 3700 150 0 0 {name=Rsw w=1u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3700 150 0 0 {name=Rsw w=1u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7720 120 0 0 {name=Mbc1 l=2u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 7740 480 0 1 {name=Rbc w=2u l=10.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7720 660 0 0 {name=Mbc2 l=0.26u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -664,8 +665,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2700 300 0 0 {name=Mbin l=0.13u w=0.5u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_pmos.sym} 6800 320 0 0 {name=Mfc l=0.5u w=192u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6540 320 0 1 {name=Mvc l=0.5u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7720 320 0 0 {name=Mbcc l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4320 100 0 0 {name=Mcb1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4320 300 0 0 {name=Mcb2 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4320 100 0 0 {name=Mcb1 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4320 300 0 0 {name=Mcb2 l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4620 200 0 0 {name=Mkcp l=5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6140 360 0 0 {name=Mv6c l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {Mr4: returns about half of Iref to
@@ -735,20 +736,26 @@ T {Mcf: about 6 pF from vswf to
 vdda in accumulation in its
 own well, so vswf follows
 vdda above the pole} 3400 500 0 0 0.2 0.2 {}
-T {Rsw: 3.1 kOhm, swing reference 0.4 V below vdda} 3730 200 0 0 0.2 0.2 {}
+T {Rsw: about 3.6 kOhm, swing reference 0.47 V below vdda;
+at 3.1 kOhm band 31 swung 0.36 V at ss against 0.4} 3730 200 0 0 0.2 0.2 {}
 T {Msw: 16 x Mr1, 128 uA
 through Rsw, so that vsw
 with Mcf recovers within
 300 ns of the stuck start
 at ss} 3740 560 0 0 0.2 0.2 {}
-T {Mcp: 2.1 x Mr1 for its
+T {Mcp: 2.6 x Mr1 for its
 lower drain voltage, sinks
-the pump reference 16 uA} 3940 560 0 0 0.2 0.2 {}
+the pump reference 20 uA
+for a 2 MHz loop with k
+at 0.21 /V} 3940 560 0 0 0.2 0.2 {}
 T {Mcb1: cascode gate line,
 a diode from vdda so
-that it follows vdda} 4430 40 0 0 0.2 0.2 {}
-T {Mcb2: 7.5 uA from the
-core into Mcb1} 4430 290 0 0 0.2 0.2 {}
+that it follows vdda;
+sized with Mcb2} 4430 40 0 0 0.2 0.2 {}
+T {Mcb2: 30 uA from the
+core into Mcb1; at 7.5 uA
+ncp held the cascodes off
+until 280 ns at ss} 4430 290 0 0 0.2 0.2 {}
 T {Mkcp: decouples the
 cascode gates to
 vdda, about 3 pF} 4680 250 0 0 0.2 0.2 {}
@@ -1013,3 +1020,13 @@ C {opin.sym} 10020 1180 0 0 {name=p19 lab=vbp4}
 C {iopin.sym} 3940 400 0 0 {name=p20 lab=ibcp}
 C {iopin.sym} 40 0 0 1 {name=p21 lab=vdda}
 C {iopin.sym} 40 800 0 1 {name=p22 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 9400 470 0 0 {name=Cm model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
+N 9400 440 9400 420 {}
+N 9400 420 9480 420 {}
+N 9400 500 9400 540 {}
+N 9400 540 9200 540 {}
+N 9200 540 9200 300 {}
+T {Cm: about 1.5 pF across the
+replica loads, splits the poles of
+vbp and nrep; 64 deg at ss, -40 C in
+band 0, against 17 deg without it} 9420 480 0 0 0.2 0.2 {}

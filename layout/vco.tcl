@@ -998,15 +998,15 @@ namespace eval rbias {
         Msu1 {p 0.15 2 1 nsu vss vdda}
         Msu2 {n 1 0.5 1 nsu nb vss}
         Msu3 {n 4 0.5 1 na nsu vss}
-        Mcp {n 8.56 2 4 ibcp nc vss}
+        Mcp {n 10.7 2 4 ibcp nc vss}
         Mfix {p 396 2 99 nfx na vdda}
         Mfc {p 192 0.5 48 vbn ncp nfx nfx}
         Msw {n 64 2 32 vsw nc vss}
         Mbc1 {p 128 2 32 nbc1 na vdda}
         Mbcc {p 64 0.5 16 vbc ncp nbc1 nbc1}
         Mbc2 {n 16 0.26 8 nbc nbc vss}
-        Mcb1 {p 1 2 1 ncp ncp vdda}
-        Mcb2 {n 4 2 2 ncp nc vss}
+        Mcb1 {p 4 2 2 ncp ncp vdda}
+        Mcb2 {n 16 2 8 ncp nc vss}
         Mv1 {n 10 1 2 nga vctrl nvt}
         Mv2 {n 10 1 2 nge nx nvt}
         Mv3 {n 24 8 6 nvt nc vss}
@@ -1047,7 +1047,7 @@ namespace eval rbias {
     # rppd, xres for rhigh)
     variable resistors {
         Rref {6.3 8.72 4 nc vss pres}
-        Rsw {1 12 0 vdda vsw pres}
+        Rsw {1 14 0 vdda vsw pres}
         Rbc {2 10.5 0 vbc nbc pres}
         Rvi {2.2 24.2 4 nx vss pres}
         Rkp {1 2 0 vbp nkp pres}
@@ -1060,6 +1060,7 @@ namespace eval rbias {
         Cc {50 50 nga vdda}
         Cnb {32 32 nb vss}
         Cbt {42 42 nbyp vss}
+        Cm {34 34 vbp nrep}
     }
 
     # BANKS
@@ -2003,6 +2004,9 @@ proc draw_rbias {} {
         set cbt [rbias::mim Cbt 6.6 $ycbt [expr {$ycbt + 10.0}] 2.6 0]
         rbias::mim_vss 6.6 [list [expr {$ycbt + 5.0}] [expr {$ycbt + 15.0}]]
     }
+    if {[dict exists $rbias::mims Cm]} {
+        set cm [rbias::mim Cm 55.0 [expr {$y0(nb) + 3.0}] [expr {$y0(nb) + 12.0}] 2.6]
+    }
 
     # CHANNEL A
     rbias::channel $ycha $nets_a
@@ -2017,6 +2021,10 @@ proc draw_rbias {} {
     # CHANNEL B
     rbias::channel $ychb $nets_b
     if {[dict exists $rbias::mims Cbt]} {rbias::dive nbyp {*}$cbt}
+    if {[dict exists $rbias::mims Cm]} {
+        rbias::dive vbp {*}[lrange $cm 0 1]
+        rbias::dive nrep {*}[lrange $cm 2 3]
+    }
     foreach k {0 1 2 3 4} {
         rbias::hook $mp($k) vbp t
         rbias::hook $mp($k) vbp$k b
