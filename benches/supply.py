@@ -33,7 +33,7 @@ START_LEVEL = 0.4             # of vdd
 # Ks by line: the load's VSG (vbp and its band copies against vdda), the tail
 # line, the cascode lines, and the held ring's own gain.
 GROUP_LINES = {"vsg": "vbp", "vbn": "vbn", "vbc": "vbc"}
-KS_HZ = (20e6, 40e6)
+KS_HZ = (20e6, 40e6, 60e6, 80e6, 100e6)
 AC_GRID_HZ = 10e6             # ngspice's "ac lin 2" gives one point, so KS_HZ is read off a grid
 OFF_LINE_TOLERANCE = 0.02     # V from its rail, for a switched-off band line
 

@@ -26,6 +26,8 @@ NAMED_SCHEMATICS = 3          # more schematic cells than this are "schematic bl
 SUPPLIES = (("vdda", "ring and replica bias"),
             ("vddc", "pump and filter"),
             ("vddd", "PFD, dividers, c2c buffers, output gates"))
+SUPPLY_LINES = ("vsg", "vbn", "vbc", "ring", "total")   # vsg is the loads' vdda - vbp
+KS_MHZ = (20, 40, 60, 80, 100)
 NOISE_NAMES = {"ring": "ring cells", "ring_bias": "bias lines (vbn, vbc, vbp, band lines)", "pump": "charge pump",
                "pfd": "PFD", "filter_r": "filter resistor", "divider": "divider"}
 
@@ -469,13 +471,49 @@ def noise_table(run, corner):
     for name, label in NOISE_NAMES.items():
         rows.append([label, f"{need(figures, f'rj_{name}_ps', log):.2f}",
                      f"{need(figures, f'rj_{name}_pct', log):.1f}"])
-    rows.append(["all sources", f"{need(figures, 'rj_ps', log):.2f}", "100"])
+    jitter = need(figures, "rj_ps", log)
+    rows.append(["all sources", f"{jitter:.2f}", "100"])
     ring = need(figures, "ring_pn_1mhz_dbc", log)
+    bound = need(figures, "ring_pn_bound_1mhz_dbc", log)
     modulus = int(need(figures, "rj_n", log))
+    loop_log = run / "txpll" / "spec" / "loop" / corner / "command.log"
+    power = need(read_figures(loop_log), "power_mw", loop_log)
+    merit = 10 * math.log10((jitter * 1e-12) ** 2 * power)
     lines = list_table(["Source", "Random jitter (ps rms)", "Share of the variance (%)"], rows)
-    lines += [f"The free-running ring's phase noise at 1 MHz offset is {ring:.1f} dBc/Hz, and the "
-              f"loop is at N = {modulus} ({corner}, model bench).", ""]
+    lines += [f"The free-running ring's phase noise at 1 MHz offset is {ring:.1f} dBc/Hz, "
+              f"{ring - bound:.1f} dB above the thermal bound for its power ({bound:.1f} dBc/Hz), "
+              f"and the loop is at N = {modulus} ({corner}, model bench). With the loop bench's "
+              f"power of {power:.2f} mW the jitter-power figure of merit, 10 log10 of the variance "
+              f"in s squared times the power in mW, is {merit:.1f} dB.", ""]
     return lines
+
+
+def corner_noise_table(run, corners):
+    """Random jitter, ring and bias-line parts, at every corner; only the typical one is a row."""
+    rows = []
+    for corner in corners:
+        log = run / "txpll" / "spec" / "model" / corner / "command.log"
+        figures = read_figures(log)
+        rows.append([corner, *(f"{need(figures, name, log):.2f}" for name in
+                               ("rj_ps", "rj_ring_ps", "rj_ring_bias_ps", "rj_line_vbn_ps",
+                                "rj_line_vbc_ps", "rj_line_vbp_ps")),
+                     f"{need(figures, 'ring_pn_1mhz_dbc', log):.1f}"])
+    return list_table(["Corner", "Random jitter (ps)", "Ring cells (ps)", "Bias lines (ps)",
+                       "vbn (ps)", "vbc (ps)", "vbp (ps)", "Ring at 1 MHz (dBc/Hz)"], rows)
+
+
+def supply_table(run, corners):
+    """Supply-induced jitter and Ks by line at each corner, from the supply bench."""
+    rows = []
+    for corner in corners:
+        log = run / "txpll" / "spec" / "supply" / corner / "command.log"
+        figures = read_figures(log)
+        for line in SUPPLY_LINES:
+            rows.append([corner, line, *(f"{need(figures, f'ks_{line}_{mhz}_mhz_per_v', log):.1f}"
+                                         for mhz in KS_MHZ)])
+        rows.append([corner, "jitter (ps peak to peak)", f"{need(figures, 'sij_pp_ps', log):.2f}",
+                     *([""] * (len(KS_MHZ) - 1))])
+    return list_table(["Corner", "Line", *(f"Ks at {mhz} MHz (MHz/V)" for mhz in KS_MHZ)], rows)
 
 
 def domain_power(table, vdd, release):
@@ -598,6 +636,8 @@ def build(run, project, label):
     lines += [".. part: bands", ""] + band_table(run, corners)
     lines += [".. part: loop", ""] + loop_table(run, corners)
     lines += [".. part: noise", ""] + noise_table(run, typical)
+    lines += [".. part: noise_corners", ""] + corner_noise_table(run, corners)
+    lines += [".. part: supply", ""] + supply_table(run, corners)
     lines += [".. part: power", ""] + power_table(run, typical, vdd)
     lines += [".. part: layout", ""] + layout_table(reports)
     lines += [".. part: results", ""] + results_tables(judged, corners)

@@ -474,13 +474,14 @@ def ac_table(frequencies=supply.KS_HZ):
 def test_read_transfers_pairs_real_and_imaginary_parts():
     transfers = supply.read_transfers(ac_table())
     index = held.BIAS_NODES.index("vbn")
-    assert transfers["vbn"] == pytest.approx(np.full(2, 0.1 * index - 0.01j * index))
+    assert transfers["vbn"] == pytest.approx(np.full(len(supply.KS_HZ), 0.1 * index - 0.01j * index))
 
 
 def test_read_transfers_picks_the_ks_frequencies_off_a_grid():
-    waves = ac_table((20e6, 30e6, 40e6))
-    waves["re_vbn"] = np.array([1.0, 2.0, 3.0])
-    assert supply.read_transfers(waves)["vbn"].real == pytest.approx([1.0, 3.0])
+    grid = np.arange(20e6, 101e6, 10e6)
+    waves = ac_table(grid)
+    waves["re_vbn"] = grid / 1e7
+    assert supply.read_transfers(waves)["vbn"].real == pytest.approx([2.0, 4.0, 6.0, 8.0, 10.0])
 
 
 def test_read_transfers_refuses_a_missing_line_or_the_wrong_frequencies():
@@ -495,7 +496,7 @@ def test_read_transfers_refuses_a_missing_line_or_the_wrong_frequencies():
 def test_transfer_deck_puts_ac_on_vdda_and_reads_every_line():
     deck = supply.transfer_deck(9, 0.58, 1.2, "transfers.txt")
     assert re.search(r"^vdda vdda 0 1.2 ac 1$", deck, re.M)
-    assert re.search(r"^ac lin 3 2.0000e\+07 4.0000e\+07$", deck, re.M)
+    assert re.search(r"^ac lin 9 2.0000e\+07 1.0000e\+08$", deck, re.M)
     assert "lwire" not in deck and "xmip" not in deck
     for node in held.BIAS_NODES:
         assert f"echo line_{node} = " in deck and f"re_{node} im_{node}" in deck

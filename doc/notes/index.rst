@@ -12,6 +12,7 @@ Ring and replica bias
 - rbias-amplifier-mirrors.rst: rbias: the replica amplifier's mirrors set its noise
 - rbias-bias-swing.rst: rbias: ring frequency swings in the loop deck
 - rbias-bypass-timer.rst: rbias: the vsw bypass stayed closed at ss
+- rbias-cascode-gate-start.rst: rbias: cascode gates late in the power-up at ss
 - rbias-diode-length.rst: rbias: a longer vbn diode changes k
 - rbias-layout-banks.rst: rbias layout: rows that fill themselves
 - rbias-layout-lvs.rst: rbias layout: first LVS runs
@@ -24,6 +25,7 @@ Ring and replica bias
 - rbias-reference-spread.rst: rbias: reference spread set the ring's floor
 - rbias-replica-cells.rst: rbias: replica of whole cells, a long amplifier pair and a filtered vsw
 - rbias-replica-margin.rst: rbias: vbp loop margin in band 0 at ff
+- rbias-replica-miller.rst: rbias: replica loop margin at ss, -40 C in band 0
 - rbias-startup-cold.rst: rbias: start-up stuck at ss, -40 C
 - rbias-startup-extracted-ss.rst: Replica bias: start-up at ss on the extraction
 - rbias-startup-na.rst: rbias: long reference mirror slowed the start-up at ss
@@ -35,6 +37,7 @@ Ring and replica bias
 - ring-band-span.rst: Ring: bands spanned 2.1 to 1 with one load
 - ring-quiet-cell.rst: Ring: delay cell sized for low noise
 - ring-stage-gain.rst: Ring: no oscillation with a 10/4 um cell
+- ring-swing-band31-ss.rst: Ring: band 31 short of full swing at ss
 - ring-vctrl-response.rst: Ring: vctrl's path through the bias, and the loop with it
 - supply-injector-stimulus.rst: Supply bench: ripple 14 times its 20 MHz component
 - vco-layout-abutment.rst: vco layout: vias too close across the dcell boundary
