@@ -641,7 +641,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 9860 1260 0 0 {name=Mp4 l=0.13u w=1u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_pmos.sym} 9860 1100 0 0 {name=Mu4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 9860 1440 0 0 {name=Mc4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 10400 1440 0 0 {name=Md4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9820 500 0 0 {name=Mkp l=8u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9820 500 0 0 {name=Mkp l=8u w=75u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7220 650 0 0 {name=Mkn l=10u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8060 520 0 0 {name=Mkc l=10u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 10320 400 0 0 {name=Mks l=30u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -861,9 +861,11 @@ at 1.2 kOhm the ff loop
 crosses higher and loses
 margin in band 0} 9500 330 0 0 0.2 0.2 {}
 T {Mkp: vbp decap to vdda through
-Rkp, about 5 pF, dominant pole
-of the replica loop; 2.5 pF
-left 39 deg at ff in band 0} 9990 450 0 0 0.2 0.2 {}
+Rkp, about 7.5 pF, so that the
+loads' VSG follows vdda at 20 MHz;
+27 ps of supply jitter at ss against
+31 ps at 5 pF; 10 pF slowed the
+power-up at ss to 1.9% of the 2%} 9990 450 0 0 0.2 0.2 {}
 T {Mks: supply decap, about 17 pF} 10430 390 0 0 0.2 0.2 {}
 T {Mu0: turns the load line off} 6530 1090 0 0 0.2 0.2 {}
 T {Mp0: passes vbp to the load line} 6570 1250 0 0 0.2 0.2 {}

@@ -1027,7 +1027,7 @@ namespace eval rbias {
         Mo7 {p 12 0.75 4 no3 no2 vdda}
         Mo8 {n 12 0.75 4 no3 no3 vss}
         Mo9 {n 12 0.75 4 vbp no3 vss}
-        Mkp {p 50 8 10 vdda nkp vdda}
+        Mkp {p 75 8 15 vdda nkp vdda}
         Mby {p 16 0.13 4 vsw nbyp vswf}
         Mbn {n 8 0.13 2 vsw nbypn vswf}
         Mbip {p 0.5 0.13 1 nbypn nbyp vdda}
