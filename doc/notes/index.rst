@@ -31,6 +31,7 @@ Ring and replica bias
 - rbias-startup-na.rst: rbias: long reference mirror slowed the start-up at ss
 - rbias-tail-line-quiet.rst: rbias: quieting the tail line and vbc
 - rbias-vbn-noise.rst: rbias: noise on vbn sets the random jitter
+- rbias-vbp-decap-supply.rst: rbias: the loads' VSG on the supply
 - rbias-vbp-loop-ff.rst: rbias: vbp loop oscillated at ff
 - rbias-vi-mirror-length.rst: rbias: a longer V-I mirror costs margin and k
 - rbias-vi-window.rst: rbias: V-I converter and the control window
