@@ -45,3 +45,35 @@ model_agreement holds at the three corners. Before the divider was reordered the
 same run failed: the divider alternated 12 and 4 ring cycles, so no reference
 edge could be placed.
 
+
+Revision B at the crossings
+---------------------------
+
+make crossings was run on the design of commit fd935c9 (the quiet ring with
+its Miller cap, swing reference, cascode gate line and vbp decap; the runs are
+in doc/crossings.rst). The bias bench starts and keeps at least 45.2 deg in
+every loop at all four crossings, and random_jitter, which the specification
+states at tt, reads 9.6 to 10.2 ps at three of them. These are open:
+
+- The ring at ff, 1.14 V, 105 C (ring_starts 0). In bands 22 to 31 the ring
+  grows so slowly from the bench's balanced start that it has not reached a
+  full swing when the run ends. A hand run of band 31 at 0.35 V showed vbp at
+  0.357 V and nrep at the swing reference (0.742 against 0.759 V), so the
+  replica holds its level. The ring's swing grew from about 10 mV to 0.1 V in
+  11 ns. The input pair and the latch do not scale with the band, so in band
+  31 each pair carries 3.4 times band 0's current and its gain is lowest, and
+  at 105 C and 1.14 V it is close to one. The gap-free range there is 397 to
+  870 MHz from the bands that start, and the search picks bands 4 to 10 for
+  500 to 600 MHz. A pair that scales with the band, or a wider one, is the
+  fix. It was not made, because it redraws the dcell.
+- phase_margin at ff, 1.14 V, 105 C (45.1 deg) and at ss with best-case
+  passives (54.3 deg). At ff, 1.14 V, 105 C the replica loop is slow (the
+  ring's response to vctrl has its pole at 4.7 MHz and a right-half-plane
+  zero at 11.7 MHz), which gives 21 deg of excess phase at a 2.6 MHz
+  crossover. The vbp decap that brings supply_jitter under its limit
+  (doc/notes/rbias-vbp-decap-supply.rst) and the Miller cap that keeps the
+  replica loop stable at -40 C (doc/notes/rbias-replica-miller.rst) both slow
+  this loop. The fix is in the vctrl path, not in the loop filter: vbp must
+  follow the tail current without waiting for the replica loop.
+- random_jitter at ff, 1.14 V, 105 C reads 14.5 ps. The specification states
+  it at tt, where it is 9.99 ps, so this is a design figure, not a row.
