@@ -233,3 +233,18 @@ Cost
 The step adds 78 to 125 CPU s to each model and loop bench run at a corner
 (figures above, the highest at ff under load), within the 150 s allowed. The
 vctrl bench itself is not run by signoff run.
+
+Revision B
+----------
+
+The quiet ring's replica loop is slower than revision A's where it matters
+here, at 105 C: its Miller cap and the larger vbp decap keep it stable at
+-40 C and make vbp follow vdda (doc/notes/rbias-replica-miller.rst,
+doc/notes/rbias-vbp-decap-supply.rst). make vctrl on the design of commit
+fd935c9 (doc/vctrl_response.rst) reads an excess phase of 7.2, 11.9 and
+4.6 deg at tt, ss and ff in the lock band, and up to 15.5 deg in band 31 at
+ss, against the plan's 5 deg. The right-half-plane zero sits at 13 to 37 MHz
+and the pole at 6 to 31 MHz. The loop still keeps 57.4 deg or more at the
+three corners with the measured response (model bench). The plan's 5 deg is
+not met; vbp would have to follow the tail current without waiting for the
+replica loop, for example through a feed-forward from the V-I converter.
