@@ -104,6 +104,7 @@ Logic
 - logic-flow-density.rst: Logic flow: density rules of the KLayout deck
 - logic-lor-alias.rst: Logic: lordet aliasing near a 50 MHz clk_r4
 - logic-lorsync-reset.rst: Logic: the loss-of-reference pair on ref_clk
+- logic-scaled-curves-range.rst: Logic bench: scaled curves beyond the quiet ring's range
 
 Benches and crossings
 ---------------------
