@@ -10,6 +10,7 @@ runs found while building the logic, the model and the corners (OF-1 onwards),
 while drawing the ring and its bias (DF-1 onwards) and while finishing the
 specification (FS-1 onwards). The landed project was then read and run again
 (RV-5 to RV-11), and the plan for the quiet ring was reviewed (QR-1 to QR-4).
+Building the quiet ring found QB-1 onwards.
 Each row gives the failing case, its severity, the fix that the design carries, and the
 test or run that covers it. Where the covering part is not built yet, the row names
 the work that will cover it, and the part stands in signoff/pending.
@@ -657,3 +658,97 @@ limits, so both stand in signoff/pending.
      - model bench (random_jitter by part); bias bench (bias_starts) once the
        filter is built.
 
+
+Building the quiet ring
+-----------------------
+
+Revision B was designed on the schematic with the plan's wire loads, drawn,
+and run through CI on a clean clone. That run, on commit 55ac147, failed at ss
+and ff in ways that the schematic runs at tt had not shown. The rows below
+are what it and the runs after it found (QB-1 onwards). QR-2 to QR-4 are
+built: the PMOS sources are cascoded with their gates decoupled to vdda, the
+bias lines are counted by part, and vsw is filtered with a start-up bypass.
+QR-1's target, under 5 deg of excess phase at the crossover, is not met
+(QB-6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - QB-1
+     - high
+     - In band 31 at ss the ring swings 0.357 V at the low end of the window,
+       against the 0.4 V of a full swing (start bench on the extraction; the
+       schematic read the same). ring_starts, start_ring_starts and the
+       band-step run failed at ss.
+     - Rsw 14 um puts the swing reference 0.47 V below vdda. Band 31 at ss
+       swings 0.43 to 0.48 V; k falls from 0.239 to 0.210 /V.
+     - start and ring benches (ring_starts, start_ring_starts);
+       doc/notes/ring-swing-band31-ss.rst.
+   * - QB-2
+     - high
+     - At ss, 105 C the bias is 6.7% from its level (vbp) at the end of the
+       400 ns power-up: the cascode gate line ncp got 7.5 uA against 3 pF and
+       held the cascodes off until 280 ns.
+     - Mcb1 and Mcb2 four times wider at their lengths (30 uA).
+     - bias and bias_cold benches (bias_starts, bias_cold_starts);
+       doc/notes/rbias-cascode-gate-start.rst.
+   * - QB-3
+     - high
+     - The replica loop kept 32 deg at ss, -40 C in band 0 (17 deg with QB-1's
+       swing): with the loads saturated, nrep's pole falls near the 82 to
+       99 MHz crossover.
+     - A 1.5 pF Miller cap from vbp to nrep splits the poles: 62 to 65 deg
+       in band 0 at -40 C. A larger decap, source degeneration and shorter
+       mirrors were tried and are recorded.
+     - bias_cold bench (bias_cold_margin);
+       doc/notes/rbias-replica-miller.rst.
+   * - QB-4
+     - high
+     - At ff the model bench stopped: band 0 sat at 524 MHz at the preset,
+       and the window that the fitted band scale gave it started at 502 MHz,
+       above the 500 MHz target.
+     - QB-1's larger swing moves the ring 2 to 4% lower; band 0 starts at
+       480 MHz at ff (vco configuration, extracted with the c2c loads).
+     - model and loop benches at ff.
+   * - QB-5
+     - high
+     - supply_jitter read 34.9 ps at ss (30.8 ps after QB-1 and QB-3). The
+       loads' VSG moves 178 MHz/V at 20 MHz, because the replica loop can't
+       follow there and vbp is held by its capacitances.
+     - Mkp 75 by 8 um. 27.2 ps at ss; a 100 um Mkp gave 24.3 ps but left
+       the power-up at ss 1.9% from its level against 2%.
+     - supply bench (supply_jitter, Ks by line from 20 to 100 MHz);
+       doc/notes/rbias-vbp-decap-supply.rst.
+   * - QB-6
+     - medium
+     - vctrl's path has 7.2, 11.9 and 4.6 deg of excess phase at the
+       crossover at tt, ss and ff (up to 15.5 deg in band 31 at ss), against
+       the plan's 5 deg. QB-3 and QB-5 slow the replica loop at 105 C.
+     - Open. The loop keeps its phase margin at the three corners with the
+       measured response; a feed-forward from the V-I converter to vbp is
+       the fix.
+     - make vctrl (doc/vctrl_response.rst); model bench (phase_margin);
+       doc/notes/ring-vctrl-response.rst.
+   * - QB-7
+     - medium
+     - At ff, 1.14 V, 105 C bands 22 to 31 do not reach a full swing from a
+       balanced start, and the phase margin is 45.1 deg (54.3 deg at ss with
+       best-case passives).
+     - Open. The pair and latch do not scale with the band, and QB-6 costs
+       the margin. Both need a redrawn dcell or the feed-forward.
+     - make crossings (doc/crossings.rst); doc/notes/crossings-open.rst.
+   * - QB-8
+     - medium
+     - On the quiet ring's curves, 4 of the logic bench's 46 cases fail: the
+       lock cases on curves scaled by 1.25 (tt N = 10, ff N = 10 and 11) and
+       by 0.7 (ss N = 12) fall outside its 2.2 to 1 range, and the search
+       ends in cal_fail. The curves of revision A had hidden this until
+       they were made anew.
+     - Open, in signoff/pending with lordet_level, whose row it is.
+     - logic bench (logic_bench); doc/notes/logic-scaled-curves-range.rst.
