@@ -481,7 +481,7 @@ def noise_table(run, corner):
     merit = 10 * math.log10((jitter * 1e-12) ** 2 * power)
     lines = list_table(["Source", "Random jitter (ps rms)", "Share of the variance (%)"], rows)
     lines += [f"The free-running ring's phase noise at 1 MHz offset is {ring:.1f} dBc/Hz, "
-              f"{ring - bound:.1f} dB above the thermal bound for its power ({bound:.1f} dBc/Hz), "
+              f"{ring - bound:.1f} dB above Abidi's thermal bound for its power ({bound:.1f} dBc/Hz), "
               f"and the loop is at N = {modulus} ({corner}, model bench). With the loop bench's "
               f"power of {power:.2f} mW the jitter-power figure of merit, 10 log10 of the variance "
               f"in s squared times the power in mW, is {merit:.1f} dB.", ""]
@@ -504,16 +504,17 @@ def corner_noise_table(run, corners):
 
 def supply_table(run, corners):
     """Supply-induced jitter and Ks by line at each corner, from the supply bench."""
-    rows = []
+    jitter, gains = [], []
     for corner in corners:
         log = run / "txpll" / "spec" / "supply" / corner / "command.log"
         figures = read_figures(log)
+        jitter.append([corner, f"{need(figures, 'sij_pp_ps', log):.2f}",
+                       f"{need(figures, 'ripple_mv', log):.2f}"])
         for line in SUPPLY_LINES:
-            rows.append([corner, line, *(f"{need(figures, f'ks_{line}_{mhz}_mhz_per_v', log):.1f}"
-                                         for mhz in KS_MHZ)])
-        rows.append([corner, "jitter (ps peak to peak)", f"{need(figures, 'sij_pp_ps', log):.2f}",
-                     *([""] * (len(KS_MHZ) - 1))])
-    return list_table(["Corner", "Line", *(f"Ks at {mhz} MHz (MHz/V)" for mhz in KS_MHZ)], rows)
+            gains.append([corner, line, *(f"{need(figures, f'ks_{line}_{mhz}_mhz_per_v', log):.1f}"
+                                          for mhz in KS_MHZ)])
+    lines = list_table(["Corner", "Supply jitter (ps peak to peak)", "Ripple at 20 MHz (mV)"], jitter)
+    return lines + list_table(["Corner", "Line", *(f"Ks at {mhz} MHz (MHz/V)" for mhz in KS_MHZ)], gains)
 
 
 def domain_power(table, vdd, release):

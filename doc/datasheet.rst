@@ -198,8 +198,8 @@ picks the band whose count at the preset (vdd/2) is nearest 8N.
 Loop
 ----
 
-The loop is a second-order charge-pump loop. Its design values are Icp = 16 uA,
-R = 36 kOhm (rppd) in series with C1 = 16.1 pF, and C2 = 0.55 pF (both
+The loop is a second-order charge-pump loop. Its design values are Icp = 20 uA,
+R = 36 kOhm (rppd) in series with C1 = 16.1 pF, and C2 = 0.30 pF (both
 cap_cmim). The model bench fits R, C1 and C2 to the filter's AC run, reads the
 pump currents at the lock point, and takes k = d ln f / d vctrl from the ring's
 sweep of the band that the search picks, with the ring's response to vctrl
@@ -235,12 +235,33 @@ charge kicks in a noiseless transient give. Every bias line that reaches the
 ring (vbn, vbc, vbp and the band lines) is weighted by the held ring's
 measured sensitivity to it in one .noise of the whole vco, so the lines'
 correlation is kept. Random jitter is integrated from 10 kHz to 25 MHz at
-N = 12 and tt. The estimate misses its limit by about five times, through the
-bias lines: the replica half cell's small fingers set vbp, and the replica
-loop copies their flicker noise onto the loads of all four stages.
+N = 12 and tt. The bias lines give most of it: the replica (two whole cells at
+the ring's lengths) and its amplifier set vbp, the reference core and the V-I
+converter set vbn, and the loads of all four stages pass both to the ring.
 
 .. include:: datasheet_results.rst
    :start-after: .. part: noise
+   :end-before: .. part: noise_corners
+
+The same estimate at every corner is below. The specification states random
+jitter at tt, so ss and ff are design figures.
+
+.. include:: datasheet_results.rst
+   :start-after: .. part: noise_corners
+   :end-before: .. part: supply
+
+Supply
+------
+
+The supply bench sets the ring near 600 MHz (the band and vctrl of the
+search), puts a 20 MHz injector with at least 20 mV of ripple on the ring's
+supply, vdda, and reads the peak-to-peak jitter that the ripple gives the
+ring's edges. It also gives the ring's small-signal gain from vdda (Ks) by
+line: the loads' source-gate voltage (vdda - vbp), vbn, vbc, the
+ring's own cells with every line held, and all of them as they move together.
+
+.. include:: datasheet_results.rst
+   :start-after: .. part: supply
    :end-before: .. part: power
 
 .. figure:: plots/phase_noise.png
