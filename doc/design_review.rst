@@ -703,8 +703,8 @@ QR-1's target, under 5 deg of excess phase at the crossover, is not met
      - The replica loop kept 32 deg at ss, -40 C in band 0 (17 deg with QB-1's
        swing): with the loads saturated, nrep's pole falls near the 82 to
        99 MHz crossover.
-     - A 1.5 pF Miller cap from vbp to nrep splits the poles: 62 to 65 deg
-       in band 0 at -40 C. A larger decap, source degeneration and shorter
+     - A 1.5 pF Miller cap from vbp to nrep splits the poles: 63 to 65 deg
+       in band 0 at -40 C (clean-clone CI run of 5757efc). A larger decap, source degeneration and shorter
        mirrors were tried and are recorded.
      - bias_cold bench (bias_cold_margin);
        doc/notes/rbias-replica-miller.rst.

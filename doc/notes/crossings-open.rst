@@ -76,4 +76,5 @@ states at tt, reads 9.6 to 10.2 ps at three of them. These are open:
   this loop. The fix is in the vctrl path, not in the loop filter: vbp must
   follow the tail current without waiting for the replica loop.
 - random_jitter at ff, 1.14 V, 105 C reads 14.5 ps. The specification states
-  it at tt, where it is 9.99 ps, so this is a design figure, not a row.
+  it at tt, where it is 10.04 ps (clean-clone CI run of commit 5757efc), so
+  this is a design figure, not a row.

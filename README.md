@@ -42,49 +42,55 @@ off. `SIGNOFF OPEN` means that what fails is on the pending list
 ## Results
 
 The ring and its replica bias are drawn as one cell, vco, in Magic
-(layout/vco.tcl; 207 devices and 17 ports, 26,384 um2, 2,671 fF of wiring), and
+(layout/vco.tcl; 262 devices and 17 ports, 106,250 um2, 6,823 fF of wiring), and
 the c2c buffer alone (layout/c2c.tcl; 13 devices and 5 ports, 739.6 um2), each
 with zero DRC errors in the kit's deck and an LVS match in netgen. Every bench that simulates
 vco or c2c reads their extractions, capacitance only, with identical fingers
 merged into one instance each (build/layout/vco.spice and c2c.spice, made by
 `make layout-netlist`). The other blocks are schematics (xschem leaf cells and
-SPICE levels), and some rows come from the model fitted to them.
+SPICE levels), and some rows come from the model fitted to them. The ring is
+revision B of the plan, the quiet ring: a cell sized for noise at twice the
+current, a replica of two whole cells, cascoded PMOS sources, a filtered swing
+reference and decoupled bias lines (doc/notes/ring-quiet-cell.rst and the rbias
+notes in doc/notes/index.rst).
 
 Unless a row says otherwise, every figure below is from one clean-clone run of
-.ci/run on commit 3b8ee55 with an empty HOME on 8 cores (`make test`: pytest,
-then `signoff run` on signoff/txpll.toml and signoff/vco.toml; 55.0 minutes of
-wall time and 364 CPU minutes, doc/cpu_time.rst). The commits after it change
-only documents, their generators and tests. The datasheet (doc/datasheet.rst)
-has every row with its margin, generated from the same run.
+.ci/run on commit 5757efc with an empty HOME on 8 cores (`make test`: pytest,
+then `signoff run` on signoff/txpll.toml and signoff/vco.toml; 37.3 minutes of
+wall time and 217 CPU minutes, doc/cpu_time.rst). The run ended with txpll
+SIGNOFF OPEN (what fails is on the pending list) and vco SIGNOFF PASS, so the IP
+is not signed off. The commits after it change only documents, their generators
+and tests. The datasheet (doc/datasheet.rst) has every row with its margin,
+generated from the same run.
 
 ![The drawn vco: rbias on the left, four dcells on the right](doc/plots/vco_layout.png)
 
 | Row (specification) | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| range_low (MHz) | <= 500 | 349.3 | 323.7 | 370.3 | extracted, ring bench |
-| range_high (MHz) | >= 600 | 1137.3 | 994.9 | 1278.0 | extracted, ring bench |
-| drawn_range_high (MHz, vco configuration) | >= 600 | 1137.3 | 994.9 | 1278.0 | extracted, ring bench on the bands' window ends |
-| band_overlap (%) | >= 20 | 54.7 | 47.2 | 62.6 | extracted, ring bench |
+| range_low (MHz) | <= 500 | 427.7 | 373.6 | 480.5 | extracted, ring bench |
+| range_high (MHz) | >= 600 | 931.6 | 802.9 | 1064.1 | extracted, ring bench |
+| drawn_range_high (MHz, vco configuration) | >= 600 | 931.6 | 802.9 | 1064.1 | extracted, ring bench on the bands' window ends |
+| band_overlap (%) | >= 20 | 54.9 | 49.2 | 60.0 | extracted, ring bench |
 | ring_starts | 1 | 1 | 1 | 1 | extracted, ring bench |
 | pair_to_latch | >= 2 | 3.0 | 3.0 | 3.0 | extracted netlist, ring bench |
 | ring_starts_mismatch (20 samples) | 1 | 1 in 20 of 20 | | | extracted, quad bench at tt |
-| quadrature_error (stretch, deg) | +-4 at 3 sigma | -21.7 to +15.9, not met | | | extracted, quad bench at tt (mean -2.9, sigma 6.3; c2c mismatch) |
+| quadrature_error (stretch, deg) | +-4 at 3 sigma | 19.4 at 3 sigma, not met | | | extracted, quad bench at tt (c2c mismatch) |
 | lock_typical, lock | 1 | 1 | 1 | 1 | loop bench, two-run form: settling run with a stand-in ring, then ten cycles of the whole transistor loop with the extracted vco |
-| power (mW) | <= 14 | 4.02 | 3.59 | 4.58 | the loop bench's ten transistor cycles in lock |
-| model_agreement (%) | <= 20 | 7.1 | 6.6 | 5.5 | model, with the ring's measured response to vctrl, against the loop bench's ten transistor cycles |
-| bandwidth (MHz) | 1.5 to 3 | 2.15 | 2.12 | 2.27 | model fitted to the extracted ring and its response to vctrl, worst of N = 10, 11, 12 |
-| phase_margin (deg) | >= 55 | 60.8 | 58.8 | 61.5 | same |
+| power (mW) | <= 14 | 8.78 | | | the loop bench's ten transistor cycles in lock at tt (9.07 mW at ff in a hand run of the same design) |
+| model_agreement (%) | <= 20 | 5.9 | 6.5 | 7.4 | model, with the ring's measured response to vctrl, against the loop bench's ten transistor cycles |
+| bandwidth (MHz) | 1.5 to 3 | 2.05 | 2.16 | 1.95 | model fitted to the extracted ring and its response to vctrl, worst of N = 10, 11, 12 |
+| phase_margin (deg) | >= 55 | 60.9 | 57.4 | 61.7 | same |
 | lock_time (us) | <= 20 | 11.67 | 11.67 | 11.67 | model (search model with the RTL's numbers) |
-| random_jitter (ps) | <= 12 | 62.9, not met | 60.2 | 63.8 | model estimate with every bias line counted (signoff/pending); ss and ff are design figures |
-| supply_jitter (ps) | <= 30 | 43.2, not met | 74.0, not met | 54.5, not met | extracted, supply bench, injector ripple 0.96 to 1.00 times its 20 MHz component (signoff/pending) |
-| supply_ripple (mV, 20 MHz component) | >= 20 | 20.22 | 20.32 | 20.45 | extracted, supply bench |
-| lor_flag (periods) | <= 8 | 3.16 | 3.46 | 3.06 | RTL in d_cosim with the extracted vco and gates on transistors, lor bench |
+| random_jitter (ps) | <= 12 | 10.04 | 11.77 | 9.17 | model estimate with every bias line counted; ss and ff are design figures |
+| supply_jitter (ps) | <= 30 | 22.5 | 27.2 | 21.0 | extracted, supply bench, injector ripple 0.96 to 1.00 times its 20 MHz component |
+| supply_ripple (mV, 20 MHz component) | >= 20 | 20.21 | 20.31 | 20.44 | extracted, supply bench |
+| lor_flag (periods) | <= 8 | 3.06 | 3.55 | 2.72 | RTL in d_cosim with the extracted vco and gates on transistors, lor bench |
 | lor_stopped | 1 | 1 | 1 | 1 | lor bench |
-| lor_min_pulse (%) | >= 45 | 48.90 | 48.49 | 49.44 | lor bench |
-| logic_bench (failures) | 0 | 0 | | | cocotb on Icarus, logic bench (no corners) |
+| lor_min_pulse (%) | >= 45 | 48.39 | 47.87 | 49.08 | lor bench |
+| logic_bench (failures) | 0 | 12, not met | | | cocotb on Icarus, logic bench (no corners): 4 lock cases on curves scaled beyond the ring's range (signoff/pending) |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus, logic bench |
-| reference_spur (dBc) | <= -32 | -93.4 | -91.5 | -93.2 | PFD, pump and filter on transistors around a ring fitted to the extracted vco, spur bench |
-| reference_spur_mismatch (dBc, 10 samples) | <= -32 | -95.5 to -91.0 | | | spur bench, 10 mismatch samples at tt |
+| reference_spur (dBc) | <= -32 | -92.2 | -88.9 | -93.7 | PFD, pump and filter on transistors around a ring fitted to the extracted vco, spur bench |
+| reference_spur_mismatch (dBc, 10 samples) | <= -32 | -94.6 to -89.6 | | | spur bench, 10 mismatch samples at tt |
 | flow_violations | 0 | 0 | | | the logic through the stock OpenROAD flow, flow bench (no corners) |
 | flow_setup (ns, slow and fast, 5% derate) | >= 0 | 0.148 | | | flow bench, worst at the slow corner |
 | flow_hold (ns, slow and fast, 5% derate) | >= 0 | 0.055 | | | flow bench, worst at the fast corner |
@@ -92,58 +98,62 @@ has every row with its margin, generated from the same run.
 The random jitter is a model estimate from .noise at the lock point and the
 ring's impulse sensitivity. Every bias line (vbn, vbc, vbp and the band lines)
 is weighted by the held ring's measured sensitivity to it in one .noise, so
-their correlation is kept. At tt the bias lines give 62.1 of the 62.9 ps, and of
-them the replica half cell 56.0 ps, the reference core 16.2 ps and the swing
-reference vsw 13.4 ps (doc/notes/model-every-bias-line.rst); the phase noise plot
-in the datasheet lists every part and line. The free-running ring is 19.1 dB
-above Abidi's bound for its power at 1 MHz. The supply bench's injector has slow
-edges and its own 20 MHz filter, so that the total ripple at the cell supply is
-0.96 to 1.00 times its 20 MHz component (the block row supply_ripple_ratio, at
-most 1.25), against about 14 times before (RV-6), and the bench prints the
-ring's small-signal gain from vdda by bias line. The model takes the ring's
-response to vctrl from a step on the ring and its bias at the lock point, fitted
-with a pole and a right-half-plane zero (doc/notes/ring-vctrl-response.rst);
-the excess phase at the crossover is 3.7, 6.3 and 2.1 deg at tt, ss and ff.
-random_jitter and supply_jitter stand in signoff/pending; the quiet ring
-(revision B of the plan) is the design that is to meet them.
+their correlation is kept. At tt the ring's cells give 5.45 ps and the bias
+lines 8.29 ps of the 10.04 ps; the datasheet and its phase noise plot split the
+lines by part. The free-running ring is 18.1 dB above Abidi's bound for its
+power at 1 MHz, and with the loop's 8.78 mW the jitter-power figure of merit is
+-210.5 dB at tt. The supply bench's injector has slow edges and its own 20 MHz
+filter, so the total ripple at the cell supply is 0.96 to 1.00 times its 20 MHz
+component (the block row supply_ripple_ratio). It also prints Ks from vdda by
+line from 20 to 100 MHz: with every line moving, Ks is 71.9, 91.1 and 76.0
+MHz/V at 20 MHz at tt, ss and ff, and up to 111.7 MHz/V between 40 and 100 MHz
+at ff, above the plan's 75 and 100 MHz/V at ss and ff. The loads' source-gate
+voltage gives most of it (113 to 165 MHz/V alone at 20 MHz). The model takes
+the ring's response to vctrl from a step on the ring and its bias at the lock
+point, fitted with a pole and a right-half-plane zero; the excess phase at the
+crossover is 7.2, 11.8 and 4.6 deg at tt, ss and ff, above the plan's 5 deg
+(doc/notes/ring-vctrl-response.rst). logic_bench and the fault that it judges,
+lordet_level, stand in signoff/pending (doc/notes/logic-scaled-curves-range.rst).
 
 | Block row (signoff/txpll.toml) | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | start_ring_starts, start_pair_to_latch | 1, >= 2 | 1, 3.0 | 1, 3.0 | 1, 3.0 | extracted, start bench (bands 0 and 31 at the window's ends) |
-| line_fm: FM of the held ring by a sine on vbn against its step sensitivity (%) | -20 to 20 | -0.9 | -1.3 | -0.6 | extracted, fm bench |
+| line_fm: FM of the held ring by a sine on vbn against its step sensitivity (%) | -20 to 20 | -1.7 | -2.8 | -1.4 | extracted, fm bench |
 | supply_ripple_ratio: total ripple over its 20 MHz component | <= 1.25 | 0.96 | 1.00 | 0.99 | extracted, supply bench |
-| bias_settled: bias node spread after a kick (mV) | <= 2 | 0.0010 | 0.0001 | 0.0016 | extracted, bias bench |
-| bias_ring_steady: ring frequency spread (%) | <= 0.2 | 0.016 | 0.010 | 0.065 | bias bench |
-| bias_margin: worst loop phase margin (deg) | >= 45 | 57.1 | 61.6 | 51.9 | bias bench, Tian's method, bands 0 and 31 |
+| bias_settled: bias node spread after a kick (mV) | <= 2 | 0.0001 | 0.0002 | 0.0003 | extracted, bias bench |
+| bias_ring_steady: ring frequency spread (%) | <= 0.2 | 0.005 | 0.003 | 0.035 | bias bench |
+| bias_margin: worst loop phase margin (deg) | >= 45 | 55.2 | 55.9 | 48.5 | bias bench, Tian's method, bands 0 and 31 |
 | bias_starts: from 0 V and from the stuck levels within 400 ns | 1 | 1 | 1 | 1 | bias bench |
-| bias_release: nc when the start-up lets go (% of its level) | >= 20 | 43.8 | 42.1 | 41.9 | bias bench |
-| bias_cold_starts, bias_cold_margin (-40 C, 1.14 V) | 1, >= 45 deg | 1, 50.5 | 1, 48.8 | 1, 51.9 | bias_cold bench (at ss this is the crossing ss, -40 C) |
+| bias_release: nc when the start-up lets go (% of its level) | >= 20 | 55.8 | 49.8 | 58.6 | bias bench |
+| bias_cold_starts, bias_cold_margin (-40 C, 1.14 V) | 1, >= 45 deg | 1, 47.4 | 1, 45.2 | 1, 49.5 | bias_cold bench (at ss this is the crossing ss, -40 C) |
 | divider_moduli (8 to 15 at 450, 600, 830 MHz) | 1 | 1 | 1 | 1 | schematic, div bench |
 | div_hot_moduli (450 MHz, 105 C, 1.14 V) | 1 | 1 | 1 | 1 | div_hot bench (at ff this is the crossing ff, 1.14 V, 105 C) |
 | pfdcp_offset: static phase offset (ps) | -10 to 10 | +0.28 | +2.82 | -0.55 | schematic, pfdcp bench |
-| bandstep_band_settle (ns) | <= 320 | 67.6 | 85.0 | 58.4 | extracted vco, band-step bench |
-| bandstep_powerup_settle (ns) | <= 2560 | 919.0 | 1163.7 | 811.8 | same run |
+| bandstep_band_settle (ns) | <= 320 | 96.2 | 127.4 | 74.5 | extracted vco, band-step bench |
+| bandstep_powerup_settle (ns) | <= 2560 | 844.9 | 1063.6 | 797.7 | same run |
 | pump_current spread (%) | <= 10 | 2.05 | 4.08 | 1.42 | schematic, pump bench |
 | gate_min_pulse (%) | >= 45 | 48.6 | 47.7 | 48.8 | schematic, cgate bench |
 | c2c_duty at 325, 600 and 1100 MHz (%) | 47 to 53 | 49.3, 49.3, 49.0 | 49.0, 48.8, 48.1 | 49.7, 49.8, 49.8 | extracted c2c, c2c bench |
 
 | Design figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Ring at band 11, mid-window (MHz) | 650.2 | 584.0 | 712.4 | extracted, ring bench |
-| k at band 16, mid-window (1/V) | 0.280 | 0.264 | 0.305 | extracted, ring bench |
-| Ring and bias power (mW) | 2.96 | 2.52 | 3.44 | extracted, ring bench |
-| Lock band at N = 12 | 9 | 12 | 7 | model search on the extracted ring, model bench |
-| Icp R k at N = 12 | 0.164 | 0.154 | 0.179 | model bench |
-| Filter preset time to 10 mV (us) | 1.14 | 1.44 | 0.90 | schematic, filter bench |
-| Ring phase noise at 1 MHz, free-running (dBc/Hz) | -93.9 | -94.5 | -91.6 | extracted ring cells, model bench (Abidi's bound -113.0, -111.8, -114.3) |
-| Ring's response to vctrl: zero, pole (MHz) | +28.5, 66.1 | +16.9, 29.9 | +53.1, 151.2 | extracted, model bench (right-half-plane zero) |
-| Ks from vdda at 20 MHz, every line (MHz/V) | 121 | 249 | 147 | extracted, supply bench |
+| Ring at band 11, mid-window (MHz) | 661.9 | 570.8 | 751.7 | extracted, ring bench |
+| k at band 16, mid-window (1/V) | 0.211 | 0.206 | 0.216 | extracted, ring bench |
+| Ring and bias power in band 11 (mW) | 8.52 | 7.28 | 9.79 | extracted, ring bench |
+| Lock band at N = 12 | 7 | 13 | 3 | model search on the extracted ring, model bench |
+| Icp R k at N = 12 | 0.154 | 0.147 | 0.153 | model bench |
+| Filter preset time constant (us) | 0.27 | 0.36 | 0.21 | model's fit to the filter bench |
+| Ring phase noise at 1 MHz, free-running (dBc/Hz) | -99.3 | -98.7 | -99.6 | extracted ring cells, model bench (Abidi's bound -117.4, -116.9, -118.2) |
+| Ring's response to vctrl: zero, pole (MHz) | +26.6, 15.4 | +17.1, 8.3 | +36.3, 27.0 | extracted, model bench (right-half-plane zero) |
+| Ks from vdda at 20 MHz, every line (MHz/V) | 71.9 | 91.1 | 76.0 | extracted, supply bench |
 | PFD reset pulse (ps) | 235 | 328 | 174 | schematic, pfd bench |
 
-Icp R k moves by -7% at ss and +9% at ff against tt at N = 12, inside the plan's
-+-15%. The corner crossings of the ranges are in doc/crossings.rst, the CPU and
-wall time of every bench in doc/cpu_time.rst, and the design notes are indexed
-in doc/notes/index.rst.
+Icp R k moves by -4% at ss and -1% at ff against tt at N = 12, inside the plan's
++-15%. The corner crossings of the ranges are in doc/crossings.rst (made on the
+design of commit fd935c9; the ring lacks a full swing in bands 22 to 31 and the
+loop keeps 45.1 deg at ff, 1.14 V, 105 C, doc/notes/crossings-open.rst), the CPU
+and wall time of every bench in doc/cpu_time.rst, and the design notes are
+indexed in doc/notes/index.rst.
 
 ## Set-up and use
 
@@ -166,7 +176,7 @@ is on the pending list (signoff/pending), which the test command prints.
 | `make layout` | Draws dcell, rbias and the top cell vco (layout/vco.tcl) and c2c (layout/c2c.tcl) in Magic into build/layout |
 | `make layout-netlist` | Extracts the drawn vco and c2c (`signoff extract`) and merges their identical fingers into build/layout/vco.spice and c2c.spice, the netlists every bench reads |
 | `make layout-png` | Writes doc/plots/vco_layout.png from the GDS |
-| `make loop` | The loop bench at CORNER (default tt): the model's block fits, the settling run around a stand-in ring fitted to the transistor ring, and ten reference cycles of the whole transistor loop started in lock with a 0.5 ns step (13 to 14 CPU minutes a corner in the clean-clone run of 3b8ee55) |
+| `make loop` | The loop bench at CORNER (default tt): the model's block fits, the settling run around a stand-in ring fitted to the transistor ring, and ten reference cycles of the whole transistor loop started in lock with a 0.5 ns step (6.7 to 7.8 CPU minutes a corner in the clean-clone run of 5757efc) |
 | `make loop-whole` | The whole transistor loop at CORNER from the model's band and vctrl with a 0.5 ns step, until it has settled and held ten cycles (30 to 45 CPU minutes) |
 | `make swap` | The behavioural loop with one transistor block swapped in at a time |
 | `make curves` | Runs the ring bench at three corners and writes the ring curves that the logic bench reads (tests/cases/ring_curves_*.csv) |
@@ -178,10 +188,10 @@ is on the pending list (signoff/pending), which the test command prints.
 CI runs `bash .ci/run`, which checks the tools, installs make and git where they
 are missing, and calls `make test`. make test runs each command bench with one
 ngspice job at a time and gives signoff every core. The clean-clone run of
-commit 3b8ee55 took 55.0 minutes of wall time and 364 CPU minutes on 8 cores
+commit 5757efc took 37.3 minutes of wall time and 217 CPU minutes on 8 cores
 (doc/cpu_time.rst), within the 60 minutes and 400 CPU minutes that we hold CI
-to, though above the 30 minutes that we aim at. The ring sweep, the spur
-bench's thirteen runs, the loop bench and the band-step bench take most of it.
+to, though above the 30 minutes that we aim at. The band-step bench, the ring
+sweep, the loop bench and the spur bench's thirteen runs take most of it.
 
 ## Layout
 
