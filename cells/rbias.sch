@@ -855,8 +855,8 @@ wide so Mo9 stays
 saturated with vbp
 near 0.1 V} 8400 660 0 0 0.2 0.2 {}
 T {Mo9: sinks from vbp} 9570 590 0 0 0.2 0.2 {}
-T {Rkp: about 600 Ohm, with
-Mkp a zero near 50 MHz;
+T {Rkp: about 650 Ohm, with
+Mkp a zero near 33 MHz;
 at 1.2 kOhm the ff loop
 crosses higher and loses
 margin in band 0} 9500 330 0 0 0.2 0.2 {}
