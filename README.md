@@ -60,7 +60,7 @@ then `signoff run` on signoff/txpll.toml and signoff/vco.toml; 37.3 minutes of
 wall time and 217 CPU minutes, doc/cpu_time.rst). The run ended with txpll
 SIGNOFF OPEN (what fails is on the pending list) and vco SIGNOFF PASS, so the IP
 is not signed off. The commits after it change only documents, their generators
-and tests. The datasheet (doc/datasheet.rst) has every row with its margin,
+and tests, and one size comment in cells/rbias.sch (its netlist is unchanged). The datasheet (doc/datasheet.rst) has every row with its margin,
 generated from the same run.
 
 ![The drawn vco: rbias on the left, four dcells on the right](doc/plots/vco_layout.png)
