@@ -248,3 +248,13 @@ and the pole at 6 to 31 MHz. The loop still keeps 57.4 deg or more at the
 three corners with the measured response (model bench). The plan's 5 deg is
 not met; vbp would have to follow the tail current without waiting for the
 replica loop, for example through a feed-forward from the V-I converter.
+
+A passive feed-forward was tried on the schematic with the wire loads at ss
+(vctrl bench, signoff sim, lock band): a cap_cmim from nga, the V-I mirror's
+gate, to vbp, so that both move down together when vctrl rises. Without it
+the excess phase read 12.0 deg (zero +17.2 MHz, pole 8.1 MHz), with 0.9 pF
+12.2 deg and with 2 pF 12.3 deg. vbp carries about 15 pF of its own, and the
+loads need vbp to move about as far as nga for the same share of current, so
+a cap divider of a few percent cannot do it and only loads nga. What is left
+is an active path, a copy of the V-I current into a device that sets part of
+vbp, which the replica loop then trims.
