@@ -77,6 +77,7 @@ Closed loop
 -----------
 
 - bandstep-settling.rst: Band step: settling of the ring and its bias
+- loop-bandwidth-icp.rst: Loop: bandwidth after the larger swing
 - loop-release-time.rst: Loop: PFD released before the bias had started
 - loop-start-up.rst: Loop bench: operating point and start-up
 - loop-two-runs.rst: Loop bench: the specification's two-run form
