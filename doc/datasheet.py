@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import measure, spice, two_runs  # noqa: E402
+from benches import measure, spice, supply, two_runs  # noqa: E402
 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 # A row with an at key has its conditions after the corner (tt temp=105 vdd=1.14).
@@ -27,7 +27,6 @@ SUPPLIES = (("vdda", "ring and replica bias"),
             ("vddc", "pump and filter"),
             ("vddd", "PFD, dividers, c2c buffers, output gates"))
 SUPPLY_LINES = ("vsg", "vbn", "vbc", "ring", "total")   # vsg is the loads' vdda - vbp
-KS_MHZ = (20, 40, 60, 80, 100)
 NOISE_NAMES = {"ring": "ring cells", "ring_bias": "bias lines (vbn, vbc, vbp, band lines)", "pump": "charge pump",
                "pfd": "PFD", "filter_r": "filter resistor", "divider": "divider"}
 
@@ -511,10 +510,10 @@ def supply_table(run, corners):
         jitter.append([corner, f"{need(figures, 'sij_pp_ps', log):.2f}",
                        f"{need(figures, 'ripple_mv', log):.2f}"])
         for line in SUPPLY_LINES:
-            gains.append([corner, line, *(f"{need(figures, f'ks_{line}_{mhz}_mhz_per_v', log):.1f}"
-                                          for mhz in KS_MHZ)])
+            gains.append([corner, line, *(f"{need(figures, f'ks_{line}_{hz / 1e6:.0f}_mhz_per_v', log):.1f}"
+                                          for hz in supply.KS_HZ)])
     lines = list_table(["Corner", "Supply jitter (ps peak to peak)", "Ripple at 20 MHz (mV)"], jitter)
-    return lines + list_table(["Corner", "Line", *(f"Ks at {mhz} MHz (MHz/V)" for mhz in KS_MHZ)], gains)
+    return lines + list_table(["Corner", "Line", *(f"Ks at {hz / 1e6:.0f} MHz (MHz/V)" for hz in supply.KS_HZ)], gains)
 
 
 def domain_power(table, vdd, release):
