@@ -37,6 +37,12 @@ Use
   the target partway and is not supported.
 - locked rises together with the output enable. clk_i and clk_q run from then
   on, and clk_q follows clk_i by a quarter period.
+- The band is chosen by the search at the temperature of the search and then
+  held, and vctrl takes up only part of the ring's drift over the temperature
+  range. After a large temperature change the loop can leave lock. locked
+  falls only when two windows in a row count 3 or more away from 8N, and the
+  outputs then stop until the loop has acquired or searched again. A restart
+  (register 0, bit 1) searches the band again at the new temperature.
 - cal_fail rises when no band can be found: clk_r4 is silent, the chosen band
   is 0 or 31 and lock does not come, or the search has restarted twice without
   lock. A restart or a reset clears it.
