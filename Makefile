@@ -148,7 +148,7 @@ curves: netlists venv $(DRAWN)
 # Each block's shortest bench and the model at the crossings of the ranges
 # (signoff/crossings/txpll.toml). A bench whose rows fail is recorded, not stopped
 # on. make -j2 crossings runs two benches side by side.
-CROSSINGS := ss_cold,ff_hot_low,ss_bcs,ff_wcs
+CROSSINGS := ss_cold,ff_hot_low,ff_hot_high,ss_bcs,ff_wcs
 CROSSING_BENCHES := pump filter pfd div div4 c2c cgate pfdcp bias ring model
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
 	$(PYTHON) -m benches.crossings build/crossings doc/crossings.rst $(CROSSING_BENCHES)

@@ -731,8 +731,7 @@ QR-1's target, under 5 deg of excess phase at the crossover, is not met
        crossover at tt, ss and ff (up to 15.5 deg in band 31 at ss), against
        the plan's 5 deg. QB-3 and QB-5 slow the replica loop at 105 C.
      - Open. The loop keeps its phase margin at the three corners with the
-       measured response; a feed-forward from the V-I converter to vbp is
-       the fix.
+       measured response; at the fast, hot crossings it does not (QB-9).
      - make vctrl (doc/vctrl_response.rst); model bench (phase_margin);
        doc/notes/ring-vctrl-response.rst.
    * - QB-7
@@ -741,8 +740,15 @@ QR-1's target, under 5 deg of excess phase at the crossover, is not met
        balanced start, and the phase margin is 45.1 deg (54.3 deg at ss with
        best-case passives).
      - Open. The pair and latch do not scale with the band, and QB-6 costs
-       the margin. Both need a redrawn dcell or the feed-forward.
+       the margin (QB-9).
      - make crossings (doc/crossings.rst); doc/notes/crossings-open.rst.
+   * - QB-9
+     - high
+     - phase_margin at ff, 105 C is 45.3 deg (1.26 V) and 45.1 deg
+       (1.14 V), at ss_bcs 54.3 deg. vbp waits on the replica loop; three
+       fixes failed.
+     - Open, in signoff/pending.
+     - model bench at the crossings; doc/notes/rbias-vctrl-path-hot.rst.
    * - QB-8
      - medium
      - On the quiet ring's curves, 4 of the logic bench's 46 cases fail: the

@@ -66,15 +66,11 @@ states at tt, reads 9.6 to 10.2 ps at three of them. These are open:
   870 MHz from the bands that start, and the search picks bands 4 to 10 for
   500 to 600 MHz. A pair that scales with the band, or a wider one, is the
   fix. It was not made, because it redraws the dcell.
-- phase_margin at ff, 1.14 V, 105 C (45.1 deg) and at ss with best-case
-  passives (54.3 deg). At ff, 1.14 V, 105 C the replica loop is slow (the
-  ring's response to vctrl has its pole at 4.7 MHz and a right-half-plane
-  zero at 11.7 MHz), which gives 21 deg of excess phase at a 2.6 MHz
-  crossover. The vbp decap that brings supply_jitter under its limit
-  (doc/notes/rbias-vbp-decap-supply.rst) and the Miller cap that keeps the
-  replica loop stable at -40 C (doc/notes/rbias-replica-miller.rst) both slow
-  this loop. The fix is in the vctrl path, not in the loop filter: vbp must
-  follow the tail current without waiting for the replica loop.
+- phase_margin at ff, 105 C, 45.1 deg at 1.14 V and 45.3 deg at 1.26 V (the
+  crossing ff_hot_high, added for this row), and 54.3 deg at ss with
+  best-case passives. The replica loop is slow at 105 C, so vbp lags the
+  tail current. doc/notes/rbias-vctrl-path-hot.rst has the cause and three
+  failed fixes; the row stands in signoff/pending.
 - random_jitter at ff, 1.14 V, 105 C reads 14.5 ps. The specification states
   it at tt, where it is 10.04 ps (clean-clone CI run of commit 5757efc), so
   this is a design figure, not a row.

@@ -33,6 +33,7 @@ Ring and replica bias
 - rbias-vbn-noise.rst: rbias: noise on vbn sets the random jitter
 - rbias-vbp-decap-supply.rst: rbias: the loads' VSG on the supply
 - rbias-vbp-loop-ff.rst: rbias: vbp loop oscillated at ff
+- rbias-vctrl-path-hot.rst: rbias: phase margin at fast, hot corners
 - rbias-vi-mirror-length.rst: rbias: a longer V-I mirror costs margin and k
 - rbias-vi-window.rst: rbias: V-I converter and the control window
 - ring-band-span.rst: Ring: bands spanned 2.1 to 1 with one load
