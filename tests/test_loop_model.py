@@ -341,7 +341,9 @@ def test_equal_ring_pole_and_zero_leave_the_loop_flat():
     loop = replace(PLAN, ring_zero_tau=5e-9, ring_pole_tau=5e-9)
     assert loop.bandwidth_hz() == pytest.approx(PLAN.bandwidth_hz(), rel=1e-9)
     time = np.linspace(0, 2e-6, 2001)
-    np.testing.assert_allclose(loop.step_response(time), PLAN.step_response(time), atol=1e-9)
+    # The pole and zero stay in the polynomials uncancelled, so SciPy's step
+    # rounds differently; on a unit step that was 3e-8 in SciPy 1.18.
+    np.testing.assert_allclose(loop.step_response(time), PLAN.step_response(time), rtol=0, atol=1e-6)
 
 
 def test_step_response_carries_the_ring_zero():
