@@ -742,13 +742,6 @@ QR-1's target, under 5 deg of excess phase at the crossover, is not met
      - Open. The pair and latch do not scale with the band, and QB-6 costs
        the margin (QB-9).
      - make crossings (doc/crossings.rst); doc/notes/crossings-open.rst.
-   * - QB-9
-     - high
-     - phase_margin at ff, 105 C is 45.3 deg (1.26 V) and 45.1 deg
-       (1.14 V), at ss_bcs 54.3 deg. vbp waits on the replica loop; three
-       fixes failed.
-     - Open, in signoff/pending.
-     - model bench at the crossings; doc/notes/rbias-vctrl-path-hot.rst.
    * - QB-8
      - medium
      - On the quiet ring's curves, 4 of the logic bench's 46 cases fail: the
@@ -758,3 +751,10 @@ QR-1's target, under 5 deg of excess phase at the crossover, is not met
        they were made anew.
      - Open, in signoff/pending with lordet_level, whose row it is.
      - logic bench (logic_bench); doc/notes/logic-scaled-curves-range.rst.
+   * - QB-9
+     - high
+     - phase_margin at ff, 105 C is 45.3 deg (1.26 V) and 45.1 deg
+       (1.14 V), at ss_bcs 54.3 deg. vbp waits on the replica loop; three
+       fixes failed.
+     - Open, in signoff/pending.
+     - model bench at the crossings; doc/notes/rbias-vctrl-path-hot.rst.
