@@ -130,7 +130,7 @@ All supplies are at the same level, 1.2 V +-5%, and the IP works from -40 to
 105 C. The loop's phase margin is below the specification's 55 deg with fast
 transistors at 105 C (45.1 deg at 1.14 V, 45.3 deg at 1.26 V) and with slow
 transistors, best-case passives and 105 C (54.3 deg). These are model figures
-from make crossings, and the row stands in signoff/pending
+from make crossings on commit 0425ab0 (extracted vco), and the row stands in signoff/pending
 (doc/notes/rbias-vctrl-path-hot.rst).
 
 .. list-table::

@@ -52,14 +52,15 @@ Revision B at the crossings
 make crossings was run on the design of commit fd935c9 (the quiet ring with
 its Miller cap, swing reference, cascode gate line and vbp decap), and again
 on the same circuit with a fifth crossing, ff_hot_high (ff, 1.26 V, 105 C);
-doc/crossings.rst holds the second run. The bias bench starts and keeps at
+doc/crossings.rst holds the second run (make -j4 crossings on commit
+0425ab0, extracted vco and c2c, model figures from the model bench). The bias bench starts and keeps at
 least 45.2 deg in every loop at all five crossings, and random_jitter, which
 the specification states at tt, reads 9.6 to 10.2 ps at three of them. These
 are open:
 
 - The ring at ff, 105 C, at 1.14 V and at 1.26 V (ring_starts 0). In bands
-  22 to 31 the ring grows so slowly from the bench's balanced start that it has not reached a
-  full swing when the run ends. A hand run of band 31 at 0.35 V showed vbp at
+  22 to 31 the ring grows so slowly from the bench's balanced start that it
+  has not reached a full swing when the run ends. A hand run of band 31 at 0.35 V showed vbp at
   0.357 V and nrep at the swing reference (0.742 against 0.759 V), so the
   replica holds its level. The ring's swing grew from about 10 mV to 0.1 V in
   11 ns. The input pair and the latch do not scale with the band, so in band
@@ -73,6 +74,6 @@ are open:
   best-case passives. The replica loop is slow at 105 C, so vbp lags the
   tail current. doc/notes/rbias-vctrl-path-hot.rst has the cause and three
   failed fixes; the row stands in signoff/pending.
-- random_jitter at ff, 105 C reads 14.5 ps at 1.14 V and 14.1 ps at 1.26 V. The specification states
-  it at tt, where it is 10.04 ps (clean-clone CI run of commit 5757efc), so
-  this is a design figure, not a row.
+- random_jitter at ff, 105 C reads 14.5 ps at 1.14 V and 14.1 ps at 1.26 V.
+  The specification states it at tt, where it is 10.04 ps (clean-clone CI
+  run of commit 5757efc), so this is a design figure, not a row.

@@ -150,7 +150,7 @@ lordet_level, stand in signoff/pending (doc/notes/logic-scaled-curves-range.rst)
 
 Icp R k moves by -4% at ss and -1% at ff against tt at N = 12, inside the plan's
 +-15%. The corner crossings of the ranges are in doc/crossings.rst (made on the
-circuit of commit fd935c9 with five crossings; at ff, 105 C the ring lacks a
+circuit of commit fd935c9 with five crossings, run on commit 0425ab0; at ff, 105 C the ring lacks a
 full swing in bands 22 to 31 and the loop keeps 45.1 deg at 1.14 V and 45.3 deg
 at 1.26 V, 54.3 deg at ss with best-case passives, doc/notes/crossings-open.rst
 and doc/notes/rbias-vctrl-path-hot.rst; phase_margin at those crossings stands
