@@ -754,7 +754,7 @@ QR-1's target, under 5 deg of excess phase at the crossover, is not met
    * - QB-9
      - high
      - phase_margin at ff, 105 C is 45.3 deg (1.26 V) and 45.1 deg
-       (1.14 V), at ss_bcs 54.3 deg. vbp waits on the replica loop; three
+       (1.14 V), at ss_bcs 54.3 deg. vbp waits on the replica loop; four
        fixes failed.
      - Open, in signoff/pending.
      - model bench at the crossings; doc/notes/rbias-vctrl-path-hot.rst.

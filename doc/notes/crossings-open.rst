@@ -72,7 +72,7 @@ are open:
 - phase_margin at ff, 105 C, 45.1 deg at 1.14 V and 45.3 deg at 1.26 V (the
   crossing ff_hot_high, added for this row), and 54.3 deg at ss with
   best-case passives. The replica loop is slow at 105 C, so vbp lags the
-  tail current. doc/notes/rbias-vctrl-path-hot.rst has the cause and three
+  tail current. doc/notes/rbias-vctrl-path-hot.rst has the cause and four
   failed fixes; the row stands in signoff/pending.
 - random_jitter at ff, 105 C reads 14.5 ps at 1.14 V and 14.1 ps at 1.26 V.
   The specification states it at tt, where it is 10.04 ps (clean-clone CI

@@ -66,12 +66,50 @@ the netlist (scratch copies, none committed), unless it says otherwise.
    current meets both rows, and longer output mirrors, a larger swing
    filter cap or a lower Rkp did not move vbp's response at 20 MHz.
 
+4. Both lags shortened together, to find how far revision B's bias path
+   can go. The vbn line was made faster with the tail diode, its cascode and
+   the V-I outputs that feed it (Mds, Mdc, Mfix, Mfc, Mv7 and Mvc) at twice
+   their width and Mkn removed, and the replica amplifier (Mo1 to Mo9) was
+   widened two, three and five times with Cm unchanged. These were hand
+   runs of the model and supply bench modules on scratch copies of the
+   landed extraction, at ff_hot_high and at ss.
+
+   ===============================  =============  =============  ==============
+   Change                           phase_margin   random_jitter  supply_jitter
+                                    ff_hot_high    ff_hot_high    ss
+   ===============================  =============  =============  ==============
+   none (landed)                    45.3 deg       14.12 ps       27.2 ps
+   vbn line                         not run        not run        29.3 ps
+   vbn line, amplifier x2           53.9 deg       not run        48.9 ps
+   vbn line, amplifier x3           56.1 deg       11.59 ps       58.4 ps
+   vbn line, amplifier x5           57.9 deg       11.20 ps       not run
+   ===============================  =============  =============  ==============
+
+   From the vctrl step at ff_hot_high, the excess phase at 1.3 MHz fell from
+   20.7 deg to 19.3 deg without Mkn and to 19.1 deg with the wider vbn line,
+   and band switches on vbp eight times wider gave nothing (20.6 deg),
+   because vbp itself then carries their capacitance. With the amplifier at
+   three times, the bias bench's AC run reads 36.3 deg for the replica loop
+   at ff (-40 C) in band 0, against the 45 deg of bias_margin.
+
+The loop filter alone was also worked through the model's loop equations
+with the fitted ring responses of the crossings run. C1 at three times its
+value (44 pF) gives 55.2 deg at ff_hot_high, and with C2 halved 57.1 deg,
+but the bandwidth at ss_cold then falls to 1.49 MHz against 1.5. A zero at a
+third of its frequency would also stretch the settling that the loop bench
+simulates. That was not run.
+
 Result
 ------
 
 The design is unchanged. phase_margin stays unmet at ff_hot_high,
 ff_hot_low and ss_bcs, with the figures above, and stands in signoff/pending
-for the crossings configuration. A fix must make vbp follow the tail current
-at 105 C without a replica loop near 20 MHz: a feed-forward whose trim loop
-is slow and stable at -40 C in band 0, with sinks that keep headroom at
-vbp = 0.12 V.
+for the crossings configuration. The margin needs the replica amplifier
+about three times faster at fast transistors and 105 C, while at ss and
+105 C it must stay as it is to keep supply_jitter under 30 ps. Its tail
+current comes from the reference core, which gives less current at fast and
+hot, not more. A bias that rises about threefold from ss to ff at 105 C,
+with the replica loop compensated at ff and -40 C, has not been designed.
+A feed-forward diode on vbp (attempts 1 and 2) is the other route. Its copy
+and diode put their own noise on vbp, apart from vbn's, and no run here has
+measured that noise.
