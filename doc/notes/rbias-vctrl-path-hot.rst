@@ -107,9 +107,13 @@ ff_hot_low and ss_bcs, with the figures above, and stands in signoff/pending
 for the crossings configuration. The margin needs the replica amplifier
 about three times faster at fast transistors and 105 C, while at ss and
 105 C it must stay as it is to keep supply_jitter under 30 ps. Its tail
-current comes from the reference core, which gives less current at fast and
-hot, not more. A bias that rises about threefold from ss to ff at 105 C,
-with the replica loop compensated at ff and -40 C, has not been designed.
+current comes from the reference core, which gives nearly the same current
+at every corner (52 to 61 uA in a copy of Mo3 at tt, ss, ff and the hot and
+cold crossings, op runs on the landed extraction). A bias that rises about
+threefold from ss to ff at 105 C, with the replica loop compensated at ff
+and -40 C, has not been designed. A 2 um by 2 um NMOS with its gate held at
+0.2 V carries only four times more at ff than at ss at 105 C, and seven
+times more than at tt, so subthreshold current alone does not make it.
 A feed-forward diode on vbp (attempts 1 and 2) is the other route. Its copy
 and diode put their own noise on vbp, apart from vbn's, and no run here has
 measured that noise.
