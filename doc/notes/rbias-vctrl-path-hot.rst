@@ -72,7 +72,9 @@ the netlist (scratch copies, none committed), unless it says otherwise.
    their width and Mkn removed, and the replica amplifier (Mo1 to Mo9) was
    widened two, three and five times with Cm unchanged. These were hand
    runs of the model and supply bench modules on scratch copies of the
-   landed extraction, at ff_hot_high and at ss.
+   landed extraction, at ff_hot_high and at ss. The landed row is from make
+   crossings on commit 0425ab0 and, for ss, from the clean-clone CI run of
+   commit 9d499f9.
 
    ===============================  =============  =============  ==============
    Change                           phase_margin   random_jitter  supply_jitter
@@ -93,7 +95,7 @@ the netlist (scratch copies, none committed), unless it says otherwise.
    at ff (-40 C) in band 0, against the 45 deg of bias_margin.
 
 The loop filter alone was also worked through the model's loop equations
-with the fitted ring responses of the crossings run. C1 at three times its
+with the fitted ring responses of make crossings on commit 0425ab0. C1 at three times its
 value (44 pF) gives 55.2 deg at ff_hot_high, and with C2 halved 57.1 deg,
 but the bandwidth at ss_cold then falls to 1.49 MHz against 1.5. A zero at a
 third of its frequency would also stretch the settling that the loop bench
