@@ -87,7 +87,8 @@ the netlist (scratch copies, none committed), unless it says otherwise.
    vbn line, amplifier x5           57.9 deg       11.20 ps       not run
    ===============================  =============  =============  ==============
 
-   From the vctrl step at ff_hot_high, the excess phase at 1.3 MHz fell from
+   From a 10 mV vctrl step at ff_hot_high on the same scratch copies (a hand
+   deck), the excess phase at 1.3 MHz fell from
    20.7 deg to 19.3 deg without Mkn and to 19.1 deg with the wider vbn line,
    and band switches on vbp eight times wider gave nothing (20.6 deg),
    because vbp itself then carries their capacitance. With the amplifier at
@@ -95,8 +96,8 @@ the netlist (scratch copies, none committed), unless it says otherwise.
    at ff (-40 C) in band 0, against the 45 deg of bias_margin.
 
 The loop filter alone was also worked through the model's loop equations
-with the fitted ring responses of make crossings on commit 0425ab0. C1 at three times its
-value (44 pF) gives 55.2 deg at ff_hot_high, and with C2 halved 57.1 deg,
+with the fitted ring responses of make crossings on commit 0425ab0 (model
+figures on the extracted vco). C1 at three times its value (44 pF) gives 55.2 deg at ff_hot_high, and with C2 halved 57.1 deg,
 but the bandwidth at ss_cold then falls to 1.49 MHz against 1.5. A zero at a
 third of its frequency would also stretch the settling that the loop bench
 simulates. That was not run.
@@ -113,8 +114,8 @@ current comes from the reference core, which gives nearly the same current
 at every corner (52 to 61 uA in a copy of Mo3 at tt, ss, ff and the hot and
 cold crossings, op runs on the landed extraction). A bias that rises about
 threefold from ss to ff at 105 C, with the replica loop compensated at ff
-and -40 C, has not been designed. A 2 um by 2 um NMOS with its gate held at
-0.2 V carries only four times more at ff than at ss at 105 C, and seven
+and -40 C, has not been designed. In op runs of a lone 2 um by 2 um NMOS with its
+gate held at 0.2 V, it carries only four times more at ff than at ss at 105 C, and seven
 times more than at tt, so subthreshold current alone does not make it.
 A feed-forward diode on vbp (attempts 1 and 2) is the other route. Its copy
 and diode put their own noise on vbp, apart from vbn's, and no run here has
