@@ -88,35 +88,36 @@ the netlist (scratch copies, none committed), unless it says otherwise.
    ===============================  =============  =============  ==============
 
    From a 10 mV vctrl step at ff_hot_high on the same scratch copies (a hand
-   deck), the excess phase at 1.3 MHz fell from
-   20.7 deg to 19.3 deg without Mkn and to 19.1 deg with the wider vbn line,
-   and band switches on vbp eight times wider gave nothing (20.6 deg),
-   because vbp itself then carries their capacitance. With the amplifier at
-   three times, the bias bench's AC run reads 36.3 deg for the replica loop
-   at ff (-40 C) in band 0, against the 45 deg of bias_margin.
+   deck), the excess phase at 1.3 MHz fell from 20.7 deg to 19.3 deg without
+   Mkn and to 19.1 deg with the wider vbn line, and band switches on vbp
+   eight times wider gave nothing (20.6 deg), because vbp itself then
+   carries their capacitance. With the amplifier at three times, the bias
+   bench's AC run reads 36.3 deg for the replica loop at ff (-40 C) in band
+   0, against the 45 deg of bias_margin.
 
 The loop filter alone was also worked through the model's loop equations
 with the fitted ring responses of make crossings on commit 0425ab0 (model
-figures on the extracted vco). C1 at three times its value (44 pF) gives 55.2 deg at ff_hot_high, and with C2 halved 57.1 deg,
-but the bandwidth at ss_cold then falls to 1.49 MHz against 1.5. A zero at a
-third of its frequency would also stretch the settling that the loop bench
-simulates. That was not run.
+figures on the extracted vco). C1 at three times its value (44 pF) gives
+55.2 deg at ff_hot_high, and with C2 halved 57.1 deg, but the bandwidth at
+ss_cold then falls to 1.49 MHz against 1.5. A zero at a third of its
+frequency would also stretch the settling that the loop bench simulates.
+That was not run.
 
 Result
 ------
 
-The design is unchanged. phase_margin stays unmet at ff_hot_high,
-ff_hot_low and ss_bcs, with the figures above, and stands in signoff/pending
-for the crossings configuration. The margin needs the replica amplifier
-about three times faster at fast transistors and 105 C, while at ss and
-105 C it must stay as it is to keep supply_jitter under 30 ps. Its tail
-current comes from the reference core, which gives nearly the same current
-at every corner (52 to 61 uA in a copy of Mo3 at tt, ss, ff and the hot and
-cold crossings, op runs on the landed extraction). A bias that rises about
-threefold from ss to ff at 105 C, with the replica loop compensated at ff
-and -40 C, has not been designed. In op runs of a lone 2 um by 2 um NMOS with its
-gate held at 0.2 V, it carries only four times more at ff than at ss at 105 C, and seven
-times more than at tt, so subthreshold current alone does not make it.
-A feed-forward diode on vbp (attempts 1 and 2) is the other route. Its copy
+The design is unchanged. phase_margin stays unmet at ff_hot_high, ff_hot_low
+and ss_bcs, with the figures above, and stands in signoff/pending for the
+crossings configuration. The margin needs the replica amplifier about three
+times faster at fast transistors and 105 C, while at ss and 105 C it must
+stay as it is to keep supply_jitter under 30 ps. Its tail current comes from
+the reference core, which gives nearly the same current at every corner (52
+to 61 uA in a copy of Mo3 at tt, ss, ff and the hot and cold crossings, op
+runs on the landed extraction). A bias that rises about threefold from ss to
+ff at 105 C, with the replica loop compensated at ff and -40 C, has not been
+designed. In op runs of a lone 2 um by 2 um NMOS with its gate held at
+0.2 V, it carries only four times more at ff than at ss at 105 C, and seven
+times more than at tt, so subthreshold current alone does not make it. A
+feed-forward diode on vbp (attempts 1 and 2) is the other route. Its copy
 and diode put their own noise on vbp, apart from vbn's, and no run here has
 measured that noise.
